@@ -3,12 +3,14 @@ CORNERS := tt ss_cold ff_hot
 TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner)/sg13_lv_nmos.csv build/gmid/$(corner)/sg13_lv_pmos.csv)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := osc replica loop startup
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tables sizing sizing-check test typical signoff check clean
+.PHONY: all tables sizing sizing-check layout layout-picture test typical signoff check crossings clean
 
-all: sizing
+all: sizing layout
 
 tables: $(TABLES)
 
@@ -23,6 +25,15 @@ build/sizing.txt: $(TABLES) averingtune/sizing.py averingtune/gmid.py
 sizing-check: $(TABLES)
 	$(PYTHON) -m averingtune.sizing --check
 
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.py
+	$(PYTHON) layout/vco_core.py
+
+# the committed picture is remade only on request, so a clean clone never rewrites it
+layout-picture: build/layout/vco_core.gds
+	klayout -zz -r layout/picture.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -33,6 +44,15 @@ signoff: all
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: all test sizing-check signoff
+
+# once, outside CI; the figures go into doc/crossings.rst
+crossings: all
+	@set -e; for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/vco.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner; \
+	  done; \
+	  signoff sim crossings/vco_core.toml core --corner $$corner --out build/crossings/core.$$corner; \
+	done
 
 clean:
 	rm -rf build

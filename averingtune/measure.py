@@ -297,6 +297,73 @@ def settling_time(t, v, level, t_start, tolerance=0.01, final_periods=5):
     return float(rises[last + 1] - t_start)
 
 
+def window(t, v, start, stop):
+    """The samples of v from start to stop, both ends included."""
+    t, v = _waveform(t, v)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"stop ({stop}) must come after start ({start})")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 samples between {start:.4e} and {stop:.4e} s")
+    return t[inside], v[inside]
+
+
+def peak_to_peak(t, v, start, stop):
+    """Peak-to-peak of v between start and stop, from its samples."""
+    return float(np.ptp(window(t, v, start, stop)[1]))
+
+
+def steady_oscillation(t, clock, node, level, start, stop, periods):
+    """Frequency and swing of an oscillation inside one window.
+
+    The frequency is that of clock over its last `periods` full periods
+    before stop, with the checks of frequency. The swing is the
+    peak-to-peak of node over the same periods. Returns (frequency, swing)
+    and raises when the window holds no steady oscillation.
+    """
+    t, clock = _waveform(t, clock)
+    _, node = _waveform(t, node)
+    t_window, clock_window = window(t, clock, start, stop)
+    rises = _last_rises(t_window, clock_window, level, periods)
+    return float((rises.size - 1) / (rises[-1] - rises[0])), peak_to_peak(t, node, rises[0], rises[-1])
+
+
+# code sweeps
+
+# least step of a sweep where a code has no steady oscillation
+FAILED_STEP = -100e6
+
+
+def least_step(values):
+    """Smallest change between neighbouring values, negative where one falls."""
+    values = _vector("values", values, least=2)
+    return float(np.min(np.diff(values)))
+
+
+def sweep_extremes(frequencies, swings):
+    """Least swing and least frequency step over a code sweep, in code order.
+
+    A code without a steady oscillation is None in both lists. It makes the
+    least swing 0 and the least step FAILED_STEP, so both fail their rows
+    and neither is left out. Returns (least_swing, least_step).
+    """
+    frequencies = list(frequencies)
+    swings = list(swings)
+    if len(frequencies) != len(swings):
+        raise ValueError(f"frequencies and swings differ in length ({len(frequencies)} and {len(swings)})")
+    if len(frequencies) < 2:
+        raise ValueError(f"a sweep needs at least 2 codes, got {len(frequencies)}")
+    for frequency, swing in zip(frequencies, swings):
+        if (frequency is None) != (swing is None):
+            raise ValueError("a code has a frequency without a swing, or a swing without a frequency")
+    if any(frequency is None for frequency in frequencies):
+        return 0.0, FAILED_STEP
+    swing = _vector("swings", swings, least=2)
+    return float(swing.min()), least_step(frequencies)
+
+
 # loop gain
 
 def phase_margin(freq, loop_gain):

@@ -5,6 +5,7 @@ each deck there, runs ngspice in batch mode and checks the log and the
 output files. Every failure raises SimulationError.
 """
 
+import math
 import os
 import re
 import shutil
@@ -51,6 +52,113 @@ def subcircuit(text, name):
     if not end.match(block[-1]):
         raise SimulationError(f"subcircuit {name} has no .ends")
     return strip_includes("\n".join(block) + "\n")
+
+
+def included_files(path):
+    """Files that the .include and .inc lines of a netlist file name, as absolute paths."""
+    path = Path(path)
+    files = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in (".include", ".inc") and len(fields) > 1:
+            files.append((path.parent / fields[1].strip("'\"")).resolve())
+    return files
+
+
+def ports(block):
+    """Port names of a .subckt block."""
+    fields = block.split("\n", 1)[0].split()
+    if len(fields) < 2 or fields[0].lower() != ".subckt":
+        raise SimulationError("the block does not start with a .subckt line")
+    return [field for field in fields[2:] if "=" not in field]
+
+
+def element_lines(text):
+    """Element lines of a netlist text, without comment, dot and continuation lines."""
+    return [line for line in text.splitlines()
+            if line.strip() and line.lstrip()[0] not in "*.+;"]
+
+
+def instance(line):
+    """Name, nodes, cell and parameters of a subcircuit instance line."""
+    fields = line.split(";", 1)[0].split()
+    positional = [field for field in fields if "=" not in field]
+    if len(positional) < 3 or not positional[0].lower().startswith("x"):
+        raise SimulationError(f"not a subcircuit instance: {line.strip()!r}")
+    params = [field for field in fields if "=" in field]
+    return positional[0], positional[1:-1], positional[-1], params
+
+
+def instances_of(text, cell):
+    """Instance lines of a netlist text whose subcircuit is CELL."""
+    found = []
+    for line in element_lines(text):
+        if line.lstrip()[0].lower() == "x" and instance(line)[2].lower() == cell.lower():
+            found.append(line)
+    return found
+
+
+def _edit_instance(text, name, edit):
+    lines = text.splitlines(keepends=True)
+    matches = [index for index, line in enumerate(lines)
+               if line.split() and line.split()[0].lower() == name.lower()]
+    if len(matches) != 1:
+        raise SimulationError(f"expected one instance {name}, found {len(matches)}")
+    index = matches[0]
+    line = lines[index]
+    ending = line[len(line.rstrip("\r\n")):]
+    body, semicolon, comment = line.rstrip("\r\n").partition(";")
+    instance_name, nodes, cell, params = instance(body)
+    nodes, cell = edit(list(nodes), cell)
+    lines[index] = " ".join([instance_name, *nodes, cell, *params]) + (
+        f" ;{comment}" if semicolon else "") + ending
+    return "".join(lines)
+
+
+def rename_node(text, name, position, new):
+    """Netlist text with the node at POSITION of instance NAME renamed to NEW."""
+    def edit(nodes, cell):
+        if not 0 <= position < len(nodes):
+            raise SimulationError(f"{name} has no node at position {position}")
+        nodes[position] = new
+        return nodes, cell
+    return _edit_instance(text, name, edit)
+
+
+def extend_instance(text, name, cell, nodes):
+    """Netlist text with instance NAME made an instance of CELL, with NODES added at its end."""
+    return _edit_instance(text, name, lambda old, _: (old + list(nodes), cell))
+
+
+def add_ports(block, name, extra):
+    """A .subckt block renamed to NAME, with the ports EXTRA added at its end."""
+    lines = block.splitlines(keepends=True)
+    fields = lines[0].split()
+    if len(fields) < 2 or fields[0].lower() != ".subckt":
+        raise SimulationError("the block does not start with a .subckt line")
+    end = max(index for index, line in enumerate(lines) if line.strip())
+    if not lines[end].strip().lower().startswith(".ends"):
+        raise SimulationError(f"subcircuit {fields[1]} has no .ends")
+    lines[0] = " ".join([".subckt", name, *ports(block), *extra,
+                         *(field for field in fields[2:] if "=" in field)]) + "\n"
+    lines[end] = f".ends {name}\n"
+    return "".join(lines)
+
+
+def read_printed(path):
+    """Name and value of every "name = number" line of a file that ngspice printed."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            try:
+                number = float(value)
+            except ValueError:
+                number = math.nan
+            if not math.isfinite(number):
+                raise SimulationError(f"{path}: no finite number in {line.strip()!r}")
+            values[name.strip()] = number
+    return values
 
 
 def vco_subcircuit(project=PROJECT):

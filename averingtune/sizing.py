@@ -3,11 +3,12 @@
 The method follows "Automatic Design of Micropower CMOS Voltage Controlled
 Oscillator (433 MHz) for PLL Application" (Ayed, Lahiani, Ghariani, Journal of
 Applied Sciences), section "Methodology of VCO optimization": the load from the
-swing, the pair from the frequency of equation 1, the stage gain of equation 13,
-and the fine pair from the tuning gain of equations 4 and 16 to 20. Unlike the
-paper's cell, the load's biased half is saturated at the swing's low end, so the
-fine current flows into the diode half and the swing is that diode's drop at
-I_D0 + I_t.
+swing, the node capacitance from the frequency of equation 1, the stage gain of
+equation 13, and the fine pair from the tuning gain of equations 4 and 16 to 20.
+Unlike the paper's cell, the load's biased half is saturated at the swing's low
+end, so the fine current flows into the diode half and the swing is that diode's
+drop at I_D0 + I_t. The pair is sized for gm and a MIM on each ring node sets
+the node capacitance.
 
 Two results of the transistor ring are outside what the tables can predict, the
 effective node capacitance and the slope of the frequency against the fine
@@ -31,29 +32,44 @@ NMOS, PMOS = gmid.DEVICES
 F_TARGET = 433e6
 STAGES = 4
 CODES = range(32)
-NOMINAL_CODE = 16
+# the benches' nominal code, the one that gives 433 MHz at tt with zero fine control
+NOMINAL_CODE = 13
+REPORT_CODES = (0, 16, 31)
 X_M = 4
+# the ring's coarse tail is 8 bias units against the DAC's 2-unit tail diode
+COARSE_MIRROR = 4
+DAC_DIODE_UM = 4.0
+BIAS_LENGTH_UM = 1.0
 I_REF = 10e-6
 I_UNIT = 5e-6
 V_REPLICA = 0.45
 VBP_MIN = 0.42
 VBP_TOP_MARGIN = 0.15
-# diode half's 450 mV current at ff_hot code 0, as a share of I_C. Whole-VCO runs with the drawn diode
-# (W 8 um, share 0.88) give 102/104 MHz/V at ss_cold code 16 but no oscillation at ff_hot codes 0 to 4.
-# A 5.6 um diode (share 0.6) keeps ff_hot codes 0 to 24 running at v_d 0 but drops ss_cold to 67/88
-# MHz/V, under the 80 MHz/V limit, so the bound stays at the drawn share and ff_hot remains open.
-DIODE_SHARE_MAX = 0.9
+# diode half's 450 mV current at ff_hot code 0, as a share of I_C. The first cut's 8 um diode (share 0.88)
+# left the load nearly a diode there, with a table gain of 0.95 and no oscillation at ff_hot codes 0 to 4.
+# Under half of I_C the biased half carries most of the current at ff_hot code 0, and with the 0.15 um pair
+# the worst table gain is 2.2 there (1.7 is reached near a share of 0.65). The bound is not widened for the
+# ss_cold fine gain, because a wider diode brings the ff_hot loss back.
+DIODE_SHARE_MAX = 0.45
 GAIN_MIN = 1.7
 K_TARGET = 126e6
 K_LIMITS = (80e6, 200e6)
 V_D_MAX = 0.25
 V_D_POINTS = np.linspace(-V_D_MAX, V_D_MAX, 5)
-# the transistor ring at ss_cold barely oscillates below about 15 uA of fine current per stage,
-# so the low end of the fine range keeps a third more
+# the first cut's ring at ss_cold barely oscillated below about 15 uA of fine current per stage
+I_T_FLOOR = 15e-6
+# a third more, kept as the load bound's margin at ss_cold code 31
 I_T_MIN = 20e-6
 STAGE_CURRENT = (65e-6, 75e-6)
-C_WIRE = 3e-15
-PAIR_LENGTH_UM = 0.5
+# 3 fF in the cell and 2 fF in the core on every ring node
+C_WIRE = 5e-15
+PAIR_LENGTH_UM = 0.15
+# moderate inversion at the tt balance of the nominal code: the worst table gain (ff_hot code 0) is 2.2
+# there and twice the width adds only 15 %, while every um of pair adds about 4 fF to the node
+PAIR_GM_ID = 13.0
+# the MIM keeps at least this share of the node, so the band can be re-centred after layout by
+# shrinking the MIM alone when the extracted wiring adds to the node
+MIM_SHARE_MIN = 0.15
 FINE_LENGTH_UM = 1.0
 # near weak inversion, so 2/gm stays near an eighth of R + 2/gm and the vgs stays low for the tails
 FINE_GM_ID = 25.0
@@ -64,18 +80,40 @@ GRID_UM = 0.01
 FINGER_MAX_UM = 2.0
 FINGER_MIN_UM = 0.3
 
-# calibration from the transistor ring (four delay cells, ideal bias, replica loop closed)
-# transistor ring at tt, code 16, fine current 35 uA per stage, whole VCO with the output buffer on
-# stage 4: 437.5 MHz with a 0.593 V model swing gives 36.1 fF, against 53.3 fF from the tables at the
-# same sizes (load L 0.4 um, halves 8 and 12 um, pair 3 um at 0.5 um), because the nodes never settle
-C_EFF_SCALE = 0.68
-# trim bench at tt, code 15, drawn cells: 403.06 to 462.44 MHz over v_d -0.25 to +0.25 V, so 59.4 MHz
-# for 30 uA of fine current per stage at the cells' 60 uA/V, or 1.98 MHz/uA. This model gives
-# 3.36 MHz/uA at the drawn sizes, because the low level is not reached within a half period and
-# the swing grows with I_t.
-DF_DI_DERATING = 0.59
+# kit MIM: area term per um2 scaled by the capacitor corner, edge term per um of perimeter unscaled
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 40e-18
+# kit capacitor corners, the same factor on the MIM area term and on the wire loads
+CAP_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 
-# rppd sheet resistance per resistor corner, from the kit's cornerRES.lib
+# calibration from the transistor probe below at tt (codes 0, 16 and 31, MIM 13 fF). The table model
+# gives 198.7, 253.7 and 301.6 MHz at v_d 0 against 348.1, 442.3 and 523.7 MHz, a least-squares ratio of
+# 0.574, because the nodes never settle and the model swing (the diode drop at I_D0 + I_t) is 14 to 16 % wide
+C_EFF_SCALE = 0.574
+# same probe and codes at tt: the fine current's share of the table model, least squares over v_d -0.25
+# and +0.25 V. Code by code the fit is 0.70 at code 0, 0.60 at code 16 and 0.56 at code 31, because the
+# low level is not reached within a half period and the swing grows with I_t.
+DF_DI_DERATING = 0.635
+CALIBRATION_TOLERANCE = 0.02
+
+# transistor probe: 100 ns transients of a kicked ring in the benches' harness, the cells as drawn but
+# with a 13 fF MIM on each ring node. Per corner and code: vbp (V), then frequency at out (MHz) and
+# peak-to-peak of one ring node (mV) at v_d -0.25, 0 and +0.25 V.
+PROBE = {
+    "tt": {0: (0.697, ((314.4, 509), (348.1, 580), (387.4, 612))),
+           16: (0.659, ((417.3, 529), (442.3, 604), (471.2, 651))),
+           31: (0.630, ((504.3, 543), (523.7, 617), (548.0, 667)))},
+    "ss_cold": {0: (0.511, ((258.1, 485), (275.0, 607), (301.3, 661))),
+                16: (0.479, ((352.3, 500), (361.3, 615), (384.7, 674))),
+                31: (0.455, ((434.4, 507), (437.0, 620), (459.0, 679)))},
+    "ff_hot": {0: (0.912, ((379.7, 459), (457.3, 465), (567.5, 448))),
+               16: (0.864, ((485.6, 514), (528.2, 561), (577.6, 586))),
+               31: (0.830, ((577.3, 537), (610.2, 591), (646.8, 629)))},
+}
+PROBE_V_D = (-V_D_MAX, 0.0, V_D_MAX)
+PROBE_MIM = 13e-15
+
+# rppd sheet resistance per resistor corner, from the kit's resistor corners
 RPPD_SHEET = {"res_typ": 260.0, "res_wcs": 286.0, "res_bcs": 234.0}
 # rppd geometry terms of the kit's subcircuit (kappa, ps, width bias of leff and of r3_cmc, end resistance)
 RPPD_KAPPA = 1.85
@@ -108,6 +146,11 @@ def frequency(current, capacitance, swing, stages=STAGES):
     return current / (2 * stages * capacitance * swing)
 
 
+def fine_tail(code, fixed, coded):
+    """Tail of one fine pair side, a fixed part plus a share of the DAC tail diode's current."""
+    return fixed + coded * coarse_current(code) / COARSE_MIRROR
+
+
 def fine_current(i_tail, v_d, r_eff, mirror=1.0, x_m=X_M):
     """Fine current per stage, r_eff being R + 2/gm of the degenerated pair."""
     return x_m * mirror * (i_tail + v_d / r_eff)
@@ -123,21 +166,32 @@ def fine_slope(df_di, k_target=K_TARGET):
     return k_target / df_di
 
 
-def mirror_units(slope, floor=I_T_MIN, v_peak=V_D_MAX, i_tail=I_UNIT, units=MIRROR_LOAD_UNITS, x_m=X_M):
-    """Mirror units over the load's units that keep the fine current at or above floor at -v_peak."""
-    needed = (floor + slope * v_peak) / (x_m * i_tail)
-    return math.ceil(needed * units - 1e-9)
-
-
 def mirror_budget(code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], i_tail=I_UNIT, units=MIRROR_LOAD_UNITS,
                   x_m=X_M):
     """Most mirror units over the load's units that keep the stage current at code within stage_max."""
     return math.floor((stage_max - coarse_current(code)) / (x_m * i_tail) * units + 1e-9)
 
 
-def floor_slope(mirror, floor=I_T_MIN, v_peak=V_D_MAX, i_tail=I_UNIT, x_m=X_M):
-    """Steepest fine slope per stage that keeps the fine current at or above floor at -v_peak."""
-    return (x_m * mirror * i_tail - floor) / v_peak
+def nominal_tail(mirror, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], x_m=X_M):
+    """Tail of one fine pair side that fills the stage budget at code."""
+    return (stage_max - coarse_current(code)) / (x_m * mirror)
+
+
+def fixed_part(slope, mirror, tail, floor=I_T_FLOOR, v_peak=V_D_MAX, code=NOMINAL_CODE, step=I_UNIT / 2,
+               x_m=X_M):
+    """Fixed tail part in steps of step that keeps the fine current at code 0 and -v_peak at floor or above.
+
+    The coded part fills the rest of tail at code, so the side's tail at code 0 is
+    tail r + fixed (1 - r), with r the ratio of the coarse currents at code 0 and at code.
+    """
+    ratio = coarse_current(0) / coarse_current(code)
+    needed = ((floor + slope * v_peak) / (x_m * mirror) - tail * ratio) / (1 - ratio)
+    return max(0, math.ceil(needed / step - 1e-9)) * step
+
+
+def coded_share(tail, fixed, code=NOMINAL_CODE):
+    """Share of the DAC tail diode's current that tops the fixed part up to tail at code."""
+    return (tail - fixed) / (coarse_current(code) / COARSE_MIRROR)
 
 
 def quiescent_ratio(i_tail, r_eff, v_peak=V_D_MAX):
@@ -156,6 +210,38 @@ def effective_capacitance(table_capacitance, scale=C_EFF_SCALE):
 def derated(f_quiescent, f_table, derating=DF_DI_DERATING):
     """Frequency with the fine current's share of the table model scaled by derating."""
     return f_quiescent + derating * (f_table - f_quiescent)
+
+
+def mim_capacitance(side_um, cap="cap_typ"):
+    """Kit MIM of side by side um at a capacitor corner."""
+    return CMIM_AREA * CAP_SCALE[cap] * side_um ** 2 + CMIM_EDGE * 4 * side_um
+
+
+def mim_side(capacitance, cap="cap_typ"):
+    """Side in um of the square kit MIM with capacitance at a capacitor corner."""
+    if capacitance <= 0:
+        raise SizingError(f"no MIM gives {capacitance * 1e15:.2f} fF")
+    area = CMIM_AREA * CAP_SCALE[cap]
+    edge = 4 * CMIM_EDGE
+    return (-edge + math.sqrt(edge ** 2 + 4 * area * capacitance)) / (2 * area)
+
+
+def wire_capacitance(cap="cap_typ"):
+    return C_WIRE * CAP_SCALE[cap]
+
+
+def scale_fit(table_frequencies, probe_frequencies):
+    """C_EFF_SCALE that brings the table frequencies onto the probe's in least squares."""
+    table = np.asarray(table_frequencies, float)
+    probe = np.asarray(probe_frequencies, float)
+    return float(np.sum(table ** 2) / np.sum(table * probe))
+
+
+def derating_fit(model_steps, probe_steps):
+    """DF_DI_DERATING that brings the model's frequency steps from v_d 0 onto the probe's in least squares."""
+    model = np.asarray(model_steps, float)
+    probe = np.asarray(probe_steps, float)
+    return float(np.sum(model * probe) / np.sum(model ** 2))
 
 
 def rppd_resistance(width_um, length_um, bends, sheet=RPPD_SHEET["res_typ"]):
@@ -241,8 +327,8 @@ def stage_balance(ptable, ntable, load, pair_length, pair_width, vsg_b, i_half, 
 def load_bounds(pmos_ff, pmos_ss, length, vdd_ss=CORNERS["ss_cold"].vdd, i_floor=I_T_MIN):
     """W/L limits of the load halves, per unit W/L at the two bound points.
 
-    The ss_cold bound takes the ring's least stage current at code 31 (I_C + i_floor), not the
-    replica's I_C, so vbp keeps its margin when a stage carries the fine current too.
+    The ss_cold bound takes I_C + i_floor at code 31 rather than the replica's I_C alone, which
+    leaves vbp a margin above VBP_MIN at the replica's own current.
     """
     unit = length
     diode_ff = diode_current(pmos_ff, length, unit, V_REPLICA)
@@ -292,9 +378,13 @@ class Design:
     bounds: dict
     pair_width: float = 0.0
     c_target: float = 0.0
+    c_other: float = 0.0
+    mim_side: float = 0.0
     mirror: float = 1.0
+    tail_nominal: float = 0.0
+    fine_fixed: float = 0.0
+    fine_coded: float = 0.0
     slope: float = 0.0
-    slope_target: float = 0.0
     r_eff: float = 0.0
     r_deg: float = 0.0
     rppd_length: float = 0.0
@@ -307,35 +397,52 @@ class Design:
     def load(self):
         return (self.load_length, self.w_diode, self.w_biased)
 
-    @property
-    def i_quiescent(self):
-        return X_M * self.mirror * I_UNIT
+    def tail(self, code):
+        return fine_tail(code, self.fine_fixed, self.fine_coded)
+
+    def quiescent(self, code):
+        return X_M * self.mirror * self.tail(code)
+
+
+def probe_design():
+    """Sizes of the transistor probe run, with its 13 fF MIM."""
+    design = Design(0.4, 4.0, 12.0, "probe", {})
+    design.pair_width = 4.0
+    design.mim_side = mim_side(PROBE_MIM)
+    design.mirror = 7 / 4
+    design.fine_fixed = 2.5e-6
+    design.fine_coded = 0.3
+    design.r_deg = rppd_resistance(0.5, 19.8, 9)
+    design.fine_width = 20.0
+    return design
 
 
 class Model:
     """Frequency, swing and stage gain of one design at one corner."""
 
-    def __init__(self, design, tables, corner):
+    def __init__(self, design, tables, corner, scale=C_EFF_SCALE, derating=DF_DI_DERATING):
         self.design = design
         self.corner = CORNERS[corner]
         self.nmos = tables[corner][NMOS]
         self.pmos = tables[corner][PMOS]
         self.vdd = self.corner.vdd
+        self.scale = scale
+        self.derating = derating
         length, w_diode, _ = design.load
         self.i_d0 = diode_current(self.pmos, length, w_diode, V_REPLICA)
 
-    def fine_gm(self):
+    def fine_gm(self, code):
         d = self.design
-        vgs = self.nmos.vgs_for_current(I_UNIT, FINE_LENGTH_UM, FINE_VDS, d.fine_width)
+        vgs = self.nmos.vgs_for_current(d.tail(code), FINE_LENGTH_UM, FINE_VDS, d.fine_width)
         return self.nmos.value("gm_S", FINE_LENGTH_UM, vgs, FINE_VDS, d.fine_width)
 
-    def r_eff(self):
+    def r_eff(self, code):
         d = self.design
         resistor = d.r_deg * RPPD_SHEET[self.corner.res] / RPPD_SHEET["res_typ"]
-        return resistor + 2 / self.fine_gm()
+        return resistor + 2 / self.fine_gm(code)
 
-    def fine(self, v_d):
-        return fine_current(I_UNIT, v_d, self.r_eff(), self.design.mirror)
+    def fine(self, code, v_d):
+        return fine_current(self.design.tail(code), v_d, self.r_eff(code), self.design.mirror)
 
     def swing(self, i_t):
         length, w_diode, _ = self.design.load
@@ -348,8 +455,11 @@ class Model:
     def vbp(self, code):
         return self.vdd - self.vsg_biased(code)
 
-    def node_capacitance(self, i_t, code=NOMINAL_CODE, pair_width=None, pair_scale=1.0, points=9):
-        """Node capacitance from the tables, averaged over the swing window (pair terms times pair_scale)."""
+    def mim(self):
+        return mim_capacitance(self.design.mim_side, self.corner.cap) if self.design.mim_side else 0.0
+
+    def node_capacitance(self, i_t, code, pair_width=None, mim=True, points=9):
+        """Node capacitance from the tables averaged over the swing window, with the wire and the MIM."""
         d = self.design
         length, w_diode, w_biased = d.load
         width = d.pair_width if pair_width is None else pair_width
@@ -372,22 +482,22 @@ class Model:
                      + n.value("cgd_F", PAIR_LENGTH_UM, vgs_half, node - source, width))
             gate = (n.value("cgg_F", PAIR_LENGTH_UM, node - source, vgs_half, width)
                     + n.value("cgd_F", PAIR_LENGTH_UM, node - source, vgs_half, width))
-            total += diode + biased + pair_scale * (drain + gate)
-        return total / points + C_WIRE
+            total += diode + biased + drain + gate
+        return total / points + wire_capacitance(self.corner.cap) + (self.mim() if mim else 0.0)
 
     def table_frequency(self, code, i_t):
-        c = effective_capacitance(self.node_capacitance(i_t, code))
+        c = effective_capacitance(self.node_capacitance(i_t, code), self.scale)
         return frequency(coarse_current(code) + i_t, c, self.swing(i_t))
 
     def frequency(self, code, v_d):
-        quiescent = self.table_frequency(code, self.fine(0.0))
+        quiescent = self.table_frequency(code, self.fine(code, 0.0))
         if v_d == 0.0:
             return quiescent
-        return derated(quiescent, self.table_frequency(code, self.fine(v_d)))
+        return derated(quiescent, self.table_frequency(code, self.fine(code, v_d)), self.derating)
 
     def balance(self, code, v_d):
         d = self.design
-        i_half = 0.5 * (coarse_current(code) + self.fine(v_d))
+        i_half = 0.5 * (coarse_current(code) + self.fine(code, v_d))
         return stage_balance(self.pmos, self.nmos, d.load, PAIR_LENGTH_UM, d.pair_width,
                              self.vsg_biased(code), i_half, self.vdd)
 
@@ -396,68 +506,64 @@ class Model:
         return int(np.argmin(errors))
 
 
-def _size_pair(design, tables):
-    """Pair width that puts the nominal point at F_TARGET."""
-    model = Model(design, tables, "tt")
-    i_t = design.i_quiescent
-    v_sw = model.swing(i_t)
-    c_effective = (coarse_current(NOMINAL_CODE) + i_t) / (2 * STAGES * F_TARGET * v_sw)
-    c_target = c_effective / C_EFF_SCALE
+def pair_gm_id(ntable, width, i_half):
+    vgs = ntable.vgs_for_current(i_half, PAIR_LENGTH_UM, 0.0, width, diode=True)
+    return ntable.value("gm_S", PAIR_LENGTH_UM, vgs, vgs, width) / i_half
 
-    # the pair's share is linear in its width apart from its bias shift, so a few passes settle it
-    width = 4.0
-    for _ in range(8):
-        c_other = model.node_capacitance(i_t, pair_width=width, pair_scale=0.0)
-        per_um = (model.node_capacitance(i_t, pair_width=width) - c_other) / width
-        if c_other >= c_target:
-            raise SizingError(f"load and wire alone exceed the node target of {c_target * 1e15:.1f} fF")
-        previous, width = width, (c_target - c_other) / per_um
-        if abs(width - previous) < 1e-3:
-            break
-    design.c_target = c_target
-    design.pair_width = width
+
+def _size_pair(design, tables):
+    """Pair width that runs the tt balance of the nominal code at PAIR_GM_ID."""
+    nmos = tables["tt"][NMOS]
+    i_half = 0.5 * (coarse_current(NOMINAL_CODE) + design.quiescent(NOMINAL_CODE))
+    design.pair_width = _bisect(lambda width: pair_gm_id(nmos, width, i_half), 0.5, 40.0, PAIR_GM_ID)
+
+
+def _size_mim(design, tables):
+    """MIM side that puts the nominal code at F_TARGET at tt with zero control."""
+    model = Model(design, tables, "tt")
+    code = NOMINAL_CODE
+    i_t = design.quiescent(code)
+    v_sw = model.swing(i_t)
+    c_effective = (coarse_current(code) + i_t) / (2 * STAGES * F_TARGET * v_sw)
+    design.c_target = c_effective / C_EFF_SCALE
+    design.c_other = model.node_capacitance(i_t, code, mim=False)
+    if design.c_other >= design.c_target:
+        raise SizingError(f"devices and wire alone exceed the node target of {design.c_target * 1e15:.1f} fF")
+    design.mim_side = round(mim_side(design.c_target - design.c_other) / GRID_UM) * GRID_UM
 
 
 def _size_fine_pair(design, tables):
-    """Width at FINE_LENGTH_UM that runs the split tail's unit current at FINE_GM_ID."""
+    """Width at FINE_LENGTH_UM that runs the nominal code's tail at FINE_GM_ID."""
     nmos = tables["tt"][NMOS]
     for vgs in np.arange(0.05, CORNERS["tt"].vdd, 0.001):
         per_um = nmos.value("id_A", FINE_LENGTH_UM, vgs, FINE_VDS, 1.0)
         gm = nmos.value("gm_S", FINE_LENGTH_UM, vgs, FINE_VDS, 1.0)
         if gm / per_um <= FINE_GM_ID:
             break
-    design.fine_width = I_UNIT / per_um
+    design.fine_width = design.tail_nominal / per_um
 
 
 def _tune(design, tables):
-    """Fine slope from the derated df/dI_t, mirror ratio from the floor within the stage budget, then R."""
+    """Fine slope for K_TARGET at code 0, tails from the floor there and the budget at the nominal code, then R."""
     model = Model(design, tables, "tt")
-    code = NOMINAL_CODE
-    i_q = design.i_quiescent
+    i_q = design.quiescent(0)
     span = design.slope * V_D_MAX if design.slope else 15e-6
 
-    # secant over the fine range, as the transistor ring was measured
-    high = model.table_frequency(code, i_q + span)
-    low = model.table_frequency(code, max(i_q - span, 1e-7))
-    design.df_di_table = (high - low) / (i_q + span - max(i_q - span, 1e-7))
+    # K_TARGET sits at code 0, where the fine gain is steepest and where the probe runs over 200 MHz/V at
+    # ff_hot, so the gain falls from there over the codes; the secant spans the fine range as the probe did
+    low = max(i_q - span, 1e-7)
+    design.df_di_table = (model.table_frequency(0, i_q + span) - model.table_frequency(0, low)) / (i_q + span - low)
     design.df_di = DF_DI_DERATING * design.df_di_table
-    design.slope_target = fine_slope(design.df_di)
-    units = mirror_units(design.slope_target)
-    budget = mirror_budget()
+    design.slope = fine_slope(design.df_di)
 
-    # the stage current budget wins over K_TARGET and the floor then sets the slope, because the
-    # transistor ring gives 120 MHz/V at tt code 16 with 60 uA/V, well inside the gain limits
-    if units > budget:
-        units = budget
-        design.slope = floor_slope(units / MIRROR_LOAD_UNITS)
-        if design.slope <= 0:
-            raise SizingError(f"{budget}/{MIRROR_LOAD_UNITS} mirror cannot keep {I_T_MIN * 1e6:.0f} uA "
-                              f"at v_d -{V_D_MAX} V")
-    else:
-        design.slope = design.slope_target
-    design.mirror = units / MIRROR_LOAD_UNITS
+    design.fine_fixed = fixed_part(design.slope, design.mirror, design.tail_nominal)
+    if design.fine_fixed > design.tail_nominal:
+        raise SizingError(f"{design.slope * 1e6:.1f} uA/V leaves less than {I_T_FLOOR * 1e6:.0f} uA at code 0 "
+                          f"and v_d -{V_D_MAX} V even with a fixed tail")
+    design.fine_coded = coded_share(design.tail_nominal, design.fine_fixed)
+
     design.r_eff = X_M * design.mirror / design.slope
-    design.r_deg = design.r_eff - 2 / model.fine_gm()
+    design.r_deg = design.r_eff - 2 / Model(design, tables, "tt").fine_gm(0)
     if design.r_deg <= 0:
         raise SizingError(f"2/gm of the fine pair exceeds R + 2/gm = {design.r_eff / 1e3:.1f} kOhm")
     design.rppd_length = rppd_length(design.r_deg)
@@ -468,18 +574,27 @@ def size(tables, load_length):
     w_diode = bounds["diode"] * load_length
     w_biased = bounds["biased"] * load_length
     design = Design(load_length, w_diode, w_biased, bounds["reason"], bounds)
-    _size_fine_pair(design, tables)
 
-    # the quiescent fine current, the pair and the slope move together, so iterate until the mirror holds
-    design.mirror = 7 / 4
+    # the mirror is counted against one bias unit a side, and the coded tail part then fills the budget
+    units = mirror_budget()
+    if units < 1:
+        raise SizingError(f"no fine current fits the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget")
+    design.mirror = units / MIRROR_LOAD_UNITS
+    design.tail_nominal = nominal_tail(design.mirror)
+    design.fine_fixed = I_UNIT / 2
+    design.fine_coded = coded_share(design.tail_nominal, design.fine_fixed)
+    _size_fine_pair(design, tables)
+    _size_pair(design, tables)
+    _size_mim(design, tables)
+
+    # the slope and the fixed part move together through the code-0 fine current
     for _ in range(12):
-        mirror, slope = design.mirror, design.slope
-        _size_pair(design, tables)
+        fixed, slope = design.fine_fixed, design.slope
         _tune(design, tables)
-        if design.mirror == mirror and math.isclose(design.slope, slope, rel_tol=1e-4):
+        if design.fine_fixed == fixed and math.isclose(design.slope, slope, rel_tol=1e-4):
             break
     else:
-        design.notes.append("fine mirror and pair did not settle in 12 passes")
+        design.notes.append("fine slope and tails did not settle in 12 passes")
     return design
 
 
@@ -493,6 +608,7 @@ class CornerResult:
     swing_max: float
     c_node: float
     c_effective: float
+    mim: float
     codes: dict
     vbp: dict
     trimmed: int
@@ -500,58 +616,69 @@ class CornerResult:
     gains: dict
     drops: dict
     r_eff: float
+    fine: dict
     fine_low: float
-    fine_quiescent: float
+    fine_low_code: int
     ring_power: float
 
 
 def evaluate(design, tables, corner):
     model = Model(design, tables, corner)
-    i_t = [model.fine(v) for v in V_D_POINTS]
-    swings = [model.swing(i) for i in i_t]
-    codes = {code: model.frequency(code, 0.0) for code in (0, NOMINAL_CODE, 31)}
-    vbp = {code: model.vbp(code) for code in (0, NOMINAL_CODE, 31)}
+    nominal = NOMINAL_CODE
+    swings = [model.swing(model.fine(nominal, v)) for v in V_D_POINTS]
+    codes = {code: model.frequency(code, 0.0) for code in sorted({0, nominal, *REPORT_CODES})}
+    vbp = {code: model.vbp(code) for code in REPORT_CODES}
     trimmed = model.trimmed_code()
     k = gain_segments([model.frequency(trimmed, v) for v in V_D_POINTS])
-    balances = {(code, v): model.balance(code, v)
-                for code in (0, NOMINAL_CODE, 31) for v in (-V_D_MAX, 0.0, V_D_MAX)}
-    gains = {key: point.gain for key, point in balances.items()}
-    drops = {key: point.drop for key, point in balances.items()}
-    c_node = model.node_capacitance(model.fine(0.0))
+    balances = {(code, v): model.balance(code, v) for code in REPORT_CODES for v in PROBE_V_D}
+    fine = {(code, v): model.fine(code, v) for code in (0, nominal, 31) for v in PROBE_V_D}
+    fine_low, fine_low_code = min((model.fine(code, -V_D_MAX), code) for code in CODES)
+    c_node = model.node_capacitance(model.fine(nominal, 0.0), nominal)
     return CornerResult(
         corner=corner, i_d0=model.i_d0, swing_min=min(swings), swing_max=max(swings),
-        c_node=c_node, c_effective=effective_capacitance(c_node),
-        codes=codes, vbp=vbp, trimmed=trimmed, k_segments=k, gains=gains, drops=drops,
-        r_eff=model.r_eff(), fine_low=model.fine(-V_D_MAX), fine_quiescent=model.fine(0.0),
-        ring_power=STAGES * (coarse_current(trimmed) + model.fine(0.0)) * model.vdd,
+        c_node=c_node, c_effective=effective_capacitance(c_node), mim=model.mim(),
+        codes=codes, vbp=vbp, trimmed=trimmed, k_segments=k,
+        gains={key: point.gain for key, point in balances.items()},
+        drops={key: point.drop for key, point in balances.items()},
+        r_eff=model.r_eff(nominal), fine=fine, fine_low=fine_low, fine_low_code=fine_low_code,
+        ring_power=STAGES * (coarse_current(trimmed) + model.fine(trimmed, 0.0)) * model.vdd,
     )
+
+
+def load_rows(share, vbp_ss):
+    return [("diode share at ff_hot code 0", f"{share:.3f}", share <= DIODE_SHARE_MAX + 1e-6),
+            (f"vbp at ss_cold code 31 for I_C + {I_T_MIN * 1e6:.0f} uA (V)", f"{vbp_ss:.3f}",
+             vbp_ss >= VBP_MIN - 1e-4)]
+
+
+def gain_rows(results):
+    """Worst stage gain at the balance of each corner, over its codes and controls."""
+    rows = []
+    for name, result in results.items():
+        gain, (code, v_d) = min((gain, key) for key, gain in result.gains.items())
+        rows.append((f"stage gain, worst at {name}", f"{gain:.2f} at code {code} v_d {v_d:+.2f} V",
+                     gain >= GAIN_MIN))
+    return rows
 
 
 def checks(design, tables, results):
     """Named pass/fail rows of a design."""
-    rows = []
-    share, vbp_ss = check_load(tables["ff_hot"][PMOS], tables["ss_cold"][PMOS], design.load)
-    rows.append(("diode share at ff_hot code 0", f"{share:.2f}", share <= DIODE_SHARE_MAX + 1e-6))
-    rows.append(("vbp at ss_cold code 31 for I_C + 20 uA (V)", f"{vbp_ss:.3f}", vbp_ss >= VBP_MIN - 1e-4))
+    rows = load_rows(*check_load(tables["ff_hot"][PMOS], tables["ss_cold"][PMOS], design.load))
     for name, result in results.items():
         top = CORNERS[name].vdd - VBP_TOP_MARGIN
         worst = max(result.vbp.values())
         rows.append((f"vbp at most vdd - 0.15 V, {name} (V)", f"{worst:.3f}", worst <= top))
-    nominal = results["tt"].gains[(NOMINAL_CODE, 0.0)]
-    rows.append(("stage gain, tt code 16 v_d 0", f"{nominal:.2f}", nominal >= GAIN_MIN))
-    m2 = results["ss_cold"].gains[(31, -V_D_MAX)]
-    rows.append(("stage gain, ss_cold code 31 v_d -0.25 V", f"{m2:.2f}", m2 >= GAIN_MIN))
-    worst_gain, corner, (code, v_d) = min((gain, name, key) for name, r in results.items()
-                                          for key, gain in r.gains.items())
-    rows.append(("stage gain, worst over corners, codes, v_d",
-                 f"{worst_gain:.2f} at {corner} code {code} v_d {v_d:+.2f} V", worst_gain >= GAIN_MIN))
-    ratio = quiescent_ratio(I_UNIT, design.r_eff)
-    rows.append(("fine tail current over peak signal", f"{ratio:.2f}", ratio >= 2.0))
-    lowest = min(r.fine_low for r in results.values())
-    rows.append(("fine current at v_d -0.25 V, least over corners (uA)", f"{lowest * 1e6:.1f}",
-                 lowest >= 15e-6))
-    stage = coarse_current(NOMINAL_CODE) + design.i_quiescent
-    rows.append(("stage current at v_d 0, code 16 (uA)", f"{stage * 1e6:.1f}",
+    rows += gain_rows(results)
+    share = results["tt"].mim / results["tt"].c_node
+    rows.append(("MIM share of the node at tt", f"{share:.2f}", share >= MIM_SHARE_MIN))
+    ratio = quiescent_ratio(design.tail(0), design.r_eff)
+    rows.append(("fine tail a side over peak signal, code 0", f"{ratio:.2f}", ratio >= 2.0))
+    lowest = min(results.values(), key=lambda r: r.fine_low)
+    rows.append(("fine current at v_d -0.25 V, least over corners and codes (uA)",
+                 f"{lowest.fine_low * 1e6:.1f} at {lowest.corner} code {lowest.fine_low_code}",
+                 lowest.fine_low >= I_T_FLOOR))
+    stage = coarse_current(NOMINAL_CODE) + design.quiescent(NOMINAL_CODE)
+    rows.append((f"stage current at v_d 0, code {NOMINAL_CODE} (uA)", f"{stage * 1e6:.1f}",
                  STAGE_CURRENT[0] - 1e-9 <= stage <= STAGE_CURRENT[1] + 1e-9))
     for name, result in results.items():
         low, high = result.k_segments.min(), result.k_segments.max()
@@ -559,6 +686,10 @@ def checks(design, tables, results):
                      K_LIMITS[0] <= low and high <= K_LIMITS[1]))
         spare = 2 <= result.trimmed <= 29
         rows.append((f"trimmed code with two spare, {name}", f"{result.trimmed}", spare))
+    scale, derating = refit(tables)
+    for name, constant, value in (("C_EFF_SCALE", C_EFF_SCALE, scale), ("DF_DI_DERATING", DF_DI_DERATING, derating)):
+        rows.append((f"{name} against its refit from the probe", f"{constant} against {value:.3f}",
+                     abs(constant - value) <= CALIBRATION_TOLERANCE * value))
     return rows
 
 
@@ -581,6 +712,40 @@ def choose(tables):
     return best[1], best[2], candidates
 
 
+# transistor probe
+
+def refit(tables):
+    """C_EFF_SCALE and DF_DI_DERATING fitted to the probe at tt, at the probe's own sizes."""
+    design = probe_design()
+    codes = PROBE["tt"]
+    model = Model(design, tables, "tt", scale=1.0)
+    table = [model.table_frequency(code, model.fine(code, 0.0)) for code in codes]
+    scale = scale_fit(table, [points[1][0] * 1e6 for _, points in codes.values()])
+
+    model = Model(design, tables, "tt", scale=scale)
+    model_steps, probe_steps = [], []
+    for code, (_, points) in codes.items():
+        base = model.table_frequency(code, model.fine(code, 0.0))
+        for v_d, (f_probe, _) in zip(PROBE_V_D, points):
+            if v_d:
+                model_steps.append(model.table_frequency(code, model.fine(code, v_d)) - base)
+                probe_steps.append((f_probe - points[1][0]) * 1e6)
+    return scale, derating_fit(model_steps, probe_steps)
+
+
+def probe_rows(tables):
+    """(corner, code, v_d, f probe, f model, swing probe, swing model, vbp probe, vbp model) at the probe's sizes."""
+    design = probe_design()
+    rows = []
+    for corner, codes in PROBE.items():
+        model = Model(design, tables, corner)
+        for code, (vbp, points) in codes.items():
+            for v_d, (f_probe, swing_probe) in zip(PROBE_V_D, points):
+                rows.append((corner, code, v_d, f_probe * 1e6, model.frequency(code, v_d),
+                             swing_probe * 1e-3, model.swing(model.fine(code, v_d)), vbp, model.vbp(code)))
+    return rows
+
+
 # drawn devices
 
 def devices(design):
@@ -589,18 +754,24 @@ def devices(design):
     w_diode = snap_width(design.w_diode)[0]
     w_biased = snap_width(design.w_biased)[0]
     w_pair = snap_width(design.pair_width)[0]
+    nominal = f"code {NOMINAL_CODE}"
     rows = []
     for instance in ("xdp", "xdn"):
-        rows += [("delay_cell", instance, "w", w_diode, "diode half from the ff_hot share bound"),
+        rows += [("delay_cell", instance, "w", w_diode, f"diode half, share {DIODE_SHARE_MAX} at ff_hot code 0"),
                  ("delay_cell", instance, "l", length, "load length chosen")]
     for instance in ("xbp", "xbn"):
-        rows += [("delay_cell", instance, "w", w_biased, "biased half, I_C + 20 uA at ss_cold code 31"),
+        rows += [("delay_cell", instance, "w", w_biased,
+                  f"biased half, I_C + {I_T_MIN * 1e6:.0f} uA at ss_cold code 31"),
                  ("delay_cell", instance, "l", length, "load length chosen")]
     for instance in ("xmp", "xmn"):
-        rows += [("delay_cell", instance, "w", w_pair, f"node C for {F_TARGET / 1e6:.0f} MHz"),
-                 ("delay_cell", instance, "l", PAIR_LENGTH_UM, "pair length")]
+        rows += [("delay_cell", instance, "w", w_pair, f"gm/ID {PAIR_GM_ID:.0f} at the tt balance, {nominal}"),
+                 ("delay_cell", instance, "l", PAIR_LENGTH_UM, "short pair for gm/ID")]
     rows += [("delay_cell", "xtc", "units", 2 * X_M, "coarse tail, 4 I_dac"),
              ("delay_cell", "xtf", "units", X_M, "fine tail, X_m")]
+    for instance in ("xcp", "xcn"):
+        for quantity in ("w", "l"):
+            rows.append(("delay_cell", instance, quantity, design.mim_side,
+                         f"node C for {F_TARGET / 1e6:.0f} MHz at tt, {nominal}"))
     for instance, width in (("xdr", w_diode / 4), ("xbr", w_biased / 4), ("xmr", w_pair / 4)):
         rows.append(("replica_cell", instance, "w", snap_width(width)[0], "quarter of the ring's"))
     for instance in ("xdr", "xbr"):
@@ -609,12 +780,18 @@ def devices(design):
              ("replica_cell", "xtc", "units", 2 * X_M // 4, "quarter of the coarse tail"),
              ("replica_cell", "xtf", "units", X_M // 4, "quarter of the fine tail")]
     for instance in ("xinp", "xinn"):
-        rows += [("fine_tune", instance, "w", snap_width(design.fine_width)[0], f"gm/ID {FINE_GM_ID:.0f} at 5 uA"),
+        rows += [("fine_tune", instance, "w", snap_width(design.fine_width)[0],
+                  f"gm/ID {FINE_GM_ID:.0f} at the {nominal} tail"),
                  ("fine_tune", instance, "l", FINE_LENGTH_UM, "fine pair length")]
-    rows += [("fine_tune", "xdeg", "r_kohm", design.r_deg / 1e3, "R + 2/gm for the fine slope"),
-             ("fine_tune", "xtailp", "units", 1, "split tail, one unit"),
-             ("fine_tune", "xtailn", "units", 1, "split tail, one unit"),
-             ("fine_tune", "xmir", "mirror", design.mirror, "20 uA at v_d -0.25 V within the stage budget")]
+    rows.append(("fine_tune", "xdeg", "r_kohm", design.r_deg / 1e3, "R + 2/gm for K_TARGET at code 0"))
+    for instance in ("xtailp", "xtailn"):
+        rows.append(("fine_tune", instance, "units", design.fine_fixed / I_UNIT,
+                     f"fixed part, {I_T_FLOOR * 1e6:.0f} uA at code 0 and v_d -0.25 V"))
+    for instance in ("xcodep", "xcoden"):
+        rows += [("fine_tune", instance, "w", round(design.fine_coded * DAC_DIODE_UM, 2),
+                  f"coded part, fills the stage budget at {nominal}"),
+                 ("fine_tune", instance, "l", BIAS_LENGTH_UM, "bias length, matches the dac diode")]
+    rows.append(("fine_tune", "xmir", "mirror", design.mirror, f"stage budget at {nominal}, one unit a side"))
     return rows
 
 
@@ -733,19 +910,85 @@ def check_text(compared, tolerance=CHECK_TOLERANCE):
 
 # report
 
+def crossing_code(frequencies, target=F_TARGET):
+    """Code where a line through {code: frequency} at v_d 0 crosses target, None outside the codes."""
+    codes = sorted(frequencies)
+    for low, high in zip(codes, codes[1:]):
+        f_low, f_high = frequencies[low], frequencies[high]
+        if min(f_low, f_high) <= target <= max(f_low, f_high) and f_low != f_high:
+            return low + (target - f_low) / (f_high - f_low) * (high - low)
+    return None
+
+
+def probe_notes(rows, results):
+    """Where the model at the probe's sizes disagrees with the probe."""
+    notes = []
+    for corner in PROBE:
+        errors = [model / probe - 1 for c, _, _, probe, model, *_ in rows if c == corner]
+        swings = [model / probe - 1 for c, _, _, _, _, probe, model, *_ in rows if c == corner]
+        notes.append(f"{corner}: the model frequency is {min(errors):+.0%} to {max(errors):+.0%} and the model "
+                     f"swing {min(swings):+.0%} to {max(swings):+.0%} off the probe")
+
+    for corner in PROBE:
+        outside = []
+        for code in PROBE[corner]:
+            points = [r for r in rows if r[0] == corner and r[1] == code]
+            probe_k = gain_segments([r[3] for r in points], PROBE_V_D)
+            model_k = gain_segments([r[4] for r in points], PROBE_V_D)
+            for index, (k_probe, k_model) in enumerate(zip(probe_k, model_k)):
+                if not K_LIMITS[0] <= k_probe <= K_LIMITS[1]:
+                    outside.append(f"code {code} {PROBE_V_D[index]:+.2f} to {PROBE_V_D[index + 1]:+.2f} V "
+                                   f"({k_probe / 1e6:.0f} MHz/V, model {k_model / 1e6:.0f})")
+        if outside:
+            k = results[corner].k_segments
+            model_row = K_LIMITS[0] <= k.min() and k.max() <= K_LIMITS[1]
+            notes.append(f"{corner}: the probe's fine gain is outside {K_LIMITS[0] / 1e6:.0f} to "
+                         f"{K_LIMITS[1] / 1e6:.0f} MHz/V at " + ", ".join(outside)
+                         + ("; the model's fine gain row passes at this corner all the same" if model_row else ""))
+
+    def at_zero(corner, column):
+        return {r[1]: r[column] for r in rows if r[0] == corner and r[2] == 0.0}
+
+    def reach(code, frequencies):
+        if code is not None:
+            return f"near code {code:.0f}"
+        return "above it at code 0" if min(frequencies.values()) > F_TARGET else "nowhere up to code 31"
+
+    for corner in PROBE:
+        probe_code = crossing_code(at_zero(corner, 3))
+        model_code = crossing_code(at_zero(corner, 4))
+        if probe_code is None or model_code is None or abs(probe_code - model_code) >= 2:
+            notes.append(f"{corner}: with the 13 fF MIM the probe reaches {F_TARGET / 1e6:.0f} MHz at v_d 0 "
+                         f"{reach(probe_code, at_zero(corner, 3))} and the model "
+                         f"{reach(model_code, at_zero(corner, 4))} (lines between the probe's codes)")
+
+    ff_swing = [swing for _, swing in PROBE["ff_hot"][0][1]]
+    ff_model = [r[6] * 1e3 for r in rows if r[0] == "ff_hot" and r[1] == 0]
+    notes.append(f"at ff_hot code 0 the probe's swing stays at {min(ff_swing)} to {max(ff_swing)} mV over the "
+                 f"control while the model's diode drop grows from {ff_model[0]:.0f} to {ff_model[-1]:.0f} mV, "
+                 "so the transistor frequency rises with the current alone and its fine gain runs far above "
+                 "the model's")
+    ss_swing = [swing for _, swing in PROBE["ss_cold"][31][1]]
+    notes.append(f"at ss_cold the diode half carries {results['ss_cold'].i_d0 / coarse_current(0):.0%} of I_C "
+                 f"at 450 mV at code 0 and less at higher codes, and the probe's swing at code 31 widens from "
+                 f"{ss_swing[0]} to {ss_swing[-1]} mV over the control, almost as fast as the fine current grows; "
+                 "the model takes one derating from tt and cannot follow it")
+    return notes
+
+
 def report(design, tables, results, candidates):
     lines = []
     add = lines.append
     add("averingtune sizing from the gm/ID tables")
     add("")
     add("Load length candidates (fewest failed checks, then halves closest to equal)")
-    add(f"{'L (um)':>7} {'diode W/L':>10} {'biased W/L':>11} {'pair W (um)':>12} {'failed':>7}  note")
+    add(f"{'L (um)':>7} {'diode W/L':>10} {'biased W/L':>11} {'pair W (um)':>12} {'MIM (um)':>9} {'failed':>7}  note")
     for length, cand, _, failures, error in candidates:
         if cand is None:
-            add(f"{length:7.2f} {'-':>10} {'-':>11} {'-':>12} {'-':>7}  {error}")
+            add(f"{length:7.2f} {'-':>10} {'-':>11} {'-':>12} {'-':>9} {'-':>7}  {error}")
         else:
             add(f"{length:7.2f} {cand.w_diode / length:10.2f} {cand.w_biased / length:11.2f} "
-                f"{cand.pair_width:12.2f} {failures:7d}  {error}")
+                f"{cand.pair_width:12.2f} {cand.mim_side:9.2f} {failures:7d}  {error}")
     add("")
 
     b = design.bounds
@@ -756,23 +999,32 @@ def report(design, tables, results, candidates):
     add(f"  choice: {design.load_reason}, biased/diode = {design.w_biased / design.w_diode:.2f}")
     add("")
 
-    add("Fine tuning at tt, code 16")
-    add(f"  df/dI_t {design.df_di_table / 1e12:.2f} MHz/uA from the tables with C_EFF_SCALE {C_EFF_SCALE}, "
-        f"times DF_DI_DERATING {DF_DI_DERATING} = {design.df_di / 1e12:.2f} MHz/uA")
-    wanted = mirror_units(design.slope_target)
-    add(f"  slope for {K_TARGET / 1e6:.0f} MHz/V: {K_TARGET / 1e6:.0f} MHz/V / df/dI_t = "
-        f"{design.slope_target * 1e6:.1f} uA/V per stage, needing a {wanted}/{MIRROR_LOAD_UNITS} mirror")
-    stage = coarse_current(NOMINAL_CODE) + design.i_quiescent
-    if not math.isclose(design.slope, design.slope_target, rel_tol=1e-9):
-        add(f"  stage current at code 16 <= {STAGE_CURRENT[1] * 1e6:.0f} uA allows "
-            f"{mirror_budget()}/{MIRROR_LOAD_UNITS}, so the floor sets the slope to "
-            f"{design.slope * 1e6:.1f} uA/V and K at tt to {design.slope * design.df_di / 1e6:.0f} MHz/V")
-    add(f"  mirror {design.mirror * MIRROR_LOAD_UNITS:.0f}/{MIRROR_LOAD_UNITS} keeps "
-        f"{design.i_quiescent * 1e6:.1f} - {design.slope * V_D_MAX * 1e6:.1f} uA >= {I_T_MIN * 1e6:.0f} uA "
-        f"at v_d -0.25 V, quiescent {design.i_quiescent * 1e6:.1f} uA per stage, "
-        f"{stage * 1e6:.0f} uA per stage at code 16")
+    nominal = NOMINAL_CODE
+    i_half = 0.5 * (coarse_current(nominal) + design.quiescent(nominal))
+    mim = mim_capacitance(design.mim_side)
+    add(f"Pair and node capacitance at tt, code {nominal}")
+    add(f"  pair at L = {PAIR_LENGTH_UM} um, gm/ID {PAIR_GM_ID:.0f} at {i_half * 1e6:.1f} uA a side: "
+        f"W = {design.pair_width:.2f} um")
+    add(f"  node C for {F_TARGET / 1e6:.0f} MHz: {design.c_target * 1e15:.1f} fF from the tables "
+        f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective with C_EFF_SCALE {C_EFF_SCALE})")
+    add(f"  devices and wire {design.c_other * 1e15:.1f} fF, so the MIM takes "
+        f"{(design.c_target - design.c_other) * 1e15:.1f} fF: w = l = {design.mim_side:.2f} um, "
+        f"{mim * 1e15:.2f} fF at cap_typ")
+    add("")
+
+    add("Fine tuning at tt")
+    add(f"  df/dI_t at code 0 {design.df_di_table / 1e12:.2f} MHz/uA from the tables with C_EFF_SCALE "
+        f"{C_EFF_SCALE}, times DF_DI_DERATING {DF_DI_DERATING} = {design.df_di / 1e12:.2f} MHz/uA")
+    add(f"  slope for {K_TARGET / 1e6:.0f} MHz/V at code 0: {design.slope * 1e6:.1f} uA/V per stage")
+    add(f"  stage budget {STAGE_CURRENT[1] * 1e6:.0f} uA at code {nominal} with one unit a side allows a "
+        f"{design.mirror * MIRROR_LOAD_UNITS:.0f}/{MIRROR_LOAD_UNITS} mirror, and the tails fill it: "
+        f"{design.tail_nominal * 1e6:.3f} uA a side")
+    add(f"  fixed part {design.fine_fixed * 1e6:.2f} uA a side ({design.fine_fixed / I_UNIT:.1f} unit), the fewest "
+        f"half units for {I_T_FLOOR * 1e6:.0f} uA at code 0 and v_d -0.25 V")
+    add(f"  coded part {design.fine_coded:.3f} of the dac tail diode's current "
+        f"(w = {design.fine_coded * DAC_DIODE_UM:.2f} um at l = {BIAS_LENGTH_UM:.0f} um)")
     add(f"  R + 2/gm = X_m x mirror / slope = {design.r_eff / 1e3:.1f} kOhm, "
-        f"2/gm = {(design.r_eff - design.r_deg) / 1e3:.1f} kOhm, R = {design.r_deg / 1e3:.1f} kOhm "
+        f"2/gm = {(design.r_eff - design.r_deg) / 1e3:.1f} kOhm at code 0, R = {design.r_deg / 1e3:.1f} kOhm "
         f"(rppd w={RPPD_WIDTH_UM}u l={design.rppd_length:.1f}u b={RPPD_BENDS})")
     add("")
 
@@ -784,39 +1036,54 @@ def report(design, tables, results, candidates):
         add(f"  note: {note}")
     add("  The tables are taken at VSB = 0, so the pair's body effect is not in its gm or capacitances.")
     add("  Mirrors are taken as exact and R follows the rppd sheet resistance only, without its temperature drift.")
-    add("  The derating is one number for every corner and code, although at ss_cold with a high coarse")
-    add("  current the transistor ring's df/dI_t turns negative.")
+    add("  The calibration constants are one number for every corner and code, fitted at tt.")
     add("")
 
-    add("Corners (code 16 unless named, v_d = 0 unless named)")
-    header = f"{'':<44}" + "".join(f"{name:>12}" for name in results)
-    add(header)
+    add(f"Corners (code {nominal} unless named, v_d = 0 unless named)")
+    add(f"{'':<46}" + "".join(f"{name:>12}" for name in results))
 
     def row(label, values):
-        add(f"{label:<44}" + "".join(f"{value:>12}" for value in values))
+        add(f"{label:<46}" + "".join(f"{value:>12}" for value in values))
 
     rs = list(results.values())
     row("I_D0, diode at 450 mV (uA)", [f"{r.i_d0 * 1e6:.2f}" for r in rs])
     row("swing over v_d (V)", [f"{r.swing_min:.3f}-{r.swing_max:.3f}" for r in rs])
+    row("MIM (fF)", [f"{r.mim * 1e15:.2f}" for r in rs])
     row("node C from the tables (fF)", [f"{r.c_node * 1e15:.1f}" for r in rs])
     row("node C, effective (fF)", [f"{r.c_effective * 1e15:.1f}" for r in rs])
-    row("fine current at v_d 0 (uA)", [f"{r.fine_quiescent * 1e6:.1f}" for r in rs])
-    row("fine current at v_d -0.25 V (uA)", [f"{r.fine_low * 1e6:.1f}" for r in rs])
+    for code in (0, nominal, 31):
+        for v in PROBE_V_D:
+            row(f"fine current, code {code}, v_d {v:+.2f} (uA)", [f"{r.fine[(code, v)] * 1e6:.1f}" for r in rs])
     row("R + 2/gm (kOhm)", [f"{r.r_eff / 1e3:.1f}" for r in rs])
-    for code in (0, NOMINAL_CODE, 31):
+    for code in sorted({0, nominal, *REPORT_CODES}):
         row(f"f at code {code} (MHz)", [f"{r.codes[code] / 1e6:.1f}" for r in rs])
-    for code in (0, NOMINAL_CODE, 31):
+    for code in REPORT_CODES:
         row(f"vbp at code {code} (V)", [f"{r.vbp[code]:.3f}" for r in rs])
     row("trimmed code", [f"{r.trimmed}" for r in rs])
     for index in range(len(V_D_POINTS) - 1):
         low, high = V_D_POINTS[index], V_D_POINTS[index + 1]
-        row(f"K, {low:+.3f} to {high:+.3f} V (MHz/V)", [f"{r.k_segments[index] / 1e6:.0f}" for r in rs])
-    for code in (0, NOMINAL_CODE, 31):
-        for v in (-V_D_MAX, 0.0, V_D_MAX):
+        row(f"K at trimmed code, {low:+.3f} to {high:+.3f} V (MHz/V)",
+            [f"{r.k_segments[index] / 1e6:.0f}" for r in rs])
+    for code in REPORT_CODES:
+        for v in PROBE_V_D:
             row(f"stage gain, code {code}, v_d {v:+.2f}", [f"{r.gains[(code, v)]:.2f}" for r in rs])
-    for code, v in ((0, 0.0), (31, -V_D_MAX)):
+    for code, v in ((0, V_D_MAX), (31, -V_D_MAX)):
         row(f"balance below vdd, code {code}, v_d {v:+.2f} (mV)", [f"{r.drops[(code, v)] * 1e3:.0f}" for r in rs])
     row("ring power at trimmed code (uW)", [f"{r.ring_power * 1e6:.0f}" for r in rs])
+    add("")
+
+    rows = probe_rows(tables)
+    scale, derating = refit(tables)
+    add("Model against the transistor probe (cells as drawn with a 13 fF MIM, 100 ns kicked-ring transients)")
+    add(f"  refit at tt: C_EFF_SCALE {scale:.3f}, DF_DI_DERATING {derating:.3f}")
+    add(f"{'corner':<8} {'code':>4} {'v_d':>6} {'f probe':>8} {'f model':>8} {'error':>7} "
+        f"{'swing probe':>11} {'swing model':>11} {'vbp probe':>9} {'vbp model':>9}")
+    for corner, code, v_d, f_probe, f_model, s_probe, s_model, vbp_probe, vbp_model in rows:
+        add(f"{corner:<8} {code:4d} {v_d:+6.2f} {f_probe / 1e6:8.1f} {f_model / 1e6:8.1f} "
+            f"{f_model / f_probe - 1:+7.1%} {s_probe * 1e3:11.0f} {s_model * 1e3:11.0f} "
+            f"{vbp_probe:9.3f} {vbp_model:9.3f}")
+    for note in probe_notes(rows, results):
+        add(f"  note: {note}")
     add("")
 
     add("Checks")

@@ -6,8 +6,8 @@ balanced. A 1 nF capacitor on each of the eight ring nodes shorts them at
 the analysis frequencies, so the loop is open and each node's voltage is
 its own devices' short-circuit noise current over j w C. The differential
 output of one stage rejects the tail's common-mode noise. The charge
-swing C_node V_swing equals I_stage / (2 N f), from the stage's tail
-current at that point and the frequency of a short transient. Flicker noise
+swing C_node V_swing equals I_stage / (2 N f), from the stage current at
+that point (see metered_vco) and the frequency of a short transient. Flicker noise
 and the cyclostationary bias of the switching pair are left out, so the
 figure is an estimate, printed as one.
 """
@@ -21,7 +21,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from averingtune import measure  # noqa: E402
-from averingtune.ngspice import PROJECT, Runner, SimulationError, corner, nominal_code, vco_deck  # noqa: E402
+from averingtune import ngspice  # noqa: E402
+from averingtune.ngspice import PROJECT, Runner, SimulationError, corner, nominal_code, read_printed, vco_deck  # noqa: E402
 
 STAGES = 4
 OFFSET = 500e3
@@ -32,8 +33,8 @@ BOLTZMANN = 1.380649e-23
 SHORT = 1e-9
 RING_NODES = ("xcore.a1p", "xcore.a1n", "xcore.a2p", "xcore.a2n",
               "xcore.a3p", "xcore.a3n", "ringp", "ringn")
-PROBE_STAGE = "xcore.x2"
 WHITE_BAND = (100e6, 1e9)
+CORE = PROJECT / "cells" / "vco_core.spice"
 
 # kit poly resistor as a check that .noise sees its thermal noise
 CHECK_CURRENT = 1e-6
@@ -50,10 +51,44 @@ ren ens en 1k
 """
 
 
-def stage_current(device):
-    # this path exists in the schematic netlist only; an extracted vco_core
-    # renames its devices, and the run then stops on a missing vector
-    return f"@n.xdut.{PROBE_STAGE}.{device}.nsg13_lv_nmos[ids]"
+def metered_vco(core_path=CORE):
+    """The vco subcircuit with the stage current metered by sources of its own.
+
+    The stage current is the core's supply current, less the supply current
+    of a copy of the core's replica and ota instances on the same bias nets,
+    over the number of stages. The copy comes from the schematic and sets its
+    own vbp, so no device or inner net of vco_core is read. The leakage of
+    the off hold and preset devices stays in the figure.
+    """
+    core = ngspice.subcircuit(Path(core_path).read_text(), "vco_core")
+    stages = len(ngspice.instances_of(core, "delay_cell"))
+    if stages != STAGES:
+        raise SimulationError(f"vco_core holds {stages} delay cells, the estimate is set up for {STAGES}")
+    vco = ngspice.vco_subcircuit()
+    found = ngspice.instances_of(vco, "vco_core")
+    if len(found) != 1:
+        raise SimulationError(f"the vco subcircuit holds {len(found)} vco_core instances, one expected")
+    name, nodes, _, _ = ngspice.instance(found[0])
+    outside = dict(zip(ngspice.ports(core), nodes))
+    supply = ngspice.ports(core).index("vdd")
+    vco = ngspice.rename_node(vco, name, supply, "vdd_core")
+
+    copies = []
+    for cell in ("replica_cell", "ota"):
+        for line in ngspice.instances_of(core, cell):
+            copy, copy_nodes, _, params = ngspice.instance(line)
+            mapped = ["vdd_copy" if node == "vdd" else outside.get(node, f"copy_{node}")
+                      for node in copy_nodes]
+            copies.append(" ".join([f"{copy}_copy", *mapped, cell, *params]))
+    if len(copies) != 2:
+        raise SimulationError(f"expected one replica and one ota in vco_core, found {len(copies)} instances")
+
+    meters = ("\n* supply meters\n"
+              f"vcore {outside['vdd']} vdd_core 0\n"
+              f"vcopy {outside['vdd']} vdd_copy 0\n"
+              "* replica and ota copy\n" + "\n".join(copies) + "\n")
+    body, ends = vco.rstrip().rsplit("\n", 1)
+    return f"{body}\n{meters}{ends}\n"
 
 
 def noise_deck(setup):
@@ -61,7 +96,10 @@ def noise_deck(setup):
                        for index, node in enumerate(RING_NODES))
     low, high = WHITE_BAND
     check_low, check_high = CHECK_BAND
-    return (vco_deck("pnoise stage noise at the balanced point", setup["header"], setup["netlist"])
+    # the schematic leaves come first, so the copy has them once the core is extracted
+    leaves = "".join(f".include {path}\n" for path in ngspice.included_files(CORE))
+    return (f"pnoise stage noise at the balanced point\n"
+            f".include {setup['header']}\n{leaves}.include {setup['netlist']}\n\n{metered_vco()}\n"
             + DRIVE
             + "\n* ring nodes shorted for ac\n" + shorts + "\n"
             + "\n* noise input, not connected to the vco\n"
@@ -71,7 +109,7 @@ def noise_deck(setup):
             + "xrcheck rcheck 0 0 rppd w=0.5u l=31u b=9\n"
             + "\n.option method=gear reltol=1e-4\n"
             + ".control\nop\n"
-            + f"let istage = {stage_current('xtc')} + {stage_current('xtf')}\n"
+            + f"let istage = (i(v.xdut.vcore) - i(v.xdut.vcopy)) / {STAGES}\n"
             + f"let rcheck = v(rcheck) / {CHECK_CURRENT:g}\n"
             + "print istage rcheck > op.txt\n"
             + f"noise v(xdut.xcore.a2p,xdut.xcore.a2n) vnoise dec 10 {low:g} {high:g}\n"
@@ -91,15 +129,6 @@ def transient_deck(setup):
             + ".control\nsave v(out) v(xdut.xcore.a2p)\nrun\n"
             + "wrdata ring.txt v(out) v(xdut.xcore.a2p)\n"
             + ".endc\n.end\n")
-
-
-def read_printed(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, equals, value = line.partition("=")
-        if equals:
-            values[name.strip()] = float(value)
-    return values
 
 
 def main():

@@ -49,7 +49,7 @@ xsw4 vbn cut4 dsrc4 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; wider, 16 units pass thr
 xdn vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; 2 nb
 xpdn vbn enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; long, low leakage while en = 1
 
-* fixed bias for the fine tails and the ota
+* fixed bias for the ota
 xsrcc dsrcc iref vdd vdd sg13_lv_pmos w=7.2u l=2.5u ng=24 ; 24 units, 5 ua
 xswc vbc enb dsrcc vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; drain switch as xswfix
 xdc vbc vbc vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 1 nb

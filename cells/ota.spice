@@ -12,9 +12,8 @@ xm4 out mir vdd vdd sg13_lv_pmos w=2u l=1u ; as xm3
 xm5 src vbc vss vss sg13_lv_nmos w=2u l=1u ; one bias unit, 5 uA
 
 * compensation
-xcc out vdd cap_cmim w=30u l=30u ; 1.35 pF, bottom plate on vdd, sets the dominant pole at vbp and holds the load vsg when vdd moves
-
-* wire loads
-xws src vss cparasitic c=1f
-xwm mir vss cparasitic c=1f
+xcc cz vdd cap_cmim w=30u l=30u ; 1.35 pF, bottom plate on vdd, sets the dominant pole at vbp and holds the load vsg when vdd moves
+* the weak replica diode puts a pole near 30 MHz on the replica node at ss_cold, so a
+* series resistor adds a zero there, 1.35 pF alone left 30 deg at code 31
+xrz out cz vss rppd w=0.5u l=7u b=0 ; about 3.7 kohm, zero near 32 MHz
 .ends ota

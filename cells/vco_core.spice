@@ -16,16 +16,4 @@ xamp vdd vss rep vsw vbc vbp ota
 * disabled state
 xpre vbp en vbr vdd sg13_lv_pmos w=1u l=0.5u ; presets vbp to the reference diode level while en is low
 xhold a1p vbh vss vss sg13_lv_nmos w=2u l=1u ; one bias unit, 5 uA pulls a1p toward the swing low level
-
-* wire loads
-xw1p a1p vss cparasitic c=2f
-xw1n a1n vss cparasitic c=2f
-xw2p a2p vss cparasitic c=2f
-xw2n a2n vss cparasitic c=2f
-xw3p a3p vss cparasitic c=2f
-xw3n a3n vss cparasitic c=2f
-xw4p outp vss cparasitic c=2f
-xw4n outn vss cparasitic c=2f
-xwbp vbp vss cparasitic c=10f
-xwrp rep vss cparasitic c=1f
 .ends vco_core

@@ -130,3 +130,118 @@ The first runs contradict three statements of the plan, which is kept outside th
   2 MHz/uA at tt, against 3.8 to 4.4 MHz/uA from f = I / (2 N C V_sw), because the ring does not reach
   its full low level within half a period. The sizing code carries this as a named derating.
 - The lowest stage gain is at ff_hot, low codes and positive control (m2 above).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read and rerun, and its cases are kept here beside the plan's. The covering runs are
+``signoff run signoff/vco.toml`` and ``signoff run signoff/vco_core.toml`` in ``.ci/run``, whose figures
+the README's table quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - At ff_hot the ring does not run at low codes. Probe transients from a kicked ring gave no
+       oscillation at code 0 at any control, code 8 only at -0.25 V, and a 348 mV small-swing mode at
+       579 MHz at code 14 and +0.25 V. The diode half carried about 88 % of I_C at 450 mV, and the fine
+       current, about as large as I_C, flowed into it.
+     - Serious
+     - Reviewed change of the stage (below): diode half W/L 10 beside a biased half of W/L 30, pair
+       4 um by 0.15 um, a 14 fF MIM on every ring node, fine tails of 1.5 uA plus half the coded diode
+       current.
+     - switching bench (switch_swing, switch_step) at every corner, trim, startup
+   * - V2
+     - The loop bench retyped the core's topology with the loop opened at vbp and without the wire loads,
+       so a change to the core could diverge from it.
+     - Serious
+     - The bench now builds the opened loop from the core's own subcircuit text, renaming only the OTA
+       output at its one instance, and a test checks that every instance of the core is in it.
+     - loop bench, its pytest case
+   * - V3
+     - The phase-noise bench read the stage current through a schematic device path that the extracted
+       netlist does not have.
+     - Serious once drawn
+     - The stage current comes from quantities that survive extraction (see the bench).
+     - pnoise bench on the extracted core
+   * - V4
+     - Supply pushing is 14.7 MHz per 100 mV at tt and 19.3 at ss_cold, against a stretch limit of 3.
+     - Minor (stretch)
+     - Not fixed in this step. The sensitivity run that names the dominant term has not been made, and the
+       row stays printed.
+     - pushing bench
+   * - V5
+     - The pending list named a logic fault, but the VCO has no logic.
+     - Minor
+     - Removed. The code is on pins and the enable gating is part of the DAC's and buffer's circuits, so
+       there is no logic bench, reset test, logic flow or logic fault.
+     - README
+   * - V6
+     - The buffer drew 26.5 uA at tt against its 25 uA budget, and the node capacitance was about 36 fF
+       against 28 to 33 fF.
+     - Minor
+     - Rechecked after the change of V1 (see the README). The MIM now sets the node capacitance on
+       purpose, so the plan's node budget no longer applies as written.
+     - pnoise bench (c_node_ff), trim bench (power)
+
+Review of the ring change
+-------------------------
+
+Before the change of V1 was built, it went to a reviewer who had no part in it, with the specification,
+the plan, the first cut's sizing report and the probe transients of the candidates, and nothing else. The
+reviewer worked by reading and hand calculation and ran no simulator. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - The fine gain is outside 80 to 200 MHz/V at ff_hot (325 and 459 MHz/V over the two halves of the
+       span at code 0) and at ss_cold (the -0.25 to 0 V half at 9 to 71 MHz/V, falling with the code).
+       At ss_cold the upper half was 2.7 to 4.5 times the lower from code 16 up, more than the 2.5 that
+       the window allows, so no scaling of the slope could pass it. A MIM scales frequency and gain alike.
+     - Serious
+     - ss_cold: the coded part of the fine tails was raised from 0.3 to half the coded diode current and
+       the fixed part cut to 1.5 uA, which removed the flat lower half (see the design failures).
+       ff_hot: no fix found. Three recorded attempts are in the design failures, and the row stays
+       pending with its best figure.
+     - trim bench at ss_cold and ff_hot
+   * - C2
+     - The coarse range does not cover the corner spread at zero control. ff_hot code 0 runs above
+       ss_cold code 31, so ff_hot trims only because its fine span is wide, and a fix of C1 would close
+       the trim window.
+     - Serious
+     - Not fixed. ff_hot trims at the lowest codes inside its fine span. The MIM is retuned on the
+       extracted core so that both ends keep their spare.
+     - trim bench at ff_hot and ss_cold
+   * - C3
+     - The low end of the proposed 10 to 13 fF range leaves no spare code at ff_hot, and an ideal probe
+       capacitor hides the MIM's own corner spread.
+     - Minor
+     - The kit's cap_cmim is in the cells and the trim bench runs with its wcs and bcs corners.
+     - trim bench
+   * - C4
+     - The stage carries about 75 uA at the tt trim point against the plan's 60 to 70 uA, and the fine
+       current about 37 uA against 20 to 30 uA.
+     - Minor
+     - Kept. Power stays under its limit at tt (trim bench), and the fine current is what keeps the stage
+       gain up at ss_cold high codes.
+     - trim bench, power
+   * - C5
+     - Not shown by hand: the replica loop's phase margin may fall at ss_cold code 31, because the
+       replica diode is weaker.
+     - Serious once run
+     - Confirmed by the loop bench (29.7 deg). A kit rppd of about 3.7 kOhm in series with the
+       compensation MIM adds a zero near 32 MHz.
+     - loop bench at every corner

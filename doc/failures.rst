@@ -28,12 +28,51 @@ the fine current, was tried so that the swing would stay at the replica's 450 mV
 both sides' sources conduct, so they supplied twice the fine current that the tail sinks, pulled both
 outputs near vdd and left no gain. The idea was dropped.
 
-**ff_hot low codes do not oscillate (open).** At ff_hot the diode half carries about 88 % of I_C at
-code 0 at 450 mV, so the load is nearly a pure diode, the stage gain at balance falls toward 1, and
-the ring stops at codes 0 to 4 and runs with a 0.2 to 0.4 V swing at higher frequency up to about
-code 13. Two attempts were recorded. A narrower diode half (W/L 14) kept ff_hot running at zero control
-but lowered the ss_cold fine gain to 67 MHz/V. A wider pair (W/L 12 to 20) raised the gain but did not
-restore full switching at code 0 with +0.25 V of control. The case is listed as pending.
+**ff_hot low codes did not oscillate.** At ff_hot the diode half (W/L 20) carried about 88 % of I_C at
+code 0 at 450 mV, so the load was nearly a pure diode, the stage gain at balance fell toward 1, and
+the ring stopped at codes 0 to 4 and ran with a 0.2 to 0.4 V swing at higher frequency up to about
+code 13. A narrower diode half (W/L 14) alone kept ff_hot running at zero control but lowered the
+ss_cold fine gain to 67 MHz/V, and a wider pair alone (W/L 12 to 20) did not restore full switching at
+code 0 with +0.25 V of control. The fix is the reviewed change of the ring stage: a diode half of
+W/L 10 beside a biased half of W/L 30, a 4 um by 0.15 um pair, a MIM on every ring node to centre the
+band, and fine tails that grow with the code. Probe transients at codes 0, 8, 16, 24 and 31 and
+v_d of -0.25, 0 and +0.25 V then switched fully at every corner (least ring swing 448 mV, at ff_hot
+code 0 and +0.25 V).
+
+**Widening the DAC to I_u (24 + code) stopped the ring at ss_cold code 0.** With fine tails taken
+from the coded bias alone, the fine current at code 0 and -0.25 V fell to about 2.5 uA per stage,
+the balance sat close to vdd, and ss_cold code 0 ran in a 300 mV small-swing mode. The DAC stays at
+I_u (32 + code) and the fine tails keep a fixed part.
+
+**The fine gain at ss_cold turned negative at low control.** With a fixed 2.5 uA and 0.3 of the coded
+diode current in each fine tail, the trim bench at ss_cold found code 26 with -23.8 MHz/V between
+-0.25 and -0.125 V. At high codes the fine current at -0.25 V was only about 0.55 of I_C, the balance
+moved close to vdd where the biased half is in triode, and the swing grew faster than the current.
+Half the coded diode current with 1.5 uA fixed raised that share to about 0.8 and gave 82 to
+105 MHz/V in probe transients at ss_cold codes 20 to 31. A wider pair (6 um) made it worse.
+
+**The replica loop lost its phase margin at ss_cold.** The weaker replica diode (1 um) raised the
+replica node's resistance, so its pole fell near 30 MHz at ss_cold and the loop bench gave 29.7 to
+43.1 deg there with 1.35 pF alone. Doubling the capacitor gave only 39.9 to 52.6 deg. A kit rppd of
+about 3.7 kOhm in series with the capacitor adds a zero near 32 MHz and gave 64.8 to 75.0 deg at
+ss_cold in the loop bench.
+
+**The fine gain at ff_hot stays above 200 MHz/V (open).** ff_hot trims at the lowest codes, where
+the ring's swing stays pinned near 460 mV while the fine current rises, so the frequency follows the
+current almost in proportion, while at ss_cold the same current widens the swing. The recorded
+attempts, all probe transients with the benches' harness or the trim bench:
+
+1. diode W/L 10, biased W/L 40, pair 4 um by 0.15 um (the first bounding probe): 325 to 459 MHz/V at
+   ff_hot code 0 after centring;
+2. diode W/L 10 beside W/L 30, with the pair at 4 um by 0.15 um, 8 um by 0.3 um, fine tails on the
+   coded bias, and ring-node capacitance of 6 to 13 fF: 255 to 440 MHz/V at the ff_hot trim codes;
+3. a stronger biased half at L 0.8 um against channel-length modulation, a weaker diode (W/L 7.5),
+   and the diode at L 0.6 um: 262 to 393 MHz/V at ff_hot code 0, with the ss_cold lowest segment
+   falling to 67 MHz/V.
+
+The ratio of the two halves of the fine span at ff_hot is about 1.4 to 1.6, so a fine slope about
+2.5 times lower at ff_hot than at ss_cold would meet both corners, which a resistor-set slope can't
+give. The row stays in the pending list with its best figure.
 
 Sizing code
 -----------

@@ -496,3 +496,86 @@ def test_phase_noise_isf_bad_input():
         measure.phase_noise_isf(1e-23, math.nan, 15e-15, 500e3, 4)
     with pytest.raises(ValueError, match="stages"):
         measure.phase_noise_isf(1e-23, 0.5, 15e-15, 500e3, 1)
+
+
+# windows and code sweeps
+
+def test_window_and_peak_to_peak():
+    t = jittered_time(20e-9, 5e-12)
+    v = np.where(t < 10e-9, 0.3, 0.8) * np.sin(2 * np.pi * 433e6 * t)
+    assert measure.peak_to_peak(t, v, 1e-9, 9e-9) == pytest.approx(0.6, rel=1e-3)
+    assert measure.peak_to_peak(t, v, 11e-9, 19e-9) == pytest.approx(1.6, rel=1e-3)
+    inside, _ = measure.window(t, v, 2e-9, 3e-9)
+    assert inside.min() >= 2e-9 and inside.max() <= 3e-9
+
+
+def test_window_bad_input():
+    t = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError, match="after start"):
+        measure.window(t, t, 0.5e-9, 0.5e-9)
+    with pytest.raises(ValueError, match="fewer than 2"):
+        measure.window(t, t, 0.51e-9, 0.59e-9)
+    with pytest.raises(ValueError, match="finite"):
+        measure.peak_to_peak(t, t, math.nan, 1e-9)
+
+
+def two_code_sweep():
+    # code 0 at 300 MHz with a 400 mV ring swing for 40 ns, code 1 at 320 MHz
+    # with 500 mV, the ring node a sine about 0.9 V
+    t = jittered_time(80e-9, 2e-12)
+    first = t < 40e-9
+    clock = np.where(first, square_wave(t, 1 / 300e6, 0.5), square_wave(t, 1 / 320e6, 0.5))
+    swing = np.where(first, 0.4, 0.5)
+    frequency = np.where(first, 300e6, 320e6)
+    ring = 0.9 + swing / 2 * np.sin(2 * np.pi * frequency * t)
+    return t, clock, ring
+
+
+def test_steady_oscillation_in_each_window():
+    t, clock, ring = two_code_sweep()
+    for (start, stop), (expected_f, expected_swing) in [
+            ((10e-9, 40e-9), (300e6, 0.4)), ((50e-9, 80e-9), (320e6, 0.5))]:
+        frequency, swing = measure.steady_oscillation(t, clock, ring, 0.6, start, stop, 6)
+        assert frequency == pytest.approx(expected_f, rel=1e-4)
+        assert swing == pytest.approx(expected_swing, rel=1e-2)
+
+
+def test_steady_oscillation_fails_without_one():
+    t, clock, ring = two_code_sweep()
+    stopped = np.where(t > 45e-9, 1.2, clock)
+    with pytest.raises(ValueError, match="crossing"):
+        measure.steady_oscillation(t, stopped, ring, 0.6, 50e-9, 80e-9, 6)
+    with pytest.raises(ValueError, match="rising crossings"):
+        measure.steady_oscillation(t, clock, ring, 0.6, 60e-9, 70e-9, 6)
+    with pytest.raises(ValueError, match="length"):
+        measure.steady_oscillation(t, clock, ring[:-1], 0.6, 50e-9, 80e-9, 6)
+
+
+def test_least_step_both_orders():
+    assert measure.least_step([1.0, 3.0, 4.0, 8.0]) == pytest.approx(1.0)
+    assert measure.least_step([1.0, 2.0, 5.0, 8.0]) == pytest.approx(1.0)
+    assert measure.least_step([1.0, 4.0, 7.0, 8.0]) == pytest.approx(1.0)
+    assert measure.least_step([1.0, 4.0, 3.5, 8.0]) == pytest.approx(-0.5)
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.least_step([1.0])
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.least_step([1.0, math.nan, 3.0])
+
+
+def test_sweep_extremes_picks_the_worst_both_orders():
+    frequencies = [300e6, 309e6, 313e6, 322e6]
+    assert measure.sweep_extremes(frequencies, [0.40, 0.45, 0.47, 0.50]) == pytest.approx((0.40, 4e6))
+    assert measure.sweep_extremes(frequencies[::-1], [0.50, 0.47, 0.45, 0.40]) == pytest.approx((0.40, -9e6))
+    assert measure.sweep_extremes([300e6, 304e6, 313e6], [0.5, 0.45, 0.38]) == pytest.approx((0.38, 4e6))
+
+
+def test_sweep_extremes_fails_a_code_without_oscillation():
+    least_swing, least_step = measure.sweep_extremes([300e6, None, 320e6], [0.45, None, 0.46])
+    assert least_swing == 0.0
+    assert least_step == measure.FAILED_STEP < 0
+    with pytest.raises(ValueError, match="without"):
+        measure.sweep_extremes([300e6, None], [0.45, 0.46])
+    with pytest.raises(ValueError, match="length"):
+        measure.sweep_extremes([300e6, 310e6], [0.45])
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.sweep_extremes([300e6], [0.45])

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -80,15 +82,31 @@ def test_load_bounds_widened_biased_half(tmp_path, share):
     assert "widened" in bounds["reason"]
 
 
-def test_load_bounds_at_drawn_share(tmp_path):
-    # ff as above, W/L <= 0.9 * 26.667 / 1.445 = 16.609; ss equal halves need 9.896,
-    # centre sqrt(9.896 * 16.609) = 12.820
-    assert sizing.DIODE_SHARE_MAX == 0.9
+def test_load_bounds_at_design_share(tmp_path):
+    # the bound moved from 0.9 to 0.45 with the W/L 10 diode.
+    # ff as above, W/L <= 0.45 * 26.667 / 1.445 = 8.305; ss equal halves need 9.896 > 8.305,
+    # so diode 8.305 and biased (52.5 - 0.5 * 8.305) / 4.805 = 10.062
+    assert sizing.DIODE_SHARE_MAX == 0.45
     ff, ss = table(tmp_path, "ff", 0.28, 100e-6), table(tmp_path, "ss", 0.35, 100e-6)
     bounds = sizing.load_bounds(ff, ss, 1.0, i_floor=0.0)
-    assert bounds["ratio_max"] == pytest.approx(16.609, rel=2e-3)
-    assert bounds["diode"] == bounds["biased"] == pytest.approx(12.820, rel=2e-3)
-    assert sizing.check_load(ff, ss, (1.0, 16.609, 16.609), i_floor=0.0)[0] == pytest.approx(0.9, rel=2e-3)
+    assert bounds["ratio_max"] == pytest.approx(8.305, rel=2e-3)
+    assert bounds["diode"] == pytest.approx(8.305, rel=2e-3)
+    assert bounds["biased"] == pytest.approx(10.062, rel=2e-3)
+    assert sizing.check_load(ff, ss, (1.0, 8.305, 10.062), i_floor=0.0)[0] == pytest.approx(0.45, rel=2e-3)
+
+
+def test_share_bound_at_its_edge(tmp_path):
+    ff, ss = table(tmp_path, "ff", 0.28, 100e-6), table(tmp_path, "ss", 0.35, 100e-6)
+    # W/L 8.2 gives 8.2 * 1.445 / 26.667 = 0.4443, W/L 8.4 gives 0.4552
+    inside = sizing.check_load(ff, ss, (1.0, 8.2, 10.062), i_floor=0.0)
+    outside = sizing.check_load(ff, ss, (1.0, 8.4, 10.062), i_floor=0.0)
+    assert inside[0] == pytest.approx(0.4443, rel=2e-3)
+    assert outside[0] == pytest.approx(0.4552, rel=2e-3)
+    assert sizing.load_rows(*inside)[0][2] is True
+    assert sizing.load_rows(*outside)[0][2] is False
+    # vbp bound at 0.42 V on either side
+    assert sizing.load_rows(0.3, 0.421)[1][2] is True
+    assert sizing.load_rows(0.3, 0.419)[1][2] is False
 
 
 def test_check_load_at_both_bound_points(tmp_path):
@@ -130,6 +148,18 @@ def test_missing_table_fails(tmp_path, capsys):
     assert "gm/ID table missing" in capsys.readouterr().err
 
 
+def test_one_missing_corner_fails(tmp_path, capsys):
+    for corner in ("tt", "ss_cold"):
+        for device in gmid.DEVICES:
+            path = gmid.table_path(corner, device, tmp_path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write_square_law(path, 0.3, 100e-6)
+    assert sizing.main(["--build", str(tmp_path), "--check"]) == 1
+    err = capsys.readouterr().err
+    assert "gm/ID table missing" in err and "ff_hot" in err
+    assert not (tmp_path / "sizing.txt").exists()
+
+
 def test_garbled_table_fails(tmp_path, capsys):
     for corner in gmid.CORNERS:
         for device in gmid.DEVICES:
@@ -153,19 +183,38 @@ def test_load_bounds_with_fine_floor(tmp_path, share):
 
 
 def test_effective_capacitance_and_derating():
-    # 0.68 * 53.3 fF = 36.24 fF; 75 uA / (8 * 36.24 fF * 0.593 V) = 436.2 MHz
-    c = sizing.effective_capacitance(53.3e-15)
-    assert c == pytest.approx(36.244e-15, rel=1e-4)
-    assert sizing.frequency(75e-6, c, 0.593) == pytest.approx(436.2e6, rel=1e-3)
-    # 430 MHz + 0.59 * (480 - 430) MHz = 459.5 MHz
-    assert sizing.derated(430e6, 480e6) == pytest.approx(459.5e6, rel=1e-9)
+    # constants refitted on the probe. 0.574 * 55.3 fF = 31.742 fF; 75 uA / (8 * 31.742 fF * 0.65 V) = 454.4 MHz
+    c = sizing.effective_capacitance(55.3e-15)
+    assert c == pytest.approx(31.742e-15, rel=1e-4)
+    assert sizing.frequency(75e-6, c, 0.65) == pytest.approx(454.4e6, rel=1e-3)
+    # 430 MHz + 0.635 * (480 - 430) MHz = 461.75 MHz, and 398.25 MHz below
+    assert sizing.derated(430e6, 480e6) == pytest.approx(461.75e6, rel=1e-9)
+    assert sizing.derated(430e6, 380e6) == pytest.approx(398.25e6, rel=1e-9)
 
 
-def test_derating_from_trim_bench():
-    # 59.4 MHz over 0.5 V at 60 uA/V per stage is 1.98 MHz/uA, against 3.36 MHz/uA from the model
-    df_di = (462.44e6 - 403.06e6) / (0.5 * 60e-6)
-    assert df_di == pytest.approx(1.979e12, rel=1e-3)
-    assert sizing.DF_DI_DERATING == pytest.approx(df_di / 3.36e12, abs=5e-3)
+def test_fits_by_hand():
+    # table 1 and 2 against probe 2 and 4: scale (1 + 4) / (2 + 8) = 0.5
+    assert sizing.scale_fit([1.0, 2.0], [2.0, 4.0]) == pytest.approx(0.5)
+    assert sizing.scale_fit([2.0, 4.0], [1.0, 2.0]) == pytest.approx(2.0)
+    # steps of +-1 against +-0.5 give 0.5, a reversed probe gives -0.5
+    assert sizing.derating_fit([1.0, -1.0], [0.5, -0.5]) == pytest.approx(0.5)
+    assert sizing.derating_fit([1.0, -1.0], [-0.5, 0.5]) == pytest.approx(-0.5)
+
+
+def test_calibration_from_probe():
+    # table model at the probe's sizes, tt v_d 0: 198.7, 253.7 and 301.6 MHz against 348.1, 442.3 and 523.7 MHz
+    # (198.7^2 + 253.7^2 + 301.6^2) / (198.7 * 348.1 + 253.7 * 442.3 + 301.6 * 523.7) = 0.5742
+    probe = [points[1][0] for _, points in sizing.PROBE["tt"].values()]
+    assert probe == [348.1, 442.3, 523.7]
+    scale = sizing.scale_fit([198.7, 253.7, 301.6], probe)
+    assert scale == pytest.approx(0.5742, abs=2e-4)
+    assert sizing.C_EFF_SCALE == pytest.approx(scale, abs=1e-3)
+    # steps from v_d 0 at codes 0, 16 and 31, model (scaled 0.574) against probe, in MHz
+    model = [-53.2, 50.4, -45.0, 44.1, -39.2, 39.4]
+    steps = [-33.7, 39.3, -25.0, 28.9, -19.4, 24.3]
+    derating = sizing.derating_fit(model, steps)
+    assert derating == pytest.approx(0.6349, abs=5e-4)
+    assert sizing.DF_DI_DERATING == pytest.approx(derating, abs=1e-3)
 
 
 def test_fine_chain_by_hand():
@@ -173,24 +222,113 @@ def test_fine_chain_by_hand():
     df_di = 0.6 * 3.5e12
     slope = sizing.fine_slope(df_di)
     assert slope == pytest.approx(60e-6, rel=1e-9)
-    # floor: (20 + 60 * 0.25) uA / (4 * 5 uA) = 1.75, so 7 units over 4
-    assert sizing.mirror_units(slope) == 7
     # R + 2/gm = 4 * 7/4 / 60 uA/V = 116.67 kOhm, and the same from degeneration()
     assert sizing.degeneration(df_di, mirror=1.75) == pytest.approx(116.67e3, rel=1e-4)
     # 4 * 1.75 * (5 uA - 0.25 V / 116.67 kOhm) = 20 uA at the low end
     assert sizing.fine_current(5e-6, -0.25, 116.67e3, mirror=1.75) == pytest.approx(20e-6, rel=1e-4)
 
 
-def test_fine_chain_within_stage_budget():
-    # 3.33 MHz/uA derated 0.59 = 1.965 MHz/uA, 126 / 1.965 = 64.13 uA/V,
-    # floor (20 + 16.03) uA / 20 uA = 1.80, so 8 units over 4
-    slope = sizing.fine_slope(0.59 * 3.33e12)
-    assert slope == pytest.approx(64.13e-6, rel=1e-3)
-    assert sizing.mirror_units(slope) == 8
-    # budget at code 16: (75 - 40) uA / 20 uA = 1.75, so 7 units over 4
+def test_fine_law_at_codes_0_and_31():
+    # the budget now sits at the nominal code 13 with tails split into a fixed and a coded part.
+    # tail a side: 2.5 uA + 0.3 * I_C / 4, so 4.5 uA at code 0 and 2.5 + 0.3 * 52.5 / 4 = 6.4375 uA at code 31
+    assert sizing.fine_tail(0, 2.5e-6, 0.3) == pytest.approx(4.5e-6, rel=1e-9)
+    assert sizing.fine_tail(31, 2.5e-6, 0.3) == pytest.approx(6.4375e-6, rel=1e-9)
+    # 7 * (4.5 uA +- 0.25 V / 116.67 kOhm) = 46.5 and 16.5 uA
+    low, high = (sizing.fine_current(sizing.fine_tail(0, 2.5e-6, 0.3), v, 116.67e3, mirror=1.75)
+                 for v in (-0.25, 0.25))
+    assert low == pytest.approx(16.5e-6, rel=1e-3)
+    assert high == pytest.approx(46.5e-6, rel=1e-3)
+    # 7 * (6.4375 uA +- 2.1428 uA) = 30.06 and 60.06 uA
+    low, high = (sizing.fine_current(sizing.fine_tail(31, 2.5e-6, 0.3), v, 116.67e3, mirror=1.75)
+                 for v in (-0.25, 0.25))
+    assert low == pytest.approx(30.06e-6, rel=1e-3)
+    assert high == pytest.approx(60.06e-6, rel=1e-3)
+
+
+def test_tails_within_stage_budget():
+    # budget at code 13: (75 - 37.5) uA / 20 uA = 1.875, so 7 units over 4; at code 20 it is 6.33, so 6
+    assert sizing.NOMINAL_CODE == 13
     assert sizing.mirror_budget() == 7
-    # the floor then allows (4 * 1.75 * 5 - 20) uA / 0.25 V = 60 uA/V
-    assert sizing.floor_slope(1.75) == pytest.approx(60e-6, rel=1e-9)
+    assert sizing.mirror_budget(20) == 6
+    # the tails fill it: 37.5 uA / 7 = 5.3571 uA a side
+    tail = sizing.nominal_tail(1.75)
+    assert tail == pytest.approx(5.3571e-6, rel=1e-4)
+    # code 0 keeps r = 32 / 45 of the coded part: ((15 + 15) / 7 - 5.3571 r) / (1 - r) = 1.648 uA,
+    # so one half unit; a 20 uA floor needs 4.12 uA, two half units
+    assert sizing.fixed_part(60e-6, 1.75, tail) == pytest.approx(2.5e-6, rel=1e-9)
+    assert sizing.fixed_part(60e-6, 1.75, tail, floor=20e-6) == pytest.approx(5e-6, rel=1e-9)
+    # a shallow slope needs no fixed part at all
+    assert sizing.fixed_part(30e-6, 1.75, tail) == 0
+    # coded share (5.3571 - 2.5) uA / (37.5 uA / 4) = 0.30476
+    assert sizing.coded_share(tail, 2.5e-6) == pytest.approx(0.30476, rel=1e-4)
+    # the stage then carries exactly the budget at code 13
+    stage = sizing.coarse_current(13) + 7 * sizing.fine_tail(13, 2.5e-6, sizing.coded_share(tail, 2.5e-6))
+    assert stage == pytest.approx(75e-6, rel=1e-9)
+
+
+def test_mim_term():
+    # 1.5 fF/um2 * 2.7^2 + 40 aF/um * 4 * 2.7 = 10.935 + 0.432 = 11.367 fF at cap_typ
+    assert sizing.mim_capacitance(2.7) == pytest.approx(11.367e-15, rel=1e-6)
+    # area term times 1.1 and 0.9 at the wcs and bcs corners, edge term unscaled
+    assert sizing.mim_capacitance(2.7, "cap_wcs") == pytest.approx(12.4605e-15, rel=1e-6)
+    assert sizing.mim_capacitance(2.7, "cap_bcs") == pytest.approx(10.2735e-15, rel=1e-6)
+    assert sizing.mim_side(11.367e-15) == pytest.approx(2.7, rel=1e-6)
+    assert sizing.mim_side(12.4605e-15, "cap_wcs") == pytest.approx(2.7, rel=1e-6)
+    assert sizing.wire_capacitance("cap_wcs") == pytest.approx(5.5e-15, rel=1e-9)
+    with pytest.raises(sizing.SizingError):
+        sizing.mim_side(-1e-15)
+
+
+def square_tables(tmp_path):
+    tables = {}
+    for corner in gmid.CORNERS:
+        tables[corner] = {"sg13_lv_nmos": table(tmp_path, f"{corner}_n", 0.3, 200e-6),
+                          "sg13_lv_pmos": table(tmp_path, f"{corner}_p", 0.3, 100e-6)}
+    return tables
+
+
+def test_mim_in_node_capacitance(tmp_path, monkeypatch):
+    # square-law tables have one length, so the pair is read at 1 um
+    monkeypatch.setattr(sizing, "PAIR_LENGTH_UM", 1.0)
+    tables = square_tables(tmp_path)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, pair_width=20.0, mim_side=2.7, mirror=1.75,
+                           fine_fixed=2.5e-6, fine_coded=0.3, fine_width=20.0)
+    steps = {}
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        model = sizing.Model(design, tables, corner)
+        with_mim = model.node_capacitance(30e-6, 13)
+        steps[corner] = with_mim - model.node_capacitance(30e-6, 13, mim=False)
+    assert steps["tt"] == pytest.approx(11.367e-15, rel=1e-6)
+    assert steps["ss_cold"] == pytest.approx(12.4605e-15, rel=1e-6)
+    assert steps["ff_hot"] == pytest.approx(10.2735e-15, rel=1e-6)
+
+
+def result(gains):
+    return SimpleNamespace(gains=gains)
+
+
+def test_stage_gain_check_under_and_over():
+    under = sizing.gain_rows({"tt": result({(0, 0.25): 1.69, (16, 0.0): 2.5})})
+    assert under[0][2] is False
+    assert under[0][1] == "1.69 at code 0 v_d +0.25 V"
+    over = sizing.gain_rows({"tt": result({(0, 0.25): 1.71, (16, 0.0): 2.5})})
+    assert over[0][2] is True
+    # the worst is found in either order
+    first = sizing.gain_rows({"ff_hot": result({(0, 0.25): 1.2, (31, -0.25): 3.0})})
+    last = sizing.gain_rows({"ff_hot": result({(31, -0.25): 3.0, (0, 0.25): 1.2})})
+    assert first[0][1] == last[0][1] == "1.20 at code 0 v_d +0.25 V"
+    # one row a corner
+    both = sizing.gain_rows({"tt": result({(0, 0.0): 2.0}), "ss_cold": result({(0, 0.0): 1.5})})
+    assert [ok for *_, ok in both] == [True, False]
+
+
+def test_crossing_code():
+    # tt probe at v_d 0: 16 * (433 - 348.1) / (442.3 - 348.1) = 14.42
+    assert sizing.crossing_code({0: 348.1e6, 16: 442.3e6, 31: 523.7e6}) == pytest.approx(14.42, abs=0.01)
+    # ss_cold probe: 16 + 15 * (433 - 361.3) / (437 - 361.3) = 30.21
+    assert sizing.crossing_code({0: 275.0e6, 16: 361.3e6, 31: 437.0e6}) == pytest.approx(30.21, abs=0.01)
+    # ff_hot probe runs above 433 MHz at code 0
+    assert sizing.crossing_code({0: 457.3e6, 16: 528.2e6, 31: 610.2e6}) is None
 
 
 def test_rppd_by_hand():
@@ -231,6 +369,38 @@ def test_check_parser_match_mismatch_missing(tmp_path):
     text, failed = sizing.check_text(compared)
     assert failed == 2
     assert "FAIL missing" in text
+
+
+DESIGN_CELLS = """.subckt delay_cell vdd vss inp inn outp outn vbn vbf vbp
+xdp outn outn vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1
+xcp outp vss cap_cmim w=2.7u l=2.7u
+xcn outn vss cap_cmim w=3u l=3u
+.ends delay_cell
+.subckt fine_tune vdd vss vctrlp vctrln vbc vbn vbf
+xtailp sp vbc vss vss sg13_lv_nmos w=1u l=1u ng=1
+xtailn sn vbc vss vss sg13_lv_nmos w=2u l=1u ng=1
+xcodep sp vbn vss vss sg13_lv_nmos w=1.2u l=1u ng=1
+.ends fine_tune
+"""
+
+
+def test_devices_describe_mim_and_tails():
+    design = sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.1, mim_side=2.71, mirror=1.75,
+                           fine_fixed=2.5e-6, fine_coded=0.3048, fine_width=20.8, r_deg=112e3)
+    rows = {(cell, instance, quantity): value for cell, instance, quantity, value, _ in sizing.devices(design)}
+    assert rows[("delay_cell", "xcp", "w")] == rows[("delay_cell", "xcn", "l")] == 2.71
+    assert rows[("fine_tune", "xtailp", "units")] == pytest.approx(0.5)
+    # 0.3048 of the 4 um dac tail diode is 1.22 um
+    assert rows[("fine_tune", "xcodep", "w")] == pytest.approx(1.22)
+    assert ("fine_tune", "xcoden", "l") in rows
+    cells = sizing.parse_cells(DESIGN_CELLS)
+    wanted = [row for row in sizing.devices(design)
+              if (row[1], row[2]) in {("xcp", "w"), ("xcn", "w"), ("xtailp", "units"), ("xtailn", "units"),
+                                      ("xcodep", "w"), ("xcoden", "w")}]
+    status = {(instance, quantity): ok for _, instance, quantity, _, _, ok in sizing.compare(wanted, cells)}
+    # 3 um MIM is 10.7 % off, a whole-unit fixed tail is not half a unit, xcoden is not drawn
+    assert status == {("xcp", "w"): True, ("xcn", "w"): False, ("xtailp", "units"): True,
+                      ("xtailn", "units"): False, ("xcodep", "w"): True, ("xcoden", "w"): False}
 
 
 def test_check_missing_cell_file_fails(tmp_path):
