@@ -31,8 +31,8 @@ build/layout/vco_core.gds: layout/vco_core.py
 	$(PYTHON) layout/vco_core.py
 
 # the committed picture is remade only on request, so a clean clone never rewrites it
-layout-picture: build/layout/vco_core.gds
-	klayout -zz -r layout/picture.py
+layout-picture: build/layout/vco_core.gds layout/picture.py
+	$(PYTHON) layout/picture.py
 
 test:
 	$(PYTHON) -m pytest -q tests

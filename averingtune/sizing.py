@@ -7,12 +7,13 @@ swing, the node capacitance from the frequency of equation 1, the stage gain of
 equation 13, and the fine pair from the tuning gain of equations 4 and 16 to 20.
 Unlike the paper's cell, the load's biased half is saturated at the swing's low
 end, so the fine current flows into the diode half and the swing is that diode's
-drop at I_D0 + I_t. The pair is sized for gm and a MIM on each ring node sets
-the node capacitance.
+drop at I_D0 + I_t. The pair is sized for gm, the fine tails take a share of the
+coded bias, and a MIM on each ring node sets the node capacitance.
 
-Two results of the transistor ring are outside what the tables can predict, the
-effective node capacitance and the slope of the frequency against the fine
-current. Each enters as a named calibration constant below.
+Three results of the transistor ring are outside what the tables can predict:
+the effective node capacitance, the slope of the frequency against the fine
+current and the MIM that centres the band. Each enters as a named calibration
+constant below.
 """
 
 import argparse
@@ -32,7 +33,8 @@ NMOS, PMOS = gmid.DEVICES
 F_TARGET = 433e6
 STAGES = 4
 CODES = range(32)
-# the benches' nominal code, the one that gives 433 MHz at tt with zero fine control
+# the benches' nominal code. It will be set again from the trim of the extracted core, and the
+# schematic trim at tt already lands on code 8 with the drawn MIM.
 NOMINAL_CODE = 13
 REPORT_CODES = (0, 16, 31)
 X_M = 4
@@ -54,15 +56,22 @@ DIODE_SHARE_MAX = 0.45
 GAIN_MIN = 1.7
 K_TARGET = 126e6
 K_LIMITS = (80e6, 200e6)
+# R is set for K_TARGET at ss_cold, the corner with the least fine gain in the model and in the trim runs,
+# at the code its trim run lands on (the model's own trimmed code there is 8 codes low). Set at tt code 0,
+# R would come out near 122 kOhm, and the model's fine gain falls with the code, so ss_cold would lose most.
+K_CORNER = "ss_cold"
 V_D_MAX = 0.25
 V_D_POINTS = np.linspace(-V_D_MAX, V_D_MAX, 5)
+V_D_SAMPLES = (-V_D_MAX, 0.0, V_D_MAX)
 # the first cut's ring at ss_cold barely oscillated below about 15 uA of fine current per stage
 I_T_FLOOR = 15e-6
 # a third more, kept as the load bound's margin at ss_cold code 31
 I_T_MIN = 20e-6
 STAGE_CURRENT = (65e-6, 75e-6)
-# 3 fF in the cell and 2 fF in the core on every ring node
-C_WIRE = 5e-15
+# the ring nodes carry no drawn wire load until the core is extracted. What is left is the top level's
+# 3 fF on the last stage's outputs, spread over the four stages. The buffer's input on the same nodes
+# is not modelled and ends up in C_EFF_SCALE.
+C_WIRE = 3e-15 / STAGES
 PAIR_LENGTH_UM = 0.15
 # moderate inversion at the tt balance of the nominal code: the worst table gain (ff_hot code 0) is 2.2
 # there and twice the width adds only 15 %, while every um of pair adds about 4 fF to the node
@@ -76,6 +85,8 @@ FINE_GM_ID = 25.0
 FINE_VDS = 0.5
 # fine pair loads, unit w=4u l=2u, so the mirror ratio steps in quarters
 MIRROR_LOAD_UNITS = 4
+# fine tails in tenths of a bias unit, 0.05 of the DAC's 2-unit tail diode (0.2 um at l = 1 um)
+FINE_SHARE_STEP = 0.05
 GRID_UM = 0.01
 FINGER_MAX_UM = 2.0
 FINGER_MIN_UM = 0.3
@@ -86,32 +97,42 @@ CMIM_EDGE = 40e-18
 # kit capacitor corners, the same factor on the MIM area term and on the wire loads
 CAP_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 
-# calibration from the transistor probe below at tt (codes 0, 16 and 31, MIM 13 fF). The table model
-# gives 198.7, 253.7 and 301.6 MHz at v_d 0 against 348.1, 442.3 and 523.7 MHz, a least-squares ratio of
-# 0.574, because the nodes never settle and the model swing (the diode drop at I_D0 + I_t) is 14 to 16 % wide
-C_EFF_SCALE = 0.574
-# same probe and codes at tt: the fine current's share of the table model, least squares over v_d -0.25
-# and +0.25 V. Code by code the fit is 0.70 at code 0, 0.60 at code 16 and 0.56 at code 31, because the
-# low level is not reached within a half period and the swing grows with I_t.
-DF_DI_DERATING = 0.635
+# ring-node MIM side in um, the band's centring knob. It is set from whole-VCO trim runs and not from the
+# table model, whose frequency is 10 to 25 % off at ss_cold and ff_hot. Present value from the trim bench at tt on
+# the schematic (signoff sim signoff/vco.toml trim --corner tt), which trimmed to code 8 at 433.5 MHz with
+# this MIM. It is to be set again from the same bench on the extracted core.
+MIM_SIDE_UM = 3.0
+
+# fitted to the tt trim run below (schematic, cells as drawn, 3 um MIM). The table model gives 230.6, 235.0,
+# 239.5 and 256.8 MHz at codes 7, 8, 9 and 13 against the search's 426.5, 433.8, 441.1 and 469.6 MHz, a
+# least-squares ratio of 0.543, because the nodes never settle within a half period
+C_EFF_SCALE = 0.543
+# same run: the fine current's share of the table model, least squares over the staircase's four steps from
+# v_d 0 at code 8 (model -57.3, -28.7, +28.2 and +55.7 MHz once scaled, run -32.5, -17.5, +18.6 and +38.0 MHz).
+# It holds at tt only: the same fit gives 0.52 at ss_cold code 20 and 1.31 at ff_hot code 0.
+DF_DI_DERATING = 0.626
 CALIBRATION_TOLERANCE = 0.02
 
-# transistor probe: 100 ns transients of a kicked ring in the benches' harness, the cells as drawn but
-# with a 13 fF MIM on each ring node. Per corner and code: vbp (V), then frequency at out (MHz) and
-# peak-to-peak of one ring node (mV) at v_d -0.25, 0 and +0.25 V.
-PROBE = {
-    "tt": {0: (0.697, ((314.4, 509), (348.1, 580), (387.4, 612))),
-           16: (0.659, ((417.3, 529), (442.3, 604), (471.2, 651))),
-           31: (0.630, ((504.3, 543), (523.7, 617), (548.0, 667)))},
-    "ss_cold": {0: (0.511, ((258.1, 485), (275.0, 607), (301.3, 661))),
-                16: (0.479, ((352.3, 500), (361.3, 615), (384.7, 674))),
-                31: (0.455, ((434.4, 507), (437.0, 620), (459.0, 679)))},
-    "ff_hot": {0: (0.912, ((379.7, 459), (457.3, 465), (567.5, 448))),
-               16: (0.864, ((485.6, 514), (528.2, 561), (577.6, 586))),
-               31: (0.830, ((577.3, 537), (610.2, 591), (646.8, 629)))},
+# trim bench on the schematic with the cells as drawn (signoff sim signoff/vco.toml trim --corner C): the
+# code search at v_d 0 (80 ns runs, MHz), then the staircase at the trimmed code (MHz at V_D_POINTS) and the
+# supply power of the whole VCO at v_d 0 (uW)
+TRIM = {
+    "tt": {"search": {7: 426.50, 8: 433.83, 9: 441.13, 13: 469.63},
+           "code": 8, "staircase": (401.0, 416.0, 433.5, 452.1, 471.5), "power": 437.5},
+    "ss_cold": {"search": {13: 388.87, 18: 420.17, 19: 426.42, 20: 432.59, 21: 438.80},
+                "code": 20, "staircase": (410.4, 419.3, 432.5, 447.5, 461.3), "power": 415.4},
+    "ff_hot": {"search": {0: 464.97, 1: 471.46, 2: 478.12, 3: 484.97, 13: 556.17},
+               "code": 0, "staircase": (389.7, 422.6, 463.9, 513.2, 571.4), "power": 472.9},
 }
-PROBE_V_D = (-V_D_MAX, 0.0, V_D_MAX)
-PROBE_MIM = 13e-15
+
+K_CODE = TRIM[K_CORNER]["code"]
+
+# switching bench at ff_hot on the netlists of the trim runs (signoff sim signoff/vco.toml switching --corner
+# ff_hot): frequency (MHz) and peak-to-peak swing of one ring node (mV) by code and v_d
+SWITCHING = {
+    "ff_hot": {(0, -0.25): (389.04, 442.8), (0, 0.25): (569.16, 458.4),
+               (31, -0.25): (635.25, 558.8), (31, 0.25): (718.89, 643.8)},
+}
 
 # rppd sheet resistance per resistor corner, from the kit's resistor corners
 RPPD_SHEET = {"res_typ": 260.0, "res_wcs": 286.0, "res_bcs": 234.0}
@@ -126,6 +147,7 @@ RPPD_BENDS = 9
 RPPD_GRID_UM = 0.1
 
 CHECK_TOLERANCE = 0.10
+EXACT_QUANTITIES = ("units", "mirror", "side")
 CELLS_DIR = gmid.PROJECT_ROOT / "cells"
 
 
@@ -146,9 +168,14 @@ def frequency(current, capacitance, swing, stages=STAGES):
     return current / (2 * stages * capacitance * swing)
 
 
-def fine_tail(code, fixed, coded):
-    """Tail of one fine pair side, a fixed part plus a share of the DAC tail diode's current."""
-    return fixed + coded * coarse_current(code) / COARSE_MIRROR
+def dac_diode_current(code):
+    """Current of the DAC's 2-unit tail diode, a quarter of the stage coarse current."""
+    return coarse_current(code) / COARSE_MIRROR
+
+
+def fine_tail(code, coded):
+    """Tail of one fine pair side, a share of the DAC tail diode's current."""
+    return coded * dac_diode_current(code)
 
 
 def fine_current(i_tail, v_d, r_eff, mirror=1.0, x_m=X_M):
@@ -177,21 +204,17 @@ def nominal_tail(mirror, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], x_m=X_M)
     return (stage_max - coarse_current(code)) / (x_m * mirror)
 
 
-def fixed_part(slope, mirror, tail, floor=I_T_FLOOR, v_peak=V_D_MAX, code=NOMINAL_CODE, step=I_UNIT / 2,
-               x_m=X_M):
-    """Fixed tail part in steps of step that keeps the fine current at code 0 and -v_peak at floor or above.
-
-    The coded part fills the rest of tail at code, so the side's tail at code 0 is
-    tail r + fixed (1 - r), with r the ratio of the coarse currents at code 0 and at code.
-    """
-    ratio = coarse_current(0) / coarse_current(code)
-    needed = ((floor + slope * v_peak) / (x_m * mirror) - tail * ratio) / (1 - ratio)
-    return max(0, math.ceil(needed / step - 1e-9)) * step
+def coded_share(tail, code=NOMINAL_CODE, step=FINE_SHARE_STEP):
+    """Largest share of the DAC tail diode's current, in steps of step, that keeps a side within tail at code."""
+    steps = math.floor(tail / dac_diode_current(code) / step + 1e-9)
+    if steps < 1:
+        raise SizingError(f"{tail * 1e6:.2f} uA a side is less than one step of the coded tail at code {code}")
+    return round(steps * step, 6)
 
 
-def coded_share(tail, fixed, code=NOMINAL_CODE):
-    """Share of the DAC tail diode's current that tops the fixed part up to tail at code."""
-    return (tail - fixed) / (coarse_current(code) / COARSE_MIRROR)
+def stage_current(code, coded, mirror, x_m=X_M):
+    """Coarse and fine current of one stage at zero control."""
+    return coarse_current(code) + x_m * mirror * fine_tail(code, coded)
 
 
 def quiescent_ratio(i_tail, r_eff, v_peak=V_D_MAX):
@@ -230,18 +253,25 @@ def wire_capacitance(cap="cap_typ"):
     return C_WIRE * CAP_SCALE[cap]
 
 
-def scale_fit(table_frequencies, probe_frequencies):
-    """C_EFF_SCALE that brings the table frequencies onto the probe's in least squares."""
+def scale_fit(table_frequencies, run_frequencies):
+    """C_EFF_SCALE that brings the table frequencies onto a run's in least squares."""
     table = np.asarray(table_frequencies, float)
-    probe = np.asarray(probe_frequencies, float)
-    return float(np.sum(table ** 2) / np.sum(table * probe))
+    run = np.asarray(run_frequencies, float)
+    return float(np.sum(table ** 2) / np.sum(table * run))
 
 
-def derating_fit(model_steps, probe_steps):
-    """DF_DI_DERATING that brings the model's frequency steps from v_d 0 onto the probe's in least squares."""
+def derating_fit(model_steps, run_steps):
+    """DF_DI_DERATING that brings the model's frequency steps from v_d 0 onto a run's in least squares."""
     model = np.asarray(model_steps, float)
-    probe = np.asarray(probe_steps, float)
-    return float(np.sum(model * probe) / np.sum(model ** 2))
+    run = np.asarray(run_steps, float)
+    return float(np.sum(model * run) / np.sum(model ** 2))
+
+
+def typical_resistance(r_eff, gm_term, res):
+    """Typical R of a degeneration that gives r_eff with gm_term at the resistor corner res."""
+    if r_eff <= gm_term:
+        raise SizingError(f"2/gm of the fine pair exceeds R + 2/gm = {r_eff / 1e3:.1f} kOhm")
+    return (r_eff - gm_term) * RPPD_SHEET["res_typ"] / RPPD_SHEET[res]
 
 
 def rppd_resistance(width_um, length_um, bends, sheet=RPPD_SHEET["res_typ"]):
@@ -380,12 +410,13 @@ class Design:
     c_target: float = 0.0
     c_other: float = 0.0
     mim_side: float = 0.0
+    mim_model_side: float = 0.0
     mirror: float = 1.0
-    tail_nominal: float = 0.0
-    fine_fixed: float = 0.0
+    tail_budget: float = 0.0
     fine_coded: float = 0.0
     slope: float = 0.0
     r_eff: float = 0.0
+    gm_term: float = 0.0
     r_deg: float = 0.0
     rppd_length: float = 0.0
     fine_width: float = 0.0
@@ -398,21 +429,20 @@ class Design:
         return (self.load_length, self.w_diode, self.w_biased)
 
     def tail(self, code):
-        return fine_tail(code, self.fine_fixed, self.fine_coded)
+        return fine_tail(code, self.fine_coded)
 
     def quiescent(self, code):
         return X_M * self.mirror * self.tail(code)
 
 
-def probe_design():
-    """Sizes of the transistor probe run, with its 13 fF MIM."""
-    design = Design(0.4, 4.0, 12.0, "probe", {})
+def trim_design():
+    """Sizes of the cells that the TRIM runs simulated."""
+    design = Design(0.4, 4.0, 12.0, "trim", {})
     design.pair_width = 4.0
-    design.mim_side = mim_side(PROBE_MIM)
+    design.mim_side = MIM_SIDE_UM
     design.mirror = 7 / 4
-    design.fine_fixed = 2.5e-6
-    design.fine_coded = 0.3
-    design.r_deg = rppd_resistance(0.5, 19.8, 9)
+    design.fine_coded = 0.55
+    design.r_deg = rppd_resistance(0.5, 18.5, 9)
     design.fine_width = 20.0
     return design
 
@@ -519,7 +549,7 @@ def _size_pair(design, tables):
 
 
 def _size_mim(design, tables):
-    """MIM side that puts the nominal code at F_TARGET at tt with zero control."""
+    """The calibrated MIM, and the MIM that the model alone would take for F_TARGET at the nominal code at tt."""
     model = Model(design, tables, "tt")
     code = NOMINAL_CODE
     i_t = design.quiescent(code)
@@ -529,7 +559,8 @@ def _size_mim(design, tables):
     design.c_other = model.node_capacitance(i_t, code, mim=False)
     if design.c_other >= design.c_target:
         raise SizingError(f"devices and wire alone exceed the node target of {design.c_target * 1e15:.1f} fF")
-    design.mim_side = round(mim_side(design.c_target - design.c_other) / GRID_UM) * GRID_UM
+    design.mim_model_side = round(mim_side(design.c_target - design.c_other) / GRID_UM) * GRID_UM
+    design.mim_side = MIM_SIDE_UM
 
 
 def _size_fine_pair(design, tables):
@@ -540,32 +571,25 @@ def _size_fine_pair(design, tables):
         gm = nmos.value("gm_S", FINE_LENGTH_UM, vgs, FINE_VDS, 1.0)
         if gm / per_um <= FINE_GM_ID:
             break
-    design.fine_width = design.tail_nominal / per_um
+    design.fine_width = design.tail(NOMINAL_CODE) / per_um
 
 
 def _tune(design, tables):
-    """Fine slope for K_TARGET at code 0, tails from the floor there and the budget at the nominal code, then R."""
-    model = Model(design, tables, "tt")
-    i_q = design.quiescent(0)
+    """Fine slope for K_TARGET at K_CORNER and K_CODE, then R."""
+    model = Model(design, tables, K_CORNER)
+    i_q = design.quiescent(K_CODE)
     span = design.slope * V_D_MAX if design.slope else 15e-6
 
-    # K_TARGET sits at code 0, where the fine gain is steepest and where the probe runs over 200 MHz/V at
-    # ff_hot, so the gain falls from there over the codes; the secant spans the fine range as the probe did
+    # the secant spans the fine range as the staircase does
     low = max(i_q - span, 1e-7)
-    design.df_di_table = (model.table_frequency(0, i_q + span) - model.table_frequency(0, low)) / (i_q + span - low)
+    design.df_di_table = ((model.table_frequency(K_CODE, i_q + span) - model.table_frequency(K_CODE, low))
+                          / (i_q + span - low))
     design.df_di = DF_DI_DERATING * design.df_di_table
     design.slope = fine_slope(design.df_di)
 
-    design.fine_fixed = fixed_part(design.slope, design.mirror, design.tail_nominal)
-    if design.fine_fixed > design.tail_nominal:
-        raise SizingError(f"{design.slope * 1e6:.1f} uA/V leaves less than {I_T_FLOOR * 1e6:.0f} uA at code 0 "
-                          f"and v_d -{V_D_MAX} V even with a fixed tail")
-    design.fine_coded = coded_share(design.tail_nominal, design.fine_fixed)
-
     design.r_eff = X_M * design.mirror / design.slope
-    design.r_deg = design.r_eff - 2 / Model(design, tables, "tt").fine_gm(0)
-    if design.r_deg <= 0:
-        raise SizingError(f"2/gm of the fine pair exceeds R + 2/gm = {design.r_eff / 1e3:.1f} kOhm")
+    design.gm_term = 2 / model.fine_gm(K_CODE)
+    design.r_deg = typical_resistance(design.r_eff, design.gm_term, CORNERS[K_CORNER].res)
     design.rppd_length = rppd_length(design.r_deg)
 
 
@@ -575,26 +599,27 @@ def size(tables, load_length):
     w_biased = bounds["biased"] * load_length
     design = Design(load_length, w_diode, w_biased, bounds["reason"], bounds)
 
-    # the mirror is counted against one bias unit a side, and the coded tail part then fills the budget
+    # the mirror is counted against one bias unit a side, and the coded tails then take what is left of
+    # the budget. They have no fixed part: a fixed 1.5 uA let the ff_hot frequency at +0.25 V fall with
+    # the code from code 0 to 6 in the switching bench.
     units = mirror_budget()
     if units < 1:
         raise SizingError(f"no fine current fits the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget")
     design.mirror = units / MIRROR_LOAD_UNITS
-    design.tail_nominal = nominal_tail(design.mirror)
-    design.fine_fixed = I_UNIT / 2
-    design.fine_coded = coded_share(design.tail_nominal, design.fine_fixed)
+    design.tail_budget = nominal_tail(design.mirror)
+    design.fine_coded = coded_share(design.tail_budget)
     _size_fine_pair(design, tables)
     _size_pair(design, tables)
     _size_mim(design, tables)
 
-    # the slope and the fixed part move together through the code-0 fine current
+    # the secant's span follows the slope
     for _ in range(12):
-        fixed, slope = design.fine_fixed, design.slope
+        slope = design.slope
         _tune(design, tables)
-        if design.fine_fixed == fixed and math.isclose(design.slope, slope, rel_tol=1e-4):
+        if math.isclose(design.slope, slope, rel_tol=1e-4):
             break
     else:
-        design.notes.append("fine slope and tails did not settle in 12 passes")
+        design.notes.append("fine slope did not settle in 12 passes")
     return design
 
 
@@ -630,8 +655,8 @@ def evaluate(design, tables, corner):
     vbp = {code: model.vbp(code) for code in REPORT_CODES}
     trimmed = model.trimmed_code()
     k = gain_segments([model.frequency(trimmed, v) for v in V_D_POINTS])
-    balances = {(code, v): model.balance(code, v) for code in REPORT_CODES for v in PROBE_V_D}
-    fine = {(code, v): model.fine(code, v) for code in (0, nominal, 31) for v in PROBE_V_D}
+    balances = {(code, v): model.balance(code, v) for code in REPORT_CODES for v in V_D_SAMPLES}
+    fine = {(code, v): model.fine(code, v) for code in (0, nominal, 31) for v in V_D_SAMPLES}
     fine_low, fine_low_code = min((model.fine(code, -V_D_MAX), code) for code in CODES)
     c_node = model.node_capacitance(model.fine(nominal, 0.0), nominal)
     return CornerResult(
@@ -671,13 +696,13 @@ def checks(design, tables, results):
     rows += gain_rows(results)
     share = results["tt"].mim / results["tt"].c_node
     rows.append(("MIM share of the node at tt", f"{share:.2f}", share >= MIM_SHARE_MIN))
-    ratio = quiescent_ratio(design.tail(0), design.r_eff)
+    ratio = quiescent_ratio(design.tail(0), Model(design, tables, "tt").r_eff(0))
     rows.append(("fine tail a side over peak signal, code 0", f"{ratio:.2f}", ratio >= 2.0))
     lowest = min(results.values(), key=lambda r: r.fine_low)
     rows.append(("fine current at v_d -0.25 V, least over corners and codes (uA)",
                  f"{lowest.fine_low * 1e6:.1f} at {lowest.corner} code {lowest.fine_low_code}",
                  lowest.fine_low >= I_T_FLOOR))
-    stage = coarse_current(NOMINAL_CODE) + design.quiescent(NOMINAL_CODE)
+    stage = stage_current(NOMINAL_CODE, design.fine_coded, design.mirror)
     rows.append((f"stage current at v_d 0, code {NOMINAL_CODE} (uA)", f"{stage * 1e6:.1f}",
                  STAGE_CURRENT[0] - 1e-9 <= stage <= STAGE_CURRENT[1] + 1e-9))
     for name, result in results.items():
@@ -688,13 +713,22 @@ def checks(design, tables, results):
         rows.append((f"trimmed code with two spare, {name}", f"{result.trimmed}", spare))
     scale, derating = refit(tables)
     for name, constant, value in (("C_EFF_SCALE", C_EFF_SCALE, scale), ("DF_DI_DERATING", DF_DI_DERATING, derating)):
-        rows.append((f"{name} against its refit from the probe", f"{constant} against {value:.3f}",
+        rows.append((f"{name} against its refit from the tt trim", f"{constant} against {value:.3f}",
                      abs(constant - value) <= CALIBRATION_TOLERANCE * value))
     return rows
 
 
+def worst_gain(results):
+    return min(min(result.gains.values()) for result in results.values())
+
+
+def candidate_order(failures, results):
+    """Sort key of a load candidate: fewest failed checks, then the largest worst stage gain."""
+    return (failures, -worst_gain(results))
+
+
 def choose(tables):
-    """Load length with the fewest failed checks, then the halves closest to equal."""
+    """Load length with the fewest failed checks, then the largest worst stage gain over the corners."""
     candidates = []
     for length in tables["tt"][PMOS].lengths:
         try:
@@ -708,48 +742,52 @@ def choose(tables):
     usable = [c for c in candidates if c[1] is not None]
     if not usable:
         raise SizingError("no load length gives a design: " + "; ".join(c[4] for c in candidates))
-    best = min(usable, key=lambda c: (c[3], c[1].w_biased / c[1].w_diode))
+    # the worst stage gain breaks ties rather than the halves' ratio, which differs by under 2 % between
+    # the 0.4 and 0.5 um loads
+    best = min(usable, key=lambda c: candidate_order(c[3], c[2]))
     return best[1], best[2], candidates
 
 
-# transistor probe
+# trim runs
 
 def refit(tables):
-    """C_EFF_SCALE and DF_DI_DERATING fitted to the probe at tt, at the probe's own sizes."""
-    design = probe_design()
-    codes = PROBE["tt"]
+    """C_EFF_SCALE and DF_DI_DERATING fitted to the tt trim run at its own sizes."""
+    design = trim_design()
+    run = TRIM["tt"]
     model = Model(design, tables, "tt", scale=1.0)
+    codes = sorted(run["search"])
     table = [model.table_frequency(code, model.fine(code, 0.0)) for code in codes]
-    scale = scale_fit(table, [points[1][0] * 1e6 for _, points in codes.values()])
+    scale = scale_fit(table, [run["search"][code] * 1e6 for code in codes])
 
     model = Model(design, tables, "tt", scale=scale)
-    model_steps, probe_steps = [], []
-    for code, (_, points) in codes.items():
-        base = model.table_frequency(code, model.fine(code, 0.0))
-        for v_d, (f_probe, _) in zip(PROBE_V_D, points):
-            if v_d:
-                model_steps.append(model.table_frequency(code, model.fine(code, v_d)) - base)
-                probe_steps.append((f_probe - points[1][0]) * 1e6)
-    return scale, derating_fit(model_steps, probe_steps)
+    code, staircase = run["code"], run["staircase"]
+    base = model.table_frequency(code, model.fine(code, 0.0))
+    centre = staircase[list(V_D_POINTS).index(0.0)]
+    model_steps, trim_steps = [], []
+    for v_d, f_trim in zip(V_D_POINTS, staircase):
+        if v_d:
+            model_steps.append(model.table_frequency(code, model.fine(code, v_d)) - base)
+            trim_steps.append((f_trim - centre) * 1e6)
+    return scale, derating_fit(model_steps, trim_steps)
 
 
-def probe_rows(tables):
-    """(corner, code, v_d, f probe, f model, swing probe, swing model, vbp probe, vbp model) at the probe's sizes."""
-    design = probe_design()
+def trim_rows(tables):
+    """(corner, run, code, v_d, f trim, f model) at the trim's sizes, the search at v_d 0 and the staircase."""
+    design = trim_design()
     rows = []
-    for corner, codes in PROBE.items():
+    for corner, run in TRIM.items():
         model = Model(design, tables, corner)
-        for code, (vbp, points) in codes.items():
-            for v_d, (f_probe, swing_probe) in zip(PROBE_V_D, points):
-                rows.append((corner, code, v_d, f_probe * 1e6, model.frequency(code, v_d),
-                             swing_probe * 1e-3, model.swing(model.fine(code, v_d)), vbp, model.vbp(code)))
+        for code, f_trim in sorted(run["search"].items()):
+            rows.append((corner, "search", code, 0.0, f_trim * 1e6, model.frequency(code, 0.0)))
+        for v_d, f_trim in zip(V_D_POINTS, run["staircase"]):
+            rows.append((corner, "staircase", run["code"], v_d, f_trim * 1e6, model.frequency(run["code"], v_d)))
     return rows
 
 
 # drawn devices
 
 def devices(design):
-    """Sized devices as (cell, instance, quantity, value, reason); widths and lengths in um."""
+    """Sized devices as (cell, instance, quantity, value, reason); sizes in um, the gate as a net name."""
     length = design.load_length
     w_diode = snap_width(design.w_diode)[0]
     w_biased = snap_width(design.w_biased)[0]
@@ -769,9 +807,7 @@ def devices(design):
     rows += [("delay_cell", "xtc", "units", 2 * X_M, "coarse tail, 4 I_dac"),
              ("delay_cell", "xtf", "units", X_M, "fine tail, X_m")]
     for instance in ("xcp", "xcn"):
-        for quantity in ("w", "l"):
-            rows.append(("delay_cell", instance, quantity, design.mim_side,
-                         f"node C for {F_TARGET / 1e6:.0f} MHz at tt, {nominal}"))
+        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, from the tt trim"))
     for instance, width in (("xdr", w_diode / 4), ("xbr", w_biased / 4), ("xmr", w_pair / 4)):
         rows.append(("replica_cell", instance, "w", snap_width(width)[0], "quarter of the ring's"))
     for instance in ("xdr", "xbr"):
@@ -783,13 +819,13 @@ def devices(design):
         rows += [("fine_tune", instance, "w", snap_width(design.fine_width)[0],
                   f"gm/ID {FINE_GM_ID:.0f} at the {nominal} tail"),
                  ("fine_tune", instance, "l", FINE_LENGTH_UM, "fine pair length")]
-    rows.append(("fine_tune", "xdeg", "r_kohm", design.r_deg / 1e3, "R + 2/gm for K_TARGET at code 0"))
+    rows.append(("fine_tune", "xdeg", "r_kohm", design.r_deg / 1e3,
+                 f"R + 2/gm for K_TARGET at {K_CORNER} code {K_CODE}"))
+    share = design.fine_coded
     for instance in ("xtailp", "xtailn"):
-        rows.append(("fine_tune", instance, "units", design.fine_fixed / I_UNIT,
-                     f"fixed part, {I_T_FLOOR * 1e6:.0f} uA at code 0 and v_d -0.25 V"))
-    for instance in ("xcodep", "xcoden"):
-        rows += [("fine_tune", instance, "w", round(design.fine_coded * DAC_DIODE_UM, 2),
-                  f"coded part, fills the stage budget at {nominal}"),
+        rows += [("fine_tune", instance, "gate", "vbn", "coded bias, no fixed part"),
+                 ("fine_tune", instance, "units", round(share * DAC_DIODE_UM / 2, 6),
+                  f"{share:.2f} of the dac tail diode, the stage budget at {nominal}"),
                  ("fine_tune", instance, "l", BIAS_LENGTH_UM, "bias length, matches the dac diode")]
     rows.append(("fine_tune", "xmir", "mirror", design.mirror, f"stage budget at {nominal}, one unit a side"))
     return rows
@@ -857,9 +893,14 @@ def drawn_value(cells, cell, instance, quantity):
     device = cells.get(cell, {}).get(instance)
     if device is None:
         return None
-    _, model, params = device
+    nodes, model, params = device
     if quantity in ("w", "l"):
         return spice_number(params[quantity]) * 1e6
+    if quantity == "side":
+        width, length = (spice_number(params[key]) * 1e6 for key in ("w", "l"))
+        return width if math.isclose(width, length) else math.nan
+    if quantity == "gate":
+        return nodes[1]
     if quantity == "units":
         # bias units are w=2u l=1u per finger
         return spice_number(params["w"]) * 1e6 / 2.0
@@ -883,7 +924,9 @@ def compare(rows, cells, tolerance=CHECK_TOLERANCE):
         if drawn is None:
             result.append((cell, instance, quantity, value, None, False))
             continue
-        if quantity in ("units", "mirror"):
+        if quantity == "gate":
+            ok = drawn == value
+        elif quantity in EXACT_QUANTITIES:
             ok = math.isclose(drawn, value, rel_tol=1e-6)
         else:
             ok = abs(drawn - value) <= tolerance * abs(value) + GRID_UM / 2
@@ -892,18 +935,21 @@ def compare(rows, cells, tolerance=CHECK_TOLERANCE):
 
 
 def check_text(compared, tolerance=CHECK_TOLERANCE):
-    lines = [f"Drawn against computed (widths and lengths in um, tolerance {tolerance:.0%}, "
-             "unit counts and the mirror exact)",
+    lines = [f"Drawn against computed (widths and lengths in um, tolerance {tolerance:.0%}; unit counts, "
+             "the mirror, the MIM side and the gate net exact)",
              f"{'cell':<13} {'device':<7} {'quantity':<8} {'computed':>9} {'drawn':>9} {'diff':>7}  status"]
     failed = 0
     for cell, instance, quantity, value, drawn, ok in compared:
         failed += not ok
+        computed = f"{value:>9}" if isinstance(value, str) else f"{value:9.3f}"
         if drawn is None:
-            lines.append(f"{cell:<13} {instance:<7} {quantity:<8} {value:9.3f} {'-':>9} {'-':>7}  FAIL missing")
+            lines.append(f"{cell:<13} {instance:<7} {quantity:<8} {computed} {'-':>9} {'-':>7}  FAIL missing")
             continue
-        diff = (drawn - value) / value if value else 0.0
-        lines.append(f"{cell:<13} {instance:<7} {quantity:<8} {value:9.3f} {drawn:9.3f} {diff:+7.1%}  "
-                     f"{'pass' if ok else 'FAIL'}")
+        if isinstance(value, str):
+            shown, diff = f"{drawn:>9}", f"{'':>7}"
+        else:
+            shown, diff = f"{drawn:9.3f}", f"{(drawn - value) / value if value else 0.0:+7.1%}"
+        lines.append(f"{cell:<13} {instance:<7} {quantity:<8} {computed} {shown} {diff}  {'pass' if ok else 'FAIL'}")
     lines.append(f"devices that differ from the cells: {failed}")
     return "\n".join(lines) + "\n", failed
 
@@ -920,59 +966,92 @@ def crossing_code(frequencies, target=F_TARGET):
     return None
 
 
-def probe_notes(rows, results):
-    """Where the model at the probe's sizes disagrees with the probe."""
+def switching_rows(tables):
+    """(corner, code, v_d, f run, f model, swing run, swing model) at the trim's sizes."""
+    design = trim_design()
+    rows = []
+    for corner, points in SWITCHING.items():
+        model = Model(design, tables, corner)
+        for (code, v_d), (f_run, swing_run) in sorted(points.items()):
+            rows.append((corner, code, v_d, f_run * 1e6, model.frequency(code, v_d), swing_run * 1e-3,
+                         model.swing(model.fine(code, v_d))))
+    return rows
+
+
+def swing_notes(rows, results):
     notes = []
-    for corner in PROBE:
-        errors = [model / probe - 1 for c, _, _, probe, model, *_ in rows if c == corner]
-        swings = [model / probe - 1 for c, _, _, _, _, probe, model, *_ in rows if c == corner]
-        notes.append(f"{corner}: the model frequency is {min(errors):+.0%} to {max(errors):+.0%} and the model "
-                     f"swing {min(swings):+.0%} to {max(swings):+.0%} off the probe")
+    for corner in SWITCHING:
+        points = [r for r in rows if r[0] == corner]
+        errors = [model / run - 1 for *_, run, model in points]
+        notes.append(f"{corner}: the model swing is {min(errors):+.0%} to {max(errors):+.0%} off the switching run")
+        low = [r for r in points if r[2] < 0]
+        high = [r for r in points if r[2] > 0]
+        for below, above in zip(low, high):
+            notes.append(f"{corner} code {below[1]}: over the control the switching run's swing grows from "
+                         f"{below[5] * 1e3:.0f} to {above[5] * 1e3:.0f} mV and the model's diode drop from "
+                         f"{below[6] * 1e3:.0f} to {above[6] * 1e3:.0f} mV, and the frequency from "
+                         f"{below[3] / 1e6:.0f} to {above[3] / 1e6:.0f} MHz against the model's "
+                         f"{below[4] / 1e6:.0f} to {above[4] / 1e6:.0f} MHz")
+    lowest = min(results.values(), key=lambda r: r.fine_low)
+    if lowest.fine_low < I_T_FLOOR and lowest.corner in SWITCHING:
+        point = SWITCHING[lowest.corner].get((lowest.fine_low_code, -V_D_MAX))
+        if point:
+            notes.append(f"{lowest.corner} code {lowest.fine_low_code}, v_d -0.25 V: the model's fine current is "
+                         f"{lowest.fine_low * 1e6:.1f} uA, under the {I_T_FLOOR * 1e6:.0f} uA floor, and the "
+                         f"switching run still swings {point[1]} mV there")
+    return notes
 
-    for corner in PROBE:
-        outside = []
-        for code in PROBE[corner]:
-            points = [r for r in rows if r[0] == corner and r[1] == code]
-            probe_k = gain_segments([r[3] for r in points], PROBE_V_D)
-            model_k = gain_segments([r[4] for r in points], PROBE_V_D)
-            for index, (k_probe, k_model) in enumerate(zip(probe_k, model_k)):
-                if not K_LIMITS[0] <= k_probe <= K_LIMITS[1]:
-                    outside.append(f"code {code} {PROBE_V_D[index]:+.2f} to {PROBE_V_D[index + 1]:+.2f} V "
-                                   f"({k_probe / 1e6:.0f} MHz/V, model {k_model / 1e6:.0f})")
-        if outside:
-            k = results[corner].k_segments
-            model_row = K_LIMITS[0] <= k.min() and k.max() <= K_LIMITS[1]
-            notes.append(f"{corner}: the probe's fine gain is outside {K_LIMITS[0] / 1e6:.0f} to "
-                         f"{K_LIMITS[1] / 1e6:.0f} MHz/V at " + ", ".join(outside)
-                         + ("; the model's fine gain row passes at this corner all the same" if model_row else ""))
 
-    def at_zero(corner, column):
-        return {r[1]: r[column] for r in rows if r[0] == corner and r[2] == 0.0}
+def model_crossings(tables):
+    """Code where the model at the trim's sizes crosses F_TARGET at v_d 0, per corner."""
+    design = trim_design()
+    crossings = {}
+    for corner in TRIM:
+        model = Model(design, tables, corner)
+        crossings[corner] = crossing_code({code: model.frequency(code, 0.0) for code in CODES})
+    return crossings
+
+
+def trim_segments(rows, corner, column):
+    """Fine gain segments of the staircase rows of a corner, trim (column 4) or model (column 5)."""
+    return gain_segments([r[column] for r in rows if r[0] == corner and r[1] == "staircase"])
+
+
+def trim_notes(rows, results, crossings):
+    """Where the model at the trim's sizes disagrees with the trim runs."""
+    notes = []
+    for corner in TRIM:
+        errors = [model / trim - 1 for c, _, _, _, trim, model in rows if c == corner]
+        notes.append(f"{corner}: the model frequency is {min(errors):+.0%} to {max(errors):+.0%} off the "
+                     f"trim run (signoff sim signoff/vco.toml trim --corner {corner})")
+
+    for corner, run in TRIM.items():
+        trim_k = trim_segments(rows, corner, 4)
+        model_k = trim_segments(rows, corner, 5)
+        if K_LIMITS[0] <= trim_k.min() and trim_k.max() <= K_LIMITS[1]:
+            continue
+        k = results[corner].k_segments
+        model_row = "passes" if K_LIMITS[0] <= k.min() and k.max() <= K_LIMITS[1] else "fails"
+        notes.append(f"{corner}: the trim run's fine gain at code {run['code']} is {trim_k.min() / 1e6:.0f} to "
+                     f"{trim_k.max() / 1e6:.0f} MHz/V, outside {K_LIMITS[0] / 1e6:.0f} to "
+                     f"{K_LIMITS[1] / 1e6:.0f}, where the model gives {model_k.min() / 1e6:.0f} to "
+                     f"{model_k.max() / 1e6:.0f} MHz/V; the model's fine gain row {model_row} at this corner")
 
     def reach(code, frequencies):
         if code is not None:
-            return f"near code {code:.0f}"
-        return "above it at code 0" if min(frequencies.values()) > F_TARGET else "nowhere up to code 31"
+            return f"near code {code:.1f}"
+        return "above it at code 0" if min(frequencies) > F_TARGET else "nowhere up to code 31"
 
-    for corner in PROBE:
-        probe_code = crossing_code(at_zero(corner, 3))
-        model_code = crossing_code(at_zero(corner, 4))
-        if probe_code is None or model_code is None or abs(probe_code - model_code) >= 2:
-            notes.append(f"{corner}: with the 13 fF MIM the probe reaches {F_TARGET / 1e6:.0f} MHz at v_d 0 "
-                         f"{reach(probe_code, at_zero(corner, 3))} and the model "
-                         f"{reach(model_code, at_zero(corner, 4))} (lines between the probe's codes)")
-
-    ff_swing = [swing for _, swing in PROBE["ff_hot"][0][1]]
-    ff_model = [r[6] * 1e3 for r in rows if r[0] == "ff_hot" and r[1] == 0]
-    notes.append(f"at ff_hot code 0 the probe's swing stays at {min(ff_swing)} to {max(ff_swing)} mV over the "
-                 f"control while the model's diode drop grows from {ff_model[0]:.0f} to {ff_model[-1]:.0f} mV, "
-                 "so the transistor frequency rises with the current alone and its fine gain runs far above "
-                 "the model's")
-    ss_swing = [swing for _, swing in PROBE["ss_cold"][31][1]]
-    notes.append(f"at ss_cold the diode half carries {results['ss_cold'].i_d0 / coarse_current(0):.0%} of I_C "
-                 f"at 450 mV at code 0 and less at higher codes, and the probe's swing at code 31 widens from "
-                 f"{ss_swing[0]} to {ss_swing[-1]} mV over the control, almost as fast as the fine current grows; "
-                 "the model takes one derating from tt and cannot follow it")
+    for corner, run in TRIM.items():
+        search = {code: f * 1e6 for code, f in run["search"].items()}
+        trim_code = crossing_code(search)
+        model_code = crossings[corner]
+        if trim_code is None or model_code is None or abs(trim_code - model_code) >= 2:
+            model_text = f"near code {model_code:.1f}" if model_code is not None else "outside the codes"
+            spare = 2 <= results[corner].trimmed <= 29
+            notes.append(f"{corner}: the trim search reaches {F_TARGET / 1e6:.0f} MHz at v_d 0 "
+                         f"{reach(trim_code, search.values())} and the model {model_text}; the model's "
+                         f"trimmed-code row {'passes' if spare else 'fails'} at this corner")
     return notes
 
 
@@ -981,14 +1060,19 @@ def report(design, tables, results, candidates):
     add = lines.append
     add("averingtune sizing from the gm/ID tables")
     add("")
-    add("Load length candidates (fewest failed checks, then halves closest to equal)")
-    add(f"{'L (um)':>7} {'diode W/L':>10} {'biased W/L':>11} {'pair W (um)':>12} {'MIM (um)':>9} {'failed':>7}  note")
-    for length, cand, _, failures, error in candidates:
+    add("Load length candidates (fewest failed checks, then the largest worst stage gain; every candidate "
+        "carries the calibrated MIM)")
+    add(f"{'L (um)':>7} {'diode W/L':>10} {'biased W/L':>11} {'pair W (um)':>12} {'own MIM':>8} "
+        f"{'gain':>5} {'failed':>7}  note")
+    for length, cand, cand_results, failures, error in candidates:
         if cand is None:
-            add(f"{length:7.2f} {'-':>10} {'-':>11} {'-':>12} {'-':>9} {'-':>7}  {error}")
+            add(f"{length:7.2f} {'-':>10} {'-':>11} {'-':>12} {'-':>8} {'-':>5} {'-':>7}  {error}")
         else:
             add(f"{length:7.2f} {cand.w_diode / length:10.2f} {cand.w_biased / length:11.2f} "
-                f"{cand.pair_width:12.2f} {cand.mim_side:9.2f} {failures:7d}  {error}")
+                f"{cand.pair_width:12.2f} {cand.mim_model_side:8.2f} {worst_gain(cand_results):5.2f} "
+                f"{failures:7d}  {error}")
+    add("  own MIM: the side in um that the model alone takes for 433 MHz at tt, code "
+        f"{NOMINAL_CODE}; gain: the worst stage gain over the corners")
     add("")
 
     b = design.bounds
@@ -1002,41 +1086,57 @@ def report(design, tables, results, candidates):
     nominal = NOMINAL_CODE
     i_half = 0.5 * (coarse_current(nominal) + design.quiescent(nominal))
     mim = mim_capacitance(design.mim_side)
+    own = mim_capacitance(design.mim_model_side)
+    tt = results["tt"]
+    rows = trim_rows(tables)
+    off = max(abs(f_model / f_trim - 1) for corner, *_, f_trim, f_model in rows if corner != "tt")
     add(f"Pair and node capacitance at tt, code {nominal}")
     add(f"  pair at L = {PAIR_LENGTH_UM} um, gm/ID {PAIR_GM_ID:.0f} at {i_half * 1e6:.1f} uA a side: "
         f"W = {design.pair_width:.2f} um")
-    add(f"  node C for {F_TARGET / 1e6:.0f} MHz: {design.c_target * 1e15:.1f} fF from the tables "
-        f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective with C_EFF_SCALE {C_EFF_SCALE})")
-    add(f"  devices and wire {design.c_other * 1e15:.1f} fF, so the MIM takes "
-        f"{(design.c_target - design.c_other) * 1e15:.1f} fF: w = l = {design.mim_side:.2f} um, "
-        f"{mim * 1e15:.2f} fF at cap_typ")
+    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, from the tt trim "
+        f"run (code {TRIM['tt']['code']} at {TRIM['tt']['staircase'][2]} MHz)")
+    add(f"  model alone: node C for {F_TARGET / 1e6:.0f} MHz {design.c_target * 1e15:.1f} fF from the tables "
+        f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective), devices and wire "
+        f"{design.c_other * 1e15:.1f} fF, so a MIM of {(design.c_target - design.c_other) * 1e15:.1f} fF "
+        f"(w = l = {design.mim_model_side:.2f} um)")
+    add(f"  note: the model's own MIM is {own / mim - 1:+.0%} off the drawn one because it centres code {nominal}, "
+        f"while the trim with the drawn MIM lands on code {TRIM['tt']['code']}; with the drawn MIM the model puts "
+        f"code {nominal} at {tt.codes[nominal] / 1e6:.1f} MHz (trim search {TRIM['tt']['search'][nominal]} MHz). "
+        f"Away from tt the model is up to {off:.0%} off the trim runs (rows below), so the MIM follows the trim.")
     add("")
 
-    add("Fine tuning at tt")
-    add(f"  df/dI_t at code 0 {design.df_di_table / 1e12:.2f} MHz/uA from the tables with C_EFF_SCALE "
-        f"{C_EFF_SCALE}, times DF_DI_DERATING {DF_DI_DERATING} = {design.df_di / 1e12:.2f} MHz/uA")
-    add(f"  slope for {K_TARGET / 1e6:.0f} MHz/V at code 0: {design.slope * 1e6:.1f} uA/V per stage")
+    add(f"Fine tuning, tails at tt and R at {K_CORNER} code {K_CODE}")
     add(f"  stage budget {STAGE_CURRENT[1] * 1e6:.0f} uA at code {nominal} with one unit a side allows a "
-        f"{design.mirror * MIRROR_LOAD_UNITS:.0f}/{MIRROR_LOAD_UNITS} mirror, and the tails fill it: "
-        f"{design.tail_nominal * 1e6:.3f} uA a side")
-    add(f"  fixed part {design.fine_fixed * 1e6:.2f} uA a side ({design.fine_fixed / I_UNIT:.1f} unit), the fewest "
-        f"half units for {I_T_FLOOR * 1e6:.0f} uA at code 0 and v_d -0.25 V")
-    add(f"  coded part {design.fine_coded:.3f} of the dac tail diode's current "
-        f"(w = {design.fine_coded * DAC_DIODE_UM:.2f} um at l = {BIAS_LENGTH_UM:.0f} um)")
-    add(f"  R + 2/gm = X_m x mirror / slope = {design.r_eff / 1e3:.1f} kOhm, "
-        f"2/gm = {(design.r_eff - design.r_deg) / 1e3:.1f} kOhm at code 0, R = {design.r_deg / 1e3:.1f} kOhm "
-        f"(rppd w={RPPD_WIDTH_UM}u l={design.rppd_length:.1f}u b={RPPD_BENDS})")
+        f"{design.mirror * MIRROR_LOAD_UNITS:.0f}/{MIRROR_LOAD_UNITS} mirror, leaving "
+        f"{design.tail_budget * 1e6:.3f} uA a side")
+    add(f"  coded tails, no fixed part: {design.fine_coded:.2f} of the dac tail diode's current, the most in "
+        f"steps of {FINE_SHARE_STEP} within that (w = {design.fine_coded * DAC_DIODE_UM:.2f} um at "
+        f"l = {BIAS_LENGTH_UM:.0f} um)")
+    add(f"  tail a side {design.tail(0) * 1e6:.3f}, {design.tail(nominal) * 1e6:.3f} and "
+        f"{design.tail(31) * 1e6:.3f} uA at codes 0, {nominal} and 31; stage current at code {nominal} "
+        f"{stage_current(nominal, design.fine_coded, design.mirror) * 1e6:.1f} uA")
+    add(f"  fine pair at L = {FINE_LENGTH_UM:.0f} um, gm/ID {FINE_GM_ID:.0f} at the code {nominal} tail: "
+        f"W = {design.fine_width:.2f} um")
+    add(f"  df/dI_t at {K_CORNER} code {K_CODE} {design.df_di_table / 1e12:.2f} MHz/uA from the tables with "
+        f"C_EFF_SCALE {C_EFF_SCALE}, times DF_DI_DERATING {DF_DI_DERATING} = {design.df_di / 1e12:.2f} MHz/uA")
+    add(f"  slope for {K_TARGET / 1e6:.0f} MHz/V there: {design.slope * 1e6:.1f} uA/V per stage")
+    add(f"  R + 2/gm = X_m x mirror / slope = {design.r_eff / 1e3:.1f} kOhm, 2/gm = {design.gm_term / 1e3:.1f} kOhm, "
+        f"so R = {(design.r_eff - design.gm_term) / 1e3:.1f} kOhm at {CORNERS[K_CORNER].res} and "
+        f"{design.r_deg / 1e3:.1f} kOhm typical (rppd w={RPPD_WIDTH_UM}u l={design.rppd_length:.1f}u b={RPPD_BENDS})")
     add("")
 
     add("Devices (one stage side, replica at quarter scale)")
     add(f"{'cell':<13} {'device':<7} {'quantity':<8} {'value':>9}  reason")
     for cell, instance, quantity, value, reason in devices(design):
-        add(f"{cell:<13} {instance:<7} {quantity:<8} {value:9.3f}  {reason}")
+        shown = f"{value:>9}" if isinstance(value, str) else f"{value:9.3f}"
+        add(f"{cell:<13} {instance:<7} {quantity:<8} {shown}  {reason}")
     for note in design.notes:
         add(f"  note: {note}")
     add("  The tables are taken at VSB = 0, so the pair's body effect is not in its gm or capacitances.")
     add("  Mirrors are taken as exact and R follows the rppd sheet resistance only, without its temperature drift.")
     add("  The calibration constants are one number for every corner and code, fitted at tt.")
+    add(f"  The ring nodes carry {C_WIRE * 1e15:.2f} fF of wire each, the top level's 3 fF on the last stage "
+        "spread over four; the core's extracted wiring is not in the model yet.")
     add("")
 
     add(f"Corners (code {nominal} unless named, v_d = 0 unless named)")
@@ -1052,7 +1152,7 @@ def report(design, tables, results, candidates):
     row("node C from the tables (fF)", [f"{r.c_node * 1e15:.1f}" for r in rs])
     row("node C, effective (fF)", [f"{r.c_effective * 1e15:.1f}" for r in rs])
     for code in (0, nominal, 31):
-        for v in PROBE_V_D:
+        for v in V_D_SAMPLES:
             row(f"fine current, code {code}, v_d {v:+.2f} (uA)", [f"{r.fine[(code, v)] * 1e6:.1f}" for r in rs])
     row("R + 2/gm (kOhm)", [f"{r.r_eff / 1e3:.1f}" for r in rs])
     for code in sorted({0, nominal, *REPORT_CODES}):
@@ -1065,24 +1165,45 @@ def report(design, tables, results, candidates):
         row(f"K at trimmed code, {low:+.3f} to {high:+.3f} V (MHz/V)",
             [f"{r.k_segments[index] / 1e6:.0f}" for r in rs])
     for code in REPORT_CODES:
-        for v in PROBE_V_D:
+        for v in V_D_SAMPLES:
             row(f"stage gain, code {code}, v_d {v:+.2f}", [f"{r.gains[(code, v)]:.2f}" for r in rs])
     for code, v in ((0, V_D_MAX), (31, -V_D_MAX)):
         row(f"balance below vdd, code {code}, v_d {v:+.2f} (mV)", [f"{r.drops[(code, v)] * 1e3:.0f}" for r in rs])
     row("ring power at trimmed code (uW)", [f"{r.ring_power * 1e6:.0f}" for r in rs])
     add("")
 
-    rows = probe_rows(tables)
     scale, derating = refit(tables)
-    add("Model against the transistor probe (cells as drawn with a 13 fF MIM, 100 ns kicked-ring transients)")
+    add("Model against the trim runs (schematic, cells as drawn, signoff sim signoff/vco.toml trim --corner C)")
     add(f"  refit at tt: C_EFF_SCALE {scale:.3f}, DF_DI_DERATING {derating:.3f}")
-    add(f"{'corner':<8} {'code':>4} {'v_d':>6} {'f probe':>8} {'f model':>8} {'error':>7} "
-        f"{'swing probe':>11} {'swing model':>11} {'vbp probe':>9} {'vbp model':>9}")
-    for corner, code, v_d, f_probe, f_model, s_probe, s_model, vbp_probe, vbp_model in rows:
-        add(f"{corner:<8} {code:4d} {v_d:+6.2f} {f_probe / 1e6:8.1f} {f_model / 1e6:8.1f} "
-            f"{f_model / f_probe - 1:+7.1%} {s_probe * 1e3:11.0f} {s_model * 1e3:11.0f} "
-            f"{vbp_probe:9.3f} {vbp_model:9.3f}")
-    for note in probe_notes(rows, results):
+    add(f"{'corner':<8} {'run':<9} {'code':>4} {'v_d':>6} {'f trim':>8} {'f model':>8} {'error':>7}")
+    for corner, run, code, v_d, f_trim, f_model in rows:
+        add(f"{corner:<8} {run:<9} {code:4d} {v_d:+6.3f} {f_trim / 1e6:8.1f} {f_model / 1e6:8.1f} "
+            f"{f_model / f_trim - 1:+7.1%}")
+    add("")
+    add(f"{'corner':<8} {'code':>4} {'K trim (MHz/V)':>22} {'K model (MHz/V)':>22} {'power trim':>11} "
+        f"{'ring model':>11}")
+    design_trim = trim_design()
+    for corner, run in TRIM.items():
+        trim_k = "/".join(f"{k / 1e6:.0f}" for k in trim_segments(rows, corner, 4))
+        model_k = "/".join(f"{k / 1e6:.0f}" for k in trim_segments(rows, corner, 5))
+        model = Model(design_trim, tables, corner)
+        ring = STAGES * (coarse_current(run["code"]) + model.fine(run["code"], 0.0)) * model.vdd
+        add(f"{corner:<8} {run['code']:4d} {trim_k:>22} {model_k:>22} {run['power']:11.1f} {ring * 1e6:11.1f}")
+    add("  power trim: supply power of the whole VCO at v_d 0 (ring, replica loop, DAC, fine tune and buffer); "
+        "ring model: the four stages alone, in uW")
+    for note in trim_notes(rows, results, model_crossings(tables)):
+        add(f"  note: {note}")
+    add("  note: the trim bench records the buffered output only, so the ring swing is not compared in these runs.")
+    add("")
+
+    swings = switching_rows(tables)
+    add("Model against the switching run (netlists of the trim runs, signoff sim signoff/vco.toml switching "
+        "--corner ff_hot)")
+    add(f"{'corner':<8} {'code':>4} {'v_d':>6} {'f run':>8} {'f model':>8} {'swing run':>10} {'swing model':>11}")
+    for corner, code, v_d, f_run, f_model, swing_run, swing_model in swings:
+        add(f"{corner:<8} {code:4d} {v_d:+6.2f} {f_run / 1e6:8.1f} {f_model / 1e6:8.1f} {swing_run * 1e3:10.1f} "
+            f"{swing_model * 1e3:11.1f}")
+    for note in swing_notes(swings, results):
         add(f"  note: {note}")
     add("")
 

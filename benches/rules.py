@@ -1,4 +1,5 @@
-"""LU.b tie distance and wide-metal spacing of the drawn core, from build/layout/vco_core.gds."""
+"""LU.b tie distance and wide-metal spacing of the drawn core, from build/layout/vco_core.gds, whose
+port labels are checked against the extracted netlist that signoff hands the bench."""
 
 import math
 import os
@@ -28,12 +29,27 @@ def main(argv=None):
     gds = Path(argv[0]) if argv else GDS
     top = argv[1] if len(argv) > 1 else TOP
 
+    netlist = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_NETLIST")
+
     try:
         figures = rules.measure(gds, top)
+        if netlist:
+            ports = rules.netlist_ports(netlist, top)
+            labels = rules.port_labels(gds, top)
     except rules.LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
     print("\n".join(figures.lines()))
+
+    # the measured GDS must be the drawn cell that was extracted, port for port
+    if netlist:
+        if set(ports) != labels:
+            print(f"rules: port labels {sorted(labels)} of {gds} differ from the ports {ports} "
+                  f"of {top} in {netlist}", file=sys.stderr)
+            return 1
+        print(f"ports_matched = {len(ports)}")
+    else:
+        print("note: no netlist given, so the port labels were not compared with one")
 
     latchup = figures.latchup
     if latchup.nplus_areas == 0:

@@ -173,8 +173,11 @@ the README's table quotes.
    * - V4
      - Supply pushing is 14.7 MHz per 100 mV at tt and 19.3 at ss_cold, against a stretch limit of 3.
      - Minor (stretch)
-     - Not fixed in this step. The sensitivity run that names the dominant term has not been made, and the
-       row stays printed.
+     - Not fixed. An operating-point sensitivity run at tt, code 8, vdd 1.15 and 1.25 V (schematic) found
+       the dominant term in the ring tails: the tail node follows vdd (0.254 to 0.337 V), and the coarse
+       and fine tail currents rise 5.5 and 5.0 % per 100 mV while the DAC's tail bias moves under
+       0.1 %. Tails at L 2 um in the same run rose 4.7 %, so a longer tail buys little, and a cascode
+       has no headroom at ss_cold. The row stays printed, unmet.
      - pushing bench
    * - V5
      - The pending list named a logic fault, but the VCO has no logic.

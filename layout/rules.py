@@ -297,6 +297,35 @@ def wide_space(layout, cell):
     return {layer: found.merged().count() for layer, found in markers.items()}
 
 
+
+def port_labels(path, top):
+    """Texts placed in the top cell itself, the labels that name its ports."""
+    layout, cell = load(path, top)
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                names.add(shape.text_string)
+    return names
+
+
+def netlist_ports(path, top):
+    """Ports of the subcircuit top in a SPICE netlist, continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no netlist {path}")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top:
+            return [word for word in words[2:] if "=" not in word]
+    raise LayoutError(f"no subcircuit {top} in {path}")
+
 def measure(path, top):
     layout, cell = load(path, top)
     return Figures(latchup=latchup(layout, cell), wide_space=wide_space(layout, cell))

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
+import klayout.db as db  # noqa: E402
 import rules_layouts as cases  # noqa: E402
 from layout import rules  # noqa: E402
 
@@ -228,3 +229,43 @@ def test_bench_command(tmp_path):
 def test_generator_writes_every_case(tmp_path):
     cases.main([str(tmp_path)])
     assert sorted(path.stem for path in tmp_path.glob("*.gds")) == sorted(cases.CASES)
+
+
+# port labels against the extracted netlist
+
+def labelled(tmp_path, names):
+    sketch = cases.tie_beside(10.0)
+    index = sketch.layout.layer(*cases.METAL1_PIN)
+    for offset, name in enumerate(names):
+        sketch.top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(offset, 0.0))))
+    return sketch.write(tmp_path / "labelled.gds")
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_ports_match_labels(tmp_path, capsys):
+    gds = labelled(tmp_path, ["vdd", "vss", "outp"])
+    spice = netlist(tmp_path, "* extracted\n.subckt vco_core vdd vss\n+ outp\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert rules.netlist_ports(spice, cases.TOP) == ["vdd", "vss", "outp"]
+    assert rules.port_labels(gds, cases.TOP) == {"vdd", "vss", "outp"}
+    assert bench.main([str(gds), cases.TOP, str(spice)]) == 0
+    assert "ports_matched = 3" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("labels, ports", [(["vdd", "vss"], "vdd vss outp"), (["vdd", "vss", "outp"], "vdd vss")])
+def test_ports_differ_either_way(tmp_path, capsys, labels, ports):
+    gds = labelled(tmp_path, labels)
+    spice = netlist(tmp_path, f".subckt vco_core {ports}\n.ends\n")
+    assert bench.main([str(gds), cases.TOP, str(spice)]) != 0
+    assert "differ from the ports" in capsys.readouterr().err
+
+
+def test_netlist_missing_or_without_cell(tmp_path):
+    gds = labelled(tmp_path, ["vdd"])
+    assert bench.main([str(gds), cases.TOP, str(tmp_path / "none.spice")]) != 0
+    spice = netlist(tmp_path, ".subckt other vdd\n.ends\n")
+    assert bench.main([str(gds), cases.TOP, str(spice)]) != 0

@@ -183,38 +183,51 @@ def test_load_bounds_with_fine_floor(tmp_path, share):
 
 
 def test_effective_capacitance_and_derating():
-    # constants refitted on the probe. 0.574 * 55.3 fF = 31.742 fF; 75 uA / (8 * 31.742 fF * 0.65 V) = 454.4 MHz
+    # constants refitted on the tt trim. 0.543 * 55.3 fF = 30.028 fF; 75 uA / (8 * 30.028 fF * 0.65 V) = 480.3 MHz
     c = sizing.effective_capacitance(55.3e-15)
-    assert c == pytest.approx(31.742e-15, rel=1e-4)
-    assert sizing.frequency(75e-6, c, 0.65) == pytest.approx(454.4e6, rel=1e-3)
-    # 430 MHz + 0.635 * (480 - 430) MHz = 461.75 MHz, and 398.25 MHz below
-    assert sizing.derated(430e6, 480e6) == pytest.approx(461.75e6, rel=1e-9)
-    assert sizing.derated(430e6, 380e6) == pytest.approx(398.25e6, rel=1e-9)
+    assert c == pytest.approx(30.028e-15, rel=1e-4)
+    assert sizing.frequency(75e-6, c, 0.65) == pytest.approx(480.3e6, rel=1e-3)
+    # 430 MHz + 0.626 * (480 - 430) MHz = 461.3 MHz, and 398.7 MHz below
+    assert sizing.derated(430e6, 480e6) == pytest.approx(461.3e6, rel=1e-9)
+    assert sizing.derated(430e6, 380e6) == pytest.approx(398.7e6, rel=1e-9)
 
 
 def test_fits_by_hand():
-    # table 1 and 2 against probe 2 and 4: scale (1 + 4) / (2 + 8) = 0.5
+    # table 1 and 2 against a run at 2 and 4: scale (1 + 4) / (2 + 8) = 0.5
     assert sizing.scale_fit([1.0, 2.0], [2.0, 4.0]) == pytest.approx(0.5)
     assert sizing.scale_fit([2.0, 4.0], [1.0, 2.0]) == pytest.approx(2.0)
-    # steps of +-1 against +-0.5 give 0.5, a reversed probe gives -0.5
+    # steps of +-1 against +-0.5 give 0.5, a reversed run gives -0.5
     assert sizing.derating_fit([1.0, -1.0], [0.5, -0.5]) == pytest.approx(0.5)
     assert sizing.derating_fit([1.0, -1.0], [-0.5, 0.5]) == pytest.approx(-0.5)
 
 
-def test_calibration_from_probe():
-    # table model at the probe's sizes, tt v_d 0: 198.7, 253.7 and 301.6 MHz against 348.1, 442.3 and 523.7 MHz
-    # (198.7^2 + 253.7^2 + 301.6^2) / (198.7 * 348.1 + 253.7 * 442.3 + 301.6 * 523.7) = 0.5742
-    probe = [points[1][0] for _, points in sizing.PROBE["tt"].values()]
-    assert probe == [348.1, 442.3, 523.7]
-    scale = sizing.scale_fit([198.7, 253.7, 301.6], probe)
-    assert scale == pytest.approx(0.5742, abs=2e-4)
+def test_calibration_from_trim():
+    # table model at the trim's sizes, tt v_d 0: 230.57, 235.04, 239.46 and 256.77 MHz at codes 7, 8, 9 and 13
+    # against the search's 426.5, 433.83, 441.13 and 469.63 MHz: 231678.3 / 426525.4 = 0.5432
+    search = sizing.TRIM["tt"]["search"]
+    assert search == {7: 426.50, 8: 433.83, 9: 441.13, 13: 469.63}
+    scale = sizing.scale_fit([230.57, 235.04, 239.46, 256.77], [search[code] for code in sorted(search)])
+    assert scale == pytest.approx(0.5432, abs=2e-4)
     assert sizing.C_EFF_SCALE == pytest.approx(scale, abs=1e-3)
-    # steps from v_d 0 at codes 0, 16 and 31, model (scaled 0.574) against probe, in MHz
-    model = [-53.2, 50.4, -45.0, 44.1, -39.2, 39.4]
-    steps = [-33.7, 39.3, -25.0, 28.9, -19.4, 24.3]
-    derating = sizing.derating_fit(model, steps)
-    assert derating == pytest.approx(0.6349, abs=5e-4)
+    # staircase steps from v_d 0 at code 8, model (scaled 0.543) against the run, in MHz:
+    # 5006.4 / 8006.3 = 0.6253
+    assert sizing.TRIM["tt"]["code"] == 8
+    staircase = sizing.TRIM["tt"]["staircase"]
+    steps = [round(f - staircase[2], 2) for index, f in enumerate(staircase) if index != 2]
+    assert steps == [-32.5, -17.5, 18.6, 38.0]
+    derating = sizing.derating_fit([-57.27, -28.68, 28.23, 55.74], steps)
+    assert derating == pytest.approx(0.6253, abs=5e-4)
     assert sizing.DF_DI_DERATING == pytest.approx(derating, abs=1e-3)
+
+
+def test_trim_data_are_the_named_runs():
+    # the code each corner trimmed to and the power of the whole VCO there
+    assert {corner: run["code"] for corner, run in sizing.TRIM.items()} == {"tt": 8, "ss_cold": 20, "ff_hot": 0}
+    assert sizing.TRIM["tt"]["power"] == 437.5
+    assert sizing.K_CORNER == "ss_cold" and sizing.K_CODE == 20
+    for run in sizing.TRIM.values():
+        assert len(run["staircase"]) == len(sizing.V_D_POINTS)
+        assert run["search"][run["code"]] == pytest.approx(run["staircase"][2], abs=1.5)
 
 
 def test_fine_chain_by_hand():
@@ -229,20 +242,19 @@ def test_fine_chain_by_hand():
 
 
 def test_fine_law_at_codes_0_and_31():
-    # the budget now sits at the nominal code 13 with tails split into a fixed and a coded part.
-    # tail a side: 2.5 uA + 0.3 * I_C / 4, so 4.5 uA at code 0 and 2.5 + 0.3 * 52.5 / 4 = 6.4375 uA at code 31
-    assert sizing.fine_tail(0, 2.5e-6, 0.3) == pytest.approx(4.5e-6, rel=1e-9)
-    assert sizing.fine_tail(31, 2.5e-6, 0.3) == pytest.approx(6.4375e-6, rel=1e-9)
-    # 7 * (4.5 uA +- 0.25 V / 116.67 kOhm) = 46.5 and 16.5 uA
-    low, high = (sizing.fine_current(sizing.fine_tail(0, 2.5e-6, 0.3), v, 116.67e3, mirror=1.75)
-                 for v in (-0.25, 0.25))
-    assert low == pytest.approx(16.5e-6, rel=1e-3)
-    assert high == pytest.approx(46.5e-6, rel=1e-3)
-    # 7 * (6.4375 uA +- 2.1428 uA) = 30.06 and 60.06 uA
-    low, high = (sizing.fine_current(sizing.fine_tail(31, 2.5e-6, 0.3), v, 116.67e3, mirror=1.75)
-                 for v in (-0.25, 0.25))
-    assert low == pytest.approx(30.06e-6, rel=1e-3)
-    assert high == pytest.approx(60.06e-6, rel=1e-3)
+    # tails on the coded bias alone: 0.55 * I_C / 4, so 0.55 * 6.6667 = 3.6667 uA at code 0 and
+    # 0.55 * 13.125 = 7.2188 uA at code 31
+    assert sizing.dac_diode_current(0) == pytest.approx(6.6667e-6, rel=1e-4)
+    assert sizing.fine_tail(0, 0.55) == pytest.approx(3.6667e-6, rel=1e-4)
+    assert sizing.fine_tail(31, 0.55) == pytest.approx(7.2188e-6, rel=1e-4)
+    # 7 * (3.6667 uA +- 0.25 V / 116.67 kOhm) = 10.67 and 40.67 uA
+    low, high = (sizing.fine_current(sizing.fine_tail(0, 0.55), v, 116.67e3, mirror=1.75) for v in (-0.25, 0.25))
+    assert low == pytest.approx(10.667e-6, rel=1e-3)
+    assert high == pytest.approx(40.667e-6, rel=1e-3)
+    # 7 * (7.2188 uA +- 2.1428 uA) = 35.53 and 65.53 uA
+    low, high = (sizing.fine_current(sizing.fine_tail(31, 0.55), v, 116.67e3, mirror=1.75) for v in (-0.25, 0.25))
+    assert low == pytest.approx(35.53e-6, rel=1e-3)
+    assert high == pytest.approx(65.53e-6, rel=1e-3)
 
 
 def test_tails_within_stage_budget():
@@ -250,20 +262,29 @@ def test_tails_within_stage_budget():
     assert sizing.NOMINAL_CODE == 13
     assert sizing.mirror_budget() == 7
     assert sizing.mirror_budget(20) == 6
-    # the tails fill it: 37.5 uA / 7 = 5.3571 uA a side
+    # a side may take 37.5 uA / 7 = 5.3571 uA at code 13
     tail = sizing.nominal_tail(1.75)
     assert tail == pytest.approx(5.3571e-6, rel=1e-4)
-    # code 0 keeps r = 32 / 45 of the coded part: ((15 + 15) / 7 - 5.3571 r) / (1 - r) = 1.648 uA,
-    # so one half unit; a 20 uA floor needs 4.12 uA, two half units
-    assert sizing.fixed_part(60e-6, 1.75, tail) == pytest.approx(2.5e-6, rel=1e-9)
-    assert sizing.fixed_part(60e-6, 1.75, tail, floor=20e-6) == pytest.approx(5e-6, rel=1e-9)
-    # a shallow slope needs no fixed part at all
-    assert sizing.fixed_part(30e-6, 1.75, tail) == 0
-    # coded share (5.3571 - 2.5) uA / (37.5 uA / 4) = 0.30476
-    assert sizing.coded_share(tail, 2.5e-6) == pytest.approx(0.30476, rel=1e-4)
-    # the stage then carries exactly the budget at code 13
-    stage = sizing.coarse_current(13) + 7 * sizing.fine_tail(13, 2.5e-6, sizing.coded_share(tail, 2.5e-6))
-    assert stage == pytest.approx(75e-6, rel=1e-9)
+    # 5.3571 / 9.375 = 0.5714 of the dac tail diode, 0.55 in steps of 0.05 (1.1 bias units, w = 2.2 um)
+    assert sizing.coded_share(tail) == pytest.approx(0.55, abs=1e-9)
+    # at code 20 with a 6/4 mirror: (75 - 43.333) / 6 = 5.2778 uA over 10.833 uA = 0.487, so 0.45
+    assert sizing.coded_share(sizing.nominal_tail(1.5, code=20), code=20) == pytest.approx(0.45, abs=1e-9)
+    # a tail on a step keeps that step, and less than one step fails
+    assert sizing.coded_share(0.55 * 9.375e-6) == pytest.approx(0.55, abs=1e-9)
+    with pytest.raises(sizing.SizingError):
+        sizing.coded_share(0.4e-6)
+    # the stage carries 37.5 + 7 * 5.1563 = 73.59 uA at code 13 and 33.333 + 7 * 4.5833 = 65.42 uA at code 8
+    assert sizing.stage_current(13, 0.55, 1.75) == pytest.approx(73.594e-6, rel=1e-4)
+    assert sizing.stage_current(8, 0.55, 1.75) == pytest.approx(65.417e-6, rel=1e-4)
+
+
+def test_degeneration_at_the_resistor_corner():
+    # 116.3 kOhm - 11.1 kOhm at res_wcs, scaled by 260 / 286 to typical: 95.64 kOhm
+    assert sizing.typical_resistance(116.3e3, 11.1e3, "res_wcs") == pytest.approx(95.64e3, rel=1e-4)
+    # at res_bcs the same split gives 105.2k * 260 / 234 = 116.89 kOhm
+    assert sizing.typical_resistance(116.3e3, 11.1e3, "res_bcs") == pytest.approx(116.89e3, rel=1e-4)
+    with pytest.raises(sizing.SizingError):
+        sizing.typical_resistance(10e3, 11.1e3, "res_typ")
 
 
 def test_mim_term():
@@ -274,7 +295,12 @@ def test_mim_term():
     assert sizing.mim_capacitance(2.7, "cap_bcs") == pytest.approx(10.2735e-15, rel=1e-6)
     assert sizing.mim_side(11.367e-15) == pytest.approx(2.7, rel=1e-6)
     assert sizing.mim_side(12.4605e-15, "cap_wcs") == pytest.approx(2.7, rel=1e-6)
-    assert sizing.wire_capacitance("cap_wcs") == pytest.approx(5.5e-15, rel=1e-9)
+    # the top level's 3 fF on the last stage spread over four nodes, 0.75 fF and 0.825 fF at cap_wcs
+    assert sizing.C_WIRE == pytest.approx(0.75e-15, rel=1e-9)
+    assert sizing.wire_capacitance("cap_wcs") == pytest.approx(0.825e-15, rel=1e-9)
+    # the drawn 3 um MIM: 1.5 fF * 9 + 40 aF * 12 = 13.98 fF
+    assert sizing.MIM_SIDE_UM == 3.0
+    assert sizing.mim_capacitance(sizing.MIM_SIDE_UM) == pytest.approx(13.98e-15, rel=1e-6)
     with pytest.raises(sizing.SizingError):
         sizing.mim_side(-1e-15)
 
@@ -292,7 +318,7 @@ def test_mim_in_node_capacitance(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "PAIR_LENGTH_UM", 1.0)
     tables = square_tables(tmp_path)
     design = sizing.Design(1.0, 10.0, 10.0, "test", {}, pair_width=20.0, mim_side=2.7, mirror=1.75,
-                           fine_fixed=2.5e-6, fine_coded=0.3, fine_width=20.0)
+                           fine_coded=0.55, fine_width=20.0)
     steps = {}
     for corner in ("tt", "ss_cold", "ff_hot"):
         model = sizing.Model(design, tables, corner)
@@ -301,10 +327,6 @@ def test_mim_in_node_capacitance(tmp_path, monkeypatch):
     assert steps["tt"] == pytest.approx(11.367e-15, rel=1e-6)
     assert steps["ss_cold"] == pytest.approx(12.4605e-15, rel=1e-6)
     assert steps["ff_hot"] == pytest.approx(10.2735e-15, rel=1e-6)
-
-
-def result(gains):
-    return SimpleNamespace(gains=gains)
 
 
 def test_stage_gain_check_under_and_over():
@@ -323,12 +345,76 @@ def test_stage_gain_check_under_and_over():
 
 
 def test_crossing_code():
-    # tt probe at v_d 0: 16 * (433 - 348.1) / (442.3 - 348.1) = 14.42
-    assert sizing.crossing_code({0: 348.1e6, 16: 442.3e6, 31: 523.7e6}) == pytest.approx(14.42, abs=0.01)
-    # ss_cold probe: 16 + 15 * (433 - 361.3) / (437 - 361.3) = 30.21
-    assert sizing.crossing_code({0: 275.0e6, 16: 361.3e6, 31: 437.0e6}) == pytest.approx(30.21, abs=0.01)
-    # ff_hot probe runs above 433 MHz at code 0
-    assert sizing.crossing_code({0: 457.3e6, 16: 528.2e6, 31: 610.2e6}) is None
+    # tt search at v_d 0: 7 + (433 - 426.5) / (433.83 - 426.5) = 7.887
+    tt = {7: 426.5e6, 8: 433.83e6, 9: 441.13e6, 13: 469.63e6}
+    assert sizing.crossing_code(tt) == pytest.approx(7.887, abs=0.01)
+    # ss_cold search: 20 + (433 - 432.59) / (438.8 - 432.59) = 20.066
+    ss = {13: 388.87e6, 18: 420.17e6, 19: 426.42e6, 20: 432.59e6, 21: 438.8e6}
+    assert sizing.crossing_code(ss) == pytest.approx(20.066, abs=0.01)
+    # ff_hot search runs above 433 MHz at code 0
+    assert sizing.crossing_code({0: 464.97e6, 1: 471.46e6, 13: 556.17e6}) is None
+
+
+def result(gains):
+    return SimpleNamespace(gains=gains)
+
+
+def test_candidate_order():
+    # fewest failures first, then the largest worst stage gain, in either order
+    short = {"tt": result({(0, 0.25): 2.5}), "ff_hot": result({(0, 0.25): 2.2})}
+    long = {"tt": result({(0, 0.25): 2.86}), "ss_cold": result({(0, -0.25): 2.11})}
+    assert sizing.worst_gain(short) == pytest.approx(2.2)
+    assert sizing.worst_gain(long) == pytest.approx(2.11)
+    candidates = [(2, long), (2, short)]
+    assert min(candidates, key=lambda c: sizing.candidate_order(*c))[1] is short
+    assert min(reversed(candidates), key=lambda c: sizing.candidate_order(*c))[1] is short
+    fewer = (1, {"tt": result({(0, 0.0): 1.9})})
+    assert min([*candidates, fewer], key=lambda c: sizing.candidate_order(*c)) is fewer
+
+
+def trim_row(corner, run, code, v_d, f_trim, f_model):
+    return (corner, run, code, v_d, f_trim * 1e6, f_model * 1e6)
+
+
+def test_trim_notes_flag_fine_gain_and_trim_code(monkeypatch):
+    monkeypatch.setattr(sizing, "TRIM", {
+        "tt": {"search": {7: 426.5, 8: 433.83}, "code": 8, "staircase": (401.0, 416.0, 433.5, 452.1, 471.5)},
+        "ff_hot": {"search": {0: 464.97, 1: 471.46}, "code": 0, "staircase": (389.7, 422.6, 463.9, 513.2, 571.4)},
+    })
+    rows = [trim_row("tt", "search", 8, 0.0, 433.83, 442.51)]
+    rows += [trim_row("tt", "staircase", 8, v, f, f * 0.99)
+             for v, f in zip(sizing.V_D_POINTS, sizing.TRIM["tt"]["staircase"])]
+    # ff_hot model 345.3 to 431.5 MHz: 183, 177, 164 and 166 MHz/V against the run's 263 to 466 MHz/V
+    model = (345.3, 368.2, 390.3, 410.8, 431.5)
+    rows += [trim_row("ff_hot", "staircase", 0, v, f, m)
+             for v, f, m in zip(sizing.V_D_POINTS, sizing.TRIM["ff_hot"]["staircase"], model)]
+    results = {"tt": SimpleNamespace(k_segments=np.array([140e6, 146e6]), trimmed=8),
+               "ff_hot": SimpleNamespace(k_segments=np.array([156e6, 175e6]), trimmed=5)}
+    notes = sizing.trim_notes(rows, results, {"tt": 7.9, "ff_hot": 4.7})
+    gain = [note for note in notes if "fine gain" in note]
+    assert len(gain) == 1 and gain[0].startswith("ff_hot")
+    assert "263 to 466 MHz/V" in gain[0] and "164 to 183 MHz/V" in gain[0] and "row passes" in gain[0]
+    crossing = [note for note in notes if "trim search" in note]
+    assert len(crossing) == 1
+    assert "above it at code 0" in crossing[0] and "near code 4.7" in crossing[0]
+    # tt model 1 % low on the staircase and 2 % high on the search
+    assert "tt: the model frequency is -1% to +2% off" in notes[0]
+
+
+def test_swing_notes_and_floor():
+    rows = [("ff_hot", 0, -0.25, 389.04e6, 345.3e6, 0.4428, 0.5219),
+            ("ff_hot", 0, 0.25, 569.16e6, 431.5e6, 0.4584, 0.6654)]
+    low = SimpleNamespace(corner="ff_hot", fine_low=9.8e-6, fine_low_code=0)
+    high = SimpleNamespace(corner="tt", fine_low=10.6e-6, fine_low_code=0)
+    notes = sizing.swing_notes(rows, {"tt": high, "ff_hot": low})
+    # 521.9 / 442.8 - 1 = +18 %, 665.4 / 458.4 - 1 = +45 %
+    assert notes[0] == "ff_hot: the model swing is +18% to +45% off the switching run"
+    assert "from 443 to 458 mV" in notes[1] and "from 522 to 665 mV" in notes[1]
+    assert "9.8 uA, under the 15 uA floor" in notes[-1] and "442.8 mV" in notes[-1]
+    # the least fine current is found in either order, and no floor note above the floor
+    assert sizing.swing_notes(rows, {"ff_hot": low, "tt": high})[-1] == notes[-1]
+    above = SimpleNamespace(corner="ff_hot", fine_low=16e-6, fine_low_code=0)
+    assert not any("floor" in note for note in sizing.swing_notes(rows, {"ff_hot": above}))
 
 
 def test_rppd_by_hand():
@@ -336,6 +422,9 @@ def test_rppd_by_hand():
     # 260 * 204.54 / 0.512 + 2 * 35u / 0.5u = 103.87 k + 140 = 104.01 kOhm (ngspice 104.01 kOhm at tt)
     assert sizing.rppd_resistance(0.5, 19.8, 9) == pytest.approx(104.01e3, rel=1e-3)
     assert sizing.rppd_length(104.01e3) == pytest.approx(19.8, abs=1e-9)
+    # the drawn l=18.5u: leff = 185 + 6.543 = 191.54 um, 260 * 191.54 / 0.512 + 140 = 97.41 kOhm
+    assert sizing.rppd_resistance(0.5, 18.5, 9) == pytest.approx(97.41e3, rel=1e-3)
+    assert sizing.rppd_length(97.41e3) == pytest.approx(18.5, abs=1e-9)
 
 
 CELL_TEXT = """* small cell
@@ -373,34 +462,56 @@ def test_check_parser_match_mismatch_missing(tmp_path):
 
 DESIGN_CELLS = """.subckt delay_cell vdd vss inp inn outp outn vbn vbf vbp
 xdp outn outn vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1
-xcp outp vss cap_cmim w=2.7u l=2.7u
-xcn outn vss cap_cmim w=3u l=3u
+xcp outp vss cap_cmim w=3u l=3u
+xcn outn vss cap_cmim w=3.1u l=3.1u
 .ends delay_cell
-.subckt fine_tune vdd vss vctrlp vctrln vbc vbn vbf
-xtailp sp vbc vss vss sg13_lv_nmos w=1u l=1u ng=1
+.subckt fine_tune vdd vss vctrlp vctrln vbn vbf
+xtailp sp vbn vss vss sg13_lv_nmos w=2.2u l=1u ng=1
 xtailn sn vbc vss vss sg13_lv_nmos w=2u l=1u ng=1
-xcodep sp vbn vss vss sg13_lv_nmos w=1.2u l=1u ng=1
 .ends fine_tune
 """
 
 
 def test_devices_describe_mim_and_tails():
-    design = sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.1, mim_side=2.71, mirror=1.75,
-                           fine_fixed=2.5e-6, fine_coded=0.3048, fine_width=20.8, r_deg=112e3)
+    design = sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.02, mim_side=3.0, mirror=1.75,
+                           fine_coded=0.55, fine_width=20.02, r_deg=95.65e3)
     rows = {(cell, instance, quantity): value for cell, instance, quantity, value, _ in sizing.devices(design)}
-    assert rows[("delay_cell", "xcp", "w")] == rows[("delay_cell", "xcn", "l")] == 2.71
-    assert rows[("fine_tune", "xtailp", "units")] == pytest.approx(0.5)
-    # 0.3048 of the 4 um dac tail diode is 1.22 um
-    assert rows[("fine_tune", "xcodep", "w")] == pytest.approx(1.22)
-    assert ("fine_tune", "xcoden", "l") in rows
+    assert rows[("delay_cell", "xcp", "side")] == rows[("delay_cell", "xcn", "side")] == 3.0
+    # 0.55 of the 2-unit dac tail diode is 1.1 bias units, on the coded bias
+    assert rows[("fine_tune", "xtailp", "units")] == pytest.approx(1.1)
+    assert rows[("fine_tune", "xtailn", "gate")] == "vbn"
+    assert ("fine_tune", "xcodep", "w") not in rows
     cells = sizing.parse_cells(DESIGN_CELLS)
     wanted = [row for row in sizing.devices(design)
-              if (row[1], row[2]) in {("xcp", "w"), ("xcn", "w"), ("xtailp", "units"), ("xtailn", "units"),
-                                      ("xcodep", "w"), ("xcoden", "w")}]
+              if (row[1], row[2]) in {("xcp", "side"), ("xcn", "side"), ("xtailp", "units"), ("xtailn", "units"),
+                                      ("xtailp", "gate"), ("xtailn", "gate")}]
     status = {(instance, quantity): ok for _, instance, quantity, _, _, ok in sizing.compare(wanted, cells)}
-    # 3 um MIM is 10.7 % off, a whole-unit fixed tail is not half a unit, xcoden is not drawn
-    assert status == {("xcp", "w"): True, ("xcn", "w"): False, ("xtailp", "units"): True,
-                      ("xtailn", "units"): False, ("xcodep", "w"): True, ("xcoden", "w"): False}
+    # the MIM side and the unit count are exact (3.1 um is off), and xtailn sits on vbc
+    assert status == {("xcp", "side"): True, ("xcn", "side"): False, ("xtailp", "units"): True,
+                      ("xtailn", "units"): False, ("xtailp", "gate"): True, ("xtailn", "gate"): False}
+    text, failed = sizing.check_text(sizing.compare(wanted, cells))
+    assert failed == 3
+    assert "vbc" in text and "FAIL" in text
+    # a tail that is not drawn at all
+    text, failed = sizing.check_text(sizing.compare([("fine_tune", "xcodep", "gate", "vbn", "")], cells))
+    assert failed == 1 and "FAIL missing" in text
+
+
+def test_mim_side_of_a_drawn_capacitor():
+    cells = sizing.parse_cells(""".subckt delay_cell a b
+xcp a b cap_cmim w=3u l=3u
+xcn a b cap_cmim w=3u l=2.7u
+xcq a b cap_cmim w=3u
+xcr a b cap_cmim w=u3 l=3u
+.ends delay_cell
+""")
+    assert sizing.drawn_value(cells, "delay_cell", "xcp", "side") == pytest.approx(3.0)
+    # a capacitor that is not square is no MIM side
+    rows = [("delay_cell", "xcn", "side", 3.0, ""), ("delay_cell", "xcq", "side", 3.0, "")]
+    assert [ok for *_, ok in sizing.compare(rows, cells)] == [False, False]
+    assert sizing.compare(rows, cells)[1][4] is None
+    with pytest.raises(ValueError):
+        sizing.compare([("delay_cell", "xcr", "side", 3.0, "")], cells)
 
 
 def test_check_missing_cell_file_fails(tmp_path):
