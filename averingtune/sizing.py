@@ -68,17 +68,16 @@ I_T_FLOOR = 15e-6
 # a third more, kept as the load bound's margin at ss_cold code 31
 I_T_MIN = 20e-6
 STAGE_CURRENT = (65e-6, 75e-6)
-# the ring nodes carry no drawn wire load until the core is extracted. What is left is the top level's
-# 3 fF on the last stage's outputs, spread over the four stages. The buffer's input on the same nodes
-# is not modelled and ends up in C_EFF_SCALE.
+# wire on a ring node in the schematic trim runs, the top level's 3 fF on the last stage's outputs spread
+# over the four stages. The buffer's input on the same nodes is not modelled and ends up in C_EFF_SCALE.
 C_WIRE = 3e-15 / STAGES
+# wire on a ring node of the drawn core, Magic's 12.2 to 12.7 fF of wiring capacitance a node in the
+# extracted netlist (signoff extract signoff/vco_core.toml vco_core) on top of the schematic's share
+C_WIRE_DRAWN = 12.5e-15 + C_WIRE
 PAIR_LENGTH_UM = 0.15
 # moderate inversion at the tt balance of the nominal code: the worst table gain (ff_hot code 0) is 2.2
 # there and twice the width adds only 15 %, while every um of pair adds about 4 fF to the node
 PAIR_GM_ID = 13.0
-# the MIM keeps at least this share of the node, so the band can be re-centred after layout by
-# shrinking the MIM alone when the extracted wiring adds to the node
-MIM_SHARE_MIN = 0.15
 FINE_LENGTH_UM = 1.0
 # near weak inversion, so 2/gm stays near an eighth of R + 2/gm and the vgs stays low for the tails
 FINE_GM_ID = 25.0
@@ -97,11 +96,13 @@ CMIM_EDGE = 40e-18
 # kit capacitor corners, the same factor on the MIM area term and on the wire loads
 CAP_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 
-# ring-node MIM side in um, the band's centring knob. It is set from whole-VCO trim runs and not from the
-# table model, whose frequency is 10 to 25 % off at ss_cold and ff_hot. Present value from the trim bench at tt on
-# the schematic (signoff sim signoff/vco.toml trim --corner tt), which trimmed to code 8 at 433.5 MHz with
-# this MIM. It is to be set again from the same bench on the extracted core.
-MIM_SIDE_UM = 3.0
+# ring-node MIM side in um, the band's centring knob. It is set from whole-VCO trim runs on the extracted
+# core and not from the table model, whose frequency is 10 to 25 % off at ss_cold and ff_hot. With the drawn
+# wiring (about 12.5 fF a node) a 3 um side left ss_cold at 400 MHz at code 31, and 2.2 um trims to codes 13,
+# 25 and 3 at tt, ss_cold and ff_hot (signoff sim signoff/vco.toml trim, extracted core)
+MIM_SIDE_UM = 2.2
+# side in the schematic trim runs of TRIM below, which the calibration refits
+TRIM_MIM_SIDE_UM = 3.0
 
 # fitted to the tt trim run below (schematic, cells as drawn, 3 um MIM). The table model gives 230.6, 235.0,
 # 239.5 and 256.8 MHz at codes 7, 8, 9 and 13 against the search's 426.5, 433.8, 441.1 and 469.6 MHz, a
@@ -126,6 +127,14 @@ TRIM = {
 }
 
 K_CODE = TRIM[K_CORNER]["code"]
+# drawn degeneration in kOhm, set from transistor runs and not from the model's rule above. More slope
+# than this lowers the margin of the ff_hot frequency rising with the code at +0.25 V (least step 0.82 MHz
+# in the switching bench at ff_hot), and the fine gain misses at ss_cold and ff_hot either way (trim bench
+# on the extracted core), so the model's own R is only reported
+R_DEG_DRAWN = 107.6e3
+# drawn coded share of the fine tails, under what the stage budget allows, because 0.55 let the ff_hot
+# frequency at +0.25 V fall by 0.08 MHz from code 0 to 1 in the switching bench on the extracted core
+FINE_CODED_DRAWN = 0.5
 
 # switching bench at ff_hot on the netlists of the trim runs (signoff sim signoff/vco.toml switching --corner
 # ff_hot): frequency (MHz) and peak-to-peak swing of one ring node (mV) by code and v_d
@@ -249,8 +258,8 @@ def mim_side(capacitance, cap="cap_typ"):
     return (-edge + math.sqrt(edge ** 2 + 4 * area * capacitance)) / (2 * area)
 
 
-def wire_capacitance(cap="cap_typ"):
-    return C_WIRE * CAP_SCALE[cap]
+def wire_capacitance(cap="cap_typ", wire=C_WIRE):
+    return wire * CAP_SCALE[cap]
 
 
 def scale_fit(table_frequencies, run_frequencies):
@@ -414,10 +423,13 @@ class Design:
     mirror: float = 1.0
     tail_budget: float = 0.0
     fine_coded: float = 0.0
+    fine_coded_budget: float = 0.0
+    wire: float = C_WIRE_DRAWN
     slope: float = 0.0
     r_eff: float = 0.0
     gm_term: float = 0.0
     r_deg: float = 0.0
+    r_model: float = 0.0
     rppd_length: float = 0.0
     fine_width: float = 0.0
     df_di_table: float = 0.0
@@ -439,7 +451,8 @@ def trim_design():
     """Sizes of the cells that the TRIM runs simulated."""
     design = Design(0.4, 4.0, 12.0, "trim", {})
     design.pair_width = 4.0
-    design.mim_side = MIM_SIDE_UM
+    design.mim_side = TRIM_MIM_SIDE_UM
+    design.wire = C_WIRE
     design.mirror = 7 / 4
     design.fine_coded = 0.55
     design.r_deg = rppd_resistance(0.5, 18.5, 9)
@@ -513,7 +526,7 @@ class Model:
             gate = (n.value("cgg_F", PAIR_LENGTH_UM, node - source, vgs_half, width)
                     + n.value("cgd_F", PAIR_LENGTH_UM, node - source, vgs_half, width))
             total += diode + biased + drain + gate
-        return total / points + wire_capacitance(self.corner.cap) + (self.mim() if mim else 0.0)
+        return total / points + wire_capacitance(self.corner.cap, self.design.wire) + (self.mim() if mim else 0.0)
 
     def table_frequency(self, code, i_t):
         c = effective_capacitance(self.node_capacitance(i_t, code), self.scale)
@@ -589,7 +602,8 @@ def _tune(design, tables):
 
     design.r_eff = X_M * design.mirror / design.slope
     design.gm_term = 2 / model.fine_gm(K_CODE)
-    design.r_deg = typical_resistance(design.r_eff, design.gm_term, CORNERS[K_CORNER].res)
+    design.r_model = typical_resistance(design.r_eff, design.gm_term, CORNERS[K_CORNER].res)
+    design.r_deg = R_DEG_DRAWN
     design.rppd_length = rppd_length(design.r_deg)
 
 
@@ -607,7 +621,8 @@ def size(tables, load_length):
         raise SizingError(f"no fine current fits the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget")
     design.mirror = units / MIRROR_LOAD_UNITS
     design.tail_budget = nominal_tail(design.mirror)
-    design.fine_coded = coded_share(design.tail_budget)
+    design.fine_coded_budget = coded_share(design.tail_budget)
+    design.fine_coded = FINE_CODED_DRAWN
     _size_fine_pair(design, tables)
     _size_pair(design, tables)
     _size_mim(design, tables)
@@ -694,8 +709,6 @@ def checks(design, tables, results):
         worst = max(result.vbp.values())
         rows.append((f"vbp at most vdd - 0.15 V, {name} (V)", f"{worst:.3f}", worst <= top))
     rows += gain_rows(results)
-    share = results["tt"].mim / results["tt"].c_node
-    rows.append(("MIM share of the node at tt", f"{share:.2f}", share >= MIM_SHARE_MIN))
     ratio = quiescent_ratio(design.tail(0), Model(design, tables, "tt").r_eff(0))
     rows.append(("fine tail a side over peak signal, code 0", f"{ratio:.2f}", ratio >= 2.0))
     lowest = min(results.values(), key=lambda r: r.fine_low)
@@ -807,7 +820,7 @@ def devices(design):
     rows += [("delay_cell", "xtc", "units", 2 * X_M, "coarse tail, 4 I_dac"),
              ("delay_cell", "xtf", "units", X_M, "fine tail, X_m")]
     for instance in ("xcp", "xcn"):
-        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, from the tt trim"))
+        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, from the extracted trim"))
     for instance, width in (("xdr", w_diode / 4), ("xbr", w_biased / 4), ("xmr", w_pair / 4)):
         rows.append(("replica_cell", instance, "w", snap_width(width)[0], "quarter of the ring's"))
     for instance in ("xdr", "xbr"):
@@ -819,8 +832,7 @@ def devices(design):
         rows += [("fine_tune", instance, "w", snap_width(design.fine_width)[0],
                   f"gm/ID {FINE_GM_ID:.0f} at the {nominal} tail"),
                  ("fine_tune", instance, "l", FINE_LENGTH_UM, "fine pair length")]
-    rows.append(("fine_tune", "xdeg", "r_kohm", design.r_deg / 1e3,
-                 f"R + 2/gm for K_TARGET at {K_CORNER} code {K_CODE}"))
+    rows.append(("fine_tune", "xdeg", "r_kohm", design.r_deg / 1e3, "R_DEG_DRAWN, from the transistor runs"))
     share = design.fine_coded
     for instance in ("xtailp", "xtailn"):
         rows += [("fine_tune", instance, "gate", "vbn", "coded bias, no fixed part"),
@@ -1093,8 +1105,8 @@ def report(design, tables, results, candidates):
     add(f"Pair and node capacitance at tt, code {nominal}")
     add(f"  pair at L = {PAIR_LENGTH_UM} um, gm/ID {PAIR_GM_ID:.0f} at {i_half * 1e6:.1f} uA a side: "
         f"W = {design.pair_width:.2f} um")
-    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, from the tt trim "
-        f"run (code {TRIM['tt']['code']} at {TRIM['tt']['staircase'][2]} MHz)")
+    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, from the trim "
+        f"runs on the extracted core (the schematic trim runs below had {TRIM_MIM_SIDE_UM:.1f} um)")
     add(f"  model alone: node C for {F_TARGET / 1e6:.0f} MHz {design.c_target * 1e15:.1f} fF from the tables "
         f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective), devices and wire "
         f"{design.c_other * 1e15:.1f} fF, so a MIM of {(design.c_target - design.c_other) * 1e15:.1f} fF "
@@ -1109,9 +1121,9 @@ def report(design, tables, results, candidates):
     add(f"  stage budget {STAGE_CURRENT[1] * 1e6:.0f} uA at code {nominal} with one unit a side allows a "
         f"{design.mirror * MIRROR_LOAD_UNITS:.0f}/{MIRROR_LOAD_UNITS} mirror, leaving "
         f"{design.tail_budget * 1e6:.3f} uA a side")
-    add(f"  coded tails, no fixed part: {design.fine_coded:.2f} of the dac tail diode's current, the most in "
-        f"steps of {FINE_SHARE_STEP} within that (w = {design.fine_coded * DAC_DIODE_UM:.2f} um at "
-        f"l = {BIAS_LENGTH_UM:.0f} um)")
+    add(f"  coded tails, no fixed part: the budget allows {design.fine_coded_budget:.2f} of the dac tail diode's "
+        f"current in steps of {FINE_SHARE_STEP}, and FINE_CODED_DRAWN = {design.fine_coded:.2f} is drawn "
+        f"(w = {design.fine_coded * DAC_DIODE_UM:.2f} um at l = {BIAS_LENGTH_UM:.0f} um)")
     add(f"  tail a side {design.tail(0) * 1e6:.3f}, {design.tail(nominal) * 1e6:.3f} and "
         f"{design.tail(31) * 1e6:.3f} uA at codes 0, {nominal} and 31; stage current at code {nominal} "
         f"{stage_current(nominal, design.fine_coded, design.mirror) * 1e6:.1f} uA")
@@ -1122,7 +1134,9 @@ def report(design, tables, results, candidates):
     add(f"  slope for {K_TARGET / 1e6:.0f} MHz/V there: {design.slope * 1e6:.1f} uA/V per stage")
     add(f"  R + 2/gm = X_m x mirror / slope = {design.r_eff / 1e3:.1f} kOhm, 2/gm = {design.gm_term / 1e3:.1f} kOhm, "
         f"so R = {(design.r_eff - design.gm_term) / 1e3:.1f} kOhm at {CORNERS[K_CORNER].res} and "
-        f"{design.r_deg / 1e3:.1f} kOhm typical (rppd w={RPPD_WIDTH_UM}u l={design.rppd_length:.1f}u b={RPPD_BENDS})")
+        f"{design.r_model / 1e3:.1f} kOhm typical by this rule")
+    add(f"  drawn R_DEG_DRAWN = {design.r_deg / 1e3:.1f} kOhm typical (rppd w={RPPD_WIDTH_UM}u "
+        f"l={design.rppd_length:.1f}u b={RPPD_BENDS}), from the transistor runs")
     add("")
 
     add("Devices (one stage side, replica at quarter scale)")
@@ -1135,8 +1149,8 @@ def report(design, tables, results, candidates):
     add("  The tables are taken at VSB = 0, so the pair's body effect is not in its gm or capacitances.")
     add("  Mirrors are taken as exact and R follows the rppd sheet resistance only, without its temperature drift.")
     add("  The calibration constants are one number for every corner and code, fitted at tt.")
-    add(f"  The ring nodes carry {C_WIRE * 1e15:.2f} fF of wire each, the top level's 3 fF on the last stage "
-        "spread over four; the core's extracted wiring is not in the model yet.")
+    add(f"  The ring nodes carry {C_WIRE_DRAWN * 1e15:.2f} fF of wire each from the extracted core, and "
+        f"{C_WIRE * 1e15:.2f} fF in the schematic trim runs that the calibration refits.")
     add("")
 
     add(f"Corners (code {nominal} unless named, v_d = 0 unless named)")

@@ -16,6 +16,6 @@ xtf tail vbf vss vss sg13_lv_nmos w=8u l=1u ng=4 ; fine tail, 4 bias units, x_m 
 
 * node capacitance
 * the short pair leaves the nodes light, so a mim on each output centres the band at tt
-xcp outp vss cap_cmim w=3u l=3u ; 14 fF
-xcn outn vss cap_cmim w=3u l=3u ; as xcp
+xcp outp vss cap_cmim w=2.2u l=2.2u ; 7.6 fF
+xcn outn vss cap_cmim w=2.2u l=2.2u ; as xcp
 .ends delay_cell

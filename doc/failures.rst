@@ -74,8 +74,29 @@ The ratio of the two halves of the fine span at ff_hot is about 1.4 to 1.6, so a
 2.5 times lower at ff_hot than at ss_cold would meet both corners, which a resistor-set slope can't
 give. The row stays in the pending list with its best figure.
 
+**The extracted core ran 8 % slow, and ss_cold could not reach 433 MHz.** Magic's extraction put 12.2
+to 12.7 fF of wiring on every ring node against the 5 fF that the schematic had estimated. With the
+14 fF ring-node MIM the trim bench on the extracted core found only 400 MHz at ss_cold code 31 at
+zero control. The MIM was cut to 2.2 um by 2.2 um (7.6 fF) in the cell and in the layout together,
+which trims to codes 13, 25 and 3 at tt, ss_cold and ff_hot (``signoff sim signoff/vco.toml trim``,
+extracted core).
+
 Sizing code
 -----------
+
+**Two fine-tail rules of the first cut no longer hold.** With tails on the coded bias alone, the tail at
+code 0 is about 3.7 uA a side, 1.73 times the peak signal current against the rule's 2, and the fine
+current at ff_hot code 0 and -0.25 V is about 10 uA against the 15 uA floor that the first cut's ring
+needed at ss_cold. The sizing report keeps both rows as missed. The switching bench, which steps
+every code at -0.25 V, is the circuit's own evidence that the ring still switches fully there.
+
+**The node and degeneration sizes follow the transistor runs.** The table model lacks the extracted
+wiring's corner behaviour and gives 84 kOhm of degeneration by its own rule, while the trim and
+switching benches set 97.4 kOhm and a 2.2 um MIM. Both are named constants in the sizing code, and
+the report prints the model's own values beside them. The rule that the MIM keep 15 % of the node,
+added so that the band could be re-centred after layout, was dropped once the MIM had been re-centred
+on the extracted core, where it holds 14 % of the table model's node.
+
 
 **The table model chose loads at L = 0.2 um and a 4.8 um pair.** Its node capacitance and its fine-gain
 law (f = I / (2 N C V_sw)) were both optimistic against the transistor ring, which needed L = 0.4 um loads

@@ -8,7 +8,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # registers SG13_dev
 
 # side of the eight ring-node capacitors, the one size left open after extraction
-node_mim = 3.0
+node_mim = 2.2
 
 layout = db.Layout()
 layout.dbu = 0.001

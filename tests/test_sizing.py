@@ -298,9 +298,11 @@ def test_mim_term():
     # the top level's 3 fF on the last stage spread over four nodes, 0.75 fF and 0.825 fF at cap_wcs
     assert sizing.C_WIRE == pytest.approx(0.75e-15, rel=1e-9)
     assert sizing.wire_capacitance("cap_wcs") == pytest.approx(0.825e-15, rel=1e-9)
-    # the drawn 3 um MIM: 1.5 fF * 9 + 40 aF * 12 = 13.98 fF
-    assert sizing.MIM_SIDE_UM == 3.0
-    assert sizing.mim_capacitance(sizing.MIM_SIDE_UM) == pytest.approx(13.98e-15, rel=1e-6)
+    # the drawn 2.2 um MIM: 1.5 fF * 4.84 + 40 aF * 8.8 = 7.612 fF
+    assert sizing.MIM_SIDE_UM == 2.2
+    assert sizing.mim_capacitance(sizing.MIM_SIDE_UM) == pytest.approx(7.612e-15, rel=1e-6)
+    # the 3 um MIM of the schematic trim runs: 1.5 fF * 9 + 40 aF * 12 = 13.98 fF
+    assert sizing.mim_capacitance(sizing.TRIM_MIM_SIDE_UM) == pytest.approx(13.98e-15, rel=1e-6)
     with pytest.raises(sizing.SizingError):
         sizing.mim_side(-1e-15)
 
@@ -517,3 +519,15 @@ xcr a b cap_cmim w=u3 l=3u
 def test_check_missing_cell_file_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="cell netlist missing"):
         sizing.read_cells(tmp_path)
+
+
+def test_drawn_and_trim_wire():
+    # 12.5 fF of extracted wiring plus the schematic's 0.75 fF, and 1.1 times that at cap_wcs
+    assert sizing.C_WIRE_DRAWN == pytest.approx(13.25e-15, rel=1e-9)
+    assert sizing.wire_capacitance("cap_wcs", sizing.C_WIRE_DRAWN) == pytest.approx(14.575e-15, rel=1e-9)
+    assert sizing.wire_capacitance("cap_bcs") == pytest.approx(0.675e-15, rel=1e-9)
+    # the calibration runs were schematic runs with the 3 um MIM, the drawn design carries the extracted wiring
+    trim = sizing.trim_design()
+    assert trim.wire == sizing.C_WIRE
+    assert trim.mim_side == 3.0
+    assert sizing.Design(0.4, 4.0, 12.0, "test", {}).wire == sizing.C_WIRE_DRAWN
