@@ -154,8 +154,8 @@ the README's table quotes.
        current, about as large as I_C, flowed into it.
      - Serious
      - Reviewed change of the stage (below): diode half W/L 10 beside a biased half of W/L 30, pair
-       4 um by 0.15 um, a 14 fF MIM on every ring node, fine tails of 1.5 uA plus half the coded diode
-       current.
+       4 um by 0.15 um, a 7.6 fF MIM on every ring node (2.2 um, set on the extracted core), fine tails
+       at half the coded diode current, and a zero in the replica loop (case C5).
      - switching bench (switch_swing, switch_step) at every corner, trim, startup
    * - V2
      - The loop bench retyped the core's topology with the loop opened at vbp and without the wire loads,
@@ -189,8 +189,9 @@ the README's table quotes.
      - The buffer drew 26.5 uA at tt against its 25 uA budget, and the node capacitance was about 36 fF
        against 28 to 33 fF.
      - Minor
-     - Rechecked after the change of V1 (see the README). The MIM now sets the node capacitance on
-       purpose, so the plan's node budget no longer applies as written.
+     - The node capacitance was rechecked in the pnoise bench (c_node_ff in the README). The MIM now sets
+       it on purpose, so the plan's node budget no longer applies as written. The buffer is unchanged and
+       its current was not measured again in this step.
      - pnoise bench (c_node_ff), trim bench (power)
 
 Review of the ring change
@@ -225,8 +226,9 @@ reviewer worked by reading and hand calculation and ran no simulator. Its findin
        ss_cold code 31, so ff_hot trims only because its fine span is wide, and a fix of C1 would close
        the trim window.
      - Serious
-     - Not fixed. ff_hot trims at the lowest codes inside its fine span. The MIM is retuned on the
-       extracted core so that both ends keep their spare.
+     - Not fixed in the coarse range. The MIM was retuned on the extracted core, and the trim bench there
+       trims to codes 14, 26 and 5 at tt, ss_cold and ff_hot with 46.6, 44.0 and 43.4 % spare, so every
+       corner keeps five codes or more at each end.
      - trim bench at ff_hot and ss_cold
    * - C3
      - The low end of the proposed 10 to 13 fF range leaves no spare code at ff_hot, and an ideal probe

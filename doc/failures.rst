@@ -74,7 +74,7 @@ The ratio of the two halves of the fine span at ff_hot is about 1.4 to 1.6, so a
 2.5 times lower at ff_hot than at ss_cold would meet both corners, which a resistor-set slope can't
 give. The row stays in the pending list with its best figure.
 
-**The extracted core ran 8 % slow, and ss_cold could not reach 433 MHz.** Magic's extraction put 12.2
+**The extracted core ran slow, and ss_cold could not reach 433 MHz.** Magic's extraction put 12.2
 to 12.7 fF of wiring on every ring node against the 5 fF that the schematic had estimated. With the
 14 fF ring-node MIM the trim bench on the extracted core found only 400 MHz at ss_cold code 31 at
 zero control. The MIM was cut to 2.2 um by 2.2 um (7.6 fF) in the cell and in the layout together,

@@ -5,14 +5,15 @@ transceiver, on the IHP SG13G2 process with its sg13_lv devices. It runs from 1.
 -40 to 85 C. Four NMOS source-coupled stages with symmetric PMOS loads form the ring. A quarter-scale
 replica stage and a five-transistor OTA hold the load drop at 450 mV by driving the biased half of
 every load. A 5-bit binary DAC on pins sets the stage current for coarse tuning, and a degenerated
-NMOS pair adds tuning current to the ring tails only, so the replica never sees it. A
-differential-to-CMOS buffer drives the output.
+NMOS pair adds tuning current to the ring tails only, so the replica never sees it. The fine pair's
+tails follow the coded current, so the fine current grows with the code. A MIM capacitor on every ring
+node centres the band. A differential-to-CMOS buffer drives the output.
 
 ```
- iref ──► coarse_dac ──vbn (coded tail bias)─────────────────┐
- b4..b0 ─►    │      ──vbc (fixed bias)──┐                   │
-              │      ──vbh (hold bias)───┼───────────────┐   │
-              │                          ▼               ▼   ▼
+ iref ──► coarse_dac ──vbn (coded tail bias)──────┬──────────┐
+ b4..b0 ─►    │      ──vbc (fixed bias)──┐        │          │
+              │      ──vbh (hold bias)───┼────────┼──────┐   │
+              │                          ▼        ▼      ▼   ▼
  vctrlp ─► fine_tune ──vbf (fine tail bias)──► vco_core: four delay_cell stages
  vctrln ─►                                      replica_cell + ota ──vbp──► every biased load half
  vsw ─────────────────────────────────────────► ota (compares the replica drop with vsw)
@@ -20,53 +21,90 @@ differential-to-CMOS buffer drives the output.
  en ──► coarse_dac, vco_core, out_buffer
 ```
 
-This first cut is transistor-level schematic only. The core is not drawn yet, and the model,
-the planted faults and the datasheet are not built. signoff/pending lists every open item.
+The ring, replica and OTA core (vco_core) is drawn by layout/vco_core.py and extracted by Magic, and
+every whole-VCO bench simulates that extracted core beside the schematics of the DAC, the fine block
+and the buffer. The Verilog-A model, the two planted circuit faults and the datasheet are not built
+yet. The VCO has no logic: the code is on pins and the enable gating is part of the DAC's and the
+buffer's circuits, so there is no logic bench, reset test, logic flow or logic fault. signoff/pending
+lists every open item.
 
 ## Results
 
-All figures are on the schematic, from `signoff run signoff/vco.toml` in `.ci/run` on a clean clone of
-this tree (verdict SIGNOFF OPEN). A row marked open is listed in signoff/pending with its reason.
+The figures come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` in
+`.ci/run` on a clean clone of this tree, which ended SIGNOFF OPEN and SIGNOFF PASS. That `.ci/run` took
+1570 s of wall time on 8 cores, and the whole-VCO spec check in it took 1496 s, with the switching run
+at ff_hot on the extracted core as the longest single simulation. The vco_core netlist is the one
+extracted from its layout in the same run, and the DAC, fine block and buffer are schematics. The loop
+bench opens the replica loop in the core's schematic, because its row is judged on the schematic.
+A row marked open is listed in signoff/pending with its reason.
+
+| Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Frequency, nominal code 13, zero control (MHz) | 411.35 to 454.65, tt | extracted core | 423.30 | | | met |
+| Output swing (% of vdd) | 90 or more | extracted core | 100.0 | 100.0 | 100.0 | met |
+| Trimmed code | | extracted core | 14 | 26 | 5 | |
+| Spare of 433 MHz in the fine span (%) | 10 or more | extracted core | 46.62 | 43.96 | 43.43 | met |
+| Fine gain segments (MHz/V) | 80 to 200 | extracted core | 90.3 to 111.1 | 49.1 to 86.8 | 182.1 to 275.0 | open at ss_cold and ff_hot |
+| Replica drop over 32 codes (mV) | 410 to 490 | extracted core | 449.7 to 453.3 | 450.8 to 453.2 | 447.5 to 452.3 | met |
+| Supply power at 433 MHz (uW) | 600 or less, tt | extracted core | 466.0 | (432.5) | (501.9) | met |
+| Duty cycle, 16 mismatch samples (%) | 45 to 55 | extracted core | 47.59 to 50.61 | | | met |
+| Replica loop phase margin over 32 codes (deg) | 55 or more | schematic core | 86.9 to 88.0 | 63.8 to 71.3 | 92.8 to 93.1 | met |
+| Enable to 1 % settling, codes 0 and 31 (ns) | 1000 or less | extracted core | 84.9, 52.5 | 91.8, 56.3 | 83.6, 52.2 | met |
+| Current with en = 0 (uA) | stated | extracted core | 21.8 | 21.4 | 24.3 | |
+| Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV) | 360 or more (own row) | extracted core | 464.7, 595.0 | 421.4, 641.1 | 435.3, 449.6 | met |
+| Least frequency step between codes, v_d -0.25 and +0.25 V (MHz) | 0.1 or more (own row) | extracted core | 5.84, 5.57 | 4.68, 5.23 | 6.32, 1.48 | met |
+| Replica drop at codes 0 and 31, 16 mismatch samples (mV) | 410 to 490 (own row) | extracted core | 446.35 to 457.74 | | | met |
+| Least rise of a stage's tail current per code, 16 mismatch samples (uA) | 0.001 or more (own row) | extracted core | 1.07 to 1.40 | | | met |
+| Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.56 | -91.90 | -89.43 | met, estimate |
+| Supply pushing (MHz per 100 mV) | 3 or less, stretch | extracted core | 15.39 | 17.12 | 13.02 | missed |
+| Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 32.7 | 33.8 | 33.4 | |
+| Model against transistors (%) | 3 or less | | | | | not built |
+
+Figures in parentheses are printed at corners that the row does not judge. The fine gain misses at
+ss_cold and ff_hot for the reason in the design review (case C1): at ss_cold the diode half carries
+almost none of I_C at 450 mV, so the fine current widens the swing nearly as fast as it adds current,
+while at ff_hot the swing stays pinned and the frequency follows the current. The phase-noise figure is
+an estimate from .noise at the balanced operating point with an impulse sensitivity function, not a
+periodic noise analysis, which ngspice does not have.
+
+The drawn core:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Frequency, nominal code 13, zero control (MHz) | 411.35 to 454.65, tt | 433.55 | (402.94) | (474.50) | met |
-| Output swing (% of vdd) | 90 or more | 100.0 | 99.99 | 100.0 | met |
-| Trimmed code | | 13 | 20 | 14 | |
-| Spare of 433 MHz in the fine span (%) | 10 or more | 49.25 | 45.54 | 6.87 | open at ff_hot |
-| Fine gain segments (MHz/V) | 80 to 200 | 117.8 to 119.8 | 81.5 to 100.1 | 205.1 to 1243.0 | open at ff_hot |
-| Replica drop over 32 codes (mV) | 410 to 490 | 448.8 to 452.6 | 450.3 to 452.8 | 444.5 to 450.6 | met |
-| Supply power at 433 MHz (uW) | 600 or less, tt | 472.3 | (393.3) | (595.4) | met |
-| Duty cycle, 16 mismatch samples (%) | 45 to 55 | 46.77 to 50.54 | | | met |
-| Replica loop phase margin over 32 codes (deg) | 55 or more | 79.9 to 84.4 | 60.2 to 62.7 | 88.0 to 92.3 | met |
-| Enable to 1 % settling, codes 0 and 31 (ns) | 1000 or less | 57.7, 52.3 | 59.0, 50.7 | 1280 (code 0 not settled), 49.4 | open at ff_hot |
-| Current with en = 0 (uA) | stated | 21.8 | 21.4 | 24.4 | |
-| Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | -90.89 | -91.79 | -90.30 | met, estimate |
-| Supply pushing (MHz per 100 mV) | 3 or less, stretch | 14.66 | 19.28 | 4.57 | missed |
-| Model against transistors (%) | 3 or less | | | | not built |
+| KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS | clean, match | 57 devices and 11 ports match | | | met |
+| Replica drop of the core alone, lowest and highest tail current (mV) | 410 to 490 | 449.7, 453.2 | 450.8, 453.2 | 447.4, 452.2 | met |
+| Largest distance from N+ outside a well to a substrate tie, own script (um) | 20 or less | 8.10 | | | met |
+| Wide-metal spacing errors, own script | 0 | 0 | | | met |
+| Bounding box (um2) | stretch, printed | 2647 (84.84 um by 31.2 um) | | | |
+| Planted layout fault (ring stages without substrate ties) | caught | caught by the latch-up row | | | met |
 
-Figures in parentheses are printed by the benches at corners that the row does not judge. At ff_hot the
-ring does not oscillate at code 0, and at code 13, the code nearest 433 MHz at zero control, it loses its
-steady oscillation at +0.25 V of control, so the trim bench moves to code 14. The diode half of each load
-carries most of the coarse current there (see doc/failures.rst).
-The phase-noise figure is an estimate from .noise at the balanced operating point with an impulse
-sensitivity function, not a periodic noise analysis, which ngspice does not have.
+The core is laid out as one stage cell placed four times around the ring centre, with the replica beside
+the ring on the same rows, the OTA mirrored below it and the 1.35 pF MIM apart (doc/vco_core_layout.png).
+Each stage's loads interleave the two sides' diode and biased fingers on a common centroid with end
+dummies, the pair is interdigitated as a a b b b b a a with dummies, and every ring node carries 12.2 to
+12.7 fF of extracted wiring.
 
-The whole `.ci/run` took 413 s of wall time on 8 cores, of which the sign-off run took about 6 min
-(30 CPU-minutes).
-Each bench prints its count of analyses (operating points, AC, noise and transient runs) at one
-corner:
+![vco_core layout](doc/vco_core_layout.png)
+
+Each bench prints its count of analyses at one corner:
 
 | Bench | Analyses | What it runs |
 |---|---|---|
 | osc | 1 | 90 ns transient at the nominal code |
 | replica | 32 | operating point at each code |
-| loop | 96 | operating point and two AC runs (Tian's probe) at each code |
-| trim | 4 to 9 | up to six search transients and up to three control staircases, from the trimmed code upward until the whole fine span oscillates |
+| loop | 96 | operating point and two AC runs (Tian's probe) at each code, on the core's own schematic opened at vbp |
+| trim | 3 to 9 | up to six search transients and up to three control staircases, from the trimmed code upward |
 | duty | 1 a sample, 16 samples at tt | 100 ns transient at the nominal code |
 | startup | 2 | 1.3 us transient at codes 0 and 31 |
 | pushing | 2 | 90 ns transients at vdd - 50 mV and vdd + 50 mV |
 | pnoise | 4 | operating point, two noise runs, 80 ns transient |
+| switching | 2 | 2.24 us transients stepping all 32 codes on the pins, at v_d = -0.25 V and +0.25 V |
+| mismatch | 32 a sample, 16 samples at tt | operating point at each code |
+| core (vco_core) | 2 | operating points at the lowest and highest tail current |
+| rules (vco_core) | 0 | LU.b and wide-metal spacing measured on the GDS, port labels against the extracted netlist |
+
+The crossings (ss at 85 C, ff at -40 C, ff at 85 C and 1.08 V, ss with bcs and ff with wcs passives)
+are run once outside CI by `make crossings` and recorded in doc/crossings.rst.
 
 ## Ports
 
@@ -77,17 +115,21 @@ corner:
 | iref | input | 10 uA drawn out of the pin | reference current into a PMOS diode to vdd |
 | vsw | input | vdd - 0.45 V | swing reference, a gate input |
 | b0 to b4 | input | CMOS, static | coarse code, b4 is the MSB, coarse current I_C = 0.833 uA (32 + code) per stage |
-| vctrlp, vctrln | input | 0.7 V common mode | fine control, -0.25 to 0.25 V differential, frequency rises with vctrlp - vctrln |
+| vctrlp, vctrln | input | 0.7 V common mode | fine control, -0.25 to 0.25 V differential (gates), frequency rises with vctrlp - vctrln |
 | out | output | CMOS | VCO clock into 10 fF |
 
 ## Use
 
-The sign-off tool `signoff` must be installed, with the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice,
-Python 3 with numpy, and pytest. Only a run whose last line is SIGNOFF PASS is signed off. This tree
-ends SIGNOFF OPEN, with the open items in signoff/pending.
+The sign-off tool `signoff` must be installed, with the IHP SG13G2 PDK and its KLayout PCells under
+`$PDK_ROOT`, ngspice, KLayout, Magic, netgen, Python 3 with numpy, klayout and pytest. Only a run whose
+last line is SIGNOFF PASS is signed off. signoff/vco_core.toml ends SIGNOFF PASS, and
+signoff/vco.toml ends SIGNOFF OPEN with the open items in signoff/pending.
 
-    make typical     # runs the VCO at the typical corner and prints its frequency
-    make check       # builds the gm/ID tables and sizing report, runs the tests and the sign-off
+    make typical         # runs the VCO at the typical corner and prints its frequency
+    make layout          # draws the core into build/layout/vco_core.gds
+    make check           # tables, sizing, layout, tests, sizing check and both sign-off runs
+    make crossings       # the crossings, outside CI
+    make layout-picture  # redraws doc/vco_core_layout.png from the GDS
 
 `.ci/run` installs what is missing and runs `make check`.
 
@@ -96,16 +138,23 @@ ends SIGNOFF OPEN, with the open items in signoff/pending.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: vco (top level), vco_core, delay_cell, replica_cell, ota, coarse_dac, fine_tune, out_buffer |
+| layout/vco_core.py | the drawn core, kit PCells placed and wired by a short klayout.db script |
+| layout/rules.py | the project's own measurement of LU.b and the wide-metal spacing rules |
+| layout/picture.py | generator of doc/vco_core_layout.png |
 | benches/ | ngspice decks and Python command benches, and the drive they share |
 | averingtune/gmid.py | gm/ID tables swept from the kit models into build/gmid |
 | averingtune/sizing.py | top-down sizing from the tables, with `--check` against the cells |
-| averingtune/measure.py | frequency, duty, levels, settling, phase margin, Tian's loop gain, gain segments, spare, phase-noise estimate |
-| averingtune/ngspice.py | batch ngspice runs for the command benches |
-| signoff/ | sign-off configuration, the specification's locked limits and the pending list |
-| doc/design_review.rst | the review of the plan and what the first runs showed |
+| averingtune/measure.py | frequency, duty, levels, settling, phase margin, Tian's loop gain, gain segments, spare, steps, phase-noise estimate |
+| averingtune/ngspice.py | batch ngspice runs and netlist edits for the command benches |
+| signoff/ | sign-off configurations, the specification's locked limits and the pending list |
+| crossings/ | configurations of the crossings run |
+| tests/ | pytest cases, test layouts written by tests/cases/rules_layouts.py, and the planted layout fault in tests/faults/ |
+| doc/design_review.rst | the review of the plan, of the first circuit and of the ring change |
 | doc/failures.rst | design failures with cause and fix |
+| doc/crossings.rst | the crossings and their figures |
+| doc/vco_core_layout.png | picture of the drawn core, made by layout/picture.py |
 
 The sizing follows the top-down gm/ID method of "Automatic Design of Micropower CMOS Voltage
 Controlled Oscillator (433 MHz) for PLL Application" (A. Ayed, M. Lahiani, H. Ghariani, Journal of
-Applied Sciences), section "Methodology of VCO optimization", with two constants calibrated on
-transistor runs of this ring and named in the sizing report.
+Applied Sciences), section "Methodology of VCO optimization". Its calibration constants, the ring-node
+MIM and the degeneration come from transistor runs of this ring and are named in the sizing report.
