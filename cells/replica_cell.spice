@@ -7,7 +7,7 @@ xdo off off vdd vdd sg13_lv_pmos w=1u l=0.4u ; idle side, keeps the pair's off d
 xbo off vbp vdd vdd sg13_lv_pmos w=3u l=0.4u ; idle side
 
 * pair switched fully
-xmr rep vdd tail vss sg13_lv_nmos w=1u l=0.15u ; on side, gate at vdd
+xmr rep vdd tail vss sg13_lv_nmos w=1u l=0.15u ; on side, gate at vdd, a quarter of the ring's pair
 xmo off vss tail vss sg13_lv_nmos w=1u l=0.15u ; off side, gate at vss
 
 * tails

@@ -40,7 +40,7 @@ v_d of -0.25, 0 and +0.25 V then switched fully at every corner (least ring swin
 code 0 and +0.25 V).
 
 **Widening the DAC to I_u (24 + code) stopped the ring at ss_cold code 0.** With fine tails taken
-from the coded bias alone, the fine current at code 0 and -0.25 V fell to about 2.5 uA per stage,
+from the coded bias alone, the fine current at code 0 and -0.25 V falls by hand to about 2.5 uA per stage,
 the balance sat close to vdd, and ss_cold code 0 ran in a 300 mV small-swing mode. The DAC stays at
 I_u (32 + code) and the fine tails keep a fixed part.
 
@@ -62,10 +62,10 @@ the ring's swing stays pinned near 460 mV while the fine current rises, so the f
 current almost in proportion, while at ss_cold the same current widens the swing. The recorded
 attempts, all probe transients with the benches' harness or the trim bench:
 
-1. diode W/L 10, biased W/L 40, pair 4 um by 0.15 um (the first bounding probe): 325 to 459 MHz/V at
-   ff_hot code 0 after centring;
+1. diode W/L 10, biased W/L 40, pair 4 um by 0.15 um (the first bounding probe): 388 and 542 MHz/V
+   over the two halves of the span at ff_hot code 0, with the band not yet centred;
 2. diode W/L 10 beside W/L 30, with the pair at 4 um by 0.15 um, 8 um by 0.3 um, fine tails on the
-   coded bias, and ring-node capacitance of 6 to 13 fF: 255 to 440 MHz/V at the ff_hot trim codes;
+   coded bias, and ring-node capacitance of 6 to 13 fF: 255 to 459 MHz/V at ff_hot code 0;
 3. a stronger biased half at L 0.8 um against channel-length modulation, a weaker diode (W/L 7.5),
    and the diode at L 0.6 um: 262 to 393 MHz/V at ff_hot code 0, with the ss_cold lowest segment
    falling to 67 MHz/V.
