@@ -8,9 +8,9 @@ CROSSING_BENCHES := osc replica loop
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tables sizing sizing-check layout layout-picture test typical signoff check crossings clean
+.PHONY: all tables sizing sizing-check layout model layout-picture test typical signoff check crossings tuning-curves datasheet-plots clean
 
-all: sizing layout
+all: sizing layout model
 
 tables: $(TABLES)
 
@@ -29,6 +29,12 @@ layout: build/layout/vco_core.gds
 
 build/layout/vco_core.gds: layout/vco_core.py
 	$(PYTHON) layout/vco_core.py
+
+model: build/vco.osdi
+
+build/vco.osdi: veriloga/vco.va
+	mkdir -p build
+	openvaf veriloga/vco.va -o build/vco.osdi
 
 # the committed picture is remade only on request, so a clean clone never rewrites it
 layout-picture: build/layout/vco_core.gds layout/picture.py
@@ -53,6 +59,17 @@ crossings: all
 	  done; \
 	  signoff sim crossings/vco_core.toml core --corner $$corner --out build/crossings/core.$$corner; \
 	done
+
+# by hand, outside check and CI
+# RUN can also list several folders, such as one signoff sim folder a bench
+RUN ?= build/signoff/vco
+
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(RUN)
+
+# the model at 32 codes and five controls at every corner of a model bench run
+tuning-curves: model
+	$(PYTHON) doc/tuning_curves.py $(RUN)
 
 clean:
 	rm -rf build

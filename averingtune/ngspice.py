@@ -181,6 +181,31 @@ def vco_deck(title, header, netlist, project=PROJECT):
             f"{vco_subcircuit(project)}\n")
 
 
+# control staircase
+
+def staircase_source(levels, step, edge, vcm, sign):
+    """A pwl source text holding vcm + sign * vd / 2 for each vd of LEVELS, STEP long, with an EDGE into each."""
+    points = [(0.0, vcm + sign * levels[0] / 2)]
+    for index, vd in enumerate(levels):
+        start = index * step
+        if index:
+            points.append((start + edge, vcm + sign * vd / 2))
+        points.append((start + step, vcm + sign * vd / 2))
+    return "pwl(" + " ".join(f"{time:.4g} {value:.6g}" for time, value in points) + ")"
+
+
+def staircase_harness(harness, levels, step, edge, vcm):
+    """The harness text with its vcp and vcn control sources replaced by the staircase."""
+    text = Path(harness).read_text()
+    for name, sign in (("vcp", 1), ("vcn", -1)):
+        pattern = re.compile(rf"^({name}\s+\S+\s+\S+)\s+.*$", re.MULTILINE | re.IGNORECASE)
+        source = staircase_source(levels, step, edge, vcm, sign)
+        text, count = pattern.subn(lambda match: f"{match.group(1)} {source}", text)
+        if count != 1:
+            raise SimulationError(f"expected one {name} source in {harness}, found {count}")
+    return text
+
+
 # signoff command benches
 
 def corner():

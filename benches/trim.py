@@ -1,7 +1,6 @@
 """Trim bench: coarse code for 433 MHz at zero fine control, then the fine
 span, gain segments and supply power at that code."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from averingtune import measure  # noqa: E402
+from averingtune import measure, ngspice  # noqa: E402
 from averingtune.ngspice import PROJECT, Runner, SimulationError, corner, nominal_code, vco_deck  # noqa: E402
 
 TARGET = 433e6
@@ -50,29 +49,8 @@ def search_deck(setup, code, output):
             + ".endc\n.end\n")
 
 
-def control_source(sign):
-    # vcm +- vd/2 through the staircase, with an edge into each step
-    def level(vd):
-        return VCM + sign * vd / 2
-
-    points = [(0.0, level(STAIRCASE[0]))]
-    for index, vd in enumerate(STAIRCASE):
-        start = index * STEP
-        if index:
-            points.append((start + EDGE, level(vd)))
-        points.append((start + STEP, level(vd)))
-    return "pwl(" + " ".join(f"{time:.4g} {value:.6g}" for time, value in points) + ")"
-
-
 def staircase_harness():
-    # the shared harness with its dc control sources replaced by the staircase
-    text = HARNESS.read_text()
-    for name, sign in (("vcp", 1), ("vcn", -1)):
-        pattern = re.compile(rf"^({name}\s+\S+\s+\S+)\s+.*$", re.MULTILINE | re.IGNORECASE)
-        text, count = pattern.subn(lambda match: f"{match.group(1)} {control_source(sign)}", text)
-        if count != 1:
-            raise SimulationError(f"expected one {name} source in {HARNESS}, found {count}")
-    return text
+    return ngspice.staircase_harness(HARNESS, STAIRCASE, STEP, EDGE, VCM)
 
 
 def staircase_deck(setup, code, output):

@@ -250,3 +250,99 @@ reviewer worked by reading and hand calculation and ran no simulator. Its findin
      - Confirmed by the loop bench (29.7 deg). A kit rppd of about 3.7 kOhm in series with the
        compensation MIM adds a zero near 32 MHz.
      - loop bench at every corner
+
+Review of the model's capacitance law
+-------------------------------------
+
+The plan's model fits one C_eff, which missed the transistors by 6 to 15 % (design failures, section
+"Model"). Before the law with fitted weights was adopted, it went to a reviewer who had no part in it,
+with the specification, the plan and the measured case (block fits and control staircases at every
+fourth code and code 31 at each corner, and the errors of the single C_eff and of the five-weight law),
+and nothing else. The reviewer worked by reading and hand calculation and ran no simulator. It did not
+have the fine block's law, so its figures that depend on I_t are its own estimates. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - The c_e term is negative at every corner and grows as 1 / I_D^2, so C_eff passes through zero
+       where the diode half's current falls to 4 to 6 uA, which a control beyond the fitted span can
+       reach. The frequency then runs to infinity and turns negative.
+     - Blocker
+     - The model holds v_d to the fitted span of -0.25 to 0.25 V (parameters v_d_low and v_d_high), and
+       the bench fails where C_eff is not positive at any code over the span. It prints the range.
+     - model bench, C_eff range
+   * - M2
+     - The law can only interpolate in v_d, and its gain may change sign just outside the span.
+     - Must fix
+     - Covered by the hold of M1. Beyond the span the model's frequency stays at the edge, which the
+       datasheet states. Points beyond 0.25 V were not added.
+     - datasheet, section "Behavioural model"
+   * - M3
+     - With en low the currents gated by en are zero, so c_c I / I_C is 0 / 0, and I_C - I_D0 passes
+       through zero while the bias ramps.
+     - Must fix
+     - Not a case in the model as built. I_C comes from the code pins alone and en only multiplies the
+       frequency and the output, so no term divides by a gated current. The enable settling is not
+       modelled, which the datasheet states.
+     - model source
+   * - M4
+     - The weights are ill-conditioned and cancel. The c_b and c_c columns differ only by I_C / I_B,
+       which spreads 1.2 % over the fitted codes at ss_cold, and c_0 reaches 54 fF at ff_hot.
+     - Must fix
+     - c_c was dropped. Four weights are left (c_0, c_b, c_d and c_e). The condition number of the
+       column-normalised fit matrix fell from 273, 991 and 192 to 174, 151 and 157 at tt, ss_cold and
+       ff_hot, and the errors read offline on the measured case stayed at 0.7 to 2.0 %. c_0 stays near 57 fF at ff_hot, where
+       the negative terms take back half of it.
+     - model bench
+   * - M5
+     - A slip can be absorbed by the weights. The DAC's MSB drawn as 8 units misses a fitted line by
+       up to 3.8 units, but codes 0, 22 and 31 lie on the same side of the step as the fitted codes, so
+       the 21 compared points may miss it. A slip in the ring's own fine tail is outside the fine
+       block's DC run.
+     - Must fix
+     - Code 10, between the fitted codes 4 and 16 and below the MSB step, joins the compared codes, so
+       26 points are compared. The planted MSB slip is a fault of the sign-off. A slip in the ring's
+       fine tail changes every staircase, and the fitted weights can follow part of it, so the model
+       bench is not its check. The trim and switching benches see it.
+     - model bench, planted fault
+   * - M6
+     - A 3 % frequency error allows a large error in the tuning gain that a PLL designer reads.
+     - Must fix
+     - The bench prints the segment gains of the model and the transistors at every held-out code. The
+       gain is not a row of its own and is not fitted.
+     - model bench printout
+   * - M7
+     - The quoted errors were a Python evaluation, not the compiled model on the bench's points.
+     - Note
+     - The bench runs the compiled model in ngspice. Its figures are in the README.
+     - model bench
+   * - M8
+     - The weights hold only at the corner where they were fitted.
+     - Note
+     - Stated in the datasheet. The crossings are not fitted.
+     - datasheet
+   * - M9
+     - Six staircases of 285 ns a corner exceed the plan's simulation budget.
+     - Note
+     - Kept, now seven. The bench runs them four at a time, one thread each.
+     - CI wall time in the README
+   * - M10
+     - Names invite mistakes. I_r equals the reference current, and I_D differs from the plan's I_d(V)
+       only by case.
+     - Note
+     - The normalising current is named I_n (parameter i_n). The datasheet writes the diode half's
+       current as I_D0 + I_t.
+     - model source, datasheet
+   * - M11
+     - The transistor staircases already miss the fine-gain window at the codes that hold 433 MHz at
+       ss_cold and ff_hot, and ss_cold code 0 has a negative segment.
+     - Note
+     - Known and pending (case C1). The datasheet gives the model's and the transistors' gains.
+     - trim bench, datasheet

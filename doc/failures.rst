@@ -139,6 +139,32 @@ inverters after start-up. Devices of 0.15 um at L = 1 and 2 um keep the outputs 
 holding them. The present buffer spreads 47.3 to 50.5 % in the duty bench and draws 26.5 uA at tt with
 a 433 MHz input (45 uA at ff_hot), a little over its 25 uA budget.
 
+Model
+-----
+
+**One effective capacitance missed the transistors by 6 to 15 %.** With I_C, I_t and V_sw from the
+block runs and a single C_eff fitted at codes 4, 16 and 28 and v_d of -0.25, 0 and +0.25 V, the law
+missed the other staircase points by up to 6.1 % at tt, 14.8 % at ss_cold and 9.7 % at ff_hot (model
+bench block runs and staircases at codes 0 to 28 in steps of 4 and code 31, fitted offline). The
+implied C_eff, (I_C + I_t) / (2 N f V_sw), runs from 32.5 to 35.8 fF at tt, 30.5 to 38.1 fF at ss_cold
+and 30.1 to 34.3 fF at ff_hot. The ring never settles to the diode half's drop, and how far it gets
+depends on how the tail current splits between the load's biased and diode halves, which a constant
+can't follow. The recorded attempts, fitted at the same points and read at the others (tt, ss_cold,
+ff_hot):
+
+1. C_eff linear in V_sw: 2.5, 5.1 and 9.8 %;
+2. C_eff linear in V_sw and in the fine share I_t / (I_C + I_t): 0.7, 4.3 and 5.7 %;
+3. a fixed delay added to the slew time: 4.7, 9.5 and 8.5 %, and a smooth limit on V_sw gained
+   nothing over the constant.
+
+C_eff is now c_0 plus three weights on the tail current over the biased half's current, the diode
+half's current and its square, fitted by least squares on the relative period (design review, section
+"Review of the model's capacitance law"). A fourth weight on the coarse current was dropped in that
+review, because it cancelled the biased half's. Read offline at the other staircase points the law
+misses by 1.1, 0.7 and 2.0 % at tt, ss_cold and ff_hot. The ss_cold frequency at code 0 is not
+monotonic in v_d (276.8 MHz at -0.25 V, 268.6 MHz at -0.125 V), which a staircase with 100 ns more
+settling before its first step confirmed to 0.3 MHz.
+
 Benches
 -------
 

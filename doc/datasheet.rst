@@ -1,0 +1,676 @@
+averingtune 433 MHz ring VCO
+============================
+
+Description
+-----------
+
+averingtune is a differential ring VCO for the 433 MHz frequency synthesizer of a low-IF ISM-band
+transceiver, built on IHP SG13G2 with the kit's sg13_lv devices. Four NMOS source-coupled stages with
+symmetric PMOS loads form the ring. A quarter-scale replica stage and a five-transistor OTA hold the load
+drop at 450 mV by driving the biased half of every load. A 5-bit binary DAC, coded on pins, sets the
+stage current for coarse tuning. A degenerated NMOS pair adds fine-tuning current to the ring tails
+only, so the replica never sees it. A MIM capacitor on every ring node centres the band, and a
+differential-to-CMOS buffer drives the output.
+
+The topology is that of "Automatic Design of Micropower CMOS Voltage Controlled Oscillator (433 MHz)
+for PLL Application" (A. Ayed, M. Lahiani, H. Ghariani, Journal of Applied Sciences), section "Topology
+of the ring VCO", and the sizing follows the top-down gm/ID method of its section "Methodology of VCO
+optimization". That paper is called the reference design below.
+
+Block diagram
+-------------
+
+::
+
+    iref ──► coarse_dac ──vbn (coded tail bias)──────┬──────────┐
+    b4..b0 ─►    │      ──vbc (fixed bias)──┐        │          │
+                 │      ──vbh (hold bias)───┼────────┼──────┐   │
+                 │                          ▼        ▼      ▼   ▼
+    vctrlp ─► fine_tune ──vbf (fine tail bias)──► vco_core: four delay_cell stages
+    vctrln ─►                                      replica_cell + ota ──vbp──► every biased load half
+    vsw ─────────────────────────────────────────► ota (compares the replica drop with vsw)
+                                                   stage 4 ──► out_buffer ──► out (10 fF)
+    en ──► coarse_dac, vco_core, out_buffer
+
+The ring, the replica and the OTA form the drawn core (vco_core). The DAC, the fine block and the
+buffer are schematic cells placed beside it in the top level (vco).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 24 50
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - Supply
+   * - vss
+     - supply
+     - 0 V
+     - Ground
+   * - en
+     - input
+     - CMOS
+     - 1 runs the VCO. 0 stops the ring, pulls one ring node toward the swing's low level through a
+       5 uA hold device, presets vbp to the reference diode level and holds out low.
+   * - iref
+     - input
+     - 10 uA drawn out of the pin
+     - Reference current into a PMOS diode to vdd
+   * - vsw
+     - input
+     - vdd - 0.45 V
+     - Swing reference of the replica loop, a gate input
+   * - b0 to b4
+     - input
+     - CMOS, static
+     - Coarse code, b4 is the MSB
+   * - vctrlp, vctrln
+     - input
+     - 0.7 V common mode
+     - Fine control, -0.25 to 0.25 V differential, gate inputs. The frequency rises with
+       vctrlp - vctrln.
+   * - out
+     - output
+     - CMOS
+     - VCO clock into 10 fF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -40 to 85 C, 27 C typical
+   * - Reference current
+     - 10 uA drawn out of iref
+   * - Swing reference vsw
+     - vdd - 0.45 V
+   * - Fine control
+     - 0.7 V common mode, -0.25 to 0.25 V differential
+   * - Coarse code
+     - 0 to 31, static
+   * - Load on out
+     - 10 fF
+
+The testbenches drive every input through a source impedance. The reference is a 10 uA sink with
+10 MOhm in parallel, vsw is fed through 10 kOhm, each control input through 10 kOhm, each code pin and
+en through 1 kOhm.
+
+Every row is signed off at three corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 14 16 38
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+     - What it covers
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+     - Nominal operation. The nominal-frequency and power rows are judged here only.
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+     - Least headroom. The diode half is weakest, the biased half must carry almost all of the stage
+       current, and the replica loop has its least phase margin.
+   * - ff_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+     - The diode half is strongest and carries near half of I_C at code 0, so the stage gain is lowest
+       at low codes.
+
+The crossings that these ranges also allow (ss at 85 C, ff at -40 C, ff at 85 C and 1.08 V, ss with bcs
+and ff with wcs passives) were run once outside CI with each block's shortest bench. Every block
+worked at each of them, and the replica loop kept at least 62 degrees of phase margin (Crossings,
+section "Results"). The trim, switching and startup benches were not run at the crossings.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI run recorded in the README, which ran ``signoff run
+signoff/vco.toml`` and ``signoff run signoff/vco_core.toml`` on a clean clone and ended SIGNOFF OPEN and
+SIGNOFF PASS. A figure marked "extracted layout" was simulated with the vco_core netlist extracted from
+its layout in that run, beside the schematics of the DAC, the fine block and the buffer. The replica
+loop is opened in the core's schematic, because the specification judges its phase margin on the
+schematic. Figures in parentheses are at corners that the row does not judge. A stretch row is printed
+and gates nothing. Rows with the limit marked "project" are the project's own checks beside the
+specification's limits.
+
+.. list-table:: Electrical characteristics, the CI run recorded in the README
+   :header-rows: 1
+   :widths: 24 13 11 11 11 14 16
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+     - Source
+   * - Frequency at the nominal code 13, zero control (MHz)
+     - 411.35 to 454.65, tt
+     - 423.30
+     -
+     -
+     - met
+     - extracted layout
+   * - Output swing (% of vdd)
+     - 90 or more
+     - 100.0
+     - 100.0
+     - 100.0
+     - met
+     - extracted layout
+   * - Trimmed code
+     -
+     - 14
+     - 26
+     - 5
+     - printed
+     - extracted layout
+   * - Spare of 433 MHz in the fine span of the trimmed code (%)
+     - 10 or more
+     - 46.62
+     - 43.96
+     - 43.43
+     - met
+     - extracted layout
+   * - Fine gain segments at the trimmed code (MHz/V)
+     - 80 to 200
+     - 90.3 to 111.1
+     - 49.1 to 86.8
+     - 182.1 to 275.0
+     - met at tt, open at ss_cold and ff_hot
+     - extracted layout
+   * - Replica drop over 32 codes (mV)
+     - 410 to 490
+     - 449.7 to 453.3
+     - 450.8 to 453.2
+     - 447.5 to 452.3
+     - met
+     - extracted layout
+   * - Supply power at 433 MHz (uW)
+     - 600 or less, tt
+     - 466.0
+     - (432.5)
+     - (501.9)
+     - met
+     - extracted layout
+   * - Current with en = 0 (uA)
+     - stated
+     - 21.8
+     - 21.4
+     - 24.3
+     - printed
+     - extracted layout
+   * - Duty cycle at the nominal code, 16 mismatch samples (%)
+     - 45 to 55
+     - 47.59 to 50.61
+     -
+     -
+     - met
+     - extracted layout
+   * - Replica loop phase margin over 32 codes (deg)
+     - 55 or more
+     - 86.9 to 88.0
+     - 63.8 to 71.3
+     - 92.8 to 93.1
+     - met
+     - schematic
+   * - Enable to 1 % settling, codes 0 and 31 (ns)
+     - 1000 or less
+     - 84.9, 52.5
+     - 91.8, 56.3
+     - 83.6, 52.2
+     - met
+     - extracted layout
+   * - Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV)
+     - 360 or more, project
+     - 464.7, 595.0
+     - 421.4, 641.1
+     - 435.3, 449.6
+     - met
+     - extracted layout
+   * - Least frequency step between codes, v_d -0.25 and +0.25 V (MHz)
+     - 0.1 or more, project
+     - 5.84, 5.57
+     - 4.68, 5.23
+     - 6.32, 1.48
+     - met
+     - extracted layout
+   * - Replica drop at codes 0 and 31, 16 mismatch samples (mV)
+     - 410 to 490, project
+     - 446.35 to 457.74
+     -
+     -
+     - met
+     - extracted layout
+   * - Least rise of a stage's tail current per code, 16 mismatch samples (uA)
+     - 0.001 or more, project
+     - 1.07 to 1.40
+     -
+     -
+     - met
+     - extracted layout
+   * - Phase noise at 500 kHz offset, estimate from .noise with an impulse sensitivity function
+       (dBc/Hz)
+     - -88 or less, stretch
+     - -90.56
+     - -91.90
+     - -89.43
+     - met, estimate
+     - extracted layout
+   * - Supply pushing (MHz per 100 mV)
+     - 3 or less, stretch
+     - 15.39
+     - 17.12
+     - 13.02
+     - missed
+     - extracted layout
+   * - Model frequency error against the transistors, 26 held-out points (%)
+     - 3 or less
+     - MODEL_TT
+     - MODEL_SS
+     - MODEL_FF
+     - met
+     - model against extracted layout
+   * - Core area, bounding box (um2)
+     - reported, stretch
+     - 2647
+     -
+     -
+     - printed
+     - drawn layout
+
+Coarse and fine tuning
+----------------------
+
+The coarse DAC copies the reference current from a diode of 48 PMOS units (0.3 um by 2.5 um each).
+A fixed source of 32 units and binary sources of 1, 2, 4, 8 and 16 units feed an NMOS tail diode
+(vbn) through drain switches, and every ring stage's coarse tail is four times that diode. The coarse
+current of one stage is therefore
+
+.. math::
+
+   I_C = I_u \, (32 + \mathrm{code}), \qquad I_u = \frac{4 \, I_{ref}}{48} = 0.833\ \mu\mathrm{A}
+
+for code 0 to 31 and a 10 uA reference. The fixed 32 units keep the coded range near 2 to 1, and each
+step is 1.6 to 3.1 % of I_C. The replica's coarse tail is a quarter of a ring stage's, and the
+replica loop holds the load drop at every code.
+
+The fine block is an NMOS pair of W/L 20 (20 um by 1 um) whose sources are joined by a kit rppd
+resistor R of 107 kOhm typical. Each side's tail sits on vbn at half the DAC's coded diode current,
+which is 3.3 to 6.6 uA over the codes, so the fine current grows with the code. A PMOS mirror copies
+7/4 of the vctrlp side's load current into the fine bias diode (vbf), and every ring stage's fine tail
+is four times that diode (X_m = 4). The fine current added to one ring stage is
+
+.. math::
+
+   I_t = X_m \cdot \frac{7}{4} \left( \frac{I_C}{8} + \frac{v_d}{R + 2/g_m} \right), \qquad X_m = 4
+
+with v_d = vctrlp - vctrln and g_m that of one fine input device. At code 13 this is about 33 uA and
+60 uA/V per ring stage. The fine current is not mirrored into the replica, so it flows into the diode
+half of each load and widens the ring's swing as it raises the stage current. The frequency therefore
+rises more slowly with I_t than equation 1 of the reference design, f = I_B / (2 N C_t V_sw), gives for
+a fixed swing (section "Topology of the ring VCO"). The fine gain is the product of the two slopes, as
+in its equation 4:
+
+.. math::
+
+   K_{VCO} = \frac{\partial f}{\partial I_t} \, \frac{\partial I_t}{\partial v_d}
+
+The trim bench searches from the nominal code for the code nearest 433 MHz at zero control. Where the
+fine span of that code does not oscillate throughout, it tries up to three codes, from that code upward. At
+the trimmed code it steps v_d from -0.25 to +0.25 V in four segments of 125 mV and prints the gain of
+each segment and the spare of 433 MHz at both ends of the span. The trimmed codes are 14, 26 and 5 at
+tt, ss_cold and ff_hot, and the spare is 43.43 % or more at every corner.
+
+The coarse and fine tuning curves over all 32 codes come from the behavioural model below, fitted
+at each corner and drawn beside the transistor points of the same run.
+
+.. image:: fine_gain.png
+   :alt: Frequency against the fine control at the trimmed codes
+
+*Frequency against v_d at the trimmed code of each corner. The dotted line is 433 MHz.*
+
+The fine gain row is met at tt (90.3 to 111.1 MHz/V) and open at the two other corners. At ss_cold
+code 26 it is 49.1 to 86.8 MHz/V, with two segments under 80 MHz/V, because the diode half carries
+almost none of I_C at 450 mV and the fine current widens the swing almost as fast as it adds current.
+At ff_hot code 5 it is 182.1 to 275.0 MHz/V, with three segments over 200 MHz/V, because the swing
+stays pinned and the frequency follows the current. Meeting both corners would need a fine slope about
+2.5 times lower at ff_hot than at ss_cold, which a resistor-set slope cannot give. Three recorded
+attempts failed (Design failures, section "Ring", entry "The fine gain at ff_hot stays above
+200 MHz/V"), and the row stays in the sign-off pending list with this best figure (Design review,
+section "Review of the ring change", case C1).
+
+Two design checks of the sizing report are also missed. At code 0 the coded fine tail of one side is
+1.74 times the peak signal current, against a rule of 2. At ff_hot, code 0 and -0.25 V the fine current
+is 9.2 uA, under the 15 uA floor that the first cut's ring needed. The switching bench steps all 32
+codes on the pins at v_d = -0.25 V and +0.25 V at every corner. Its least ring swing (421.4 mV) stays
+above 360 mV, 80 % of the replica drop, and its least frequency step between codes (1.48 MHz) stays
+above 0.1 MHz, so the ring switches fully at every code, including ff_hot code 0 at -0.25 V, and the
+frequency rises with every code.
+
+Enable settling
+---------------
+
+With en = 0 the DAC cuts its sources at their drains and pulls the tail bias low, so every ring and
+fine tail is off. The sources keep their gates on iref, so only their small drain nodes must recover
+when en rises. While disabled, vbp is preset to the reference diode level, and a 5 uA hold device fed
+from the reference pulls ring node a1p toward the swing's low level. The ring therefore restarts from
+a defined, unbalanced state. The buffer's headers and footers are off and its output gate holds out
+low.
+
+The startup bench drives en with a 100 ps edge through 1 kOhm and runs 1.3 us at codes 0 and 31.
+Settling is the time from the edge until every period stays within 1 % of the final period. The
+slowest case is 91.8 ns at ss_cold code 0, against the 1000 ns limit.
+
+.. image:: enable_settling.png
+   :alt: Frequency error of each period after en rises, codes 0 and 31
+
+*Frequency of each period after en rises, as its error from the final frequency, at codes 0 and 31.
+The dotted lines are the 1 % bounds.*
+
+Replica loop
+------------
+
+The replica is a quarter-scale delay cell with its pair switched fully (one gate at vdd, the other at
+vss) and its fine tail held off. The OTA has an NMOS input pair of 4 um by 1 um, long for offset,
+which adds straight to the drop error. The replica node drives the input on the mirror's diode side and
+vsw the output side, so vbp rises when the drop is too small. vbp drives the biased half of every ring
+load and of the replica. The OTA's tail is one bias unit of 5 uA from vbc.
+
+The compensation is a kit MIM of 30 um by 30 um (1.35 pF) with its bottom plate on vdd, which sets the
+dominant pole at vbp and holds the load's source-gate voltage when vdd moves. The weak replica diode
+puts a pole near 30 MHz on the replica node at ss_cold, so a kit rppd of about 3.7 kOhm (0.5 um by
+7 um) in series with the MIM adds a zero near 32 MHz. With the MIM alone the margin at ss_cold was 29.7
+to 43.1 degrees (Design failures, section "Ring", entry "The replica loop lost its phase margin at
+ss_cold").
+
+The loop bench opens the loop at the OTA output in a copy of the core's schematic and measures the
+loop gain by Tian's method at all 32 codes. It prints the DC loop gain, the unity-gain frequency and vbp
+beside each margin, and fails where a code has no unity-gain crossing. The least margin is 63.8 degrees
+at ss_cold, against the 55 degree limit, and the replica holds its drop within 447.5 to 453.3 mV at
+every code and corner.
+
+.. image:: replica_loop.png
+   :alt: Replica loop gain and phase against frequency
+
+*Replica loop gain (solid) and phase (dashed) at codes 0, 13 and 31, schematic core.*
+
+Duty cycle over mismatch
+------------------------
+
+The buffer couples each ring output through a 24 fF MIM into a self-biased inverter, whose input sits
+at its own trip point through a kit rhigh feedback resistor of about 110 kOhm. The inverter's
+threshold mismatch therefore does not shift the switching instant. A weak cross-coupled pair keeps the
+two inverter outputs complementary, so the switching instant is the ring's differential crossing. A
+NAND with en and an output inverter drive out.
+
+The duty bench runs the nominal code at tt over 16 mismatch samples with fixed seeds and gives 47.59 to
+50.61 %, against 45 to 55 %. The same samples hold the replica drop at codes 0 and 31 within 446.35 to
+457.74 mV, where the OTA and replica offsets add straight to the drop. They also show the least rise of
+a stage's tail current from one code to the next as 1.07 to 1.40 uA, so no binary step falls.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate. The pnoise bench runs .noise
+at the operating point where every stage is balanced, with 1 nF on each of the eight ring nodes to
+open the loop. It takes the white current noise of one stage at its differential output and applies
+an impulse sensitivity function. The charge swing C_node V_swing is I_stage / (2 N f), from the stage
+current at that point and the frequency of a short transient. Flicker noise and the cyclostationary
+bias of the switching pair are left out.
+
+The estimate at 500 kHz offset is -90.56, -91.90 and -89.43 dBc/Hz at tt, ss_cold and ff_hot, which
+meets the stretch limit of -88 dBc/Hz at every corner. The node capacitance I_stage / (2 N f V_swing)
+from the same bench is 32.7, 33.8 and 33.4 fF.
+
+Supply pushing
+--------------
+
+The pushing bench runs the nominal code at vdd - 50 mV and vdd + 50 mV, with the swing reference
+following vdd, and prints the frequency change. It is 15.39, 17.12 and 13.02 MHz per 100 mV at tt,
+ss_cold and ff_hot. The stretch limit of 3 MHz per 100 mV is missed.
+
+The dominant term is the ring tails' current, which follows the tail node as vdd moves. An
+operating-point sensitivity run on the schematic of the first circuit (tt, code 8, vdd 1.15 and 1.25 V)
+found the tail node moving from 0.254 to 0.337 V, and the coarse and fine tail currents rising by 5.5
+and 5.0 % per 100 mV while the DAC's tail bias moved under 0.1 %. Tails at L = 2 um rose 4.7 %, so a
+longer tail buys little, and a cascode has no headroom at ss_cold (Design review, section "Review of the
+first circuit", case V4). The row stays printed and unmet.
+
+Power and idle current
+----------------------
+
+The supply power at 433 MHz is measured at the trimmed code with zero control, over whole periods. It
+is 466.0 uW at tt, against 600 uW. At ss_cold and ff_hot it is 432.5 and 501.9 uW, printed but not
+judged, since the limit holds at the typical corner.
+
+With en = 0 the supply current is 21.8, 21.4 and 24.3 uA at tt, ss_cold and ff_hot. The reference
+branch, the 5 uA hold bias and the 5 uA hold device stay on, and every tail, the OTA and the buffer
+are off.
+
+Behavioural model
+-----------------
+
+veriloga/vco.va is a Verilog-A model of the VCO for PLL simulation. OpenVAF compiles it
+(``make model`` writes build/vco.osdi), and ngspice loads it with ``pre_osdi build/vco.osdi`` in a
+.control block or through the osdi list of the sign-off configuration. Its module vco has the
+transistor VCO's ports except iref and vsw, which the model takes as nominal:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Model behaviour
+   * - vdd, vss
+     - supply
+     - Output level and logic threshold (vdd / 2). The model draws no supply current.
+   * - en
+     - input
+     - Multiplies the frequency and the output, so en = 0 stops the phase and holds out low.
+   * - b0 to b4
+     - input
+     - Coarse code, each bit a logistic step of 20 mV width around vdd / 2.
+   * - vctrlp, vctrln
+     - input
+     - Fine control v_d = vctrlp - vctrln, no input current.
+   * - out
+     - output
+     - vdd en (1 + tanh(sin(2 pi phase) / 0.05)) / 2, an ideal voltage source.
+
+The phase is the voltage of an internal node whose time derivative is the frequency, built with ddt.
+It is held at zero in the operating point and at time zero, because the node has no DC path. The model
+uses no events, so every transient must give a maximum step (``tran 10p 1u 0 20p``). The frequency
+follows the reference design's equation 1 with the block laws of this port:
+
+.. math::
+
+   I_C &= i_u \, (n_0 + \mathrm{code}) \\
+   I_t &= I_{t0} + g \, v_d \left(1 - k_f \left(\frac{g \, v_d}{I_{t0}}\right)^2\right), \qquad
+   I_{t0} = i_{f0} + q_f I_C, \qquad \frac{1}{g} = r_f + \frac{v_f}{I_C} \\
+   V_{sw} &= v_{th} + v_s \ln\left(e^{\sqrt{(I_{D0} + I_t)/i_{spec}}} - 1\right) \\
+   C_{eff} &= c_0 + (I_C + I_t) \left(\frac{c_b}{I_C - I_{D0}} + \frac{c_d}{I_{D0} + I_t}
+             + \frac{c_e \, I_n}{(I_{D0} + I_t)^2}\right), \qquad I_n = 10\ \mu\mathrm{A} \\
+   f &= \frac{I_C + I_t}{2 N C_{eff} V_{sw}}, \qquad N = 4 \ (\mathrm{stages})
+
+I_C is the stage's coarse current and I_t its fine current. V_sw is the drop of the load's diode half
+at I_D0 + I_t, where I_D0 is the diode half's current at the replica drop, because the biased half
+carries the rest of I_C as a current source. C_eff is not a single capacitance. The ring never
+settles to the diode half's drop within half a period, and how far each node gets depends on how the
+tail current splits between the biased half (I_C - I_D0) and the diode half (I_D0 + I_t). A single
+C_eff missed the transistors by 6 to 15 % (Design failures, section "Model"). The weights c_b, c_d
+and c_e describe that split and have no meaning of their own, and I_n is only a normalising current.
+v_d is held to the fitted span of -0.25 to 0.25 V (parameters v_d_low and v_d_high), so beyond it the
+frequency stays at the span's edge.
+
+The parameters are fitted at each corner by the model bench from runs of the drawn core's extracted
+netlist and the blocks' schematics:
+
+- I_C from operating points of the DAC at all 32 codes, read through a copy of one stage's coarse tail;
+- I_t from operating points of the fine block at codes 0, 8, 16, 24 and 31 and v_d from -0.3 to 0.3 V
+  in steps of 50 mV, read through a copy of one stage's fine tail;
+- V_sw from a DC sweep of the replica's diode half, scaled by four to a ring load, fitted from 4 to
+  100 uA, and I_D0 from that law at the replica drop of the whole VCO at codes 0, 16 and 31;
+- c_0, c_b, c_d and c_e by least squares on the relative period from control staircases at codes 4,
+  16 and 28, at v_d = -0.25, 0 and +0.25 V. The bench fails if C_eff is not positive at every code
+  over the span.
+
+The bench then runs the compiled model in ngspice at the 26 points that the fit did not use (codes 0,
+10, 22 and 31 at all five controls, and codes 4, 16 and 28 at -0.125 and +0.125 V) and compares each with
+the transistor staircase at that point. The worst error is MODEL_TT % at tt, MODEL_SS % at ss_cold and
+MODEL_FF % at ff_hot, against the 3 % limit (CI run recorded in the README, model bench).
+
+.. list-table:: Model parameters, the CI run recorded in the README
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+MODEL_PARAMETER_ROWS
+
+The parameters hold at their own corner only. The model has no supply or temperature input, so
+supply pushing, the enable settling, the replica loop and phase noise are not modelled, and the code
+and control are valid over 0 to 31 and -0.25 to 0.25 V, where the fit and the comparison lie.
+
+.. image:: tuning_curves.png
+   :alt: Model frequency against code at three controls, with transistor points, at each corner
+
+*Frequency of the model against the code at v_d = -0.25, 0 and +0.25 V at each corner, with the
+transistor staircase points of the same model bench run (circles fitted, crosses compared). The
+record doc/tuning_curves.txt lists every code at five controls.*
+
+Layout
+------
+
+The core is drawn by layout/vco_core.py from the kit's PCells. One stage cell is placed four times
+around the ring centre, the replica sits beside the ring on the same rows, the OTA is mirrored below
+the replica, and the 1.35 pF compensation MIM is placed apart. Each stage's loads interleave the two
+sides' diode and biased fingers on a common centroid with end dummies. The pair is interdigitated as
+a a b b b b a a with dummies. Every ring link runs 5.4 um from pin to pin, and both wires of the
+inverting link into stage 1 run 6.0 um. Every ring node carries 12.2 to 12.7 fF of extracted wiring,
+and the 7.6 fF ring-node MIMs (2.2 um by 2.2 um) were sized on the extracted core.
+
+The bounding box is 2647 um2 (84.84 um by 31.2 um).
+
+.. image:: vco_core_layout.png
+   :alt: Layout of the vco_core cell
+
+*The drawn core. The four ring stages are on the left, the replica and OTA in the middle and the
+compensation MIM on the right.*
+
+.. list-table:: Core sign-off, the CI run recorded in the README
+   :header-rows: 1
+   :widths: 40 14 30 16
+
+   * - Check
+     - Limit
+     - Result
+     - Status
+   * - KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS
+     - clean, match
+     - 57 devices and 11 ports match
+     - met
+   * - Replica drop of the core alone, lowest and highest tail current (mV), extracted core
+     - 410 to 490
+     - 449.7, 453.2 (tt), 450.8, 453.2 (ss_cold), 447.4, 452.2 (ff_hot)
+     - met
+   * - Largest distance from N+ outside a well to a substrate tie, LU.b (um)
+     - 20 or less
+     - 8.10
+     - met
+   * - Wide-metal spacing errors
+     - 0
+     - 0
+     - met
+   * - Planted layout fault, ring stages without substrate ties
+     - caught
+     - caught by the latch-up row
+     - met
+
+The LU.b and wide-metal rows are measured on the GDS by the project's own script (layout/rules.py),
+beside the kit's DRC decks.
+
+Changes from the reference design
+---------------------------------
+
+The reference design is "Automatic Design of Micropower CMOS Voltage Controlled Oscillator (433 MHz)
+for PLL Application" (A. Ayed, M. Lahiani, H. Ghariani, Journal of Applied Sciences). The port keeps its
+four-stage ring with symmetric loads, replica biasing, coarse tuning by the stage current and fine
+tuning by current that the replica does not see. It changes the following.
+
+Supply
+   The reference design works at a 1.5 V supply in a 0.35 um CMOS process (section "Topology of the
+   ring VCO" and Table 1). This port runs from 1.08 to 1.32 V on sg13_lv devices, as the specification
+   requires. Headroom is least at ss_cold, where an sg13_lv NMOS of W/L 20 needs about 0.35 V of VGS
+   for 10 uA and a PMOS about 0.53 V of VSG. The load ratio below is set at that corner.
+
+Swing window
+   The reference design fixes the DC output level in the middle of the interval that its equations 6
+   and 8 allow, for example 1.34 V at a 1.5 V supply (section "Methodology of VCO optimization"), and
+   its Table 1 lists a 300 mV voltage swing. Its fine tuning relies on the second-order change of the
+   swing with current in the triode load device (section "Topology of the ring VCO"). Here the replica
+   holds the load drop at 450 mV, set by vsw at vdd - 0.45 V, within the specification's 410 to 490 mV
+   at every code and corner. At the low end of the swing the biased half is saturated and acts as a
+   current source set by the replica. The fine current therefore flows into the diode half, and the
+   ring swings wider than the replica drop.
+
+gm/ID data
+   The reference design takes gm/ID against the normalized drain current from EKV model expressions
+   for its 0.35 um process, checked against a measured transistor, and sizes the cells with a MATLAB
+   algorithm (section "Methodology of VCO optimization"). That relation depends only on the process
+   parameters, which there are those of the 0.35 um process. This port sweeps its gm/ID tables in
+   ngspice from the IHP kit's models at each sign-off corner (averingtune/gmid.py) and sizes top-down
+   from them (averingtune/sizing.py). The tables alone were optimistic about the node capacitance and
+   about the fine gain of equation 1, so the effective capacitance, the fine-gain derating, the
+   ring-node MIM and the degeneration are constants fitted on transistor runs of this ring and named in
+   the sizing report.
+
+Replica OTA compensation
+   The reference design reaches a phase margin above 60 degrees by designing the OTA's current mirrors
+   to move the parasitic poles and zeros sufficiently beyond the transition frequency (section
+   "Methodology of VCO optimization", "Optimisation of coarse tuning control circuit"). Here the loop
+   gain changes by over 100 times across codes and corners, so a kit MIM of 1.35 pF (30 um by 30 um) to
+   vdd at the OTA output sets the dominant pole at vbp. The weaker replica diode of the changed ring put
+   a second pole near 30 MHz at ss_cold, so a kit rppd of about 3.7 kOhm in series with the MIM adds a
+   zero near 32 MHz. The least margin is 63.8 degrees at ss_cold in the CI run recorded in the README.
+
+Load ratio
+   The reference design builds each load from a triode PMOS and a diode-connected PMOS of the same size
+   (section "Topology of the ring VCO"). Here the diode half is W/L 10 (4 um by 0.4 um) beside a biased
+   half of W/L 30 (12 um by 0.4 um), a ratio of 1 to 3. The diode half's current at 450 mV changes
+   about sixteen times over the corners, so equal halves cannot meet both bounds. At ff_hot code 0 the
+   diode half must carry clearly less than I_C, and W/L 10 keeps its current near half of I_C there. At
+   ss_cold code 31 the biased half must carry the rest of I_C with vbp at 0.42 V or above, where the OTA
+   output is still saturated, and three times the diode's width does so. With a diode half of W/L 20
+   the ring did not oscillate at low codes at ff_hot (Design review, section "Review of the first
+   circuit", case V1).

@@ -1,0 +1,84 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
+    inout vdd, vss;
+    input en, b0, b1, b2, b3, b4, vctrlp, vctrln;
+    output out;
+    electrical vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out;
+    electrical phase;
+
+    parameter integer stages = 4 from [1:inf);
+
+    // coarse dac
+    parameter real i_u = 0.87e-6 from (0:inf);
+    parameter real n_0 = 35.7 from (0:inf);
+
+    // fine block
+    parameter real i_f0 = 2.1e-6;
+    parameter real q_f = 0.83 from [0:inf);
+    parameter real r_f = 15.5e3 from [0:inf);
+    parameter real v_f = 0.1 from [0:inf);
+    parameter real k_f = 0.037 from [0:inf);
+
+    // load diode half, ring scale
+    parameter real i_spec = 1.83e-6 from (0:inf);
+    parameter real v_th = 0.36;
+    parameter real v_s = 0.067 from (0:inf);
+    parameter real i_d0 = 4.7e-6 from (0:inf);
+
+    // node capacitance
+    parameter real c_0 = 35e-15;
+    parameter real c_b = 0;
+    parameter real c_d = 0;
+    parameter real c_e = 0;
+    parameter real i_n = 10e-6 from (0:inf);
+
+    // fitted span of the fine control
+    parameter real v_d_low = -0.25;
+    parameter real v_d_high = 0.25;
+
+    // pins
+    parameter real logic_width = 0.02 from (0:inf);
+    parameter real edge_width = 0.05 from (0:inf);
+
+    real supply, enable, code, i_c, i_t0, g, v_d, i_t, inversion_root, v_sw, c_eff, f;
+
+    analog function real logic;
+        input level, threshold, width;
+        real level, threshold, width;
+        logic = 1 / (1 + exp(-(level - threshold) / width));
+    endfunction
+
+    analog begin
+        supply = V(vdd, vss);
+        enable = logic(V(en, vss), supply / 2, logic_width);
+        code = logic(V(b0, vss), supply / 2, logic_width)
+            + 2 * logic(V(b1, vss), supply / 2, logic_width)
+            + 4 * logic(V(b2, vss), supply / 2, logic_width)
+            + 8 * logic(V(b3, vss), supply / 2, logic_width)
+            + 16 * logic(V(b4, vss), supply / 2, logic_width);
+
+        i_c = i_u * (n_0 + code);
+
+        i_t0 = i_f0 + q_f * i_c;
+        g = 1 / (r_f + v_f / i_c);
+        // the capacitance law is fitted inside the span only, so the control is held to it
+        v_d = min(max(V(vctrlp, vctrln), v_d_low), v_d_high);
+        i_t = i_t0 + g * v_d * (1 - k_f * pow(g * v_d / i_t0, 2));
+
+        inversion_root = sqrt((i_d0 + i_t) / i_spec);
+        v_sw = v_th + v_s * (inversion_root + ln(1 - exp(-inversion_root)));
+
+        c_eff = c_0 + (i_c + i_t) * (c_b / (i_c - i_d0) + c_d / (i_d0 + i_t) + c_e * i_n / pow(i_d0 + i_t, 2));
+        f = enable * (i_c + i_t) / (2 * stages * c_eff * v_sw);
+
+        // the phase has no dc path, so it is held at zero until the transient starts
+        if (analysis("static") || $abstime <= 0)
+            V(phase) <+ 0;
+        else
+            I(phase) <+ ddt(V(phase)) - f;
+
+        V(out, vss) <+ supply * enable * 0.5 * (1 + tanh(sin(2 * `M_PI * V(phase)) / edge_width));
+    end
+endmodule

@@ -23,8 +23,8 @@ node centres the band. A differential-to-CMOS buffer drives the output.
 
 The ring, replica and OTA core (vco_core) is drawn by layout/vco_core.py and extracted by Magic, and
 every whole-VCO bench simulates that extracted core beside the schematics of the DAC, the fine block
-and the buffer. The Verilog-A model, the two planted circuit faults and the datasheet are not built
-yet. The VCO has no logic: the code is on pins and the enable gating is part of the DAC's and the
+and the buffer. A Verilog-A model (veriloga/vco.va), fitted at each corner from block runs, gives the
+PLL designers the frequency over code and control. doc/datasheet.rst is the reference manual. The VCO has no logic: the code is on pins and the enable gating is part of the DAC's and the
 buffer's circuits, so there is no logic bench, reset test, logic flow or logic fault. signoff/pending
 lists every open item.
 
@@ -58,7 +58,9 @@ A row marked open is listed in signoff/pending with its reason.
 | Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.56 | -91.90 | -89.43 | met, estimate |
 | Supply pushing (MHz per 100 mV) | 3 or less, stretch | extracted core | 15.39 | 17.12 | 13.02 | missed |
 | Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 32.7 | 33.8 | 33.4 | |
-| Model against transistors (%) | 3 or less | | | | | not built |
+| Model against transistors, 26 held-out points (%) | 3 or less | extracted core | MODEL_TT | MODEL_SS | MODEL_FF | met |
+| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | FAULT_MSB | | | |
+| Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | FAULT_SWITCH | | | |
 
 Figures in parentheses are printed at corners that the row does not judge. The fine gain misses at
 ss_cold and ff_hot for the reason in the design review (case C1): at ss_cold the diode half carries
@@ -100,6 +102,7 @@ Each bench prints its count of analyses at one corner:
 | pnoise | 4 | operating point, two noise runs, 80 ns transient |
 | switching | 2 | 2.24 us transients stepping all 32 codes on the pins, at v_d = -0.25 V and +0.25 V |
 | mismatch | 32 a sample, 16 samples at tt | operating point at each code |
+| model | 11 | operating points of the DAC (32 codes) and the fine block (65 points), a DC sweep of the replica's diode half and the replica drop at three codes in three runs, seven control staircases (codes 0, 4, 10, 16, 22, 28, 31), and one run of the Verilog-A model at the 26 compared points |
 | core (vco_core) | 2 | operating points at the lowest and highest tail current |
 | rules (vco_core) | 0 | LU.b and wide-metal spacing measured on the GDS, port labels against the extracted netlist |
 
@@ -121,7 +124,8 @@ are run once outside CI by `make crossings` and recorded in doc/crossings.rst.
 ## Use
 
 The sign-off tool `signoff` must be installed, with the IHP SG13G2 PDK and its KLayout PCells under
-`$PDK_ROOT`, ngspice, KLayout, Magic, netgen, Python 3 with numpy, klayout and pytest. Only a run whose
+`$PDK_ROOT`, ngspice, OpenVAF, KLayout, Magic, netgen, Python 3 with numpy, klayout and pytest, and
+matplotlib for the plots. Only a run whose
 last line is SIGNOFF PASS is signed off. signoff/vco_core.toml ends SIGNOFF PASS, and
 signoff/vco.toml ends SIGNOFF OPEN with the open items in signoff/pending.
 
@@ -130,6 +134,9 @@ signoff/vco.toml ends SIGNOFF OPEN with the open items in signoff/pending.
     make check           # tables, sizing, layout, tests, sizing check and both sign-off runs
     make crossings       # the crossings, outside CI
     make layout-picture  # redraws doc/vco_core_layout.png from the GDS
+    make model           # compiles veriloga/vco.va into build/vco.osdi with OpenVAF
+    make tuning-curves   # the model's tuning curves from a model bench run (RUN=...)
+    make datasheet-plots # the datasheet's bench plots from a sign-off run (RUN=...)
 
 `.ci/run` installs what is missing and runs `make check`.
 
@@ -146,13 +153,18 @@ signoff/vco.toml ends SIGNOFF OPEN with the open items in signoff/pending.
 | averingtune/sizing.py | top-down sizing from the tables, with `--check` against the cells |
 | averingtune/measure.py | frequency, duty, levels, settling, phase margin, Tian's loop gain, gain segments, spare, steps, phase-noise estimate |
 | averingtune/ngspice.py | batch ngspice runs and netlist edits for the command benches |
+| averingtune/model.py | the model's frequency law, the fits of its parameters and the comparison with the transistors |
+| veriloga/vco.va | the Verilog-A model |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
 | crossings/ | configurations of the crossings run |
-| tests/ | pytest cases, test layouts written by tests/cases/rules_layouts.py, and the planted layout fault in tests/faults/ |
+| tests/ | pytest cases, test layouts written by tests/cases/rules_layouts.py, and the planted faults in tests/faults/ |
 | doc/design_review.rst | the review of the plan, of the first circuit and of the ring change |
 | doc/failures.rst | design failures with cause and fix |
 | doc/crossings.rst | the crossings and their figures |
 | doc/vco_core_layout.png | picture of the drawn core, made by layout/picture.py |
+| doc/datasheet.rst | the datasheet, a reference manual of the IP |
+| doc/tuning_curves.py | generator of doc/tuning_curves.png and its record doc/tuning_curves.txt |
+| doc/plots.py | generator of doc/fine_gain.png, doc/enable_settling.png, doc/replica_loop.png and their record doc/plots.txt |
 
 The sizing follows the top-down gm/ID method of "Automatic Design of Micropower CMOS Voltage
 Controlled Oscillator (433 MHz) for PLL Application" (A. Ayed, M. Lahiani, H. Ghariani, Journal of
