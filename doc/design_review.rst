@@ -331,7 +331,7 @@ have the fine block's law, so its figures that depend on I_t are its own estimat
    * - M9
      - Six staircases of 285 ns a corner exceed the plan's simulation budget.
      - Note
-     - Kept, now seven. The bench runs them four at a time, one thread each.
+     - Kept, now seven. The bench runs them two at a time, one thread each.
      - CI wall time in the README
    * - M10
      - Names invite mistakes. I_r equals the reference current, and I_D differs from the plan's I_d(V)

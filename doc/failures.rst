@@ -49,7 +49,9 @@ diode current in each fine tail, the trim bench at ss_cold found code 26 with -2
 -0.25 and -0.125 V. At high codes the fine current at -0.25 V was only about 0.55 of I_C, the balance
 moved close to vdd where the biased half is in triode, and the swing grew faster than the current.
 Half the coded diode current with 1.5 uA fixed raised that share to about 0.8 and gave 82 to
-105 MHz/V in probe transients at ss_cold codes 20 to 31. A wider pair (6 um) made it worse.
+105 MHz/V in probe transients at ss_cold codes 20 to 31. A wider pair (6 um) made it worse. The fixed part
+was dropped later, when the degeneration was raised and the tails moved to the coded bias alone
+(section "Sizing code", first entry).
 
 **The replica loop lost its phase margin at ss_cold.** The weaker replica diode (1 um) raised the
 replica node's resistance, so its pole fell near 30 MHz at ss_cold and the loop bench gave 29.7 to
@@ -92,7 +94,7 @@ every code at -0.25 V, is the circuit's own evidence that the ring still switche
 
 **The node and degeneration sizes follow the transistor runs.** The table model lacks the extracted
 wiring's corner behaviour and gives 84 kOhm of degeneration by its own rule, while the trim and
-switching benches set 97.4 kOhm and a 2.2 um MIM. Both are named constants in the sizing code, and
+switching benches set 107.6 kOhm and a 2.2 um MIM. Both are named constants in the sizing code, and
 the report prints the model's own values beside them. The rule that the MIM keep 15 % of the node,
 added so that the band could be re-centred after layout, was dropped once the MIM had been re-centred
 on the extracted core, where it holds 14 % of the table model's node.
