@@ -292,9 +292,9 @@ specification's limits.
      - extracted layout
    * - Model frequency error against the transistors, 26 held-out points (%)
      - 3 or less
-     - MODEL_TT
-     - MODEL_SS
-     - MODEL_FF
+     - 1.086
+     - 0.691
+     - 1.965
      - met
      - model against extracted layout
    * - Core area, bounding box (um2)
@@ -544,8 +544,15 @@ netlist and the blocks' schematics:
 
 The bench then runs the compiled model in ngspice at the 26 points that the fit did not use (codes 0,
 10, 22 and 31 at all five controls, and codes 4, 16 and 28 at -0.125 and +0.125 V) and compares each with
-the transistor staircase at that point. The worst error is MODEL_TT % at tt, MODEL_SS % at ss_cold and
-MODEL_FF % at ff_hot, against the 3 % limit (CI run recorded in the README, model bench).
+the transistor staircase at that point. The worst error is 1.086 % at tt, 0.691 % at ss_cold and
+1.965 % at ff_hot, against the 3 % limit (CI run recorded in the README, model bench).
+
+The bench also prints the gain of each 125 mV segment at the held-out codes, from the model and from
+the transistors. The model follows the frequency more closely than its slope. At tt code 0 the
+transistors give 90.4 to 134.5 MHz/V and the model 71.1 to 128.2 MHz/V, and at ff_hot code 31 the
+transistors give 123.6 to 145.0 MHz/V and the model 91.0 to 171.8 MHz/V. At ss_cold code 0 the first
+segment is negative in both (-65.8 MHz/V in the transistors, -47.3 MHz/V in the model). A loop design
+should take K_VCO from the trim bench's segments rather than from the model's slope.
 
 .. list-table:: Model parameters, the CI run recorded in the README
    :header-rows: 1
@@ -556,7 +563,81 @@ MODEL_FF % at ff_hot, against the 3 % limit (CI run recorded in the README, mode
      - tt
      - ss_cold
      - ff_hot
-MODEL_PARAMETER_ROWS
+   * - i_u
+     - uA
+     - 0.8678
+     - 0.8340
+     - 0.8949
+   * - n_0
+     -
+     - 35.656
+     - 34.436
+     - 36.652
+   * - i_f0
+     - uA
+     - 2.088
+     - 0.987
+     - 3.073
+   * - q_f
+     -
+     - 0.8309
+     - 0.7895
+     - 0.8612
+   * - r_f
+     - kOhm
+     - 15.47
+     - 16.22
+     - 14.57
+   * - v_f
+     - V
+     - 0.0994
+     - 0.1056
+     - 0.0921
+   * - k_f
+     -
+     - 0.0365
+     - 0.0375
+     - 0.0437
+   * - i_spec
+     - uA
+     - 1.8326
+     - 1.5145
+     - 1.9586
+   * - v_th
+     - V
+     - 0.3591
+     - 0.4396
+     - 0.2725
+   * - v_s
+     - mV
+     - 66.79
+     - 54.43
+     - 73.69
+   * - i_d0
+     - uA
+     - 4.742
+     - 1.004
+     - 12.192
+   * - c_0
+     - fF
+     - 34.08
+     - 30.58
+     - 57.48
+   * - c_b
+     - fF
+     - 1.002
+     - 3.460
+     - -4.335
+   * - c_d
+     - fF
+     - -0.076
+     - 0.212
+     - -6.734
+   * - c_e
+     - fF
+     - -2.847
+     - -2.127
+     - -4.911
 
 The parameters hold at their own corner only. The model has no supply or temperature input, so
 supply pushing, the enable settling, the replica loop and phase noise are not modelled, and the code

@@ -31,11 +31,13 @@ lists every open item.
 ## Results
 
 The figures come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` in
-`.ci/run` on a clean clone of this tree, which ended SIGNOFF OPEN and SIGNOFF PASS. That `.ci/run` took
-1570 s of wall time on 8 cores, and the whole-VCO spec check in it took 1496 s, with the switching run
-at ff_hot on the extracted core as the longest single simulation. The vco_core netlist is the one
-extracted from its layout in the same run, and the DAC, fine block and buffer are schematics. The loop
-bench opens the replica loop in the core's schematic, because its row is judged on the schematic.
+`.ci/run` on a clean clone of commit 003681b, which ended SIGNOFF OPEN and SIGNOFF PASS. That `.ci/run`
+took 1976 s of wall time on 8 cores. The whole-VCO spec check in it took 1570 s, with the switching run
+at ff_hot on the extracted core as the longest single simulation, and its two planted circuit faults
+took 348 s. The vco_core netlist is the one extracted from its layout in the same run, and the DAC,
+fine block and buffer are schematics. The loop bench opens the replica loop in the core's schematic,
+because its row is judged on the schematic. The datasheet's plots were drawn from the same run's
+folders by `make datasheet-plots` and `make tuning-curves` (doc/plots.txt, doc/tuning_curves.txt).
 A row marked open is listed in signoff/pending with its reason.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
@@ -58,9 +60,9 @@ A row marked open is listed in signoff/pending with its reason.
 | Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.56 | -91.90 | -89.43 | met, estimate |
 | Supply pushing (MHz per 100 mV) | 3 or less, stretch | extracted core | 15.39 | 17.12 | 13.02 | missed |
 | Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 32.7 | 33.8 | 33.4 | |
-| Model against transistors, 26 held-out points (%) | 3 or less | extracted core | MODEL_TT | MODEL_SS | MODEL_FF | met |
-| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | FAULT_MSB | | | |
-| Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | FAULT_SWITCH | | | |
+| Model against transistors, 26 held-out points (%) | 3 or less | extracted core | 1.086 | 0.691 | 1.965 | met |
+| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | caught by the model row, 5.547 to 5.868 % at the three corners | | | met |
+| Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | caught by the replica_drop row, down to 186.97 mV (ss_cold), 10 of 96 points outside | | | met |
 
 Figures in parentheses are printed at corners that the row does not judge. The fine gain misses at
 ss_cold and ff_hot for the reason in the design review (case C1): at ss_cold the diode half carries
