@@ -32,8 +32,9 @@ column names the bench that covers the case. Figures in the table come from sing
      - A swing law of the form V_0 (I / I_C)^beta cannot reach 3 % over codes.
      - Serious
      - The model solves I_d(V_sw) = I_D0 + I_t with the diode half's own law and fits only C_eff, holding
-       out codes 0 and 31. The model is not built yet.
-     - model bench (not built yet, listed as pending)
+       out codes 0 and 31. As built, C_eff is four fitted weights, because one constant missed by 6 to
+       15 % (section "Review of the model's capacitance law").
+     - model bench
    * - R4
      - Holding a ring node at vss across a diode load draws about 1 mA while disabled.
      - Serious
@@ -90,10 +91,10 @@ column names the bench that covers the case. Figures in the table come from sing
        the schematic configuration, so a layout that adds node capacitance can pass them on the schematic
        and miss 433 MHz when drawn.
      - Serious
-     - Not built yet. When the core is drawn, trim, duty and startup in the whole-VCO configuration must
-       simulate the vco_core netlist extracted in the same CI run, fail when it is missing or older than
-       the layout, and print which netlist each figure came from.
-     - listed as pending until the core is drawn
+     - Fixed with the drawn core. The sign-off extracts vco_core from its layout in every run, and every
+       whole-VCO bench simulates that netlist beside the other blocks' schematics. The README names the
+       netlist of each figure.
+     - every whole-VCO bench
 
 First transistor runs
 ---------------------
