@@ -310,6 +310,22 @@ def window(t, v, start, stop):
     return t[inside], v[inside]
 
 
+def staircase_frequencies(t, v, level, count, step, lead, periods):
+    """Frequency of each of COUNT steps of a control staircase, STEP long.
+
+    Each step is measured from LEAD after its start to its end. A step without
+    a steady oscillation raises ValueError, naming the step from 1.
+    """
+    found = []
+    for index in range(_count("count", count)):
+        t_step, v_step = window(t, v, index * step + lead, (index + 1) * step)
+        try:
+            found.append(frequency(t_step, v_step, level, periods))
+        except ValueError as error:
+            raise ValueError(f"step {index + 1}: {error}") from None
+    return found
+
+
 def peak_to_peak(t, v, start, stop):
     """Peak-to-peak of v between start and stop, from its samples."""
     return float(np.ptp(window(t, v, start, stop)[1]))

@@ -5,6 +5,7 @@ each deck there, runs ngspice in batch mode and checks the log and the
 output files. Every failure raises SimulationError.
 """
 
+import importlib.util
 import math
 import os
 import re
@@ -159,6 +160,14 @@ def read_printed(path):
                 raise SimulationError(f"{path}: no finite number in {line.strip()!r}")
             values[name.strip()] = number
     return values
+
+
+def load_bench(name, project=PROJECT):
+    """A command bench of benches/ as a module, for its tests and the doc generators."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", Path(project) / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def vco_subcircuit(project=PROJECT):

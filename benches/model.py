@@ -3,7 +3,6 @@ them, and the Verilog-A model against transistor runs at points that the fit
 did not use."""
 
 import concurrent.futures
-import re
 import sys
 from pathlib import Path
 
@@ -160,14 +159,11 @@ def staircase(setup, code):
     output = "staircase.txt"
     Runner(folder, limit=1).run("staircase", staircase_deck(setup, code, output), [output])
     t, data = measure.read_wrdata(folder / output, ["out"])
-    frequencies = []
-    for index, vd in enumerate(STAIRCASE):
-        start = index * STEP + EDGE + SETTLE
-        t_step, out_step = measure.window(t, data["out"], start, (index + 1) * STEP)
-        try:
-            frequencies.append(measure.frequency(t_step, out_step, setup["vdd"] / 2, PERIODS))
-        except ValueError as error:
-            raise SimulationError(f"code {code}: no steady oscillation at v_d = {vd:g} V ({error})") from None
+    try:
+        frequencies = measure.staircase_frequencies(t, data["out"], setup["vdd"] / 2, len(STAIRCASE),
+                                                    STEP, EDGE + SETTLE, PERIODS)
+    except ValueError as error:
+        raise SimulationError(f"code {code}: no steady oscillation ({error})") from None
     return code, frequencies
 
 

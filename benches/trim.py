@@ -129,23 +129,18 @@ def staircase(runner, setup, code):
     runner.run(f"staircase_c{code}", staircase_deck(setup, code, output), [output])
     t, data = measure.read_wrdata(runner.folder / output, ["out", "idd"])
 
-    frequencies = []
-    power = None
-    for index, vd in enumerate(STAIRCASE):
-        start = index * STEP + EDGE + SETTLE
-        stop = (index + 1) * STEP
-        t_step, out_step = window(t, data["out"], start, stop)
-        try:
-            frequencies.append(measure.frequency(t_step, out_step, level, PERIODS))
-        except ValueError as error:
-            raise UnsteadyStep(f"no steady oscillation at v_d = {vd:g} V ({error})") from None
+    try:
+        frequencies = measure.staircase_frequencies(t, data["out"], level, len(STAIRCASE), STEP, EDGE + SETTLE, PERIODS)
+    except ValueError as error:
+        raise UnsteadyStep(f"no steady oscillation ({error})") from None
 
-        if vd == 0.0:
-            # whole periods only, so the ring's current pulses average out
-            rises = measure.crossings(t_step, out_step, level, "rise")[-PERIODS - 1:]
-            t_mean, current = window(t, -data["idd"], rises[0], rises[-1])
-            charge = np.sum(np.diff(t_mean) * (current[1:] + current[:-1]) / 2)
-            power = setup["vdd"] * charge / (t_mean[-1] - t_mean[0])
+    # power at zero control, over whole periods so that the ring's current pulses average out
+    index = STAIRCASE.index(0.0)
+    t_step, out_step = window(t, data["out"], index * STEP + EDGE + SETTLE, (index + 1) * STEP)
+    rises = measure.crossings(t_step, out_step, level, "rise")[-PERIODS - 1:]
+    t_mean, current = window(t, -data["idd"], rises[0], rises[-1])
+    charge = np.sum(np.diff(t_mean) * (current[1:] + current[:-1]) / 2)
+    power = setup["vdd"] * charge / (t_mean[-1] - t_mean[0])
     return np.array(frequencies), power
 
 

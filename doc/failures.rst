@@ -176,6 +176,12 @@ pnoise bench adds its own source with AC 1 that drives nothing.
 **Staircase steps read 0.4 MHz low.** The fine bias mirrors settle with a tail of about 10 ns, so each
 step of the trim staircase now settles for 25 ns before its 48 ns window.
 
+**The trim bench at ff_hot ran past its time-out in CI.** With the model bench added, the first
+clean-clone run of the whole sign-off had twelve model staircases running beside the trim search, and
+the trim bench at ff_hot was stopped after 10 minutes in its control staircase. The model bench now
+runs two staircases at a time, and the trim bench's time-out is 20 minutes, because its runs are
+counted and a slow machine should not void them.
+
 **The trim bench gave no figure at ff_hot.** It stopped at the first search code without a steady
 oscillation and again at a staircase step that lost it. A code without a steady oscillation is now no
 trim candidate, and the staircase moves up one code at a time, at most three, until the whole fine span

@@ -77,6 +77,14 @@ def figure():
     return plt.subplots(figsize=(6.4, 4.0), dpi=100, layout="constrained")
 
 
+def finish(axes, xlabel, ylabel, title, legend_size=8):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=legend_size)
+
+
 # plots
 
 def fine_gain(folder):
@@ -91,22 +99,19 @@ def fine_gain(folder):
             raise ValueError(f"{log} gives no trimmed code (did the trim bench finish?)")
         code = int(match.group(1))
 
-        level = supply(corner) / 2
-        time, waves = measure.read_wrdata(corner / f"staircase_c{code}.txt", ["out", "idd"])
         frequencies = []
-        for index, vd in enumerate(trim.STAIRCASE):
-            start = index * trim.STEP + trim.EDGE + trim.SETTLE
-            t_step, out_step = measure.window(time, waves["out"], start, (index + 1) * trim.STEP)
-            frequencies.append(measure.frequency(t_step, out_step, level, trim.PERIODS))
+        for vd in trim.STAIRCASE:
+            sign = "m" if vd < 0 else "p" if vd > 0 else ""
+            name = f"f_{sign}{round(abs(vd) * 1000):03d}_mhz"
+            found = re.search(rf"^{name} = (\S+)$", log.read_text(), re.MULTILINE)
+            if not found:
+                raise ValueError(f"{log} gives no {name}")
+            frequencies.append(float(found.group(1)) * 1e6)
         axes.plot(trim.STAIRCASE, np.array(frequencies) / 1e6, marker="o", label=f"{corner.name}, code {code}")
         drawn.append(f"{corner.name} (code {code})")
 
     axes.axhline(trim.TARGET / 1e6, color="grey", linestyle=":", linewidth=1, label=f"{trim.TARGET / 1e6:g} MHz")
-    axes.set_xlabel("fine control v_d (V)")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Fine tuning at the trimmed code")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "fine control v_d (V)", "frequency (MHz)", "Fine tuning at the trimmed code")
     return fig, drawn
 
 
@@ -140,11 +145,7 @@ def enable_settling(folder):
         axes.axhline(bound, color="grey", linestyle=":", linewidth=1)
     axes.set_xlim(0, min(shown_until, time[-1]) * 1e9)
     axes.set_ylim(-10, 10)
-    axes.set_xlabel("time after en rises (ns)")
-    axes.set_ylabel("period frequency off final (%)")
-    axes.set_title("Frequency settling after enable")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "time after en rises (ns)", "period frequency off final (%)", "Frequency settling after enable")
     return fig, drawn
 
 

@@ -2,7 +2,6 @@
 model bench run holds, beside that run's transistor points."""
 
 import argparse
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -15,19 +14,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT))
 
+from averingtune import ngspice  # noqa: E402
+
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 CODES = range(32)
 CONTROLS = (-0.25, -0.125, 0.0, 0.125, 0.25)
 DRAWN = (-0.25, 0.0, 0.25)
 PNG = PROJECT / "doc" / "tuning_curves.png"
 RECORD = PROJECT / "doc" / "tuning_curves.txt"
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", PROJECT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def transistor_points(log):
@@ -75,7 +69,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/vco", type=Path)
     run = parser.parse_args().run
-    bench = load_bench()
+    bench = ngspice.load_bench("model")
 
     results = {folder.name: curves(bench, folder) for folder in corner_runs(run)}
 

@@ -1,4 +1,3 @@
-import importlib.util
 
 import pytest
 
@@ -8,14 +7,7 @@ from averingtune.ngspice import PROJECT, SimulationError
 CORE = PROJECT / "cells" / "vco_core.spice"
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", PROJECT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-loop = load_bench()
+loop = ngspice.load_bench("loop")
 
 
 def generated_core():

@@ -579,3 +579,21 @@ def test_sweep_extremes_fails_a_code_without_oscillation():
         measure.sweep_extremes([300e6, 310e6], [0.45])
     with pytest.raises(ValueError, match="at least 2"):
         measure.sweep_extremes([300e6], [0.45])
+
+
+def test_staircase_frequencies_reads_each_step():
+    step = 40e-9
+    t = np.linspace(0, 3 * step, 60001)
+    rates = (300e6, 400e6, 500e6)
+    phase = np.cumsum([rates[min(int(time // step), 2)] for time in t]) * (t[1] - t[0])
+    wave = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
+    found = measure.staircase_frequencies(t, wave, 0.6, 3, step, 10e-9, 8)
+    assert found == pytest.approx(rates, rel=1e-3)
+
+
+def test_staircase_frequencies_names_the_unsteady_step():
+    step = 40e-9
+    t = np.linspace(0, 2 * step, 40001)
+    wave = np.where(t < step, 0.6 + 0.6 * np.sin(2 * np.pi * 400e6 * t), 1.2)
+    with pytest.raises(ValueError, match="step 2"):
+        measure.staircase_frequencies(t, wave, 0.6, 2, step, 10e-9, 8)

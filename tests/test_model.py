@@ -1,11 +1,10 @@
-import importlib.util
 import math
 
 import numpy as np
 import pytest
 
-from averingtune import model
-from averingtune.ngspice import PROJECT, SimulationError
+from averingtune import model, ngspice
+from averingtune.ngspice import SimulationError
 
 # a law near the typical corner's fits
 KNOWN = {
@@ -14,13 +13,6 @@ KNOWN = {
     "i_spec": 1.83e-6, "v_th": 0.359, "v_s": 0.0668, "i_d0": 4.7e-6,
     "c_0": 34.1e-15, "c_b": 1.0e-15, "c_d": -0.1e-15, "c_e": -2.8e-15,
 }
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", PROJECT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def grid():
@@ -151,7 +143,7 @@ def test_a_falling_dac_fails():
 
 
 def test_the_bench_refuses_an_unparsed_result_line():
-    bench = load_bench()
+    bench = ngspice.load_bench("model")
     log = "coarse 0 3.0e-05\ncoarse 1 3.1e-05 extra\n"
     with pytest.raises(SimulationError):
         bench.printed(log, "coarse", 2)

@@ -1,4 +1,3 @@
-import importlib.util
 
 import pytest
 
@@ -8,14 +7,7 @@ from averingtune.ngspice import PROJECT, SimulationError
 CORE = PROJECT / "cells" / "vco_core.spice"
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("pnoise_bench", PROJECT / "benches" / "pnoise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pnoise = load_bench()
+pnoise = ngspice.load_bench("pnoise")
 
 
 def test_metered_vco_meters_the_core_supply_and_copies_the_replica_loop():

@@ -10,6 +10,8 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
 
     parameter integer stages = 4 from [1:inf);
 
+    // defaults are near the typical corner, and the model bench writes each corner's own fit
+
     // coarse dac
     parameter real i_u = 0.87e-6 from (0:inf);
     parameter real n_0 = 35.7 from (0:inf);
