@@ -712,8 +712,9 @@ tuning by current that the replica does not see. It changes the following.
 Supply
    The reference design works at a 1.5 V supply in a 0.35 um CMOS process (section "Topology of the
    ring VCO" and Table 1). This port runs from 1.08 to 1.32 V on sg13_lv devices, as the specification
-   requires. Headroom is least at ss_cold, where an sg13_lv NMOS of W/L 20 needs about 0.35 V of VGS
-   for 10 uA and a PMOS about 0.53 V of VSG. The load ratio below is set at that corner.
+   requires. Headroom is least at ss_cold. There the port's own gm/ID tables (build/gmid, swept by
+   averingtune/gmid.py at 0.5 V of drain voltage) give 0.35 V of VGS for 10 uA in an sg13_lv NMOS of
+   W/L 20 at L = 1 um, and 0.51 V of VSG in a PMOS of the same size. The load ratio below is set at that corner.
 
 Swing window
    The reference design fixes the DC output level in the middle of the interval that its equations 6
@@ -748,9 +749,10 @@ Replica OTA compensation
 Load ratio
    The reference design builds each load from a triode PMOS and a diode-connected PMOS of the same size
    (section "Topology of the ring VCO"). Here the diode half is W/L 10 (4 um by 0.4 um) beside a biased
-   half of W/L 30 (12 um by 0.4 um), a ratio of 1 to 3. The diode half's current at 450 mV changes
-   about sixteen times over the corners, so equal halves cannot meet both bounds. At ff_hot code 0 the
-   diode half must carry clearly less than I_C, and W/L 10 keeps its current near half of I_C there. At
+   half of W/L 30 (12 um by 0.4 um), a ratio of 1 to 3. The diode half's current at the replica drop,
+   I_D0, is 1.0 uA at ss_cold and 12.2 uA at ff_hot (model bench, CI run recorded in the README), so
+   equal halves cannot meet both bounds. At ff_hot code 0 the diode half must carry clearly less than
+   I_C, and W/L 10 keeps it at 12.2 uA of an I_C near 33 uA there. At
    ss_cold code 31 the biased half must carry the rest of I_C with vbp at 0.42 V or above, where the OTA
    output is still saturated, and three times the diode's width does so. With a diode half of W/L 20
    the ring did not oscillate at low codes at ff_hot (Design review, section "Review of the first
