@@ -321,6 +321,12 @@ for code 0 to 31 and a 10 uA reference. The fixed 32 units keep the coded range 
 step is 1.6 to 3.1 % of I_C. The replica's coarse tail is a quarter of a ring stage's, and the
 replica loop holds the load drop at every code.
 
+These are the drawn ratios. Read through a copy of one stage's coarse tail with its drain at vdd / 2,
+the model bench finds I_C = 0.868 uA (35.66 + code) at tt, 0.834 uA (34.44 + code) at ss_cold and
+0.895 uA (36.65 + code) at ff_hot (CI run recorded in the README), so the stage current is 30.9 to
+57.8 uA at tt. The line holds within 0.11 uA of every code (residuals of the same block runs, read
+offline).
+
 The fine block is an NMOS pair of W/L 20 (20 um by 1 um) whose sources are joined by a kit rppd
 resistor R of 107 kOhm typical. Each side's tail sits on vbn at half the DAC's coded diode current,
 which is 3.3 to 6.6 uA over the codes, so the fine current grows with the code. A PMOS mirror copies

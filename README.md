@@ -31,10 +31,10 @@ lists every open item.
 ## Results
 
 The figures come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` in
-`.ci/run` on a clean clone of commit 003681b, which ended SIGNOFF OPEN and SIGNOFF PASS. That `.ci/run`
-took 1976 s of wall time on 8 cores. The whole-VCO spec check in it took 1570 s, with the switching run
-at ff_hot on the extracted core as the longest single simulation, and its two planted circuit faults
-took 348 s. The vco_core netlist is the one extracted from its layout in the same run, and the DAC,
+`.ci/run` on a clean clone of commit 38e7bb8 (`HOME` empty, `CI=true`), which ended SIGNOFF OPEN and
+SIGNOFF PASS. That `.ci/run` took 1865 s of wall time on 8 cores. The whole-VCO spec check in it took
+1438 s, with the switching run at ff_hot on the extracted core as the longest single simulation, and
+its two planted circuit faults took 363 s. The vco_core netlist is the one extracted from its layout in the same run, and the DAC,
 fine block and buffer are schematics. The loop bench opens the replica loop in the core's schematic,
 because its row is judged on the schematic. The datasheet's plots were drawn from the same run's
 folders by `make datasheet-plots` and `make tuning-curves` (doc/plots.txt, doc/tuning_curves.txt).
