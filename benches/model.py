@@ -53,7 +53,7 @@ vcp vctrlp 0 {vcm+vd/2}
 vcn vctrln 0 {vcm-vd/2}
 
 xdac vdd 0 en iref b0 b1 b2 b3 b4 vbn vbc vbh coarse_dac
-xfine vdd 0 vctrlp vctrln vbn vbf fine_tune
+xfine vdd 0 b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf fine_tune
 
 * copies of one ring stage's coarse and fine tails, drains held at mid supply
 xtc dc vbn 0 0 sg13_lv_nmos w=16u l=1u ng=8

@@ -1,28 +1,51 @@
-.subckt fine_tune vdd vss vctrlp vctrln vbn vbf
+.subckt fine_tune vdd vss b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf
 
 * degenerated pair
 xinp dp vctrlp sp vss sg13_lv_nmos w=20u l=1u ng=4 ; w/l 20 keeps vgs low so the tails stay saturated at ss_cold
 xinn dn vctrln sn vss sg13_lv_nmos w=20u l=1u ng=4 ; as xinp
-xdeg sp sn vss rppd w=0.5u l=20.5u b=9 ; 107 kohm typical, with 2/gm sets the fine slope, steeper lets the ff_hot frequency at +0.25 V fall with the code
+
+* switched degeneration
+* the conductance is g_0 + g_u code, so the slope rises with the code: ff_hot trims at low codes
+* and needs the lowest slope, ss_cold trims at high codes and needs the highest
+xdeg sp sn vss rppd w=0.5u l=19.49u b=19 ; 205 kohm typical, g_0
+xr0p sp m0 vss rppd w=0.5u l=19.19u b=45 ; 465 kohm, half of the 930 kohm bit 0 branch, g_u
+xs0 m0 b0 n0 vss sg13_lv_nmos w=1u l=0.13u ; switch between the halves sits at the pair's common source level
+xr0n n0 sn vss rppd w=0.5u l=19.19u b=45 ; as xr0p
+xr1p sp m1 vss rppd w=0.5u l=19.21u b=22 ; 232 kohm, half of the bit 1 branch
+xs1 m1 b1 n1 vss sg13_lv_nmos w=1u l=0.13u ; as xs0
+xr1n n1 sn vss rppd w=0.5u l=19.21u b=22 ; as xr1p
+xr2p sp m2 vss rppd w=0.5u l=20.15u b=10 ; 116 kohm, half of the bit 2 branch
+xs2 m2 b2 n2 vss sg13_lv_nmos w=1u l=0.13u ; as xs0
+xr2n n2 sn vss rppd w=0.5u l=20.15u b=10 ; as xr2p
+xr3p sp m3 vss rppd w=0.5u l=18.47u b=5 ; 58 kohm, half of the bit 3 branch
+xs3 m3 b3 n3 vss sg13_lv_nmos w=2u l=0.13u ; wider, its branch has a quarter of the bit 1 resistance
+xr3n n3 sn vss rppd w=0.5u l=18.47u b=5 ; as xr3p
+xr4p sp m4 vss rppd w=0.5u l=18.59u b=2 ; 29 kohm, half of the bit 4 branch
+xs4 m4 b4 n4 vss sg13_lv_nmos w=4u l=0.13u ; as xs3
+xr4n n4 sn vss rppd w=0.5u l=18.59u b=2 ; as xr4p
 
 * split tails
-* on the coded bias, so the fine current grows with the code. That keeps the stage gain up at
-* ss_cold high codes, where v_d = -0.25 V would otherwise leave the balance close to vdd, and keeps
-* the fine share low enough at ff_hot low codes that the frequency still rises with the code
-xtailp sp vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 1 nb on the 2 nb tail diode, 3.3 to 6.6 ua over the codes
-xtailn sn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; as xtailp
+* on the coded bias, so the quiescent fine current follows the code and the slope switch leaves it alone
+xtailp sp vbn vss vss sg13_lv_nmos w=3u l=1u ng=2 ; 1.5 nb on the 2 nb tail diode, 3/16 of i_c a side
+xtailn sn vbn vss vss sg13_lv_nmos w=3u l=1u ng=2 ; as xtailp
+
+* floor legs
+* current the pair cannot steer away, so the ring keeps a third of i_c of unseen current with the
+* control at either rail and its balance stays below vdd at ss_cold
+xflp dp vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; 0.75 nb, 3/32 of i_c
+xfln dn vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; as xflp, keeps the two sides equal
 
 * pmos loads, unit w=4u l=2u against channel-length modulation
-xldp dp dp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; 4 units
-xldn dn dn vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; 4 units, matches the other side
-xmir vbf dp vdd vdd sg13_lv_pmos w=28u l=2u ng=7 ; 7/4 of a side, about 33 ua and 60 ua/v per ring stage at code 13
+xldp dp dp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 ; 8 units
+xldn dn dn vdd vdd sg13_lv_pmos w=32u l=2u ng=8 ; 8 units, matches the other side
+xmir vbf dp vdd vdd sg13_lv_pmos w=28u l=2u ng=7 ; 7/8 of a side, so each ring stage carries 3.5 times the dp current
 
 * fine tail bias diode
 xdf vbf vbf vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 1 nb
 
 * wire loads
-xwsp sp vss cparasitic c=2f
-xwsn sn vss cparasitic c=2f
+xwsp sp vss cparasitic c=4f
+xwsn sn vss cparasitic c=4f
 xwdp dp vss cparasitic c=2f
 xwdn dn vss cparasitic c=1f
 xwbf vbf vss cparasitic c=2f

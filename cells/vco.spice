@@ -5,7 +5,7 @@
 .subckt vco vdd vss en iref vsw b0 b1 b2 b3 b4 vctrlp vctrln out
 
 xdac vdd vss en iref b0 b1 b2 b3 b4 vbn vbc vbh coarse_dac
-xfine vdd vss vctrlp vctrln vbn vbf fine_tune
+xfine vdd vss b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf fine_tune
 xcore vdd vss en vbn vbf vbc vbh iref vsw ringp ringn vco_core
 xbuf vdd vss en ringp ringn out out_buffer
 
