@@ -145,9 +145,10 @@ def staircase(runner, setup, code):
 
 
 def staircase_codes(trimmed):
-    # more coarse current first, because the ring loses its full switching where the
-    # fine current dominates the coarse current
-    return sorted({min(trimmed + step, CODES[-1]) for step in range(STAIRCASE_ATTEMPTS)})
+    # neighbours on both sides, one more code first, because the fine slope rises with the
+    # code and a search one way only would walk towards the steepest slopes
+    order = [trimmed, trimmed + 1, trimmed - 1]
+    return [code for code in order if code in CODES][:STAIRCASE_ATTEMPTS]
 
 
 def main():
@@ -162,7 +163,7 @@ def main():
             except UnsteadyStep as error:
                 print(f"staircase code {code}: {error}")
         else:
-            raise ValueError(f"no code from {trimmed} up to {code} oscillates steadily over the fine span")
+            raise ValueError(f"no code next to {trimmed} oscillates steadily over the fine span")
     finally:
         print(f"simulations = {runner.count}")
 
