@@ -43,7 +43,9 @@ layout-picture: build/layout/vco_core.gds layout/picture.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-typical:
+# the osc bench simulates the core extracted from its GDS, and signoff loads the
+# compiled model named in [spice] osdi of signoff/vco.toml into every run
+typical: build/layout/vco_core.gds build/vco.osdi
 	signoff sim signoff/vco.toml osc --corner tt
 
 signoff: all
