@@ -352,6 +352,42 @@ def steady_oscillation(t, clock, node, level, start, stop, periods):
 FAILED_STEP = -100e6
 
 
+def code_slots(t, clock, node, level, slot, settle, lead, count, periods):
+    """Frequency and swing in each of COUNT code slots after LEAD settling slots.
+
+    Slot k (from 0) runs from k * slot to (k + 1) * slot. Code i (from 0)
+    holds slot lead + i, and is measured by steady_oscillation from SETTLE
+    after the start of its slot to its end, over `periods` periods. A code
+    without a steady oscillation gives None for both its frequency and its
+    swing, and its reason in notes. Returns (frequencies, swings, notes),
+    where notes maps the code's index to the reason. Raises when the
+    waveform ends before the last slot or the timing is not consistent.
+    """
+    t, clock = _waveform(t, clock)
+    _, node = _waveform(t, node)
+    slot = _number("slot", slot, positive=True)
+    settle = _number("settle", settle)
+    if not 0.0 <= settle < slot:
+        raise ValueError(f"settle ({settle}) must lie inside a slot of {slot} s")
+    lead = _count("lead", lead, least=0)
+    count = _count("count", count)
+    end = (lead + count) * slot
+    if t[-1] < end * (1.0 - 1e-9):
+        raise ValueError(f"the waveform ends at {t[-1]:.4e} s, before the last slot ends at {end:.4e} s")
+
+    frequencies, swings, notes = [], [], {}
+    for index in range(count):
+        start = (lead + index) * slot
+        try:
+            frequency, swing = steady_oscillation(t, clock, node, level, start + settle, start + slot, periods)
+        except ValueError as error:
+            notes[index] = str(error)
+            frequency = swing = None
+        frequencies.append(frequency)
+        swings.append(swing)
+    return frequencies, swings, notes
+
+
 def least_step(values):
     """Smallest change between neighbouring values, negative where one falls."""
     values = _vector("values", values, least=2)

@@ -1,8 +1,13 @@
-switching: ring swing and frequency at every code, stepped on the code pins, at both ends of the fine span
+switching: ring swing and frequency at each code of one half of the code range, stepped on the code pins, at one fine control
 .include ../cells/vco.spice
-.param code=0 vd=-0.25 vcm=0.7 dvdd=0
+* the rows' at sets vd and half: half 0 steps codes 0 to 15 and half 1 codes 15 to 31, so the halves
+* share code 15 and the 15 to 16 step (b4 rising, every other bit falling) lies inside half 1
+.param code=first_code vd=-0.25 vcm=0.7 dvdd=0 half=0
+.param first_code='15*half' last_code='15+16*half'
 .include vco_harness.inc
 .csparam supply={vdd+dvdd}
+.csparam first_code={first_code}
+.csparam last_code={last_code}
 
 ven ens 0 {vdd}
 ren ens en 1k
@@ -20,42 +25,31 @@ ren ens en 1k
 let slot = 70e-9
 let settle = 40e-9
 let edge = 100e-12
-let stop = 32 * slot
-print slot settle > switching_timing.txt
+* one settling slot at the first code, where the ring starts from the initial
+* condition, before the first code is measured in the next slot
+let lead = 1
+let stop = (lead + last_code - first_code + 1) * slot
+print slot settle lead first_code last_code > switching_timing.txt
 
-* code pins, bit k a square wave of period 2^(k+1) slots
-let td0 = slot
-let td1 = 2 * slot
-let td2 = 4 * slot
-let td3 = 8 * slot
-let td4 = 16 * slot
-let pw0 = td0 - edge
-let pw1 = td1 - edge
-let pw2 = td2 - edge
-let pw3 = td3 - edge
-let pw4 = td4 - edge
-let per0 = 2 * td0
-let per1 = 2 * td1
-let per2 = 2 * td2
-let per3 = 2 * td3
-let per4 = 2 * td4
-
-let runs = 0
-foreach vd -0.25 0.25
-  alterparam vd = $vd
-  reset
-  alter @vb0[pulse] = [ 0 $&supply $&td0 $&edge $&edge $&pw0 $&per0 ]
-  alter @vb1[pulse] = [ 0 $&supply $&td1 $&edge $&edge $&pw1 $&per1 ]
-  alter @vb2[pulse] = [ 0 $&supply $&td2 $&edge $&edge $&pw2 $&per2 ]
-  alter @vb3[pulse] = [ 0 $&supply $&td3 $&edge $&edge $&pw3 $&per3 ]
-  alter @vb4[pulse] = [ 0 $&supply $&td4 $&edge $&edge $&pw4 $&per4 ]
-  * a 30 ps step limit, twice the osc bench's, reads the frequency about 0.15 %
-  * low, and moved the 15 to 16 step and the swing at tt by under 0.01 MHz and
-  * 0.2 mV, at three quarters of the run time
-  tran 10p $&stop 0 30p
-  wrdata switching_vd$vd v(out) v(xdut.ringp)
-  let runs = runs + 1
+* code pins: the first code for lead + 1 slots, then one code up each slot;
+* bit k, of weight 2^k, starts at its level in the first code and toggles each
+* time the code reaches a multiple of its weight
+foreach k 0 1 2 3 4
+  let weight = 2^$k
+  let level = floor(first_code / weight) - 2 * floor(first_code / (2 * weight))
+  let td = (lead + weight - (first_code - weight * floor(first_code / weight))) * slot
+  let v1 = supply * level
+  let v2 = supply * (1 - level)
+  let pw = weight * slot - edge
+  let per = 2 * weight * slot
+  alter vb$k pulse = [ $&v1 $&v2 $&td $&edge $&edge $&pw $&per ]
 end
-echo "simulations = $&runs"
+
+* a 30 ps step limit, twice the osc bench's, reads the frequency about 0.15 %
+* low, and moved the 15 to 16 step and the swing at tt by under 0.01 MHz and
+* 0.2 mV, at three quarters of the run time
+tran 10p $&stop 0 30p
+wrdata switching v(out) v(xdut.ringp)
+echo "simulations = 1"
 .endc
 .end

@@ -1,4 +1,8 @@
-"""Least ring swing and least frequency step over the code sweeps of switching.sp."""
+"""Least ring swing and least frequency step over the codes that one run of switching.sp stepped.
+
+A run steps one half of the code range at one fine control, and the rows take
+the least over the four runs (two halves, two controls) that their at names.
+"""
 
 import os
 import sys
@@ -9,41 +13,39 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from averingtune import measure  # noqa: E402
 from averingtune.ngspice import SimulationError, read_printed  # noqa: E402
 
-CODES = range(32)
-CONTROLS = (-0.25, 0.25)
 PERIODS = 6
 
 
-def sweep(t, out, ring, vdd, slot, settle):
-    frequencies = []
-    swings = []
-    for code in CODES:
-        start = code * slot + settle
-        stop = (code + 1) * slot
-        try:
-            frequency, swing = measure.steady_oscillation(t, out, ring, vdd / 2, start, stop, PERIODS)
-        except ValueError as error:
-            print(f"note: code {code} has no steady oscillation ({error})")
-            frequency = swing = None
-        frequencies.append(frequency)
-        swings.append(swing)
-    return frequencies, swings
+def code_range(timing):
+    """First and last code of the run, from the deck's printed timing."""
+    first, last = timing["first_code"], timing["last_code"]
+    if first != int(first) or last != int(last) or not 0 <= first < last <= 31:
+        raise ValueError(f"the codes {first:g} to {last:g} are not a range inside 0 to 31")
+    return int(first), int(last)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     timing = read_printed(folder / "switching_timing.txt")
-    for vd in CONTROLS:
-        t, waves = measure.read_wrdata(folder / f"switching_vd{vd:g}", ["out", "ring"])
-        print(f"note: v_d = {vd:g} V")
-        frequencies, swings = sweep(t, waves["out"], waves["ring"], vdd, timing["slot"], timing["settle"])
-        least_swing, least_step = measure.sweep_extremes(frequencies, swings)
-        print(f"least_swing_mv = {least_swing * 1e3:.1f}")
-        print(f"least_step_mhz = {least_step / 1e6:.2f}")
-        for frequency, swing in zip(frequencies, swings):
-            print(f"code_freq_mhz = {(frequency or 0.0) / 1e6:.2f}")
-            print(f"code_swing_mv = {(swing or 0.0) * 1e3:.1f}")
+    first, last = code_range(timing)
+    lead = timing["lead"]
+    if lead != int(lead):
+        raise ValueError(f"the deck printed {lead:g} settling slots")
+    t, waves = measure.read_wrdata(folder / "switching", ["out", "ring"])
+    frequencies, swings, notes = measure.code_slots(
+        t, waves["out"], waves["ring"], vdd / 2, timing["slot"], timing["settle"], int(lead),
+        last - first + 1, PERIODS)
+    for index, reason in notes.items():
+        print(f"note: code {first + index} has no steady oscillation ({reason})")
+    least_swing, least_step = measure.sweep_extremes(frequencies, swings)
+    print(f"first_code = {first}")
+    print(f"last_code = {last}")
+    print(f"least_swing_mv = {least_swing * 1e3:.1f}")
+    print(f"least_step_mhz = {least_step / 1e6:.2f}")
+    for frequency, swing in zip(frequencies, swings):
+        print(f"code_freq_mhz = {(frequency or 0.0) / 1e6:.2f}")
+        print(f"code_swing_mv = {(swing or 0.0) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -551,6 +551,75 @@ def test_steady_oscillation_fails_without_one():
         measure.steady_oscillation(t, clock, ring[:-1], 0.6, 50e-9, 80e-9, 6)
 
 
+SLOT = 70e-9
+SETTLE = 40e-9
+
+
+def slot_sweep(frequencies, swings, lead=1):
+    # LEAD slots with a stopped ring (clock low, node flat), then one slot a
+    # code at the given frequency and ring swing about 0.9 V
+    stop = (lead + len(frequencies)) * SLOT
+    t = np.append(jittered_time(stop, 2e-12), stop)
+    index = np.clip((t // SLOT).astype(int) - lead, -1, len(frequencies) - 1)
+    clock = np.zeros_like(t)
+    ring = np.full_like(t, 0.9)
+    for code, (frequency, swing) in enumerate(zip(frequencies, swings)):
+        inside = index == code
+        clock[inside] = square_wave(t, 1 / frequency, 0.5)[inside]
+        ring[inside] = 0.9 + swing / 2 * np.sin(2 * np.pi * frequency * t[inside])
+    return t, clock, ring
+
+
+def test_code_slots_reads_each_code_after_the_lead():
+    t, clock, ring = slot_sweep([300e6, 320e6, 345e6], [0.40, 0.50, 0.45])
+    frequencies, swings, notes = measure.code_slots(t, clock, ring, 0.6, SLOT, SETTLE, 1, 3, 6)
+    assert notes == {}
+    assert frequencies == pytest.approx([300e6, 320e6, 345e6], rel=1e-4)
+    assert swings == pytest.approx([0.40, 0.50, 0.45], rel=1e-2)
+
+
+def test_code_slots_and_extremes_pick_the_worst_both_orders():
+    up = measure.code_slots(*slot_sweep([300e6, 320e6, 325e6], [0.40, 0.50, 0.45]), 0.6, SLOT, SETTLE, 1, 3, 6)
+    down = measure.code_slots(*slot_sweep([325e6, 320e6, 300e6], [0.45, 0.50, 0.40]), 0.6, SLOT, SETTLE, 1, 3, 6)
+    swing_up, step_up = measure.sweep_extremes(*up[:2])
+    swing_down, step_down = measure.sweep_extremes(*down[:2])
+    assert swing_up == pytest.approx(0.40, rel=1e-2)
+    assert swing_down == pytest.approx(0.40, rel=1e-2)
+    assert step_up == pytest.approx(5e6, rel=1e-2)
+    assert step_down == pytest.approx(-20e6, rel=1e-2)
+
+
+def test_code_slots_marks_a_code_without_oscillation():
+    t, clock, ring = slot_sweep([300e6, 320e6, 345e6], [0.40, 0.50, 0.45])
+    middle = (t >= 2 * SLOT) & (t < 3 * SLOT)
+    clock[middle] = 1.2
+    frequencies, swings, notes = measure.code_slots(t, clock, ring, 0.6, SLOT, SETTLE, 1, 3, 6)
+    assert frequencies[1] is None and swings[1] is None
+    assert list(notes) == [1] and "crossing" in notes[1]
+    assert measure.sweep_extremes(frequencies, swings) == (0.0, measure.FAILED_STEP)
+
+
+def test_code_slots_bad_input():
+    t, clock, ring = slot_sweep([300e6, 320e6], [0.40, 0.50])
+    with pytest.raises(ValueError, match="before the last slot"):
+        measure.code_slots(t, clock, ring, 0.6, SLOT, SETTLE, 1, 3, 6)
+    cut = t < 2.5 * SLOT
+    with pytest.raises(ValueError, match="before the last slot"):
+        measure.code_slots(t[cut], clock[cut], ring[cut], 0.6, SLOT, SETTLE, 1, 2, 6)
+    with pytest.raises(ValueError, match="inside a slot"):
+        measure.code_slots(t, clock, ring, 0.6, SLOT, SLOT, 1, 2, 6)
+    with pytest.raises(ValueError, match="lead"):
+        measure.code_slots(t, clock, ring, 0.6, SLOT, SETTLE, -1, 2, 6)
+    with pytest.raises(ValueError, match="count"):
+        measure.code_slots(t, clock, ring, 0.6, SLOT, SETTLE, 1, 0, 6)
+    with pytest.raises(ValueError, match="length"):
+        measure.code_slots(t, clock, ring[:-1], 0.6, SLOT, SETTLE, 1, 2, 6)
+    garbled = clock.copy()
+    garbled[10] = math.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.code_slots(t, garbled, ring, 0.6, SLOT, SETTLE, 1, 2, 6)
+
+
 def test_least_step_both_orders():
     assert measure.least_step([1.0, 3.0, 4.0, 8.0]) == pytest.approx(1.0)
     assert measure.least_step([1.0, 2.0, 5.0, 8.0]) == pytest.approx(1.0)
