@@ -8,9 +8,9 @@ CROSSING_BENCHES := osc replica loop
 
 export PDK := ihp-sg13g2
 
-.PHONY: all tables sizing sizing-check layout model layout-picture test typical signoff check crossings tuning-curves datasheet-plots clean
+.PHONY: all tables sizing sizing-check layout model meters layout-picture test typical currents signoff check crossings tuning-curves datasheet-plots clean
 
-all: sizing layout model
+all: sizing layout model meters
 
 tables: $(TABLES)
 
@@ -36,6 +36,12 @@ build/vco.osdi: veriloga/vco.va
 	mkdir -p build
 	openvaf veriloga/vco.va -o build/vco.osdi
 
+# the vco of cells/vco.spice with a meter on each block's supply, for the currents bench
+meters: build/currents/vco_metered.spice
+
+build/currents/vco_metered.spice: cells/vco.spice cells/vco_core.spice cells/coarse_dac.spice cells/fine_tune.spice cells/out_buffer.spice averingtune/meters.py averingtune/ngspice.py
+	$(PYTHON) -m averingtune.meters $@
+
 # the committed picture is remade only on request, so a clean clone never rewrites it
 layout-picture: build/layout/vco_core.gds layout/picture.py
 	$(PYTHON) layout/picture.py
@@ -47,6 +53,10 @@ test:
 # compiled model named in [spice] osdi of signoff/vco.toml into every run
 typical: build/layout/vco_core.gds build/vco.osdi
 	signoff sim signoff/vco.toml osc --corner tt
+
+# supply current of each block at the typical corner, at the code set in benches/currents.sp
+currents: build/layout/vco_core.gds build/vco.osdi build/currents/vco_metered.spice
+	signoff sim signoff/vco.toml currents --corner tt
 
 signoff: all
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

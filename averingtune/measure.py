@@ -222,6 +222,34 @@ def frequency(t, v, level, periods):
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
+def period_window(t, v, level, periods):
+    """Start and end of the last `periods` full periods of v, between rising crossings.
+
+    The periods are checked as in frequency. Returns (start, stop).
+    """
+    rises = _last_rises(t, v, level, periods)
+    return float(rises[0]), float(rises[-1])
+
+
+def mean_over(t, y, start, stop):
+    """Time average of y from start to stop, by the trapezoid rule.
+
+    y is taken as linear between its samples, and is interpolated at start
+    and stop, which must lie inside the waveform.
+    """
+    t, y = _waveform(t, y)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"stop ({stop}) must come after start ({start})")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"the window {start:.4e} to {stop:.4e} s is not inside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2.0) / (stop - start))
+
+
 def output_levels(t, v, level, periods):
     """Settled low and high output levels over the last `periods` periods.
 

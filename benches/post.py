@@ -10,6 +10,12 @@ from averingtune import measure  # noqa: E402
 
 ENABLE_EDGE = 20e-9
 MEASURED_PERIODS = 16
+# the metered blocks of currents.sp, in the order of its wrdata columns after out and the supply
+BLOCKS = ("vco_core", "coarse_dac", "fine_tune", "out_buffer")
+CURRENT_PERIODS = 32
+# the meters and the supply source carry the same current by Kirchhoff's law, so a larger
+# difference of the averages means a path from vdd that no meter sees
+SUM_TOLERANCE = 1e-3
 
 
 def osc(folder, vdd):
@@ -48,10 +54,27 @@ def pushing(folder, vdd):
     print(f"mhz_per_100mv = {abs(f_high - f_low) / 1e6:.2f}")
 
 
+def currents(folder, vdd):
+    time, waves = measure.read_wrdata(folder / "currents", ["out", "supply", *BLOCKS])
+    start, stop = measure.period_window(time, waves["out"], vdd / 2, CURRENT_PERIODS)
+    blocks = {block: measure.mean_over(time, waves[block], start, stop) for block in BLOCKS}
+    # the supply source's current flows into its positive node
+    total = -measure.mean_over(time, waves["supply"], start, stop)
+    metered = sum(blocks.values())
+    if total <= 0.0 or abs(metered - total) > SUM_TOLERANCE * total:
+        raise ValueError(f"the blocks draw {metered * 1e6:.3f} uA and the supply gives {total * 1e6:.3f} uA")
+    print(f"note: averaged over {CURRENT_PERIODS} output periods from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    for block, current in blocks.items():
+        print(f"{block}_ua = {current * 1e6:.2f}")
+    print(f"sum_ua = {metered * 1e6:.2f}")
+    print(f"total_ua = {total * 1e6:.2f}")
+    print(f"current_freq_mhz = {CURRENT_PERIODS / (stop - start) / 1e6:.2f}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    {"osc": osc, "startup": startup, "duty": duty, "pushing": pushing}[sys.argv[1]](folder, vdd)
+    {"osc": osc, "startup": startup, "duty": duty, "pushing": pushing, "currents": currents}[sys.argv[1]](folder, vdd)
 
 
 if __name__ == "__main__":

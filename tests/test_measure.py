@@ -187,6 +187,51 @@ def test_duty_takes_the_last_periods():
     assert measure.duty_cycle(t, v, 0.6, 15) == pytest.approx(45.0, abs=0.01)
 
 
+def test_period_window_spans_the_last_whole_periods():
+    t = jittered_time(40 * PERIOD, 2e-12)
+    v = square_wave(t, PERIOD, 0.5, delay=0.3e-9)
+    start, stop = measure.period_window(t, v, 0.6, 16)
+    assert stop - start == pytest.approx(16 * PERIOD, rel=1e-6)
+    last_rise = 0.3e-9 + PERIOD * np.floor((t[-1] - 0.3e-9 - 10e-12) / PERIOD)
+    assert stop == pytest.approx(last_rise, abs=1e-15)
+    with pytest.raises(ValueError, match="rising crossings"):
+        measure.period_window(t, v, 0.6, 60)
+
+
+def test_mean_over_known_answers():
+    t = jittered_time(100e-9, 10e-12)
+    # a ramp averages to its middle value, a sine over whole periods to its offset
+    assert measure.mean_over(t, 2e-6 * t / 100e-9, 20e-9, 60e-9) == pytest.approx(0.8e-6, rel=1e-9)
+    current = 30e-6 + 20e-6 * np.sin(2 * np.pi * t / PERIOD)
+    fine = np.linspace(0.0, 100e-9, 200001)
+    wave = 30e-6 + 20e-6 * np.sin(2 * np.pi * fine / PERIOD)
+    assert measure.mean_over(fine, wave, 10e-9, 10e-9 + 20 * PERIOD) == pytest.approx(30e-6, rel=1e-6)
+    # over part of a period the sine counts
+    assert measure.mean_over(fine, wave, 0.0, PERIOD / 2) == pytest.approx(30e-6 + 40e-6 / np.pi, rel=1e-5)
+    assert measure.mean_over(t, current, 10e-9, 10e-9 + 20 * PERIOD) == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_mean_over_picks_up_unequal_halves_both_orders():
+    t = np.linspace(0.0, 10e-9, 10001)
+    step = np.where(t < 5e-9, 10e-6, 30e-6)
+    assert measure.mean_over(t, step, 0.0, 10e-9) == pytest.approx(20e-6, rel=1e-3)
+    assert measure.mean_over(t, step, 0.0, 5e-9) == pytest.approx(10e-6, rel=1e-3)
+    assert measure.mean_over(t, step[::-1], 0.0, 5e-9) == pytest.approx(30e-6, rel=1e-3)
+    assert measure.mean_over(t, step, 5e-9, 10e-9) == pytest.approx(30e-6, rel=1e-3)
+
+
+def test_mean_over_bad_input():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError, match="inside the waveform"):
+        measure.mean_over(t, t, 5e-9, 11e-9)
+    with pytest.raises(ValueError, match="after start"):
+        measure.mean_over(t, t, 5e-9, 5e-9)
+    with pytest.raises(ValueError, match="length"):
+        measure.mean_over(t, t[:-1], 1e-9, 5e-9)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.mean_over(t, np.where(t > 3e-9, math.nan, 1.0), 1e-9, 5e-9)
+
+
 def test_output_levels_ignore_overshoot():
     t = jittered_time(20 * PERIOD, 2e-12)
     v = square_wave(t, PERIOD, 0.4, delay=0.1e-9, low=0.05, high=1.15)
