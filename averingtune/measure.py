@@ -222,6 +222,34 @@ def frequency(t, v, level, periods):
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
+def period_window(t, v, level, periods):
+    """Start and end of the last `periods` full periods of v, between rising crossings.
+
+    The periods are checked as in frequency. Returns (start, stop).
+    """
+    rises = _last_rises(t, v, level, periods)
+    return float(rises[0]), float(rises[-1])
+
+
+def mean_over(t, y, start, stop):
+    """Time average of y from start to stop, by the trapezoid rule.
+
+    y is taken as linear between its samples, and is interpolated at start
+    and stop, which must lie inside the waveform.
+    """
+    t, y = _waveform(t, y)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"stop ({stop}) must come after start ({start})")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"the window {start:.4e} to {stop:.4e} s is not inside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2.0) / (stop - start))
+
+
 def output_levels(t, v, level, periods):
     """Settled low and high output levels over the last `periods` periods.
 
@@ -350,6 +378,42 @@ def steady_oscillation(t, clock, node, level, start, stop, periods):
 
 # least step of a sweep where a code has no steady oscillation
 FAILED_STEP = -100e6
+
+
+def code_slots(t, clock, node, level, slot, settle, lead, count, periods):
+    """Frequency and swing in each of COUNT code slots after LEAD settling slots.
+
+    Slot k (from 0) runs from k * slot to (k + 1) * slot. Code i (from 0)
+    holds slot lead + i, and is measured by steady_oscillation from SETTLE
+    after the start of its slot to its end, over `periods` periods. A code
+    without a steady oscillation gives None for both its frequency and its
+    swing, and its reason in notes. Returns (frequencies, swings, notes),
+    where notes maps the code's index to the reason. Raises when the
+    waveform ends before the last slot or the timing is not consistent.
+    """
+    t, clock = _waveform(t, clock)
+    _, node = _waveform(t, node)
+    slot = _number("slot", slot, positive=True)
+    settle = _number("settle", settle)
+    if not 0.0 <= settle < slot:
+        raise ValueError(f"settle ({settle}) must lie inside a slot of {slot} s")
+    lead = _count("lead", lead, least=0)
+    count = _count("count", count)
+    end = (lead + count) * slot
+    if t[-1] < end * (1.0 - 1e-9):
+        raise ValueError(f"the waveform ends at {t[-1]:.4e} s, before the last slot ends at {end:.4e} s")
+
+    frequencies, swings, notes = [], [], {}
+    for index in range(count):
+        start = (lead + index) * slot
+        try:
+            frequency, swing = steady_oscillation(t, clock, node, level, start + settle, start + slot, periods)
+        except ValueError as error:
+            notes[index] = str(error)
+            frequency = swing = None
+        frequencies.append(frequency)
+        swings.append(swing)
+    return frequencies, swings, notes
 
 
 def least_step(values):
