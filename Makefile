@@ -4,7 +4,7 @@ TABLES := $(foreach corner,$(CORNERS),build/gmid/$(corner)/sg13_lv_nmos.csv buil
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := osc replica loop
+CROSSING_BENCHES := osc replica loop trim
 
 export PDK := ihp-sg13g2
 
