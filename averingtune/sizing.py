@@ -7,20 +7,21 @@ swing, the node capacitance from the frequency of equation 1, the stage gain of
 equation 13, and the fine pair from the tuning gain of equations 4 and 16 to 20.
 Unlike the paper's cell, the load's biased half is saturated at the swing's low
 end, so the fine current flows into the diode half and the swing is that diode's
-drop at I_D0 + I_t. The pair is sized for gm, the fine tails take a share of the
-coded bias, and a MIM on each ring node sets the node capacitance.
+drop at I_D0 + I_t. The pair is sized for gm, the fine tails and floor legs take
+shares of the coded bias, and a MIM on each ring node sets the node capacitance.
+The fine pair's degeneration is switched by the code pins, so its conductance is
+G_0 + G_u code and the fine slope X / (1/G + 2/gm) rises with the code.
 
-Three results of the transistor ring are outside what the tables can predict:
-the effective node capacitance, the slope of the frequency against the fine
-current and the MIM that centres the band. Each enters as a named calibration
-constant below.
+Results of the transistor ring that the tables can't predict enter as named
+constants below: the effective node capacitance, the slope of the frequency
+against the fine current, the MIM that centres the band and the degeneration.
 """
 
 import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -40,10 +41,8 @@ REPORT_CODES = (0, 16, 31)
 X_M = 4
 # the ring's coarse tail is 8 bias units against the DAC's 2-unit tail diode
 COARSE_MIRROR = 4
-DAC_DIODE_UM = 4.0
 BIAS_LENGTH_UM = 1.0
 I_REF = 10e-6
-I_UNIT = 5e-6
 V_REPLICA = 0.45
 VBP_MIN = 0.42
 VBP_TOP_MARGIN = 0.15
@@ -56,15 +55,17 @@ DIODE_SHARE_MAX = 0.45
 GAIN_MIN = 1.7
 K_TARGET = 126e6
 K_LIMITS = (80e6, 200e6)
-# R is set for K_TARGET at ss_cold, the corner with the least fine gain in the model and in the trim runs,
-# at the code its trim run lands on (the model's own trimmed code there is 8 codes low). Set at tt code 0,
-# R would come out near 122 kOhm, and the model's fine gain falls with the code, so ss_cold would lose most.
-K_CORNER = "ss_cold"
 V_D_MAX = 0.25
 V_D_POINTS = np.linspace(-V_D_MAX, V_D_MAX, 5)
 V_D_SAMPLES = (-V_D_MAX, 0.0, V_D_MAX)
 # the first cut's ring at ss_cold barely oscillated below about 15 uA of fine current per stage
 I_T_FLOOR = 15e-6
+# rule 2 of the first cut, fine tail a side over the peak signal current at code 0
+TAIL_RATIO_MIN = 2.0
+# the switched degeneration falls with the code, so rule 2 is kept at code 0 only. Above it the pair must
+# not steer fully within the fine range, and at code 31 the DC run's outer quarters still keep about 95 %
+# of the inner slope.
+TAIL_RATIO_LEAST = 1.0
 # a third more, kept as the load bound's margin at ss_cold code 31
 I_T_MIN = 20e-6
 STAGE_CURRENT = (65e-6, 75e-6)
@@ -79,13 +80,26 @@ PAIR_LENGTH_UM = 0.15
 # there and twice the width adds only 15 %, while every um of pair adds about 4 fF to the node
 PAIR_GM_ID = 13.0
 FINE_LENGTH_UM = 1.0
-# near weak inversion, so 2/gm stays near an eighth of R + 2/gm and the vgs stays low for the tails
+# near weak inversion at the least tail (code 0), so the vgs stays low for the tails at ss_cold
 FINE_GM_ID = 25.0
 FINE_VDS = 0.5
-# fine pair loads, unit w=4u l=2u, so the mirror ratio steps in quarters
-MIRROR_LOAD_UNITS = 4
-# fine tails in tenths of a bias unit, 0.05 of the DAC's 2-unit tail diode (0.2 um at l = 1 um)
-FINE_SHARE_STEP = 0.05
+# common mode of the control pins
+V_CTRL_CM = 0.7
+
+# fine pair loads, unit w=4u l=2u against channel-length modulation. The mirror takes 7/8 of a side,
+# so each ring stage's 4-unit fine tail carries X = 3.5 times the dp load current. X is set with the
+# degeneration from the transistor runs, and the floor legs and tails are sized from it.
+FINE_LOAD_UNITS = 8
+FINE_MIRROR_UNITS = 7
+FINE_LOAD_UNIT_UM = 4.0
+FINE_LOAD_LENGTH_UM = 2.0
+# a bias unit (w=2u l=1u) carries I_C / 8 from the DAC's 2-unit tail diode, and the tails and floor
+# legs step in quarter units
+UNIT_SHARE = 1 / (2 * COARSE_MIRROR)
+FINE_UNIT_STEP = 0.25
+# fine current kept with the pair fully steered, as a share of I_C, so the ring's balance stays
+# below vdd at ss_cold with the control at either rail
+FLOOR_TARGET = 1 / 3
 GRID_UM = 0.01
 FINGER_MAX_UM = 2.0
 FINGER_MIN_UM = 0.3
@@ -114,9 +128,9 @@ C_EFF_SCALE = 0.543
 DF_DI_DERATING = 0.626
 CALIBRATION_TOLERANCE = 0.02
 
-# trim bench on the schematic with the cells as drawn (signoff sim signoff/vco.toml trim --corner C): the
-# code search at v_d 0 (80 ns runs, MHz), then the staircase at the trimmed code (MHz at V_D_POINTS) and the
-# supply power of the whole VCO at v_d 0 (uW)
+# trim bench on the schematic with the fine block before 2c1dbe2 (signoff sim signoff/vco.toml trim --corner
+# C): the code search at v_d 0 (80 ns runs, MHz), then the staircase at the trimmed code (MHz at V_D_POINTS)
+# and the supply power of the whole VCO at v_d 0 (uW)
 TRIM = {
     "tt": {"search": {7: 426.50, 8: 433.83, 9: 441.13, 13: 469.63},
            "code": 8, "staircase": (401.0, 416.0, 433.5, 452.1, 471.5), "power": 437.5},
@@ -126,15 +140,55 @@ TRIM = {
                "code": 0, "staircase": (389.7, 422.6, 463.9, 513.2, 571.4), "power": 472.9},
 }
 
-K_CODE = TRIM[K_CORNER]["code"]
-# drawn degeneration in kOhm, set from transistor runs and not from the model's rule above. More slope
-# than this lowers the margin of the ff_hot frequency rising with the code at +0.25 V (least step 0.82 MHz
-# in the switching bench at ff_hot), and the fine gain misses at ss_cold and ff_hot either way (trim bench
-# on the extracted core), so the model's own R is only reported
-R_DEG_DRAWN = 107.6e3
-# drawn coded share of the fine tails, under what the stage budget allows, because 0.55 let the ff_hot
-# frequency at +0.25 V fall by 0.08 MHz from code 0 to 1 in the switching bench on the extracted core
-FINE_CODED_DRAWN = 0.5
+# trim bench on the extracted core with the switched degeneration (signoff sim signoff/vco.toml trim
+# --corner C): trimmed code and the staircase there (MHz at V_D_POINTS)
+CORE_TRIM = {
+    "tt": {"code": 13, "staircase": (408.61, 419.89, 432.08, 444.78, 457.76)},
+    "ss_cold": {"code": 25, "staircase": (411.64, 419.48, 433.40, 446.67, 454.62)},
+    "ff_hot": {"code": 2, "staircase": (407.31, 421.92, 436.96, 453.07, 470.31)},
+}
+
+# typical degeneration, set from the transistor runs because the table model's fine-gain derating holds
+# at tt only (DF_DI_DERATING). The fixed rppd sets the slope at ff_hot, which trims at low codes, and
+# the bit 0 branch sets how fast the slope rises towards ss_cold, which trims at high codes. Bit k is
+# R_BIT0_DRAWN / 2^k, drawn as two halves with the switch between them.
+R_FIXED_DRAWN = 205e3
+R_BIT0_DRAWN = 930e3
+BITS = 5
+SWITCH_LENGTH_UM = 0.13
+SWITCH_MIN_UM = 1.0
+# most on resistance of a switch against its own branch at ss_cold code 31. Switch widths double with
+# the branch conductance down to SWITCH_MIN_UM, so every switch at the minimum takes a smaller share.
+SWITCH_SHARE = 0.015
+# a weight error of 3 % on bit 4 takes half of G_u from the step at 15 to 16
+WEIGHT_TOLERANCE = 0.03
+
+# DC run of the fine block with copies of one ring stage's coarse and fine tails, cells of commit 2c1dbe2:
+# stage coarse current I_C and ring-stage fine current I_t at FINE_DC_V_D, in uA
+FINE_DC_V_D = (-0.7, -0.25, -0.125, 0.0, 0.125, 0.25, 0.7)
+FINE_DC = {
+    ("tt", 0): (30.8529, (18.7522, 26.747, 29.0017, 31.2377, 33.4514, 35.6399, 42.9529)),
+    ("tt", 5): (35.2724, (15.4062, 27.5126, 31.4443, 35.375, 39.2772, 43.1257, 54.7791)),
+    ("tt", 14): (43.1415, (17.0927, 29.504, 36.0438, 42.6856, 49.2877, 55.719, 69.0345)),
+    ("tt", 15): (44.0123, (17.3937, 29.7566, 36.5642, 43.4909, 50.3766, 57.0736, 70.4538)),
+    ("tt", 16): (44.8523, (17.685, 30.0143, 37.0728, 44.267, 51.4192, 58.3651, 71.8108)),
+    ("tt", 26): (53.4902, (20.6792, 32.8539, 42.3581, 52.2154, 62.0205, 71.3969, 85.4247)),
+    ("tt", 31): (57.784, (22.1562, 34.3967, 45.0307, 56.1469, 67.2062, 77.7076, 92.0426)),
+    ("ss_cold", 0): (28.6535, (14.1838, 21.4744, 23.5969, 25.703, 27.7888, 29.852, 35.1908)),
+    ("ss_cold", 5): (32.8828, (12.3428, 22.0258, 25.6912, 29.3605, 33.0056, 36.602, 45.1338)),
+    ("ss_cold", 14): (40.4361, (14.039, 23.5438, 29.6487, 35.8711, 42.0629, 48.0901, 57.6442)),
+    ("ss_cold", 15): (41.2743, (14.3065, 23.7393, 30.0976, 36.592, 43.0553, 49.3356, 58.9063)),
+    ("ss_cold", 16): (42.0693, (14.5607, 23.9245, 30.5227, 37.2757, 43.9971, 50.5171, 60.0993)),
+    ("ss_cold", 26): (50.3921, (17.2211, 26.1917, 35.1051, 44.4197, 53.6974, 62.5359, 72.2529)),
+    ("ss_cold", 31): (54.5369, (18.5388, 27.4486, 37.4334, 47.9696, 58.4665, 68.3798, 78.1862)),
+    ("ff_hot", 0): (32.6908, (22.4613, 31.1594, 33.5635, 35.9491, 38.3123, 40.6495, 48.767)),
+    ("ff_hot", 5): (37.2628, (18.3366, 32.0109, 36.2395, 40.4671, 44.6637, 48.801, 62.0382)),
+    ("ff_hot", 14): (45.3861, (19.6956, 34.2893, 41.2982, 48.4117, 55.4782, 62.3555, 77.8264)),
+    ("ff_hot", 15): (46.2826, (20.018, 34.5791, 41.8701, 49.283, 56.6472, 63.8028, 79.3624)),
+    ("ff_hot", 16): (47.1584, (20.336, 34.8873, 42.4409, 50.1332, 57.7753, 65.19, 80.8452)),
+    ("ff_hot", 26): (56.0485, (23.5819, 38.1408, 48.2497, 58.7157, 69.1165, 79.0557, 95.5657)),
+    ("ff_hot", 31): (60.4609, (25.1826, 39.9023, 51.1824, 62.9466, 74.6393, 85.7377, 102.714)),
+}
 
 # switching bench at ff_hot on the netlists of the trim runs (signoff sim signoff/vco.toml switching --corner
 # ff_hot): frequency (MHz) and peak-to-peak swing of one ring node (mV) by code and v_d
@@ -151,11 +205,13 @@ RPPD_PS_UM = 0.18
 RPPD_DW_UM = 0.012
 RPPD_END = 35e-6
 RPPD_WIDTH_UM = 0.5
-# ten legs of about 20 um fit the fine pair's height
-RPPD_BENDS = 9
-RPPD_GRID_UM = 0.1
+# legs of about 20 um fit the fine pair's height
+RPPD_LEG_UM = 20.0
+RPPD_GRID_UM = 0.01
 
 CHECK_TOLERANCE = 0.10
+# resistors to 1 %, because the branch weights must stay binary
+RESISTOR_TOLERANCE = 0.01
 EXACT_QUANTITIES = ("units", "mirror", "side")
 CELLS_DIR = gmid.PROJECT_ROOT / "cells"
 
@@ -177,57 +233,116 @@ def frequency(current, capacitance, swing, stages=STAGES):
     return current / (2 * stages * capacitance * swing)
 
 
-def dac_diode_current(code):
-    """Current of the DAC's 2-unit tail diode, a quarter of the stage coarse current."""
-    return coarse_current(code) / COARSE_MIRROR
+@dataclass(frozen=True)
+class FineBlock:
+    """Fine block as shares of the stage coarse current I_C, with typical resistances in Ohm.
+
+    mirror is X, the ring-stage fine current per unit of dp load current. branches holds the
+    switched branch of each bit (both halves), bit 0 first, and switches their widths in um.
+    """
+    mirror: float
+    tail: float
+    floor: float = 0.0
+    r_fixed: float = R_FIXED_DRAWN
+    branches: tuple = ()
+    switches: tuple = ()
+
+    @property
+    def quiescent(self):
+        return self.mirror * (self.tail + self.floor)
+
+    @property
+    def least(self):
+        return self.mirror * self.floor
+
+    @property
+    def largest(self):
+        return self.mirror * (2 * self.tail + self.floor)
 
 
-def fine_tail(code, coded):
-    """Tail of one fine pair side, a share of the DAC tail diode's current."""
-    return coded * dac_diode_current(code)
+def binary_branches(r_bit0=R_BIT0_DRAWN, bits=BITS):
+    return tuple(r_bit0 / 2 ** bit for bit in range(bits))
 
 
-def fine_current(i_tail, v_d, r_eff, mirror=1.0, x_m=X_M):
-    """Fine current per stage, r_eff being R + 2/gm of the degenerated pair."""
-    return x_m * mirror * (i_tail + v_d / r_eff)
+def branch_conductances(block, scale=1.0, r_on=None):
+    """Conductance of each switched branch with its switch on, bit 0 first."""
+    r_on = r_on or [0.0] * len(block.branches)
+    return [1 / (r * scale + on) for r, on in zip(block.branches, r_on)]
 
 
-def degeneration(df_di, k_target=K_TARGET, mirror=1.0, x_m=X_M):
-    """R + 2/gm that turns df/dI_t into the tuning gain k_target."""
-    return x_m * mirror * df_di / k_target
+def code_conductance(block, code, scale=1.0, r_on=None):
+    """G(code): the fixed rppd and the branches whose bits are set, resistors scaled by scale."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} outside 0..31")
+    branches = branch_conductances(block, scale, r_on)
+    return 1 / (block.r_fixed * scale) + sum(g for bit, g in enumerate(branches) if code >> bit & 1)
 
 
-def fine_slope(df_di, k_target=K_TARGET):
+def weight_errors(conductances, unit=1 / R_BIT0_DRAWN):
+    """Error of each branch against 2^k G_u."""
+    return [g / (2 ** bit * unit) - 1 for bit, g in enumerate(conductances)]
+
+
+def fine_slope(mirror, conductance, gm):
     """Fine current per volt of control, per stage."""
-    return k_target / df_di
+    return mirror / (1 / conductance + 2 / gm)
 
 
-def mirror_budget(code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], i_tail=I_UNIT, units=MIRROR_LOAD_UNITS,
-                  x_m=X_M):
-    """Most mirror units over the load's units that keep the stage current at code within stage_max."""
-    return math.floor((stage_max - coarse_current(code)) / (x_m * i_tail) * units + 1e-9)
+def fine_current(block, coarse, v_d, r_eff):
+    """Fine current per stage. The pair steers at most its tail, and the floor legs stay."""
+    tail = block.tail * coarse
+    steered = min(max(v_d / r_eff, -tail), tail)
+    return block.mirror * ((block.tail + block.floor) * coarse + steered)
 
 
-def nominal_tail(mirror, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], x_m=X_M):
-    """Tail of one fine pair side that fills the stage budget at code."""
-    return (stage_max - coarse_current(code)) / (x_m * mirror)
+def floor_units(mirror, target=FLOOR_TARGET, step=FINE_UNIT_STEP):
+    """Floor leg in bias units, nearest step, that keeps target of I_C with the pair steered away."""
+    return round(target / mirror / UNIT_SHARE / step) * step
 
 
-def coded_share(tail, code=NOMINAL_CODE, step=FINE_SHARE_STEP):
-    """Largest share of the DAC tail diode's current, in steps of step, that keeps a side within tail at code."""
-    steps = math.floor(tail / dac_diode_current(code) / step + 1e-9)
-    if steps < 1:
-        raise SizingError(f"{tail * 1e6:.2f} uA a side is less than one step of the coded tail at code {code}")
-    return round(steps * step, 6)
+def tail_units(mirror, floor, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], step=FINE_UNIT_STEP):
+    """Largest tail a side in bias units, in steps of step, that keeps the stage within stage_max at code."""
+    share = (stage_max / coarse_current(code) - 1) / mirror - floor * UNIT_SHARE
+    units = math.floor(share / UNIT_SHARE / step + 1e-9) * step
+    if units < step:
+        raise SizingError(f"the stage budget leaves no fine tail at code {code}")
+    return units
 
 
-def stage_current(code, coded, mirror, x_m=X_M):
+def stage_current(code, block):
     """Coarse and fine current of one stage at zero control."""
-    return coarse_current(code) + x_m * mirror * fine_tail(code, coded)
+    return coarse_current(code) * (1 + block.quiescent)
 
 
 def quiescent_ratio(i_tail, r_eff, v_peak=V_D_MAX):
     return i_tail * r_eff / v_peak
+
+
+def slope_steps(slopes):
+    """Steps of the fine slope from each code to the next."""
+    return np.diff(np.asarray(slopes, float))
+
+
+def switch_widths(r_on_unit, branches, share=SWITCH_SHARE, minimum=SWITCH_MIN_UM):
+    """Switch widths in um, doubling with the branch conductance, the widest set by share of its branch.
+
+    r_on_unit is the on resistance of a switch of the minimum width.
+    """
+    top = len(branches) - 1
+    need = r_on_unit * minimum / (share * branches[top])
+    widest = minimum * 2 ** max(0, math.ceil(math.log2(need / minimum) - 1e-9))
+    return tuple(max(minimum, widest / 2 ** (top - bit)) for bit in range(len(branches)))
+
+
+def rule_conductances(points, mirror):
+    """G_0 and G_u (typical) through two (code, slope, 2/gm, resistor scale) points of the slope law."""
+    (code_a, slope_a, gm_a, scale_a), (code_b, slope_b, gm_b, scale_b) = points
+    g_a = scale_a / (mirror / slope_a - gm_a)
+    g_b = scale_b / (mirror / slope_b - gm_b)
+    if code_a == code_b or min(g_a, g_b) <= 0:
+        raise SizingError("the slope law has no degeneration through these points")
+    g_unit = (g_b - g_a) / (code_b - code_a)
+    return g_a - code_a * g_unit, g_unit
 
 
 def gain_segments(frequencies, v_d=V_D_POINTS):
@@ -276,27 +391,26 @@ def derating_fit(model_steps, run_steps):
     return float(np.sum(model * run) / np.sum(model ** 2))
 
 
-def typical_resistance(r_eff, gm_term, res):
-    """Typical R of a degeneration that gives r_eff with gm_term at the resistor corner res."""
-    if r_eff <= gm_term:
-        raise SizingError(f"2/gm of the fine pair exceeds R + 2/gm = {r_eff / 1e3:.1f} kOhm")
-    return (r_eff - gm_term) * RPPD_SHEET["res_typ"] / RPPD_SHEET[res]
-
-
 def rppd_resistance(width_um, length_um, bends, sheet=RPPD_SHEET["res_typ"]):
     """Resistance of the kit's rppd, from its subcircuit's effective length and width."""
     leff = (bends + 1) * length_um + (2 / RPPD_KAPPA * (width_um + RPPD_DW_UM / 2) + RPPD_PS_UM) * bends
     return sheet * leff / (width_um + RPPD_DW_UM) + 2 * RPPD_END / (width_um * 1e-6)
 
 
-def rppd_length(resistance, width_um=RPPD_WIDTH_UM, bends=RPPD_BENDS, sheet=RPPD_SHEET["res_typ"]):
+def rppd_length(resistance, bends, width_um=RPPD_WIDTH_UM, sheet=RPPD_SHEET["res_typ"]):
     """Leg length on the grid for a resistance."""
     body = (resistance - 2 * RPPD_END / (width_um * 1e-6)) * (width_um + RPPD_DW_UM) / sheet
     corners = (2 / RPPD_KAPPA * (width_um + RPPD_DW_UM / 2) + RPPD_PS_UM) * bends
     length = (body - corners) / (bends + 1)
     if length <= 0:
         raise SizingError(f"{resistance / 1e3:.1f} kOhm is too small for {bends} bends")
-    return round(length / RPPD_GRID_UM) * RPPD_GRID_UM
+    return round(round(length / RPPD_GRID_UM) * RPPD_GRID_UM, 6)
+
+
+def rppd_geometry(resistance, leg_um=RPPD_LEG_UM, width_um=RPPD_WIDTH_UM, sheet=RPPD_SHEET["res_typ"]):
+    """(length, bends) with as many legs as straight legs of leg_um would need."""
+    legs = max(1, round(resistance / (sheet * leg_um / (width_um + RPPD_DW_UM))))
+    return rppd_length(resistance, legs - 1, width_um, sheet), legs - 1
 
 
 # device laws from the tables
@@ -420,31 +534,23 @@ class Design:
     c_other: float = 0.0
     mim_side: float = 0.0
     mim_model_side: float = 0.0
-    mirror: float = 1.0
-    tail_budget: float = 0.0
-    fine_coded: float = 0.0
-    fine_coded_budget: float = 0.0
     wire: float = C_WIRE_DRAWN
-    slope: float = 0.0
-    r_eff: float = 0.0
-    gm_term: float = 0.0
-    r_deg: float = 0.0
-    r_model: float = 0.0
-    rppd_length: float = 0.0
+    fine: FineBlock = None
+    floor_need: float = 0.0
+    tail_budget: float = 0.0
     fine_width: float = 0.0
-    df_di_table: float = 0.0
-    df_di: float = 0.0
-    notes: list = field(default_factory=list)
+    r_on_unit: float = 0.0
+    rule: tuple = ()
 
     @property
     def load(self):
         return (self.load_length, self.w_diode, self.w_biased)
 
     def tail(self, code):
-        return fine_tail(code, self.fine_coded)
+        return self.fine.tail * coarse_current(code)
 
     def quiescent(self, code):
-        return X_M * self.mirror * self.tail(code)
+        return self.fine.quiescent * coarse_current(code)
 
 
 def trim_design():
@@ -453,9 +559,8 @@ def trim_design():
     design.pair_width = 4.0
     design.mim_side = TRIM_MIM_SIDE_UM
     design.wire = C_WIRE
-    design.mirror = 7 / 4
-    design.fine_coded = 0.55
-    design.r_deg = rppd_resistance(0.5, 18.5, 9)
+    # one 97.4 kOhm rppd, tails at 0.55 of the dac tail diode, no floor legs, 7/4 mirror on 4-unit loads
+    design.fine = FineBlock(mirror=X_M * 7 / 4, tail=0.55 / 4, r_fixed=rppd_resistance(0.5, 18.5, 9))
     design.fine_width = 20.0
     return design
 
@@ -466,6 +571,8 @@ class Model:
     def __init__(self, design, tables, corner, scale=C_EFF_SCALE, derating=DF_DI_DERATING):
         self.design = design
         self.corner = CORNERS[corner]
+        if corner not in tables:
+            raise TableError(f"gm/ID table missing for {corner}")
         self.nmos = tables[corner][NMOS]
         self.pmos = tables[corner][PMOS]
         self.vdd = self.corner.vdd
@@ -473,19 +580,40 @@ class Model:
         self.derating = derating
         length, w_diode, _ = design.load
         self.i_d0 = diode_current(self.pmos, length, w_diode, V_REPLICA)
+        self._r_eff = {}
+
+    def fine_vgs(self, code):
+        d = self.design
+        return self.nmos.vgs_for_current(d.tail(code), FINE_LENGTH_UM, FINE_VDS, d.fine_width)
 
     def fine_gm(self, code):
-        d = self.design
-        vgs = self.nmos.vgs_for_current(d.tail(code), FINE_LENGTH_UM, FINE_VDS, d.fine_width)
-        return self.nmos.value("gm_S", FINE_LENGTH_UM, vgs, FINE_VDS, d.fine_width)
+        return self.nmos.value("gm_S", FINE_LENGTH_UM, self.fine_vgs(code), FINE_VDS, self.design.fine_width)
+
+    @property
+    def resistor_scale(self):
+        return RPPD_SHEET[self.corner.res] / RPPD_SHEET["res_typ"]
+
+    def switch_resistance(self, code, width=None):
+        """On resistance of each switch, or of one of width um, at the pair's common source level."""
+        gate = self.vdd - (V_CTRL_CM - self.fine_vgs(code))
+        widths = self.design.fine.switches if width is None else (width,)
+        return [1 / self.nmos.value("gds_S", SWITCH_LENGTH_UM, gate, 0.0, w) for w in widths]
+
+    def conductance(self, code):
+        block = self.design.fine
+        r_on = self.switch_resistance(code) if block.switches else None
+        return code_conductance(block, code, self.resistor_scale, r_on)
 
     def r_eff(self, code):
-        d = self.design
-        resistor = d.r_deg * RPPD_SHEET[self.corner.res] / RPPD_SHEET["res_typ"]
-        return resistor + 2 / self.fine_gm(code)
+        if code not in self._r_eff:
+            self._r_eff[code] = 1 / self.conductance(code) + 2 / self.fine_gm(code)
+        return self._r_eff[code]
+
+    def slope(self, code):
+        return fine_slope(self.design.fine.mirror, self.conductance(code), self.fine_gm(code))
 
     def fine(self, code, v_d):
-        return fine_current(self.design.tail(code), v_d, self.r_eff(code), self.design.mirror)
+        return fine_current(self.design.fine, coarse_current(code), v_d, self.r_eff(code))
 
     def swing(self, i_t):
         length, w_diode, _ = self.design.load
@@ -577,34 +705,60 @@ def _size_mim(design, tables):
 
 
 def _size_fine_pair(design, tables):
-    """Width at FINE_LENGTH_UM that runs the nominal code's tail at FINE_GM_ID."""
+    """Width at FINE_LENGTH_UM that runs the code 0 tail at FINE_GM_ID."""
     nmos = tables["tt"][NMOS]
     for vgs in np.arange(0.05, CORNERS["tt"].vdd, 0.001):
         per_um = nmos.value("id_A", FINE_LENGTH_UM, vgs, FINE_VDS, 1.0)
         gm = nmos.value("gm_S", FINE_LENGTH_UM, vgs, FINE_VDS, 1.0)
         if gm / per_um <= FINE_GM_ID:
             break
-    design.fine_width = design.tail(NOMINAL_CODE) / per_um
+    design.fine_width = design.tail(0) / per_um
 
 
-def _tune(design, tables):
-    """Fine slope for K_TARGET at K_CORNER and K_CODE, then R."""
-    model = Model(design, tables, K_CORNER)
-    i_q = design.quiescent(K_CODE)
-    span = design.slope * V_D_MAX if design.slope else 15e-6
+def _size_fine_currents(design):
+    """Mirror as drawn, the floor legs for FLOOR_TARGET, then the tails from the stage budget."""
+    mirror = X_M * FINE_MIRROR_UNITS / FINE_LOAD_UNITS
+    design.floor_need = FLOOR_TARGET / mirror / UNIT_SHARE
+    floor = floor_units(mirror)
+    design.tail_budget = (STAGE_CURRENT[1] / coarse_current(NOMINAL_CODE) - 1) / mirror / UNIT_SHARE - floor
+    tail = tail_units(mirror, floor)
+    design.fine = FineBlock(mirror=mirror, tail=tail * UNIT_SHARE, floor=floor * UNIT_SHARE,
+                            r_fixed=R_FIXED_DRAWN, branches=binary_branches())
 
-    # the secant spans the fine range as the staircase does
-    low = max(i_q - span, 1e-7)
-    design.df_di_table = ((model.table_frequency(K_CODE, i_q + span) - model.table_frequency(K_CODE, low))
-                          / (i_q + span - low))
-    design.df_di = DF_DI_DERATING * design.df_di_table
-    design.slope = fine_slope(design.df_di)
 
-    design.r_eff = X_M * design.mirror / design.slope
-    design.gm_term = 2 / model.fine_gm(K_CODE)
-    design.r_model = typical_resistance(design.r_eff, design.gm_term, CORNERS[K_CORNER].res)
-    design.r_deg = R_DEG_DRAWN
-    design.rppd_length = rppd_length(design.r_deg)
+def _size_switches(design, tables):
+    """Switch widths from the on resistance at ss_cold code 31, where the gate drive is least."""
+    model = Model(design, tables, "ss_cold")
+    design.r_on_unit = model.switch_resistance(31, SWITCH_MIN_UM)[0]
+    branches = [r * model.resistor_scale for r in design.fine.branches]
+    widths = switch_widths(design.r_on_unit, branches)
+    design.fine = replace(design.fine, switches=widths)
+
+
+def trim_slopes(design, tables):
+    """{corner: (code, model slope, 2/gm, resistor scale, run gain)} at the extracted core's trimmed codes.
+
+    The run gain is the staircase's end-to-end gain in Hz/V.
+    """
+    rows = {}
+    for corner, run in CORE_TRIM.items():
+        model = Model(design, tables, corner)
+        code = run["code"]
+        gain = (run["staircase"][-1] - run["staircase"][0]) * 1e6 / (V_D_POINTS[-1] - V_D_POINTS[0])
+        rows[corner] = (code, model.slope(code), 2 / model.fine_gm(code), model.resistor_scale, gain)
+    return rows
+
+
+def _size_degeneration(design, tables):
+    """G_0 and G_u that would give K_TARGET at the lowest and highest trimmed codes.
+
+    Each corner's df/dI_t is taken from its trim run at the drawn slope, so the rule is one step of
+    a fixed-point search and is only reported beside the drawn values.
+    """
+    trims = sorted(trim_slopes(design, tables).values())
+    points = [(code, K_TARGET * slope / gain, gm_term, scale)
+              for code, slope, gm_term, scale, gain in (trims[0], trims[-1])]
+    design.rule = rule_conductances(points, design.fine.mirror)
 
 
 def size(tables, load_length):
@@ -613,28 +767,12 @@ def size(tables, load_length):
     w_biased = bounds["biased"] * load_length
     design = Design(load_length, w_diode, w_biased, bounds["reason"], bounds)
 
-    # the mirror is counted against one bias unit a side, and the coded tails then take what is left of
-    # the budget. They have no fixed part: a fixed 1.5 uA let the ff_hot frequency at +0.25 V fall with
-    # the code from code 0 to 6 in the switching bench.
-    units = mirror_budget()
-    if units < 1:
-        raise SizingError(f"no fine current fits the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget")
-    design.mirror = units / MIRROR_LOAD_UNITS
-    design.tail_budget = nominal_tail(design.mirror)
-    design.fine_coded_budget = coded_share(design.tail_budget)
-    design.fine_coded = FINE_CODED_DRAWN
+    _size_fine_currents(design)
     _size_fine_pair(design, tables)
     _size_pair(design, tables)
     _size_mim(design, tables)
-
-    # the secant's span follows the slope
-    for _ in range(12):
-        slope = design.slope
-        _tune(design, tables)
-        if math.isclose(design.slope, slope, rel_tol=1e-4):
-            break
-    else:
-        design.notes.append("fine slope did not settle in 12 passes")
+    _size_switches(design, tables)
+    _size_degeneration(design, tables)
     return design
 
 
@@ -660,6 +798,8 @@ class CornerResult:
     fine_low: float
     fine_low_code: int
     ring_power: float
+    slopes: list
+    tail_ratios: list
 
 
 def evaluate(design, tables, corner):
@@ -674,6 +814,8 @@ def evaluate(design, tables, corner):
     fine = {(code, v): model.fine(code, v) for code in (0, nominal, 31) for v in V_D_SAMPLES}
     fine_low, fine_low_code = min((model.fine(code, -V_D_MAX), code) for code in CODES)
     c_node = model.node_capacitance(model.fine(nominal, 0.0), nominal)
+    slopes = [model.slope(code) for code in CODES]
+    tail_ratios = [quiescent_ratio(design.tail(code), model.r_eff(code)) for code in CODES]
     return CornerResult(
         corner=corner, i_d0=model.i_d0, swing_min=min(swings), swing_max=max(swings),
         c_node=c_node, c_effective=effective_capacitance(c_node), mim=model.mim(),
@@ -682,6 +824,7 @@ def evaluate(design, tables, corner):
         drops={key: point.drop for key, point in balances.items()},
         r_eff=model.r_eff(nominal), fine=fine, fine_low=fine_low, fine_low_code=fine_low_code,
         ring_power=STAGES * (coarse_current(trimmed) + model.fine(trimmed, 0.0)) * model.vdd,
+        slopes=slopes, tail_ratios=tail_ratios,
     )
 
 
@@ -709,15 +852,13 @@ def checks(design, tables, results):
         worst = max(result.vbp.values())
         rows.append((f"vbp at most vdd - 0.15 V, {name} (V)", f"{worst:.3f}", worst <= top))
     rows += gain_rows(results)
-    ratio = quiescent_ratio(design.tail(0), Model(design, tables, "tt").r_eff(0))
-    rows.append(("fine tail a side over peak signal, code 0", f"{ratio:.2f}", ratio >= 2.0))
-    lowest = min(results.values(), key=lambda r: r.fine_low)
-    rows.append(("fine current at v_d -0.25 V, least over corners and codes (uA)",
-                 f"{lowest.fine_low * 1e6:.1f} at {lowest.corner} code {lowest.fine_low_code}",
-                 lowest.fine_low >= I_T_FLOOR))
-    stage = stage_current(NOMINAL_CODE, design.fine_coded, design.mirror)
+    rows += tail_rows(results)
+    rows += floor_rows(results)
+    stage = stage_current(NOMINAL_CODE, design.fine)
     rows.append((f"stage current at v_d 0, code {NOMINAL_CODE} (uA)", f"{stage * 1e6:.1f}",
                  STAGE_CURRENT[0] - 1e-9 <= stage <= STAGE_CURRENT[1] + 1e-9))
+    rows.append(weight_row(ss_cold_weights(design, tables)))
+    rows += slope_rows(results)
     for name, result in results.items():
         low, high = result.k_segments.min(), result.k_segments.max()
         rows.append((f"fine gain segments, {name} (MHz/V)", f"{low / 1e6:.0f} to {high / 1e6:.0f}",
@@ -729,6 +870,78 @@ def checks(design, tables, results):
         rows.append((f"{name} against its refit from the tt trim", f"{constant} against {value:.3f}",
                      abs(constant - value) <= CALIBRATION_TOLERANCE * value))
     return rows
+
+
+def tail_rows(results):
+    """Rule 2 at code 0, and the pair short of full steering at every code."""
+    ratio, corner = min((r.tail_ratios[0], name) for name, r in results.items())
+    rows = [("fine tail a side over peak signal, code 0 (rule 2)", f"{ratio:.2f} at {corner}",
+             ratio >= TAIL_RATIO_MIN)]
+    ratio, code, corner = min((value, code, name) for name, r in results.items()
+                              for code, value in enumerate(r.tail_ratios))
+    rows.append(("fine tail a side over peak signal, least over codes", f"{ratio:.2f} at {corner} code {code}",
+                 ratio >= TAIL_RATIO_LEAST))
+    return rows
+
+
+def floor_rows(results, run=None):
+    """Least fine current at v_d -0.25 V in the model and in the DC run.
+
+    The floor legs alone hold 0.33 I_C at any control, 8.75 uA at code 0, which is under the first cut's
+    15 uA. The floor is therefore judged at the end of the fine range, where the pair still adds the part
+    of its tail that it has not steered away.
+    """
+    run = FINE_DC if run is None else run
+    lowest = min(results.values(), key=lambda r: r.fine_low)
+    rows = [("fine current at v_d -0.25 V, least over corners and codes (uA)",
+             f"{lowest.fine_low * 1e6:.1f} at {lowest.corner} code {lowest.fine_low_code}",
+             lowest.fine_low >= I_T_FLOOR)]
+    current, corner, code = min((dc_point(corner, code, -V_D_MAX, run)[1], corner, code) for corner, code in run)
+    rows.append(("fine current at v_d -0.25 V in the DC run, least (uA)",
+                 f"{current * 1e6:.1f} at {corner} code {code}", current >= I_T_FLOOR))
+    return rows
+
+
+def ss_cold_weights(design, tables):
+    """Branch weight errors at ss_cold code 31, where the switches are weakest against their branches."""
+    model = Model(design, tables, "ss_cold")
+    scale = model.resistor_scale
+    conductances = branch_conductances(design.fine, scale, model.switch_resistance(31))
+    return weight_errors(conductances, 1 / (R_BIT0_DRAWN * scale))
+
+
+def weight_row(errors):
+    worst, bit = max((abs(error), bit) for bit, error in enumerate(errors))
+    return ("branch weights against 2^k G_u, worst at ss_cold", f"{errors[bit]:+.1%} at bit {bit}",
+            worst <= WEIGHT_TOLERANCE)
+
+
+def slope_rows(results):
+    """Fine slope rising with every code, a row per corner."""
+    rows = []
+    for name, result in results.items():
+        steps = slope_steps(result.slopes)
+        code = int(np.argmin(steps))
+        rows.append((f"fine slope rises with every code, {name} (uA/V)",
+                     f"least step {steps[code] * 1e6:+.2f} at {code} to {code + 1}", bool(steps[code] > 0)))
+    return rows
+
+
+def dc_point(corner, code, v_d, run=None):
+    """(I_C, I_t) of the DC run of the fine block, in A."""
+    run = FINE_DC if run is None else run
+    if (corner, code) not in run:
+        raise SizingError(f"no DC run of the fine block at {corner} code {code}")
+    points = dict(zip(FINE_DC_V_D, run[(corner, code)][1]))
+    if v_d not in points:
+        raise SizingError(f"the DC run of the fine block has no v_d {v_d:+.3f} V")
+    return run[(corner, code)][0] * 1e-6, points[v_d] * 1e-6
+
+
+def dc_slope(corner, code, run=None, v_d=V_D_MAX):
+    """Secant of the DC run's fine current from -v_d to +v_d, in A/V."""
+    low, high = (dc_point(corner, code, v, run)[1] for v in (-v_d, v_d))
+    return (high - low) / (2 * v_d)
 
 
 def worst_gain(results):
@@ -828,18 +1041,33 @@ def devices(design):
     rows += [("replica_cell", "xmr", "l", PAIR_LENGTH_UM, "pair length"),
              ("replica_cell", "xtc", "units", 2 * X_M // 4, "quarter of the coarse tail"),
              ("replica_cell", "xtf", "units", X_M // 4, "quarter of the fine tail")]
+    fine = design.fine
     for instance in ("xinp", "xinn"):
         rows += [("fine_tune", instance, "w", snap_width(design.fine_width)[0],
-                  f"gm/ID {FINE_GM_ID:.0f} at the {nominal} tail"),
+                  f"gm/ID {FINE_GM_ID:.0f} at the code 0 tail"),
                  ("fine_tune", instance, "l", FINE_LENGTH_UM, "fine pair length")]
-    rows.append(("fine_tune", "xdeg", "r_kohm", design.r_deg / 1e3, "R_DEG_DRAWN, from the transistor runs"))
-    share = design.fine_coded
+    rows.append(("fine_tune", "xdeg", "r_kohm", fine.r_fixed / 1e3, "R_FIXED_DRAWN, G_0"))
+    for bit, (resistance, width) in enumerate(zip(fine.branches, fine.switches)):
+        for half in "pn":
+            rows.append(("fine_tune", f"xr{bit}{half}", "r_kohm", resistance / 2e3,
+                         f"half of R_BIT0_DRAWN / {2 ** bit}"))
+        rows += [("fine_tune", f"xs{bit}", "gate", f"b{bit}", f"bit {bit}"),
+                 ("fine_tune", f"xs{bit}", "w", width, f"R_on under {SWITCH_SHARE:.1%} of its branch at ss_cold"),
+                 ("fine_tune", f"xs{bit}", "l", SWITCH_LENGTH_UM, "switch length")]
     for instance in ("xtailp", "xtailn"):
-        rows += [("fine_tune", instance, "gate", "vbn", "coded bias, no fixed part"),
-                 ("fine_tune", instance, "units", round(share * DAC_DIODE_UM / 2, 6),
-                  f"{share:.2f} of the dac tail diode, the stage budget at {nominal}"),
+        rows += [("fine_tune", instance, "gate", "vbn", "coded bias"),
+                 ("fine_tune", instance, "units", fine.tail / UNIT_SHARE, f"stage budget at {nominal}"),
                  ("fine_tune", instance, "l", BIAS_LENGTH_UM, "bias length, matches the dac diode")]
-    rows.append(("fine_tune", "xmir", "mirror", design.mirror, f"stage budget at {nominal}, one unit a side"))
+    for instance in ("xflp", "xfln"):
+        rows += [("fine_tune", instance, "gate", "vbn", "coded bias"),
+                 ("fine_tune", instance, "units", fine.floor / UNIT_SHARE,
+                  f"{FLOOR_TARGET:.2f} of I_C with the pair steered"),
+                 ("fine_tune", instance, "l", BIAS_LENGTH_UM, "bias length, matches the dac diode")]
+    for instance in ("xldp", "xldn"):
+        rows += [("fine_tune", instance, "w", FINE_LOAD_UNITS * FINE_LOAD_UNIT_UM, f"{FINE_LOAD_UNITS} load units"),
+                 ("fine_tune", instance, "l", FINE_LOAD_LENGTH_UM, "load length")]
+    rows += [("fine_tune", "xmir", "mirror", FINE_MIRROR_UNITS / FINE_LOAD_UNITS, f"X = {fine.mirror:g} a stage"),
+             ("fine_tune", "xdf", "units", 1.0, "fine tail diode, a quarter of the ring's fine tail")]
     return rows
 
 
@@ -940,6 +1168,8 @@ def compare(rows, cells, tolerance=CHECK_TOLERANCE):
             ok = drawn == value
         elif quantity in EXACT_QUANTITIES:
             ok = math.isclose(drawn, value, rel_tol=1e-6)
+        elif quantity == "r_kohm":
+            ok = abs(drawn - value) <= RESISTOR_TOLERANCE * abs(value)
         else:
             ok = abs(drawn - value) <= tolerance * abs(value) + GRID_UM / 2
         result.append((cell, instance, quantity, value, drawn, ok))
@@ -947,8 +1177,8 @@ def compare(rows, cells, tolerance=CHECK_TOLERANCE):
 
 
 def check_text(compared, tolerance=CHECK_TOLERANCE):
-    lines = [f"Drawn against computed (widths and lengths in um, tolerance {tolerance:.0%}; unit counts, "
-             "the mirror, the MIM side and the gate net exact)",
+    lines = [f"Drawn against computed (widths and lengths in um, tolerance {tolerance:.0%}; resistors in kOhm, "
+             f"tolerance {RESISTOR_TOLERANCE:.0%}; unit counts, the mirror, the MIM side and the gate net exact)",
              f"{'cell':<13} {'device':<7} {'quantity':<8} {'computed':>9} {'drawn':>9} {'diff':>7}  status"]
     failed = 0
     for cell, instance, quantity, value, drawn, ok in compared:
@@ -990,7 +1220,7 @@ def switching_rows(tables):
     return rows
 
 
-def swing_notes(rows, results):
+def swing_notes(rows):
     notes = []
     for corner in SWITCHING:
         points = [r for r in rows if r[0] == corner]
@@ -1004,13 +1234,6 @@ def swing_notes(rows, results):
                          f"{below[6] * 1e3:.0f} to {above[6] * 1e3:.0f} mV, and the frequency from "
                          f"{below[3] / 1e6:.0f} to {above[3] / 1e6:.0f} MHz against the model's "
                          f"{below[4] / 1e6:.0f} to {above[4] / 1e6:.0f} MHz")
-    lowest = min(results.values(), key=lambda r: r.fine_low)
-    if lowest.fine_low < I_T_FLOOR and lowest.corner in SWITCHING:
-        point = SWITCHING[lowest.corner].get((lowest.fine_low_code, -V_D_MAX))
-        if point:
-            notes.append(f"{lowest.corner} code {lowest.fine_low_code}, v_d -0.25 V: the model's fine current is "
-                         f"{lowest.fine_low * 1e6:.1f} uA, under the {I_T_FLOOR * 1e6:.0f} uA floor, and the "
-                         f"switching run still swings {point[1]} mV there")
     return notes
 
 
@@ -1067,6 +1290,108 @@ def trim_notes(rows, results, crossings):
     return notes
 
 
+def fraction(share):
+    """Share of I_C as a fraction in 32nds where it is one."""
+    thirty_seconds = share * 32
+    if not math.isclose(thirty_seconds, round(thirty_seconds), abs_tol=1e-9):
+        return f"{share:.3f}"
+    numerator, denominator = round(thirty_seconds), 32
+    while numerator % 2 == 0 and denominator > 1:
+        numerator, denominator = numerator // 2, denominator // 2
+    return f"{numerator}/{denominator}"
+
+
+def fine_section(design, tables, results):
+    lines = []
+    add = lines.append
+    fine = design.fine
+    nominal = NOMINAL_CODE
+    add("Fine tuning")
+    add(f"  mirror {FINE_MIRROR_UNITS}/{FINE_LOAD_UNITS} of a side on {FINE_LOAD_UNITS}-unit loads, so X = "
+        f"{fine.mirror:g} on the ring's {X_M}-unit fine tails")
+    add(f"  floor legs: {FLOOR_TARGET:.2f} of I_C with the pair steered away needs {design.floor_need:.2f} bias units "
+        f"a side, drawn {fine.floor / UNIT_SHARE:.2f} ({fraction(fine.floor)} of I_C)")
+    add(f"  split tails: the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget at code {nominal} leaves "
+        f"{design.tail_budget:.2f} bias units a side, drawn {fine.tail / UNIT_SHARE:.2f} ({fraction(fine.tail)} of I_C)")
+    add(f"  fine current a stage: {fine.least:.2f} I_C least (pair steered), {fine.quiescent:.2f} I_C at v_d 0, "
+        f"{fine.largest:.2f} I_C largest, and the stage carries {stage_current(nominal, fine) * 1e6:.1f} uA at "
+        f"code {nominal}")
+    add(f"  fine pair at L = {FINE_LENGTH_UM:.0f} um, gm/ID {FINE_GM_ID:.0f} at the code 0 tail of "
+        f"{design.tail(0) * 1e6:.2f} uA: W = {design.fine_width:.2f} um")
+    add(f"  degeneration G(code) = G_0 + G_u code, typical: R_FIXED_DRAWN {fine.r_fixed / 1e3:.1f} kOhm "
+        f"(G_0 = {1e6 / fine.r_fixed:.3f} uS) and R_BIT0_DRAWN {R_BIT0_DRAWN / 1e3:.1f} kOhm "
+        f"(G_u = {1e6 / R_BIT0_DRAWN:.3f} uS), from the transistor runs")
+    trims = trim_slopes(design, tables)
+    by_code = sorted(trims, key=lambda corner: trims[corner][0])
+    low, high = by_code[0], by_code[-1]
+    g_0, g_u = design.rule
+    add(f"  by the slope law, {K_TARGET / 1e6:.0f} MHz/V at {low} code {trims[low][0]} and {high} code "
+        f"{trims[high][0]} with the df/dI_t of their trim runs takes G_0 = {g_0 * 1e6:.3f} uS "
+        f"({1e-3 / g_0:.1f} kOhm) and G_u = {g_u * 1e6:.3f} uS ({1e-3 / g_u:.1f} kOhm)")
+    weights = ss_cold_weights(design, tables)
+    add(f"  {'branch':<8} {'R (kOhm)':>9} {'rppd':>15} {'switch W (um)':>14} "
+        f"{'R_on (kOhm)':>12} {'weight':>7}")
+    length, bends = rppd_geometry(fine.r_fixed)
+    add(f"  {'fixed':<8} {fine.r_fixed / 1e3:9.1f} {f'l={length:.2f}u b={bends}':>15}")
+    for bit, (resistance, width) in enumerate(zip(fine.branches, fine.switches)):
+        length, bends = rppd_geometry(resistance / 2)
+        r_on = design.r_on_unit * SWITCH_MIN_UM / width
+        add(f"  {f'bit {bit}':<8} {resistance / 1e3:9.1f} {f'l={length:.2f}u b={bends}':>15} {width:14.2f} "
+            f"{r_on / 1e3:12.2f} {weights[bit]:+7.1%}")
+    add(f"  rppd w={RPPD_WIDTH_UM}u, each branch drawn as two such halves. R_on and the weight against 2^k G_u are "
+        "taken at ss_cold code 31, where the switches are weakest.")
+    add("")
+
+    add("Fine slope dI_t/dv_d = X / (1/G + 2/gm) a stage, at the trimmed codes of the extracted core")
+    add(f"{'corner':<8} {'code':>4} {'G (uS)':>8} {'1/G (kOhm)':>11} {'2/gm (kOhm)':>12} {'slope (uA/V)':>13} "
+        f"{'K run (MHz/V)':>14} {'df/dI_t (MHz/uA)':>17}")
+    for corner, (code, slope, gm_term, _, gain) in trims.items():
+        model = Model(design, tables, corner)
+        g = model.conductance(code)
+        segments = gain_segments(CORE_TRIM[corner]["staircase"])
+        add(f"{corner:<8} {code:4d} {g * 1e6:8.2f} {1e-3 / g:11.1f} {gm_term / 1e3:12.1f} {slope * 1e6:13.1f} "
+            f"{f'{segments.min():.1f} to {segments.max():.1f}':>14} {gain / slope / 1e12:17.2f}")
+    add("  K run: trim bench on the extracted core (signoff sim signoff/vco.toml trim --corner C). df/dI_t is its "
+        "end-to-end gain over the slope.")
+    add("")
+
+    add("Slope steps between adjacent codes (uA/V)")
+    add(f"{'corner':<8} {'least':>16} {'largest':>16} {'15 to 16':>9} {'15 to 16, DC run':>17}")
+    for corner, result in results.items():
+        steps = slope_steps(result.slopes) * 1e6
+        least, most = int(np.argmin(steps)), int(np.argmax(steps))
+        run = (dc_slope(corner, 16) - dc_slope(corner, 15)) * 1e6
+        add(f"{corner:<8} {f'{steps[least]:+.2f} ({least} to {least + 1})':>16} "
+            f"{f'{steps[most]:+.2f} ({most} to {most + 1})':>16} {steps[15]:+9.2f} {run:+17.2f}")
+    add("")
+
+    add("Model against the DC run of the fine block (copies of one ring stage's coarse and fine tails, cells of "
+        "2c1dbe2)")
+    add(f"{'corner':<8} {'code':>4} {'I_C run (uA)':>13} {'I_t/I_C at 0':>13} {'slope (uA/V)':>14} {'run/model':>10} "
+        f"{'outer/inner':>12} {'I_t/I_C at -0.7 V':>18}")
+    ratios = []
+    for corner in CORNERS:
+        model = Model(design, tables, corner)
+        for code in sorted(code for name, code in FINE_DC if name == corner):
+            i_c, i_0 = dc_point(corner, code, 0.0)
+            slope = dc_slope(corner, code)
+            inner = dc_slope(corner, code, v_d=V_D_MAX / 2)
+            outer = 2 * slope - inner
+            ratio = slope / model.slope(code)
+            ratios.append((ratio, corner, code))
+            steered_run = dc_point(corner, code, -0.7)[1] / i_c
+            steered_model = model.fine(code, -0.7) / coarse_current(code)
+            add(f"{corner:<8} {code:4d} {i_c * 1e6:13.2f} {f'{i_0 / i_c:.3f}/{fine.quiescent:.3f}':>13} "
+                f"{f'{slope * 1e6:.1f}/{model.slope(code) * 1e6:.1f}':>14} {ratio:10.3f} {outer / inner:12.3f} "
+                f"{f'{steered_run:.3f}/{steered_model:.3f}':>18}")
+    add("  Pairs are run/model. outer/inner is the run's slope over the outer quarters of +-0.25 V against the "
+        "inner half.")
+    least, most = min(ratios), max(ratios)
+    add(f"  note: the run's slope is {least[0]:.2f} of the law's at {least[1]} code {least[2]} and {most[0]:.2f} at "
+        f"{most[1]} code {most[2]}. The law leaves out the pair's body effect and takes the switches at VSB = 0.")
+    return lines
+
+
 def report(design, tables, results, candidates):
     lines = []
     add = lines.append
@@ -1117,26 +1442,7 @@ def report(design, tables, results, candidates):
         f"Away from tt the model is up to {off:.0%} off the trim runs (rows below), so the MIM follows the trim.")
     add("")
 
-    add(f"Fine tuning, tails at tt and R at {K_CORNER} code {K_CODE}")
-    add(f"  stage budget {STAGE_CURRENT[1] * 1e6:.0f} uA at code {nominal} with one unit a side allows a "
-        f"{design.mirror * MIRROR_LOAD_UNITS:.0f}/{MIRROR_LOAD_UNITS} mirror, leaving "
-        f"{design.tail_budget * 1e6:.3f} uA a side")
-    add(f"  coded tails, no fixed part: the budget allows {design.fine_coded_budget:.2f} of the dac tail diode's "
-        f"current in steps of {FINE_SHARE_STEP}, and FINE_CODED_DRAWN = {design.fine_coded:.2f} is drawn "
-        f"(w = {design.fine_coded * DAC_DIODE_UM:.2f} um at l = {BIAS_LENGTH_UM:.0f} um)")
-    add(f"  tail a side {design.tail(0) * 1e6:.3f}, {design.tail(nominal) * 1e6:.3f} and "
-        f"{design.tail(31) * 1e6:.3f} uA at codes 0, {nominal} and 31; stage current at code {nominal} "
-        f"{stage_current(nominal, design.fine_coded, design.mirror) * 1e6:.1f} uA")
-    add(f"  fine pair at L = {FINE_LENGTH_UM:.0f} um, gm/ID {FINE_GM_ID:.0f} at the code {nominal} tail: "
-        f"W = {design.fine_width:.2f} um")
-    add(f"  df/dI_t at {K_CORNER} code {K_CODE} {design.df_di_table / 1e12:.2f} MHz/uA from the tables with "
-        f"C_EFF_SCALE {C_EFF_SCALE}, times DF_DI_DERATING {DF_DI_DERATING} = {design.df_di / 1e12:.2f} MHz/uA")
-    add(f"  slope for {K_TARGET / 1e6:.0f} MHz/V there: {design.slope * 1e6:.1f} uA/V per stage")
-    add(f"  R + 2/gm = X_m x mirror / slope = {design.r_eff / 1e3:.1f} kOhm, 2/gm = {design.gm_term / 1e3:.1f} kOhm, "
-        f"so R = {(design.r_eff - design.gm_term) / 1e3:.1f} kOhm at {CORNERS[K_CORNER].res} and "
-        f"{design.r_model / 1e3:.1f} kOhm typical by this rule")
-    add(f"  drawn R_DEG_DRAWN = {design.r_deg / 1e3:.1f} kOhm typical (rppd w={RPPD_WIDTH_UM}u "
-        f"l={design.rppd_length:.1f}u b={RPPD_BENDS}), from the transistor runs")
+    lines += fine_section(design, tables, results)
     add("")
 
     add("Devices (one stage side, replica at quarter scale)")
@@ -1144,10 +1450,10 @@ def report(design, tables, results, candidates):
     for cell, instance, quantity, value, reason in devices(design):
         shown = f"{value:>9}" if isinstance(value, str) else f"{value:9.3f}"
         add(f"{cell:<13} {instance:<7} {quantity:<8} {shown}  {reason}")
-    for note in design.notes:
-        add(f"  note: {note}")
-    add("  The tables are taken at VSB = 0, so the pair's body effect is not in its gm or capacitances.")
-    add("  Mirrors are taken as exact and R follows the rppd sheet resistance only, without its temperature drift.")
+    add("  The tables are taken at VSB = 0, so body effect is not in the pairs' gm or capacitances, nor in the "
+        "switches' on resistance.")
+    add("  Mirrors are taken as exact, and every rppd follows the sheet resistance only, without its temperature "
+        "drift.")
     add("  The calibration constants are one number for every corner and code, fitted at tt.")
     add(f"  The ring nodes carry {C_WIRE_DRAWN * 1e15:.2f} fF of wire each from the extracted core, and "
         f"{C_WIRE * 1e15:.2f} fF in the schematic trim runs that the calibration refits.")
@@ -1187,7 +1493,8 @@ def report(design, tables, results, candidates):
     add("")
 
     scale, derating = refit(tables)
-    add("Model against the trim runs (schematic, cells as drawn, signoff sim signoff/vco.toml trim --corner C)")
+    add("Model against the trim runs (schematic, fine block before 2c1dbe2, signoff sim signoff/vco.toml trim "
+        "--corner C)")
     add(f"  refit at tt: C_EFF_SCALE {scale:.3f}, DF_DI_DERATING {derating:.3f}")
     add(f"{'corner':<8} {'run':<9} {'code':>4} {'v_d':>6} {'f trim':>8} {'f model':>8} {'error':>7}")
     for corner, run, code, v_d, f_trim, f_model in rows:
@@ -1217,7 +1524,7 @@ def report(design, tables, results, candidates):
     for corner, code, v_d, f_run, f_model, swing_run, swing_model in swings:
         add(f"{corner:<8} {code:4d} {v_d:+6.2f} {f_run / 1e6:8.1f} {f_model / 1e6:8.1f} {swing_run * 1e3:10.1f} "
             f"{swing_model * 1e3:11.1f}")
-    for note in swing_notes(swings, results):
+    for note in swing_notes(swings):
         add(f"  note: {note}")
     add("")
 

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -28,17 +29,153 @@ def test_frequency():
     assert sizing.frequency(65e-6, 30e-15, 0.6) == pytest.approx(451.39e6, rel=1e-4)
 
 
-def test_fine_current_sign():
-    # 4 * (6.25 uA +- 0.25 V / 140 kOhm) = 32.14 uA and 17.86 uA
-    assert sizing.fine_current(6.25e-6, 0.25, 140e3) == pytest.approx(32.143e-6, rel=1e-4)
-    assert sizing.fine_current(6.25e-6, -0.25, 140e3) == pytest.approx(17.857e-6, rel=1e-4)
+def drawn_block(**changes):
+    block = sizing.FineBlock(mirror=3.5, tail=3 / 16, floor=3 / 32, r_fixed=205e3,
+                             branches=sizing.binary_branches(930e3), switches=(1.0, 1.0, 1.0, 2.0, 4.0))
+    return replace(block, **changes)
 
 
-def test_degeneration_from_gain():
-    # 4 * 5 MHz/uA / 126 MHz/V = 158.73 kOhm, quiescent 6.25 uA * 158.73k / 0.25 V = 3.97
-    r_eff = sizing.degeneration(5e12)
-    assert r_eff == pytest.approx(158.73e3, rel=1e-4)
-    assert sizing.quiescent_ratio(6.25e-6, r_eff) == pytest.approx(3.968, rel=1e-3)
+def test_fine_current_of_the_split_block():
+    # code 0, I_C 26.667 uA, R + 2/gm 220 kOhm: 3.5 * (9/32 * 26.667 uA -+ 0.25 V / 220 kOhm)
+    # = 3.5 * (7.5 -+ 1.1364) uA = 22.273 and 30.227 uA
+    block = drawn_block()
+    coarse = sizing.coarse_current(0)
+    assert sizing.fine_current(block, coarse, -0.25, 220e3) == pytest.approx(22.273e-6, rel=1e-4)
+    assert sizing.fine_current(block, coarse, 0.25, 220e3) == pytest.approx(30.227e-6, rel=1e-4)
+    # at -2 V the pair would steer 9.09 uA but has only its 5 uA tail, so the floor legs are left:
+    # 3.5 * 3/32 * 26.667 uA = 8.75 uA, 0.328 I_C
+    assert sizing.fine_current(block, coarse, -2.0, 220e3) == pytest.approx(8.75e-6, rel=1e-6)
+    assert sizing.fine_current(block, coarse, 2.0, 220e3) == pytest.approx(block.largest * coarse, rel=1e-9)
+
+
+def test_first_block_is_the_same_law_without_floor():
+    # 7 * (0.1375 * 26.667 uA -+ 0.25 V / 116.67 kOhm) = 7 * (3.6667 -+ 2.1428) uA = 10.667 and 40.667 uA
+    block = sizing.FineBlock(mirror=7.0, tail=0.1375, r_fixed=97.41e3)
+    coarse = sizing.coarse_current(0)
+    assert sizing.fine_current(block, coarse, -0.25, 116.67e3) == pytest.approx(10.667e-6, rel=1e-3)
+    assert sizing.fine_current(block, coarse, 0.25, 116.67e3) == pytest.approx(40.667e-6, rel=1e-3)
+    assert sizing.trim_design().fine.floor == 0.0
+
+
+def test_shares_of_the_drawn_block():
+    # least 3.5 * 3/32 = 0.328, quiescent 3.5 * (3/16 + 3/32) = 0.984, largest 3.5 * (3/8 + 3/32) = 1.641
+    block = drawn_block()
+    assert block.least == pytest.approx(0.328125)
+    assert block.quiescent == pytest.approx(0.984375)
+    assert block.largest == pytest.approx(1.640625)
+    # 37.5 uA * 1.984375 = 74.414 uA a stage at code 13
+    assert sizing.stage_current(13, block) == pytest.approx(74.414e-6, rel=1e-4)
+
+
+def test_code_conductance_by_hand():
+    # G_0 = 1 / 205k = 4.878 uS, G_u = 1 / 930k = 1.0753 uS
+    # G(13) = 4.878 + 13 * 1.0753 = 18.857 uS, G(31) = 4.878 + 31 * 1.0753 = 38.211 uS
+    block = drawn_block()
+    assert sizing.code_conductance(block, 0) == pytest.approx(4.878e-6, rel=1e-4)
+    assert sizing.code_conductance(block, 13) == pytest.approx(18.857e-6, rel=1e-4)
+    assert sizing.code_conductance(block, 31) == pytest.approx(38.211e-6, rel=1e-4)
+    # at res_wcs every resistor is 1.1 times longer: 38.211 / 1.1 = 34.738 uS
+    assert sizing.code_conductance(block, 31, 1.1) == pytest.approx(34.738e-6, rel=1e-4)
+    # a 1 kOhm switch on bit 4: 1 / 59.125k + 4.878 uS = 16.913 + 4.878 = 21.791 uS at code 16
+    r_on = [0.0, 0.0, 0.0, 0.0, 1e3]
+    assert sizing.code_conductance(block, 16, r_on=r_on) == pytest.approx(21.791e-6, rel=1e-4)
+    with pytest.raises(ValueError):
+        sizing.code_conductance(block, 32)
+
+
+def test_doubled_bit_weight_fails():
+    # bit 2 drawn at 116.25k instead of 232.5k weighs 8 G_u: G(5) = 4.878 + (1 + 8) * 1.0753 = 14.555 uS
+    # against 4.878 + 5 * 1.0753 = 10.254 uS
+    branches = list(sizing.binary_branches(930e3))
+    branches[2] /= 2
+    doubled = drawn_block(branches=tuple(branches))
+    assert sizing.code_conductance(drawn_block(), 5) == pytest.approx(10.254e-6, rel=1e-4)
+    assert sizing.code_conductance(doubled, 5) == pytest.approx(14.555e-6, rel=1e-4)
+    errors = sizing.weight_errors(sizing.branch_conductances(doubled))
+    assert errors[2] == pytest.approx(1.0)
+    row = sizing.weight_row(errors)
+    assert row[2] is False and row[1] == "+100.0% at bit 2"
+    assert sizing.weight_row(sizing.weight_errors(sizing.branch_conductances(drawn_block())))[2] is True
+
+
+def test_weight_tolerance_at_its_edge():
+    # bit 4 at 1.028 and 1.032 times 58.125k: 1 / 1.028 - 1 = -2.72 % passes, 1 / 1.032 - 1 = -3.10 % fails
+    for factor, ok in ((1.028, True), (1.032, False)):
+        branches = list(sizing.binary_branches(930e3))
+        branches[4] *= factor
+        errors = sizing.weight_errors(sizing.branch_conductances(drawn_block(branches=tuple(branches))))
+        assert errors[4] == pytest.approx(1 / factor - 1, rel=1e-9)
+        assert sizing.weight_row(errors)[2] is ok
+
+
+def test_slope_law_by_hand():
+    # G(13) = 18.857 uS, so 1/G = 53.031 kOhm; with 2/gm = 10 kOhm: 3.5 / 63.031 kOhm = 55.53 uA/V
+    slope = sizing.fine_slope(3.5, sizing.code_conductance(drawn_block(), 13), 200e-6)
+    assert slope == pytest.approx(55.53e-6, rel=1e-3)
+    # the tail of 3/16 of 37.5 uA = 7.031 uA against 0.25 V / 63.031 kOhm = 3.966 uA: ratio 1.773
+    assert sizing.quiescent_ratio(7.031e-6, 63.031e3) == pytest.approx(1.773, rel=1e-3)
+
+
+def slopes_of(block, gm=200e-6):
+    return [sizing.fine_slope(block.mirror, sizing.code_conductance(block, code), gm) for code in sizing.CODES]
+
+
+def test_slope_falling_with_the_code_fails():
+    # binary weights rise with the code, and the slope with them: 15 to 16 adds G_u = 1.0753 uS to
+    # 4.878 + 15 * 1.0753 = 21.007 uS, 3.5 / (47.603k + 10k) = 60.76 and 3.5 / (45.279k + 10k) = 63.31 uA/V
+    rising = sizing.slope_rows({"tt": SimpleNamespace(slopes=slopes_of(drawn_block()))})
+    assert rising[0][2] is True
+    assert sizing.slope_steps(slopes_of(drawn_block()))[15] == pytest.approx(2.55e-6, rel=2e-3)
+    # bit 0 carrying the heaviest branch swaps the sign of the 15 to 16 step:
+    # G(15) = 4.878 + (16 + 8 + 4 + 2) * 1.0753 = 37.136 uS, 3.5 / (26.928k + 10k) = 94.78 uA/V
+    # G(16) = 4.878 + 1.0753 = 5.953 uS, 3.5 / (167.98k + 10k) = 19.67 uA/V, a step of -75.11 uA/V
+    swapped = drawn_block(branches=tuple(reversed(sizing.binary_branches(930e3))))
+    steps = sizing.slope_steps(slopes_of(swapped))
+    assert steps[15] == pytest.approx(-75.11e-6, rel=1e-3)
+    falling = sizing.slope_rows({"ss_cold": SimpleNamespace(slopes=slopes_of(swapped))})
+    assert falling[0][2] is False
+    assert falling[0][1] == "least step -75.11 at 15 to 16"
+    # read backwards, the slope falls most where it rose most, from code 0 to 1:
+    # 3.5 / (205k + 10k) = 16.28 uA/V to 3.5 / (167.97k + 10k) = 19.67 uA/V, now -3.39 at 30 to 31
+    backwards = sizing.slope_rows({"ff_hot": SimpleNamespace(slopes=slopes_of(drawn_block())[::-1])})
+    assert backwards[0][2] is False
+    assert backwards[0][1] == "least step -3.39 at 30 to 31"
+
+
+def test_floor_and_tails_from_the_budget():
+    # floor: 1/3 / 3.5 = 0.0952 of I_C, 0.762 bias units of I_C / 8, nearest quarter 0.75 (3/32 of I_C)
+    assert sizing.floor_units(3.5) == pytest.approx(0.75)
+    # tails: 75 / 37.5 - 1 = 1 of I_C, / 3.5 = 0.2857, less the floor's 0.09375 leaves 0.1920,
+    # 1.536 bias units, a quarter below 1.5 (3/16 of I_C)
+    assert sizing.tail_units(3.5, 0.75) == pytest.approx(1.5)
+    # with X = 4: floor round(2.667) quarters = 0.75, tails (0.25 - 0.09375) * 8 = 1.25 units
+    assert sizing.floor_units(4.0) == pytest.approx(0.75)
+    assert sizing.tail_units(4.0, 0.75) == pytest.approx(1.25)
+    # at a budget under the floor no tail is left
+    with pytest.raises(sizing.SizingError):
+        sizing.tail_units(3.5, 0.75, stage_max=40e-6)
+
+
+def test_switch_widths_by_hand():
+    # bit 4 branch at res_wcs: 58.125k * 1.1 = 63.94 kOhm. A 1 um switch of 3 kOhm needs
+    # 3k / (0.015 * 63.94k) = 3.13 um, so 4 um, halving to the 1 um minimum: 1, 1, 1, 2, 4
+    branches = [r * 1.1 for r in sizing.binary_branches(930e3)]
+    assert sizing.switch_widths(3e3, branches) == (1.0, 1.0, 1.0, 2.0, 4.0)
+    # 1.5 kOhm needs 1.56 um, so 2 um; 6.5 kOhm needs 6.78 um, so 8 um
+    assert sizing.switch_widths(1.5e3, branches) == (1.0, 1.0, 1.0, 1.0, 2.0)
+    assert sizing.switch_widths(6.5e3, branches) == (1.0, 1.0, 2.0, 4.0, 8.0)
+
+
+def test_rule_conductances_by_hand():
+    # code 0: 3.5 / 16.667 uA/V - 10k = 200 kOhm, G_0 = 5 uS
+    # code 20 at res_wcs: 3.5 / 70 uA/V - 10k = 40 kOhm, 1.1 / 40k = 27.5 uS typical,
+    # G_u = (27.5 - 5) / 20 = 1.125 uS
+    g_0, g_u = sizing.rule_conductances([(0, 3.5 / 210e3, 10e3, 1.0), (20, 3.5 / 50e3, 10e3, 1.1)], 3.5)
+    assert g_0 == pytest.approx(5e-6, rel=1e-9)
+    assert g_u == pytest.approx(1.125e-6, rel=1e-9)
+    # a slope that 2/gm alone exceeds has no degeneration
+    with pytest.raises(sizing.SizingError):
+        sizing.rule_conductances([(0, 3.5 / 5e3, 10e3, 1.0), (20, 3.5 / 50e3, 10e3, 1.0)], 3.5)
 
 
 def test_gain_segments():
@@ -224,67 +361,15 @@ def test_trim_data_are_the_named_runs():
     # the code each corner trimmed to and the power of the whole VCO there
     assert {corner: run["code"] for corner, run in sizing.TRIM.items()} == {"tt": 8, "ss_cold": 20, "ff_hot": 0}
     assert sizing.TRIM["tt"]["power"] == 437.5
-    assert sizing.K_CORNER == "ss_cold" and sizing.K_CODE == 20
     for run in sizing.TRIM.values():
         assert len(run["staircase"]) == len(sizing.V_D_POINTS)
         assert run["search"][run["code"]] == pytest.approx(run["staircase"][2], abs=1.5)
-
-
-def test_fine_chain_by_hand():
-    # 3.5 MHz/uA from the tables, derated 0.6 = 2.1 MHz/uA, 126 / 2.1 = 60 uA/V per stage
-    df_di = 0.6 * 3.5e12
-    slope = sizing.fine_slope(df_di)
-    assert slope == pytest.approx(60e-6, rel=1e-9)
-    # R + 2/gm = 4 * 7/4 / 60 uA/V = 116.67 kOhm, and the same from degeneration()
-    assert sizing.degeneration(df_di, mirror=1.75) == pytest.approx(116.67e3, rel=1e-4)
-    # 4 * 1.75 * (5 uA - 0.25 V / 116.67 kOhm) = 20 uA at the low end
-    assert sizing.fine_current(5e-6, -0.25, 116.67e3, mirror=1.75) == pytest.approx(20e-6, rel=1e-4)
-
-
-def test_fine_law_at_codes_0_and_31():
-    # tails on the coded bias alone: 0.55 * I_C / 4, so 0.55 * 6.6667 = 3.6667 uA at code 0 and
-    # 0.55 * 13.125 = 7.2188 uA at code 31
-    assert sizing.dac_diode_current(0) == pytest.approx(6.6667e-6, rel=1e-4)
-    assert sizing.fine_tail(0, 0.55) == pytest.approx(3.6667e-6, rel=1e-4)
-    assert sizing.fine_tail(31, 0.55) == pytest.approx(7.2188e-6, rel=1e-4)
-    # 7 * (3.6667 uA +- 0.25 V / 116.67 kOhm) = 10.67 and 40.67 uA
-    low, high = (sizing.fine_current(sizing.fine_tail(0, 0.55), v, 116.67e3, mirror=1.75) for v in (-0.25, 0.25))
-    assert low == pytest.approx(10.667e-6, rel=1e-3)
-    assert high == pytest.approx(40.667e-6, rel=1e-3)
-    # 7 * (7.2188 uA +- 2.1428 uA) = 35.53 and 65.53 uA
-    low, high = (sizing.fine_current(sizing.fine_tail(31, 0.55), v, 116.67e3, mirror=1.75) for v in (-0.25, 0.25))
-    assert low == pytest.approx(35.53e-6, rel=1e-3)
-    assert high == pytest.approx(65.53e-6, rel=1e-3)
-
-
-def test_tails_within_stage_budget():
-    # budget at code 13: (75 - 37.5) uA / 20 uA = 1.875, so 7 units over 4; at code 20 it is 6.33, so 6
-    assert sizing.NOMINAL_CODE == 13
-    assert sizing.mirror_budget() == 7
-    assert sizing.mirror_budget(20) == 6
-    # a side may take 37.5 uA / 7 = 5.3571 uA at code 13
-    tail = sizing.nominal_tail(1.75)
-    assert tail == pytest.approx(5.3571e-6, rel=1e-4)
-    # 5.3571 / 9.375 = 0.5714 of the dac tail diode, 0.55 in steps of 0.05 (1.1 bias units, w = 2.2 um)
-    assert sizing.coded_share(tail) == pytest.approx(0.55, abs=1e-9)
-    # at code 20 with a 6/4 mirror: (75 - 43.333) / 6 = 5.2778 uA over 10.833 uA = 0.487, so 0.45
-    assert sizing.coded_share(sizing.nominal_tail(1.5, code=20), code=20) == pytest.approx(0.45, abs=1e-9)
-    # a tail on a step keeps that step, and less than one step fails
-    assert sizing.coded_share(0.55 * 9.375e-6) == pytest.approx(0.55, abs=1e-9)
-    with pytest.raises(sizing.SizingError):
-        sizing.coded_share(0.4e-6)
-    # the stage carries 37.5 + 7 * 5.1563 = 73.59 uA at code 13 and 33.333 + 7 * 4.5833 = 65.42 uA at code 8
-    assert sizing.stage_current(13, 0.55, 1.75) == pytest.approx(73.594e-6, rel=1e-4)
-    assert sizing.stage_current(8, 0.55, 1.75) == pytest.approx(65.417e-6, rel=1e-4)
-
-
-def test_degeneration_at_the_resistor_corner():
-    # 116.3 kOhm - 11.1 kOhm at res_wcs, scaled by 260 / 286 to typical: 95.64 kOhm
-    assert sizing.typical_resistance(116.3e3, 11.1e3, "res_wcs") == pytest.approx(95.64e3, rel=1e-4)
-    # at res_bcs the same split gives 105.2k * 260 / 234 = 116.89 kOhm
-    assert sizing.typical_resistance(116.3e3, 11.1e3, "res_bcs") == pytest.approx(116.89e3, rel=1e-4)
-    with pytest.raises(sizing.SizingError):
-        sizing.typical_resistance(10e3, 11.1e3, "res_typ")
+    # the extracted core with the switched degeneration trims at 13, 25 and 2, and its tt staircase
+    # steps 11.28, 12.19, 12.70 and 12.98 MHz a 0.125 V: 90.2 to 103.8 MHz/V
+    assert {corner: run["code"] for corner, run in sizing.CORE_TRIM.items()} == {"tt": 13, "ss_cold": 25, "ff_hot": 2}
+    segments = sizing.gain_segments(sizing.CORE_TRIM["tt"]["staircase"])
+    assert segments.min() == pytest.approx(90.24, abs=0.01)
+    assert segments.max() == pytest.approx(103.84, abs=0.01)
 
 
 def test_mim_term():
@@ -319,8 +404,8 @@ def test_mim_in_node_capacitance(tmp_path, monkeypatch):
     # square-law tables have one length, so the pair is read at 1 um
     monkeypatch.setattr(sizing, "PAIR_LENGTH_UM", 1.0)
     tables = square_tables(tmp_path)
-    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, pair_width=20.0, mim_side=2.7, mirror=1.75,
-                           fine_coded=0.55, fine_width=20.0)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, pair_width=20.0, mim_side=2.7, fine=drawn_block(),
+                           fine_width=20.0)
     steps = {}
     for corner in ("tt", "ss_cold", "ff_hot"):
         model = sizing.Model(design, tables, corner)
@@ -403,30 +488,85 @@ def test_trim_notes_flag_fine_gain_and_trim_code(monkeypatch):
     assert "tt: the model frequency is -1% to +2% off" in notes[0]
 
 
-def test_swing_notes_and_floor():
+def test_swing_notes():
     rows = [("ff_hot", 0, -0.25, 389.04e6, 345.3e6, 0.4428, 0.5219),
             ("ff_hot", 0, 0.25, 569.16e6, 431.5e6, 0.4584, 0.6654)]
-    low = SimpleNamespace(corner="ff_hot", fine_low=9.8e-6, fine_low_code=0)
-    high = SimpleNamespace(corner="tt", fine_low=10.6e-6, fine_low_code=0)
-    notes = sizing.swing_notes(rows, {"tt": high, "ff_hot": low})
+    notes = sizing.swing_notes(rows)
     # 521.9 / 442.8 - 1 = +18 %, 665.4 / 458.4 - 1 = +45 %
     assert notes[0] == "ff_hot: the model swing is +18% to +45% off the switching run"
     assert "from 443 to 458 mV" in notes[1] and "from 522 to 665 mV" in notes[1]
-    assert "9.8 uA, under the 15 uA floor" in notes[-1] and "442.8 mV" in notes[-1]
-    # the least fine current is found in either order, and no floor note above the floor
-    assert sizing.swing_notes(rows, {"ff_hot": low, "tt": high})[-1] == notes[-1]
-    above = SimpleNamespace(corner="ff_hot", fine_low=16e-6, fine_low_code=0)
-    assert not any("floor" in note for note in sizing.swing_notes(rows, {"ff_hot": above}))
+    assert len(notes) == 2
+
+
+def ratios(code_0, least=3.0, code=31):
+    values = [3.0] * 32
+    values[0], values[code] = code_0, least
+    return SimpleNamespace(tail_ratios=values)
+
+
+def test_tail_rows():
+    # rule 2 at code 0 (the least over the corners), and the least over every code against 1
+    rows = sizing.tail_rows({"tt": ratios(4.4), "ff_hot": ratios(4.07, 1.37)})
+    assert [ok for *_, ok in rows] == [True, True]
+    assert rows[0][1] == "4.07 at ff_hot" and rows[1][1] == "1.37 at ff_hot code 31"
+    # 1.9 at code 0 breaks rule 2, 0.95 at code 28 steers the pair fully
+    rows = sizing.tail_rows({"tt": ratios(1.9), "ss_cold": ratios(4.0, 0.95, 28)})
+    assert [ok for *_, ok in rows] == [False, False]
+    assert rows[1][1] == "0.95 at ss_cold code 28"
+
+
+def test_floor_rows_against_15_ua():
+    # the model's least and the DC run's least (ss_cold code 0, 21.4744 uA at -0.25 V)
+    above = SimpleNamespace(corner="ff_hot", fine_low=21.9e-6, fine_low_code=2)
+    rows = sizing.floor_rows({"ff_hot": above})
+    assert [ok for *_, ok in rows] == [True, True]
+    assert rows[1][1] == "21.5 at ss_cold code 0"
+    # a run of 14.9 uA at -0.25 V and a model of 14.9 uA both fail
+    run = {("ff_hot", 0): (32.69, (22.5, 14.9, 33.6, 35.9, 38.3, 40.6, 48.8))}
+    below = SimpleNamespace(corner="ff_hot", fine_low=14.9e-6, fine_low_code=0)
+    assert [ok for *_, ok in sizing.floor_rows({"ff_hot": below}, run)] == [False, False]
+
+
+def test_dc_run_by_hand():
+    # tt code 16: (58.3651 - 30.0143) uA / 0.5 V = 56.70 uA/V, code 15: (57.0736 - 29.7566) / 0.5 = 54.63 uA/V,
+    # a step of 2.07 uA/V
+    assert sizing.dc_slope("tt", 16) == pytest.approx(56.702e-6, rel=1e-4)
+    assert sizing.dc_slope("tt", 16) - sizing.dc_slope("tt", 15) == pytest.approx(2.068e-6, rel=1e-3)
+    # the floor legs with the pair steered away: 18.5388 / 54.5369 = 0.340 of I_C at ss_cold code 31 and -0.7 V
+    coarse, current = sizing.dc_point("ss_cold", 31, -0.7)
+    assert current / coarse == pytest.approx(0.340, abs=1e-3)
+
+
+def test_missing_tables_of_the_fine_law_raise():
+    # the trimmed ss_cold code 25 has no DC run, nor has a control of 0.3 V
+    with pytest.raises(sizing.SizingError, match="no DC run of the fine block at ss_cold code 25"):
+        sizing.dc_slope("ss_cold", 25)
+    with pytest.raises(sizing.SizingError, match="no v_d"):
+        sizing.dc_point("tt", 16, 0.3)
+    # the slopes at the trimmed codes need every corner's gm/ID tables
+    design = sizing.Design(0.4, 4.1, 12.25, "test", {}, fine=drawn_block(), fine_width=20.0)
+    with pytest.raises(gmid.TableError, match="gm/ID table missing for"):
+        sizing.trim_slopes(design, {})
 
 
 def test_rppd_by_hand():
     # leff = 10 * 19.8 + (2 / 1.85 * 0.506 + 0.18) * 9 = 204.54 um,
     # 260 * 204.54 / 0.512 + 2 * 35u / 0.5u = 103.87 k + 140 = 104.01 kOhm (ngspice 104.01 kOhm at tt)
     assert sizing.rppd_resistance(0.5, 19.8, 9) == pytest.approx(104.01e3, rel=1e-3)
-    assert sizing.rppd_length(104.01e3) == pytest.approx(19.8, abs=1e-9)
-    # the drawn l=18.5u: leff = 185 + 6.543 = 191.54 um, 260 * 191.54 / 0.512 + 140 = 97.41 kOhm
+    assert sizing.rppd_length(104.01e3, 9) == pytest.approx(19.8, abs=1e-9)
+    # the first block's l=18.5u: leff = 185 + 6.543 = 191.54 um, 260 * 191.54 / 0.512 + 140 = 97.41 kOhm
     assert sizing.rppd_resistance(0.5, 18.5, 9) == pytest.approx(97.41e3, rel=1e-3)
-    assert sizing.rppd_length(97.41e3) == pytest.approx(18.5, abs=1e-9)
+    assert sizing.rppd_length(97.41e3, 9) == pytest.approx(18.5, abs=1e-9)
+
+
+def test_rppd_legs_of_the_branches():
+    # a 20 um leg is 260 * 20 / 0.512 = 10.156 kOhm. Bit 0 half: 465k / 10.156k = 45.8, so 46 legs
+    # (45 bends); leff = (465k - 140) * 0.512 / 260 = 915.41 um, less 45 * 0.727 = 32.72 um of bends,
+    # over 46 legs = 19.19 um
+    assert sizing.rppd_geometry(465e3) == (19.19, 45)
+    # bit 4 half: 29.06k / 10.156k = 2.86, so 3 legs; the fixed 205k: 20.2, so 20 legs
+    assert sizing.rppd_geometry(29.0625e3)[1] == 2
+    assert sizing.rppd_geometry(205e3)[1] == 19
 
 
 CELL_TEXT = """* small cell
@@ -467,32 +607,43 @@ xdp outn outn vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1
 xcp outp vss cap_cmim w=3u l=3u
 xcn outn vss cap_cmim w=3.1u l=3.1u
 .ends delay_cell
-.subckt fine_tune vdd vss vctrlp vctrln vbn vbf
-xtailp sp vbn vss vss sg13_lv_nmos w=2.2u l=1u ng=1
+.subckt fine_tune vdd vss b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf
+xtailp sp vbn vss vss sg13_lv_nmos w=3u l=1u ng=2
 xtailn sn vbc vss vss sg13_lv_nmos w=2u l=1u ng=1
+xs2 m2 b3 n2 vss sg13_lv_nmos w=1u l=0.13u
 .ends fine_tune
 """
 
 
+def drawn_design(**changes):
+    return sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.02, mim_side=3.0,
+                         fine=drawn_block(**changes), fine_width=19.45)
+
+
 def test_devices_describe_mim_and_tails():
-    design = sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.02, mim_side=3.0, mirror=1.75,
-                           fine_coded=0.55, fine_width=20.02, r_deg=95.65e3)
+    design = drawn_design()
     rows = {(cell, instance, quantity): value for cell, instance, quantity, value, _ in sizing.devices(design)}
     assert rows[("delay_cell", "xcp", "side")] == rows[("delay_cell", "xcn", "side")] == 3.0
-    # 0.55 of the 2-unit dac tail diode is 1.1 bias units, on the coded bias
-    assert rows[("fine_tune", "xtailp", "units")] == pytest.approx(1.1)
+    # 3/16 of I_C is 1.5 bias units of I_C / 8, the floor's 3/32 is 0.75, both on the coded bias
+    assert rows[("fine_tune", "xtailp", "units")] == pytest.approx(1.5)
+    assert rows[("fine_tune", "xflp", "units")] == pytest.approx(0.75)
     assert rows[("fine_tune", "xtailn", "gate")] == "vbn"
+    # bit 3 branch 930k / 8 in two halves of 58.125k, its switch on b3, and the 7/8 mirror
+    assert rows[("fine_tune", "xr3p", "r_kohm")] == pytest.approx(58.125)
+    assert rows[("fine_tune", "xs3", "gate")] == "b3"
+    assert rows[("fine_tune", "xmir", "mirror")] == pytest.approx(0.875)
     assert ("fine_tune", "xcodep", "w") not in rows
     cells = sizing.parse_cells(DESIGN_CELLS)
     wanted = [row for row in sizing.devices(design)
               if (row[1], row[2]) in {("xcp", "side"), ("xcn", "side"), ("xtailp", "units"), ("xtailn", "units"),
-                                      ("xtailp", "gate"), ("xtailn", "gate")}]
+                                      ("xtailp", "gate"), ("xtailn", "gate"), ("xs2", "gate")}]
     status = {(instance, quantity): ok for _, instance, quantity, _, _, ok in sizing.compare(wanted, cells)}
-    # the MIM side and the unit count are exact (3.1 um is off), and xtailn sits on vbc
+    # the MIM side and the unit count are exact (3.1 um is off), xtailn sits on vbc and xs2 on b3
     assert status == {("xcp", "side"): True, ("xcn", "side"): False, ("xtailp", "units"): True,
-                      ("xtailn", "units"): False, ("xtailp", "gate"): True, ("xtailn", "gate"): False}
+                      ("xtailn", "units"): False, ("xtailp", "gate"): True, ("xtailn", "gate"): False,
+                      ("xs2", "gate"): False}
     text, failed = sizing.check_text(sizing.compare(wanted, cells))
-    assert failed == 3
+    assert failed == 4
     assert "vbc" in text and "FAIL" in text
     # a tail that is not drawn at all
     text, failed = sizing.check_text(sizing.compare([("fine_tune", "xcodep", "gate", "vbn", "")], cells))
@@ -514,6 +665,33 @@ xcr a b cap_cmim w=u3 l=3u
     assert sizing.compare(rows, cells)[1][4] is None
     with pytest.raises(ValueError):
         sizing.compare([("delay_cell", "xcr", "side", 3.0, "")], cells)
+
+
+def test_fine_block_against_its_cell():
+    # every fine_tune device of the sized block matches cells/fine_tune.spice
+    cells = sizing.read_cells()
+    rows = [row for row in sizing.devices(drawn_design()) if row[0] == "fine_tune"]
+    compared = sizing.compare(rows, cells)
+    assert len(compared) == 48
+    assert [row[:3] for row in compared if not row[5]] == []
+    # the bit 2 halves drawn as 116.39 kOhm against 58.125k sized for a doubled weight
+    branches = list(sizing.binary_branches(930e3))
+    branches[2] /= 2
+    rows = [row for row in sizing.devices(drawn_design(branches=tuple(branches))) if row[0] == "fine_tune"]
+    failed = [row[1] for row in sizing.compare(rows, cells) if not row[5]]
+    assert failed == ["xr2p", "xr2n"]
+
+
+def test_resistor_tolerance_is_one_percent():
+    cells = sizing.parse_cells(""".subckt fine_tune a b
+xr4p a b vss rppd w=0.5u l=18.59u b=2
+.ends fine_tune
+""")
+    # drawn 29.199 kOhm: 29.0625k is 0.47 % off and passes, 28.9k is 1.03 % off and fails
+    drawn = sizing.drawn_value(cells, "fine_tune", "xr4p", "r_kohm")
+    assert drawn == pytest.approx(29.199, abs=1e-3)
+    rows = [("fine_tune", "xr4p", "r_kohm", 29.0625, ""), ("fine_tune", "xr4p", "r_kohm", 28.9, "")]
+    assert [row[5] for row in sizing.compare(rows, cells)] == [True, False]
 
 
 def test_check_missing_cell_file_fails(tmp_path):
