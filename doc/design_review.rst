@@ -347,3 +347,121 @@ have the fine block's law, so its figures that depend on I_t are its own estimat
      - Note
      - Known and pending (case C1). The datasheet gives the model's and the transistors' gains.
      - trim bench, datasheet
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The landed design with the drawn core (clean-clone CI green in 1920 s on 8 cores, signoff/vco.toml
+SIGNOFF OPEN with only kvco open, signoff/vco_core.toml SIGNOFF PASS) was rerun and read, with probe
+staircases on the extracted core that changed only the fine block. Its cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W1
+     - The fine gain misses at ss_cold (49.1 to 86.8 MHz/V, code 26) and ff_hot (182.1 to 275.0 MHz/V,
+       code 5). ff_hot needs about 0.7 of the slope at its low trimmed code, ss_cold about 1.6 times it
+       at its high code, and ss_cold's frequency follows an S-shaped curve of the fine current with a
+       ceiling that the ring's headroom at 1.08 V sets.
+     - Serious
+     - The degeneration is switched by the code pins (conductance g_0 + g_u code), with a floor of fine
+       current under each load and the quiescent fine current kept near I_C (review of the fine-slope
+       change, below). tt and ff_hot are met. A sensitivity run found the load to set the ss_cold
+       ceiling, and three recorded attempts on the load met ss_cold but moved ff_hot out of its band
+       (design failures, "The fine gain at ss_cold stays below 80 MHz/V at the ends of the span"). The
+       row stays pending at ss_cold with its best figure.
+     - trim bench at every corner and at the crossings, switching bench
+   * - W2
+     - Beyond the fine span the ss_cold curve folds back and the ring stopped at -0.7 V (code 26,
+       review transients).
+     - Serious
+     - The floor legs keep the ring running at every control. The overrange bench steps the control
+       over -0.7 to +0.7 V at codes 0 and 31 at every corner, and its two rows judge the least swing and
+       the least rise. At ss_cold code 31 the curve still folds where the fine current falls under
+       about 0.5 I_C, which only the load attempts removed, so that row stays pending at ss_cold.
+     - overrange bench (overrange_swing, overrange_rise)
+   * - W3
+     - ``make typical``, the README's first command, failed on a clean clone, because it built neither
+       the core's GDS nor the compiled model.
+     - Serious for a new user
+     - The target depends on both, and .ci/run runs it first from an empty build folder.
+     - .ci/run
+   * - W4
+     - The model's fine gain was printed but not judged, and differed from the transistors' by up to
+       26 % (ff_hot code 31, lowest segment).
+     - Serious for the PLL team
+     - The model carries the switched fine law, and a row of the project's own holds its gain between
+       -0.125 and +0.125 V within 10 % of the transistors' at every compared code.
+     - model bench (model_gain)
+   * - W5
+     - The trim, switching and startup benches were not run at the crossings.
+     - Minor
+     - ``make crossings`` runs the trim bench too, and doc/crossings.rst records its figures.
+     - make crossings
+   * - W6
+     - CI took 1865 to 1920 s on 8 cores, with the ff_hot switching transient alone about 20 minutes.
+     - Minor
+     - The switching bench runs as four transients side by side (each control, codes 0 to 15 and 15 to
+       31), set by its rows' conditions.
+     - CI wall time in the README
+   * - W7
+     - The buffer's current had not been measured again, and the datasheet gave no breakdown of the
+       supply current.
+     - Minor
+     - The currents bench meters each block's supply at tt at one code, on a copy of the vco subcircuit
+       that make writes from cells/vco.spice.
+     - currents bench, datasheet
+
+Review of the fine-slope change
+-------------------------------
+
+Before the switched degeneration was built, it went to a reviewer who had no part in it, with the
+specification, the plan, the sizing report, the probe table of W1 and the proposed change (a fixed
+rppd of 410 kOhm beside binary branches of 1.86 MOhm / 2^k, pair tails kept at 1/8 of I_C a side and a
+floor of 1/16 of I_C under each load, with the 7/4 mirror), and nothing else. The reviewer worked by
+reading and hand calculation and ran no simulator. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - The floor, added on top of the quiescent fine current (0.875 to 1.31 I_C), pushes the ff_hot trim
+       to code 0 or below, so 433 MHz falls out of the span.
+     - Serious
+     - Confirmed by a trim run of a first cut with 1.33 I_C (ff_hot at code 0, 500 MHz at zero
+       control). The floor is taken out of the quiescent current: tails of 3/16 and floor legs of 3/32
+       of I_C with a mirror of 3.5 per stage give 0.98 I_C, and ff_hot trims at code 2.
+     - trim bench at ff_hot and at the ff crossings
+   * - F2
+     - At ss_cold code 26 the proposed currents repeat the 10/4 mirror probe, whose upper segments ran
+       into the ceiling, and the floor adds to the headroom problem.
+     - Serious
+     - Confirmed. The ceiling is the ring's, and the floor's size is a trade between the fold at low
+       fine current and the ceiling. ss_cold stays pending after the recorded attempts.
+     - trim bench at ss_cold, overrange bench
+   * - F3
+     - The fine current's share at ff_hot rises to 1.48 I_C at code 0 and +0.25 V and 1.85 I_C at code
+       31 and +0.25 V, beyond the 1.39 I_C where the switching row had its least margin.
+     - Serious
+     - The smaller tails of F1 limit the largest fine current to 1.64 I_C with the pair fully steered.
+       The switching bench must show it.
+     - switching bench at ff_hot, overrange bench at code 31
+   * - F4
+     - The model's linear fine law has no floor and no clipping, so it would give a negative fine
+       current beyond the span.
+     - Minor
+     - The model holds the control to its fitted span, as before, so the law is never read beyond it.
+       The datasheet states that the model is flat outside the span.
+     - model bench, datasheet

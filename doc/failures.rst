@@ -59,7 +59,7 @@ replica node's resistance, so its pole fell near 30 MHz at ss_cold and the loop 
 about 3.7 kOhm in series with the capacitor adds a zero near 32 MHz and gave 64.8 to 75.0 deg at
 ss_cold in the loop bench.
 
-**The fine gain at ff_hot stays above 200 MHz/V (open).** ff_hot trims at the lowest codes, where
+**The fine gain at ff_hot stayed above 200 MHz/V.** ff_hot trims at the lowest codes, where
 the ring's swing stays pinned near 460 mV while the fine current rises, so the frequency follows the
 current almost in proportion, while at ss_cold the same current widens the swing. The recorded
 attempts, all probe transients with the benches' harness or the trim bench:
@@ -73,8 +73,83 @@ attempts, all probe transients with the benches' harness or the trim bench:
    falling to 67 MHz/V.
 
 The ratio of the two halves of the fine span at ff_hot is about 1.4 to 1.6, so a fine slope about
-2.5 times lower at ff_hot than at ss_cold would meet both corners, which a resistor-set slope can't
-give. The row stays in the pending list with its best figure.
+2.5 times lower at ff_hot than at ss_cold would meet both corners, which one fixed resistor can't give.
+The degeneration is now switched by the code (next entry), which meets the row at ff_hot.
+
+**One fine slope could not serve both ends of the process.** ff_hot trims at low codes and needed
+about 0.7 of the slope of a 107 kOhm degeneration, while ss_cold trims at high codes and needed about
+1.6 times it. The degeneration is now a fixed rppd in parallel with five binary branches switched by
+the code pins, so its conductance is g_0 + g_u code. The first cut of it (g_0 from 94.5 kOhm, g_u from
+820 kOhm, pair tails of 1/4 of I_C a side and a floor of 1/8 of I_C under each load) raised the
+quiescent fine current from 0.88 to 1.33 I_C, so ff_hot trimmed at code 0 with 500 MHz at zero control,
+433 MHz below its span and 234 to 283 MHz/V (trim bench, extracted core). Tails of 3/16 and floor legs
+of 3/32 of I_C bring the quiescent fine current back to 0.98 I_C, and 205 kOhm and 930 kOhm place the
+slopes. The trim bench on the extracted core then gives 90.3 to 103.8 MHz/V at tt code 13, 116.9 to
+137.9 MHz/V at ff_hot code 2 and 62.7 to 111.4 MHz/V at ss_cold code 25 (``signoff sim
+signoff/vco.toml trim --corner C`` on commit 2c1dbe2).
+
+**A larger floor with smaller pair tails compressed the tt span.** Floor legs of 5/32 and tails of 1/10
+of I_C (quiescent 0.9 I_C, least 0.55 I_C) removed the fold of the ss_cold curve at code 31 beyond the
+span, but the pair then left its linear range inside +-0.25 V and tt fell to 71.2 to 86.9 MHz/V, and
+ss_cold to 49.6 to 97.1 MHz/V (trim bench, extracted core). The tails stay at 3/16 of I_C.
+
+**The fine gain at ss_cold stays below 80 MHz/V at the ends of the span (open).** At ss_cold the
+frequency follows an S-shaped curve of the ring's fine current. Where the fine current is below about
+0.5 I_C the ring's swing falls under the replica's drop and the frequency rises as the current falls,
+and above about 1.25 I_C the ring's low level reaches 0.31 to 0.35 V, where the pair and the tails
+leave saturation and the frequency stops rising. A sensitivity run at ss_cold code 25 stepped the
+control from -0.5 to +0.5 V on the schematic core with 12.5 fF of wiring on every ring node, changing
+one part at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Frequency at -0.25, 0 and +0.25 V (MHz)
+     - Gain of the steps from -0.125 to +0.5 V (MHz/V)
+     - Swing at +0.5 V (mV)
+   * - none
+     - 373.1, 392.7, 421.8
+     - 49, 107, 127, 106, 62, 17
+     - 740
+   * - coarse and fine tails, their bias diodes and the replica's tails at twice the W/L
+     - 413.2, 423.7, 447.0
+     - 12, 73, 94, 93, 60, 17
+     - 735
+   * - pair (and the replica's) at twice the width
+     - 346.2, 356.9, 381.5
+     - 12, 74, 97, 99, 71, 22
+     - 738
+   * - diode halves (and the replica's) at W/L 15
+     - 357.0, 382.5, 415.0
+     - 82, 123, 137, 122, 78, 23
+     - 694
+
+Wider tails give 8 % more current at every control, because the tails run in triode at ss_cold (tail
+node 0.19 to 0.35 V on average, down to 0.08 V), but the curve keeps its shape. The pair moves the tail
+node up by 40 mV and changes little else. The load sets the shape: a stronger diode half widens the
+swing less for each unit of unseen current, so the low level stays higher. The three attempts aimed at
+the load, on the schematic core with 9.5 fF of wiring a ring node, which puts ss_cold's trim two codes
+above the extracted core's (``signoff sim signoff/vco.toml BENCH --corner C --schematic``):
+
+1. diode halves at W/L 15 (6 um by 0.4 um, replica's 1.5 um): ss_cold code 29 at 86.6 to 160.4 MHz/V,
+   but ff_hot runs 507 MHz at code 5 and zero control with 232 to 285 MHz/V, 433 MHz below its span;
+   at ss_cold code 31 the curve still folds (436 MHz at -0.5 V, 413 MHz at -0.25 V); pushing 16.4 and
+   17.4 MHz per 100 mV at tt and ss_cold against 16.3 and 17.0 before;
+2. the same with g_0 halved (424 kOhm) to lower the ff_hot slope: ss_cold code 29 at 89.4 to
+   152.3 MHz/V and tt code 15 at 112.5 to 123.2 MHz/V, but ff_hot still runs 507 MHz at code 5 with 197
+   to 229 MHz/V, and the fold at ss_cold code 31 stays (436 to 413 MHz); pushing as in attempt 1, since
+   the degeneration carries no current at zero control;
+3. the same with floor legs of 5/32 of I_C: ss_cold code 25 at 81.2 to 134.9 MHz/V, and at code 31 the
+   frequency rises at every step from -0.7 to +0.7 V (least rise 0.22 MHz), but the ff_hot search
+   ended at code 13 with 594 MHz at zero control and 248 to 326 MHz/V; pushing 18.3 and 18.1 MHz per
+   100 mV.
+
+The same run's baseline gives ss_cold code 27 at 49.5 to 141.7 MHz/V and ff_hot code 1 at 109.0 to 127.3
+MHz/V. The diode half that frees ss_cold carries too much of I_C at ff_hot, where the swing then stays
+pinned and the frequency follows the current (design review, case C1). A stronger load would need the
+band and the replica's ff_hot bound moved with it, which is a change of the drawn core. The row stays in
+the pending list with its best figure on the extracted core.
 
 **The extracted core ran slow, and ss_cold could not reach 433 MHz.** Magic's extraction put 12.2
 to 12.7 fF of wiring on every ring node against the 5 fF that the schematic had estimated. With the
