@@ -167,6 +167,46 @@ def read_wrdata(path, names, complex_values=None):
     return x, data
 
 
+# point records
+
+POINT_NAMES = ("lead", "stop", "level")
+
+
+def read_points(path):
+    """Control levels and measured window of the runs that a deck recorded.
+
+    The record holds "lead = L" and "stop = S" once each and "level = V"
+    for every run, in rising order, so that a fall of frequency from one
+    level to the next reads as a negative step. Each run is measured from
+    L to its end at S. Returns (levels, lead, stop).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"point record {path} does not exist")
+    found = {name: [] for name in POINT_NAMES}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in found:
+            raise ValueError(f"{path}:{number}: not a point record line: {line.strip()!r}")
+        found[name].append(_number(f"{path}:{number}: {name}", value.strip()))
+    for name in ("lead", "stop"):
+        if len(found[name]) != 1:
+            raise ValueError(f"{path}: {name} is given {len(found[name])} times, not once")
+    lead = found["lead"][0]
+    stop = found["stop"][0]
+    if not 0.0 <= lead < stop:
+        raise ValueError(f"{path}: lead {lead:g} s is not before stop {stop:g} s")
+    levels = found["level"]
+    if len(levels) < 2:
+        raise ValueError(f"{path}: at least 2 levels are needed, got {len(levels)}")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise ValueError(f"{path}: levels do not rise from run to run: {levels}")
+    return levels, lead, stop
+
+
 # transient waveforms
 
 def crossings(t, v, level, edge):
@@ -344,6 +384,25 @@ def steady_oscillation(t, clock, node, level, start, stop, periods):
     t_window, clock_window = window(t, clock, start, stop)
     rises = _last_rises(t_window, clock_window, level, periods)
     return float((rises.size - 1) / (rises[-1] - rises[0])), peak_to_peak(t, node, rises[0], rises[-1])
+
+
+def run_oscillation(t, clock, node, level, start, stop, periods):
+    """Frequency and swing of one run, measured as steady_oscillation does.
+
+    The record must reach stop. A run without a steady oscillation gives
+    None as its frequency and swing, and the reason as the third value,
+    which is None for a steady run. Returns (frequency, swing, reason).
+    """
+    t, clock = _waveform(t, clock)
+    _, node = _waveform(t, node)
+    stop = _number("stop", stop)
+    if t[-1] < stop * (1.0 - 1e-6):
+        raise ValueError(f"the record ends at {t[-1]:.4e} s, before the run's stop at {stop:.4e} s")
+    try:
+        rate, swing = steady_oscillation(t, clock, node, level, start, stop, periods)
+    except ValueError as error:
+        return None, None, str(error)
+    return rate, swing, None
 
 
 # code sweeps

@@ -597,3 +597,81 @@ def test_staircase_frequencies_names_the_unsteady_step():
     wave = np.where(t < step, 0.6 + 0.6 * np.sin(2 * np.pi * 400e6 * t), 1.2)
     with pytest.raises(ValueError, match="step 2"):
         measure.staircase_frequencies(t, wave, 0.6, 2, step, 10e-9, 8)
+
+
+# runs at fine controls beyond the span
+
+def steady_run(frequency, swing, stop=80e-9):
+    # clock and ring node of one run, a frequency of 0 holding the ring still
+    t = jittered_time(stop, 2e-12)
+    t = np.append(t[t < stop], stop)
+    phase = frequency * t
+    return t, 0.6 + 0.6 * np.sin(2 * np.pi * phase), 0.9 + swing / 2 * np.sin(2 * np.pi * phase)
+
+
+def test_run_oscillation_known_answer():
+    found = [measure.run_oscillation(*steady_run(frequency, swing), 0.6, 40e-9, 80e-9, 6)
+             for frequency, swing in ((300e6, 0.40), (320e6, 0.45), (330e6, 0.50))]
+    frequencies, swings, reasons = map(list, zip(*found))
+    assert frequencies == pytest.approx([300e6, 320e6, 330e6], rel=1e-4)
+    assert swings == pytest.approx([0.40, 0.45, 0.50], rel=1e-3)
+    assert reasons == [None, None, None]
+    assert measure.sweep_extremes(frequencies, swings) == pytest.approx((0.40, 10e6), rel=1e-2)
+
+
+def test_fold_back_fails_in_both_orders():
+    # a curve that turns over at either end of the control
+    swings = [0.38, 0.45, 0.50, 0.52]
+    assert measure.sweep_extremes([310e6, 300e6, 320e6, 335e6], swings) == pytest.approx((0.38, -10e6))
+    assert measure.sweep_extremes([300e6, 315e6, 335e6, 323e6], swings[::-1]) == pytest.approx((0.38, -12e6))
+
+
+def test_run_oscillation_stopped_ring():
+    frequency, swing, reason = measure.run_oscillation(*steady_run(0.0, 0.0), 0.6, 40e-9, 80e-9, 6)
+    assert frequency is None and swing is None
+    assert "crossing" in reason
+    _, _, reason = measure.run_oscillation(*steady_run(120e6, 0.45), 0.6, 40e-9, 80e-9, 6)
+    assert "rising crossings" in reason
+    assert measure.sweep_extremes([300e6, None, 320e6], [0.45, None, 0.5]) == (0.0, measure.FAILED_STEP)
+
+
+def test_run_oscillation_bad_record():
+    t, clock, ring = steady_run(320e6, 0.45, stop=60e-9)
+    with pytest.raises(ValueError, match="record ends"):
+        measure.run_oscillation(t, clock, ring, 0.6, 40e-9, 80e-9, 6)
+    with pytest.raises(ValueError, match="length"):
+        measure.run_oscillation(t, clock, ring[:-1], 0.6, 20e-9, 60e-9, 6)
+    with pytest.raises(ValueError, match="finite"):
+        measure.run_oscillation(t, np.where(t > 30e-9, math.nan, clock), ring, 0.6, 20e-9, 60e-9, 6)
+
+
+RECORD = "lead = 6E-08\nstop = 9.6E-08\n" + "".join(
+    f"level = {level}\n" for level in (-0.7, -0.5, -0.25, 0, 0.25, 0.5, 0.7))
+
+
+def test_read_points(tmp_path):
+    levels, lead, stop = measure.read_points(write(tmp_path / "points.txt", RECORD))
+    assert levels == [-0.7, -0.5, -0.25, 0.0, 0.25, 0.5, 0.7]
+    assert lead == pytest.approx(60e-9) and stop == pytest.approx(96e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (RECORD.replace("lead =", "lead"), "not a point record line"),
+    (RECORD + "span = 3.6E-08\n", "not a point record line"),
+    (RECORD.replace("level = 0\n", "level = zero\n"), "must be a number"),
+    (RECORD.replace("level = 0\n", "level = nan\n"), "finite"),
+    (RECORD + "stop = 9.6E-08\n", "2 times"),
+    (RECORD.replace("lead = 6E-08\n", ""), "0 times"),
+    (RECORD.replace("lead = 6E-08", "lead = 1E-07"), "not before stop"),
+    ("lead = 6E-08\nstop = 9.6E-08\nlevel = 0.7\n", "at least 2"),
+    (RECORD.replace("level = -0.25\n", "level = 0.25\n"), "do not rise"),
+    ("", "0 times"),
+])
+def test_read_points_garbled(tmp_path, text, message):
+    with pytest.raises(ValueError, match=message):
+        measure.read_points(write(tmp_path / "points.txt", text))
+
+
+def test_read_points_missing(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        measure.read_points(tmp_path / "absent.txt")
