@@ -2,13 +2,17 @@
 comparison of the model with the transistors.
 
     I_C   = i_u (n_0 + code)
-    I_t   = I_t0 + g v_d (1 - k (g v_d / I_t0)^2)
-            I_t0 = i_f0 + q_f I_C,  1 / g = r_f + v_f / I_C
+    I_t   = I_t0 + g v_d (1 - k_f (g v_d / I_t0)^2)
+            I_t0 = i_f0 + q_f I_C,  1 / g = 1 / G_d + v_f / I_C
+            G_d  = g_0 + g_1 b_0 + g_2 b_1 + g_4 b_2 + g_8 b_3 + g_16 b_4
     V_sw  = v_th + v_s ln(exp(sqrt((I_D0 + I_t) / i_spec)) - 1)
     C_eff = c_0 + (I_C + I_t) (c_b / I_B + c_d / I_D + c_e I_n / I_D^2)
             I_B = I_C - I_D0,  I_D = I_D0 + I_t,  I_n = 10 uA
     v_d is held to the fitted span, -0.25 to 0.25 V
     f     = (I_C + I_t) / (2 N C_eff V_sw)
+    K     = (f(code, 0.125 V) - f(code, -0.125 V)) / 0.25 V
+
+b_0 to b_4 are the bits of the code, b_4 the most significant.
 """
 
 import math
@@ -19,6 +23,11 @@ STAGES = 4
 NORMALISING_CURRENT = 10e-6
 CAPACITANCES = ("c_0", "c_b", "c_d", "c_e")
 SPAN = (-0.25, 0.25)
+BITS = 5
+BIT_WEIGHTS = tuple(f"g_{2 ** bit}" for bit in range(BITS))
+DEGENERATION = ("g_0",) + BIT_WEIGHTS
+FINE = ("i_f0", "q_f") + DEGENERATION + ("v_f", "k_f")
+GAIN_CONTROLS = (-0.125, 0.125)
 
 
 class FitError(ValueError):
@@ -87,43 +96,74 @@ def coarse_current(p, code):
 
 # fine block
 
-def fine_current(p, coarse, vd):
-    """I_t at coarse current I_C and control v_d."""
+def code_bits(code):
+    """The bits b_0 to b_4 of each code, one row a code."""
+    code = np.atleast_1d(np.asarray(code, dtype=float))
+    if not np.all(np.isfinite(code)) or np.any(code != np.round(code)):
+        raise FitError("code: not a whole number")
+    if np.any(code < 0) or np.any(code >= 2 ** BITS):
+        raise FitError(f"code: outside 0 to {2 ** BITS - 1}")
+    whole = code.astype(int)
+    return np.stack([(whole >> bit) & 1 for bit in range(BITS)], axis=-1).astype(float)
+
+
+def degeneration(p, code):
+    """G_d, the degeneration conductance at each code (ring scale)."""
+    return p["g_0"] + code_bits(code) @ np.array([p[name] for name in BIT_WEIGHTS])
+
+
+def fine_current(p, code, coarse, vd):
+    """I_t at a code, its coarse current I_C and control v_d."""
     quiescent = p["i_f0"] + p["q_f"] * coarse
-    slope = 1 / (p["r_f"] + p["v_f"] / coarse)
+    slope = 1 / (1 / degeneration(p, code) + p["v_f"] / coarse)
     signal = slope * vd
     return quiescent + signal * (1 - p["k_f"] * (signal / quiescent) ** 2)
 
 
-def fit_fine(coarse, vd, current):
-    """i_f0, q_f, r_f, v_f and k_f of the fine law, from I_t over I_C and v_d."""
-    coarse = _checked("fine coarse currents", coarse, 6)
-    vd = _checked("fine controls", vd, 6)
-    current = _checked("fine currents", current, 6)
-    if not coarse.size == vd.size == current.size:
-        raise FitError("fine: the columns differ in length")
-    if np.unique(coarse).size < 2 or np.unique(vd).size < 3:
-        raise FitError("fine: two coarse currents and three controls are needed at least")
+def fit_fine(code, coarse, vd, current):
+    """The fine law's parameters (FINE), from I_t over the code, I_C and v_d.
 
-    # start from straight lines at each coarse current
-    quiescent, inverse_slope = [], []
-    levels = np.unique(coarse)
-    for level in levels:
-        at = coarse == level
+    The codes must determine every bit weight, so the rows [1, b_0 .. b_4] of
+    the distinct codes must have full rank, and one code more is needed for v_f.
+    """
+    code = _checked("fine codes", code, 7)
+    coarse = _checked("fine coarse currents", coarse, 7)
+    vd = _checked("fine controls", vd, 7)
+    current = _checked("fine currents", current, 7)
+    if not code.size == coarse.size == vd.size == current.size:
+        raise FitError("fine: the columns differ in length")
+    codes = np.unique(code)
+    mix = np.column_stack([np.ones(codes.size), code_bits(codes)])
+    if codes.size < len(DEGENERATION) + 1 or np.linalg.matrix_rank(mix) < len(DEGENERATION):
+        raise FitError(f"fine: codes {codes.astype(int).tolist()} do not determine every bit weight and v_f")
+    if np.any(coarse <= 0):
+        raise FitError("fine: a coarse current is not positive")
+    for level in codes:
+        if np.unique(vd[code == level]).size < 3:
+            raise FitError(f"fine: fewer than three controls at code {int(level)}")
+
+    # start from straight lines at each code, v_f = 0
+    quiescent, slopes, levels = [], [], []
+    for level in codes:
+        at = code == level
         slope, intercept = np.polyfit(vd[at], current[at], 1)
         quiescent.append(intercept)
-        inverse_slope.append(1 / slope)
+        slopes.append(slope)
+        levels.append(np.mean(coarse[at]))
     q_f, i_f0 = np.polyfit(levels, quiescent, 1)
-    v_f, r_f = np.polyfit(1 / levels, inverse_slope, 1)
-    scale = np.array([1e-6, 1, 1e4, 0.1, 0.01])
-    start = np.array([i_f0, q_f, r_f, v_f, 0.0]) / scale
-    names = ("i_f0", "q_f", "r_f", "v_f", "k_f")
+    weights = np.linalg.lstsq(mix, np.array(slopes), rcond=None)[0]
+    scale = np.array([1e-6, 1] + [1e-6] * len(DEGENERATION) + [0.1, 0.01])
+    start = np.concatenate([[i_f0, q_f], weights, [0.0, 0.0]]) / scale
 
     def residual(x):
-        p = dict(zip(names, x * scale))
-        return (fine_current(p, coarse, vd) - current) / np.max(np.abs(current))
+        p = dict(zip(FINE, x * scale))
+        return (fine_current(p, code, coarse, vd) - current) / np.max(np.abs(current))
 
-    return dict(zip(names, levenberg_marquardt(residual, start) * scale))
+    found = dict(zip(FINE, levenberg_marquardt(residual, start) * scale))
+    negative = [name for name in DEGENERATION + ("v_f",) if found[name] < 0]
+    if negative:
+        raise FitError(f"fine: {', '.join(negative)} fitted below zero")
+    return found
 
 
 # load diode
@@ -162,7 +202,7 @@ def fit_diode(current, voltage):
 def operating_point(p, code, vd):
     """I_C, I_t and V_sw at a code and a control."""
     coarse = coarse_current(p, code)
-    fine = fine_current(p, coarse, vd)
+    fine = fine_current(p, code, coarse, vd)
     return coarse, fine, diode_voltage(p, p["i_d0"] + fine)
 
 
@@ -188,8 +228,22 @@ def frequency(p, code, vd):
     return (coarse + fine) / (2 * STAGES * effective_capacitance(p, coarse, fine) * swing)
 
 
-def fit_capacitance(p, codes, vds, frequencies):
-    """c_0, c_b, c_d and c_e from transistor frequencies, by least squares on the relative period."""
+def period_terms(p, codes, vds):
+    """The period's share of each weight c_0 to c_e at codes and controls, one column each."""
+    coarse, fine, swing = operating_point(p, codes, vds)
+    if np.any(coarse <= p["i_d0"]):
+        raise FitError("capacitance: the biased half carries no current at a fitted point")
+    return capacitance_terms(p, coarse, fine) * (2 * STAGES * swing / (coarse + fine))[:, None]
+
+
+def fit_capacitance(p, codes, vds, frequencies, chords=()):
+    """c_0, c_b, c_d and c_e from transistor frequencies.
+
+    The weights are the least-squares fit of the relative period at each
+    point and of the relative fine gain K at each chord, given as
+    (code, f at -0.125 V, f at +0.125 V). A gain error of 1 % weighs as much
+    as a period error of 1 %.
+    """
     codes = _checked("capacitance codes", codes, len(CAPACITANCES))
     vds = _checked("capacitance controls", vds, len(CAPACITANCES))
     frequencies = _checked("capacitance frequencies", frequencies, len(CAPACITANCES))
@@ -197,14 +251,21 @@ def fit_capacitance(p, codes, vds, frequencies):
         raise FitError("capacitance: the columns differ in length")
     if np.any(frequencies <= 0):
         raise FitError("capacitance: a frequency is not positive")
-    coarse, fine, swing = operating_point(p, codes, vds)
-    if np.any(coarse <= p["i_d0"]):
-        raise FitError("capacitance: the biased half carries no current at a fitted point")
 
-    # the period is linear in the weights
-    period = 1 / frequencies
-    columns = capacitance_terms(p, coarse, fine) * (2 * STAGES * swing / (coarse + fine))[:, None]
-    weights = np.linalg.lstsq(columns / period[:, None], np.ones_like(period), rcond=None)[0]
+    # model period over transistor period, linear in the weights
+    rows = [period_terms(p, codes, vds) * frequencies[:, None]]
+    targets = [np.ones_like(frequencies)]
+
+    # gain rows: the difference of the two period ratios over the transistors' ln f chord
+    for chord in chords:
+        code, low, high = _checked("capacitance chord", chord, 3)
+        if not 0 < low < high:
+            raise FitError(f"capacitance: the transistors' frequency does not rise with v_d at code {code:g}")
+        ratios = period_terms(p, [code, code], GAIN_CONTROLS) * np.array([[low], [high]])
+        rows.append(((ratios[0] - ratios[1]) / math.log(high / low))[None, :])
+        targets.append([0.0])
+
+    weights = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)[0]
     return dict(zip(CAPACITANCES, weights))
 
 
@@ -230,3 +291,30 @@ def compare(model_points, transistor_points):
         if error > worst:
             worst, where = error, point
     return worst, where, len(transistor_points)
+
+
+def fine_gain(points, code):
+    """The chord K at a code, in Hz/V, from a map of (code, v_d) to frequency."""
+    low, high = ((code, vd) for vd in GAIN_CONTROLS)
+    for point in (low, high):
+        if point not in points:
+            raise FitError(f"gain: no frequency at code {code}, v_d {point[1]:g} V")
+        if not math.isfinite(points[point]) or points[point] <= 0:
+            raise FitError(f"gain: no usable frequency at code {code}, v_d {point[1]:g} V")
+    return (points[high] - points[low]) / (GAIN_CONTROLS[1] - GAIN_CONTROLS[0])
+
+
+def compare_gain(model_points, transistor_points, codes):
+    """Worst relative error in percent of the model's fine gain against the transistors', its code and the count."""
+    codes = sorted(codes)
+    if not codes:
+        raise FitError("gain: no codes to compare")
+    worst, where = -1.0, None
+    for code in codes:
+        reference = fine_gain(transistor_points, code)
+        if reference <= 0:
+            raise FitError(f"gain: the transistors' frequency does not rise with v_d at code {code}")
+        error = 100 * abs(fine_gain(model_points, code) - reference) / reference
+        if error > worst:
+            worst, where = error, code
+    return worst, where, len(codes)

@@ -15,14 +15,16 @@ from averingtune.ngspice import PROJECT, Runner, SimulationError  # noqa: E402
 
 VCM = 0.7
 CODES = range(0, 32)
-FINE_CODES = (0, 8, 16, 24, 31)
-FINE_CONTROLS = np.round(np.arange(-0.3, 0.3001, 0.05), 3)
 DIODE_STOP = 30e-6
 DIODE_STEP = 0.5e-6
 DROP_CODES = (0, 16, 31)
 
 STAIRCASE = (-0.25, -0.125, 0.0, 0.125, 0.25)
-FIT_CODES = (4, 16, 28)
+# code 0, each bit alone and one code with every bit, so each bit weight and v_f are determined
+FINE_CODES = (0, 1, 2, 4, 8, 16, 31)
+FINE_CONTROLS = STAIRCASE
+# the fit codes sit two codes inside the held-out ends, where the fine gain bends most at ff_hot
+FIT_CODES = (2, 16, 29)
 FIT_CONTROLS = (-0.25, 0.0, 0.25)
 HELD_OUT_CODES = (0, 10, 22, 31)
 EDGE = 1e-9
@@ -175,14 +177,17 @@ def transistor_runs(setup, codes):
 
 def fitted(coarse, fine, diode, drop, transistor):
     p = model.fit_dac(coarse[:, 0], coarse[:, 1])
-    p.update(model.fit_fine(model.coarse_current(p, fine[:, 0]), fine[:, 1], fine[:, 2]))
+    p.update(model.fit_fine(fine[:, 0], model.coarse_current(p, fine[:, 0]), fine[:, 1], fine[:, 2]))
     inside = (diode[:, 0] >= DIODE_RANGE[0]) & (diode[:, 0] <= DIODE_RANGE[1])
     p.update(model.fit_diode(diode[inside, 0], diode[inside, 1]))
     p["i_d0"] = float(model.diode_current(p, np.mean(drop[:, 1])))
+    # levels at the fit controls, fine gain from the chord points
     points = [(code, vd) for code in FIT_CODES for vd in FIT_CONTROLS]
     codes, vds = np.array(points).T
-    p.update(model.fit_capacitance(p, codes, vds, [transistor[point] for point in points]))
-    return p, points
+    chords = [(code, *(transistor[(code, vd)] for vd in model.GAIN_CONTROLS)) for code in FIT_CODES]
+    p.update(model.fit_capacitance(p, codes, vds, [transistor[point] for point in points], chords))
+    used = points + [(code, vd) for code in FIT_CODES for vd in model.GAIN_CONTROLS]
+    return p, sorted(set(used))
 
 
 def capacitance_range(p):
@@ -262,6 +267,14 @@ def main():
     print(f"error_pct = {error:.3f}")
     print(f"points = {points}")
     print(f"worst at code {code}, v_d {vd:g} V")
+
+    for code in HELD_OUT_CODES:
+        print(f"fine gain at code {code}: transistors {model.fine_gain(transistor, code) / 1e6:.2f}, "
+              f"model {model.fine_gain(found, code) / 1e6:.2f} MHz/V")
+    error, code, codes = model.compare_gain(found, transistor, HELD_OUT_CODES)
+    print(f"gain_error_pct = {error:.3f}")
+    print(f"gain_codes = {codes}")
+    print(f"gain worst at code {code}")
 
 
 if __name__ == "__main__":

@@ -17,11 +17,18 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     parameter real n_0 = 35.7 from (0:inf);
 
     // fine block
-    parameter real i_f0 = 2.1e-6;
-    parameter real q_f = 0.83 from [0:inf);
-    parameter real r_f = 15.5e3 from [0:inf);
-    parameter real v_f = 0.1 from [0:inf);
-    parameter real k_f = 0.037 from [0:inf);
+    parameter real i_f0 = 2.67e-6;
+    parameter real q_f = 0.925 from [0:inf);
+    parameter real v_f = 0.241 from [0:inf);
+    parameter real k_f = 0.186 from [0:inf);
+
+    // degeneration conductance at code 0 and the weight of each code bit
+    parameter real g_0 = 20.7e-6 from (0:inf);
+    parameter real g_1 = 3.84e-6 from [0:inf);
+    parameter real g_2 = 7.69e-6 from [0:inf);
+    parameter real g_4 = 15.4e-6 from [0:inf);
+    parameter real g_8 = 31.3e-6 from [0:inf);
+    parameter real g_16 = 63.2e-6 from [0:inf);
 
     // load diode half, ring scale
     parameter real i_spec = 1.83e-6 from (0:inf);
@@ -44,7 +51,7 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     parameter real logic_width = 0.02 from (0:inf);
     parameter real edge_width = 0.05 from (0:inf);
 
-    real supply, enable, code, i_c, i_t0, g, v_d, i_t, inversion_root, v_sw, c_eff, f;
+    real supply, enable, bit0, bit1, bit2, bit3, bit4, code, i_c, i_t0, g_d, g, v_d, i_t, inversion_root, v_sw, c_eff, f;
 
     analog function real logic;
         input level, threshold, width;
@@ -55,16 +62,18 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     analog begin
         supply = V(vdd, vss);
         enable = logic(V(en, vss), supply / 2, logic_width);
-        code = logic(V(b0, vss), supply / 2, logic_width)
-            + 2 * logic(V(b1, vss), supply / 2, logic_width)
-            + 4 * logic(V(b2, vss), supply / 2, logic_width)
-            + 8 * logic(V(b3, vss), supply / 2, logic_width)
-            + 16 * logic(V(b4, vss), supply / 2, logic_width);
+        bit0 = logic(V(b0, vss), supply / 2, logic_width);
+        bit1 = logic(V(b1, vss), supply / 2, logic_width);
+        bit2 = logic(V(b2, vss), supply / 2, logic_width);
+        bit3 = logic(V(b3, vss), supply / 2, logic_width);
+        bit4 = logic(V(b4, vss), supply / 2, logic_width);
+        code = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4;
 
         i_c = i_u * (n_0 + code);
 
         i_t0 = i_f0 + q_f * i_c;
-        g = 1 / (r_f + v_f / i_c);
+        g_d = g_0 + g_1 * bit0 + g_2 * bit1 + g_4 * bit2 + g_8 * bit3 + g_16 * bit4;
+        g = 1 / (1 / g_d + v_f / i_c);
         // the capacitance law is fitted inside the span only, so the control is held to it
         v_d = min(max(V(vctrlp, vctrln), v_d_low), v_d_high);
         i_t = i_t0 + g * v_d * (1 - k_f * pow(g * v_d / i_t0, 2));
