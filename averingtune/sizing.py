@@ -94,9 +94,16 @@ FINE_MIRROR_UNITS = 7
 FINE_LOAD_UNIT_UM = 4.0
 FINE_LOAD_LENGTH_UM = 2.0
 # a bias unit (w=2u l=1u) carries I_C / 8 from the DAC's 2-unit tail diode, and the tails and floor
-# legs step in quarter units
+# legs step in eighth units
 UNIT_SHARE = 1 / (2 * COARSE_MIRROR)
-FINE_UNIT_STEP = 0.25
+FINE_UNIT_STEP = 0.125
+# creep pair: tails of an eighth unit (w=0.5u l=2u) on a rhigh of about 2.2 MOhm, which keeps the fine
+# current rising where the main pair is fully steered. Its tail comes out of the stage budget
+CREEP_UNITS = 0.125
+R_CREEP_DRAWN = 2.2e6
+RHIGH_SHEET = {"res_typ": 1360.0, "res_wcs": 1700.0, "res_bcs": 1020.0}
+RHIGH_DW_UM = -0.04
+RHIGH_END = 80e-6
 # fine current kept with the pair fully steered, as a share of I_C, so the ring's balance stays
 # below vdd at ss_cold with the control at either rail
 FLOOR_TARGET = 1 / 3
@@ -243,13 +250,15 @@ class FineBlock:
     mirror: float
     tail: float
     floor: float = 0.0
+    creep: float = 0.0
+    r_creep: float = R_CREEP_DRAWN
     r_fixed: float = R_FIXED_DRAWN
     branches: tuple = ()
     switches: tuple = ()
 
     @property
     def quiescent(self):
-        return self.mirror * (self.tail + self.floor)
+        return self.mirror * (self.tail + self.floor + self.creep)
 
     @property
     def least(self):
@@ -257,7 +266,7 @@ class FineBlock:
 
     @property
     def largest(self):
-        return self.mirror * (2 * self.tail + self.floor)
+        return self.mirror * (2 * (self.tail + self.creep) + self.floor)
 
 
 def binary_branches(r_bit0=R_BIT0_DRAWN, bits=BITS):
@@ -289,10 +298,12 @@ def fine_slope(mirror, conductance, gm):
 
 
 def fine_current(block, coarse, v_d, r_eff):
-    """Fine current per stage. The pair steers at most its tail, and the floor legs stay."""
+    """Fine current per stage. Each pair steers at most its tail, and the floor legs stay."""
     tail = block.tail * coarse
     steered = min(max(v_d / r_eff, -tail), tail)
-    return block.mirror * ((block.tail + block.floor) * coarse + steered)
+    creep = block.creep * coarse
+    crept = min(max(v_d / block.r_creep, -creep), creep) if creep else 0.0
+    return block.mirror * ((block.tail + block.floor + block.creep) * coarse + steered + crept)
 
 
 def floor_units(mirror, target=FLOOR_TARGET, step=FINE_UNIT_STEP):
@@ -300,9 +311,10 @@ def floor_units(mirror, target=FLOOR_TARGET, step=FINE_UNIT_STEP):
     return round(target / mirror / UNIT_SHARE / step) * step
 
 
-def tail_units(mirror, floor, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], step=FINE_UNIT_STEP):
+def tail_units(mirror, floor, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], step=FINE_UNIT_STEP,
+               creep=CREEP_UNITS):
     """Largest tail a side in bias units, in steps of step, that keeps the stage within stage_max at code."""
-    share = (stage_max / coarse_current(code) - 1) / mirror - floor * UNIT_SHARE
+    share = (stage_max / coarse_current(code) - 1) / mirror - (floor + creep) * UNIT_SHARE
     units = math.floor(share / UNIT_SHARE / step + 1e-9) * step
     if units < step:
         raise SizingError(f"the stage budget leaves no fine tail at code {code}")
@@ -389,6 +401,13 @@ def derating_fit(model_steps, run_steps):
     model = np.asarray(model_steps, float)
     run = np.asarray(run_steps, float)
     return float(np.sum(model * run) / np.sum(model ** 2))
+
+
+def rhigh_resistance(width_um, length_um, bends, sheet=RHIGH_SHEET["res_typ"]):
+    """Resistance of the kit's rhigh, from its subcircuit's effective length and width."""
+    width = width_um + RHIGH_DW_UM
+    leff = (bends + 1) * length_um + (2 / RPPD_KAPPA * width + RPPD_PS_UM) * bends
+    return sheet * leff / width + 2 * RHIGH_END / (width_um * 1e-6)
 
 
 def rppd_resistance(width_um, length_um, bends, sheet=RPPD_SHEET["res_typ"]):
@@ -720,9 +739,11 @@ def _size_fine_currents(design):
     mirror = X_M * FINE_MIRROR_UNITS / FINE_LOAD_UNITS
     design.floor_need = FLOOR_TARGET / mirror / UNIT_SHARE
     floor = floor_units(mirror)
-    design.tail_budget = (STAGE_CURRENT[1] / coarse_current(NOMINAL_CODE) - 1) / mirror / UNIT_SHARE - floor
+    design.tail_budget = ((STAGE_CURRENT[1] / coarse_current(NOMINAL_CODE) - 1) / mirror / UNIT_SHARE
+                          - floor - CREEP_UNITS)
     tail = tail_units(mirror, floor)
     design.fine = FineBlock(mirror=mirror, tail=tail * UNIT_SHARE, floor=floor * UNIT_SHARE,
+                            creep=CREEP_UNITS * UNIT_SHARE, r_creep=R_CREEP_DRAWN,
                             r_fixed=R_FIXED_DRAWN, branches=binary_branches())
 
 
@@ -1063,6 +1084,10 @@ def devices(design):
                  ("fine_tune", instance, "units", fine.floor / UNIT_SHARE,
                   f"{FLOOR_TARGET:.2f} of I_C with the pair steered"),
                  ("fine_tune", instance, "l", BIAS_LENGTH_UM, "bias length, matches the dac diode")]
+    for instance in ("xctp", "xctn"):
+        rows += [("fine_tune", instance, "gate", "vbn", "coded bias"),
+                 ("fine_tune", instance, "units", fine.creep / UNIT_SHARE, "CREEP_UNITS")]
+    rows.append(("fine_tune", "xrcr", "r_kohm", fine.r_creep / 1e3, "R_CREEP_DRAWN"))
     for instance in ("xldp", "xldn"):
         rows += [("fine_tune", instance, "w", FINE_LOAD_UNITS * FINE_LOAD_UNIT_UM, f"{FINE_LOAD_UNITS} load units"),
                  ("fine_tune", instance, "l", FINE_LOAD_LENGTH_UM, "load length")]
@@ -1142,8 +1167,11 @@ def drawn_value(cells, cell, instance, quantity):
     if quantity == "gate":
         return nodes[1]
     if quantity == "units":
-        # bias units are w=2u l=1u per finger
-        return spice_number(params["w"]) * 1e6 / 2.0
+        # a bias unit is w/l = 2u/1u
+        return spice_number(params["w"]) / spice_number(params["l"]) / 2.0
+    if quantity == "r_kohm" and model == "rhigh":
+        return rhigh_resistance(spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6,
+                                int(spice_number(params.get("b", "0")))) / 1e3
     if quantity == "r_kohm":
         return rppd_resistance(spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6,
                                int(spice_number(params.get("b", "0")))) / 1e3

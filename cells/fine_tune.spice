@@ -1,8 +1,8 @@
 .subckt fine_tune vdd vss b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf
 
 * degenerated pair
-xinp dp vctrlp sp vss sg13_lv_nmos w=20u l=1u ng=4 ; w/l 20 keeps vgs low so the tails stay saturated at ss_cold
-xinn dn vctrln sn vss sg13_lv_nmos w=20u l=1u ng=4 ; as xinp
+xinp dp vctrlp sp vss sg13_lv_nmos w=18u l=1u ng=4 ; gm/id 25 at the code 0 tail keeps vgs low, so the tails stay saturated at ss_cold
+xinn dn vctrln sn vss sg13_lv_nmos w=18u l=1u ng=4 ; as xinp
 
 * switched degeneration
 * the conductance is g_0 + g_u code, so the slope rises with the code: ff_hot trims at low codes
@@ -26,14 +26,23 @@ xr4n n4 sn vss rppd w=0.5u l=18.59u b=2 ; as xr4p
 
 * split tails
 * on the coded bias, so the quiescent fine current follows the code and the slope switch leaves it alone
-xtailp sp vbn vss vss sg13_lv_nmos w=3u l=1u ng=2 ; 1.5 nb on the 2 nb tail diode, 3/16 of i_c a side
-xtailn sn vbn vss vss sg13_lv_nmos w=3u l=1u ng=2 ; as xtailp
+xtailp sp vbn vss vss sg13_lv_nmos w=2.75u l=1u ng=2 ; 1.375 nb on the 2 nb tail diode, 11/64 of i_c a side
+xtailn sn vbn vss vss sg13_lv_nmos w=2.75u l=1u ng=2 ; as xtailp
 
 * floor legs
 * current the pair cannot steer away, so the ring keeps a third of i_c of unseen current with the
 * control at either rail and its balance stays below vdd at ss_cold
 xflp dp vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; 0.75 nb, 3/32 of i_c
 xfln dn vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; as xflp, keeps the two sides equal
+
+* creep pair
+* a small pair on a 2.2 mohm rhigh that stays linear far beyond the span, so the fine current
+* keeps rising where the main pair is fully steered and the loop's sign holds at the rails
+xcrp dp vctrlp cp vss sg13_lv_nmos w=2u l=1u ; small, its gm hardly adds to the rhigh
+xcrn dn vctrln cn vss sg13_lv_nmos w=2u l=1u ; as xcrp
+xrcr cp cn vss rhigh w=0.5u l=20u b=35 ; about 2.2 mohm, 1.6 ua/v a stage
+xctp cp vbn vss vss sg13_lv_nmos w=0.5u l=2u ; 1/8 nb, i_c/64, linear to about 1 V at code 0 with the rhigh
+xctn cn vbn vss vss sg13_lv_nmos w=0.5u l=2u ; as xctp
 
 * pmos loads, unit w=4u l=2u against channel-length modulation
 xldp dp dp vdd vdd sg13_lv_pmos w=32u l=2u ng=8 ; 8 units

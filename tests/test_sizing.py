@@ -143,17 +143,36 @@ def test_slope_falling_with_the_code_fails():
 
 
 def test_floor_and_tails_from_the_budget():
-    # floor: 1/3 / 3.5 = 0.0952 of I_C, 0.762 bias units of I_C / 8, nearest quarter 0.75 (3/32 of I_C)
+    # floor: 1/3 / 3.5 = 0.0952 of I_C, 0.762 bias units of I_C / 8, nearest eighth 0.75 (3/32 of I_C)
     assert sizing.floor_units(3.5) == pytest.approx(0.75)
-    # tails: 75 / 37.5 - 1 = 1 of I_C, / 3.5 = 0.2857, less the floor's 0.09375 leaves 0.1920,
-    # 1.536 bias units, a quarter below 1.5 (3/16 of I_C)
-    assert sizing.tail_units(3.5, 0.75) == pytest.approx(1.5)
-    # with X = 4: floor round(2.667) quarters = 0.75, tails (0.25 - 0.09375) * 8 = 1.25 units
-    assert sizing.floor_units(4.0) == pytest.approx(0.75)
-    assert sizing.tail_units(4.0, 0.75) == pytest.approx(1.25)
+    # tails: 75 / 37.5 - 1 = 1 of I_C, / 3.5 = 0.2857, less the floor's 0.09375 and the creep tail's
+    # 0.015625 leaves 0.1763, 1.411 bias units, an eighth below 1.375 (11/64 of I_C)
+    assert sizing.tail_units(3.5, 0.75) == pytest.approx(1.375)
+    # with X = 4: floor round(5.33) eighths = 0.625, tails (0.25 - 0.078125 - 0.015625) * 8 = 1.25 units
+    assert sizing.floor_units(4.0) == pytest.approx(0.625)
+    assert sizing.tail_units(4.0, 0.625) == pytest.approx(1.25)
     # at a budget under the floor no tail is left
     with pytest.raises(sizing.SizingError):
         sizing.tail_units(3.5, 0.75, stage_max=40e-6)
+
+
+def test_rhigh_by_hand():
+    # w 0.5 um less 0.04 um, leff = 36 x 20 + (2 / 1.85 x 0.46 + 0.18) x 35 = 743.71 um,
+    # 1360 x 743.71 / 0.46 + 2 x 80e-6 / 0.5e-6 = 2.19910 MOhm
+    assert sizing.rhigh_resistance(0.5, 20.0, 35) == pytest.approx(2.19910e6, rel=1e-5)
+    # legs of 40 um: 36 x 40 + 23.71 = 1463.71 um, 4.32780 MOhm
+    assert sizing.rhigh_resistance(0.5, 40.0, 35) == pytest.approx(4.32780e6, rel=1e-5)
+
+
+def test_creep_pair_keeps_the_fine_current_rising():
+    # X = 3.5, tail 11/64, floor 3/32, creep 1/64 of I_C = 40 uA, creep 2.2 MOhm, main pair 50 kOhm:
+    # at -0.7 V the main pair is steered (tail 6.875 uA < 14 uA) and the creep pair carries
+    # -0.7 / 2.2M = -0.318 uA of its 0.625 uA, so 3.5 (40u (11/64 + 6/64 + 1/64) - 6.875u - 0.318u)
+    block = sizing.FineBlock(mirror=3.5, tail=11 / 64, floor=3 / 32, creep=1 / 64, r_creep=2.2e6)
+    low = sizing.fine_current(block, 40e-6, -0.7, 50e3)
+    assert low == pytest.approx(3.5 * (40e-6 * 18 / 64 - 6.875e-6 - 0.7 / 2.2e6))
+    # the current still rises from -0.7 to -0.5 V, by 3.5 x 0.2 / 2.2M = 0.318 uA
+    assert sizing.fine_current(block, 40e-6, -0.5, 50e3) - low == pytest.approx(3.5 * 0.2 / 2.2e6)
 
 
 def test_switch_widths_by_hand():
@@ -668,16 +687,18 @@ xcr a b cap_cmim w=u3 l=3u
 
 
 def test_fine_block_against_its_cell():
-    # every fine_tune device of the sized block matches cells/fine_tune.spice
+    # every fine_tune device of the sized block matches cells/fine_tune.spice, whose tails are
+    # 11/64 of I_C beside a creep tail of 1/64
     cells = sizing.read_cells()
-    rows = [row for row in sizing.devices(drawn_design()) if row[0] == "fine_tune"]
+    drawn = {"tail": 11 / 64, "creep": 1 / 64}
+    rows = [row for row in sizing.devices(drawn_design(**drawn)) if row[0] == "fine_tune"]
     compared = sizing.compare(rows, cells)
-    assert len(compared) == 48
+    assert len(compared) == 53
     assert [row[:3] for row in compared if not row[5]] == []
     # the bit 2 halves drawn as 116.39 kOhm against 58.125k sized for a doubled weight
     branches = list(sizing.binary_branches(930e3))
     branches[2] /= 2
-    rows = [row for row in sizing.devices(drawn_design(branches=tuple(branches))) if row[0] == "fine_tune"]
+    rows = [row for row in sizing.devices(drawn_design(branches=tuple(branches), **drawn)) if row[0] == "fine_tune"]
     failed = [row[1] for row in sizing.compare(rows, cells) if not row[5]]
     assert failed == ["xr2p", "xr2n"]
 
