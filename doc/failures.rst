@@ -151,6 +151,23 @@ pinned and the frequency follows the current (design review, case C1). A stronge
 band and the replica's ff_hot bound moved with it, which is a change of the drawn core. The row stays in
 the pending list with its best figure on the extracted core.
 
+**Beyond the fine span the curve turned over or went flat.** With the first fine block the ring folded
+back and stopped at ss_cold beyond -0.5 V, and at tt code 0 the overrange bench read 416.8 MHz at
+-0.7 V against 305.3 MHz at -0.25 V with a 168 mV swing. The floor legs keep a third of I_C of unseen
+current at either rail, which brought the least swing over -0.7 to +0.7 V at codes 0 and 31 to 411.5 mV
+at every corner. At tt code 31 the main pair was then fully steered below about -0.4 V, and the
+frequency rose by only 0.01 MHz from -0.7 to -0.5 V (498.59 to 498.60 MHz). A creep pair on a 2.2 MOhm
+rhigh, with tails of 1/64 of I_C, keeps the fine current rising there, and the main tails went from 3/16
+to 11/64 of I_C to keep the quiescent current. The overrange bench then gives a least rise of 0.40 MHz at
+tt and 1.45 MHz at ff_hot (``signoff sim signoff/vco.toml overrange --corner C``, commit 3bc7e31).
+
+**Beyond the fine span the ss_cold curve folds (open).** At ss_cold code 31 the frequency falls from
+465.3 MHz at -0.7 V to 442.8 MHz at -0.25 V, where the fine current drops under about 0.5 I_C and the
+swing under the replica's drop, and it rises by only 0.06 MHz from +0.5 to +0.7 V on the ring's
+ceiling (overrange bench, commit 3bc7e31). It is the S-shaped curve of the entry above, seen beyond the
+span. Attempt 3 there (diode halves at W/L 15 with floor legs of 5/32 of I_C) rose at every step at
+ss_cold code 31, but put ff_hot above its band. The overrange_rise row stays in the pending list.
+
 **The extracted core ran slow, and ss_cold could not reach 433 MHz.** Magic's extraction put 12.2
 to 12.7 fF of wiring on every ring node against the 5 fF that the schematic had estimated. With the
 14 fF ring-node MIM the trim bench on the extracted core found only 400 MHz at ss_cold code 31 at
