@@ -465,3 +465,56 @@ reading and hand calculation and ran no simulator. Its findings:
      - The model holds the control to its fitted span, as before, so the law is never read beyond it.
        The datasheet states that the model is flat outside the span.
      - model bench, datasheet
+
+Review of the creep pair
+------------------------
+
+The creep pair was added after the overrange bench showed the tt curve flat beyond the main pair's
+steering point. It went to a reviewer who had no part in it, with the specification, the plan, the
+overrange figures and trim figures of the block before and after it, and the proposed cell, and nothing
+else, after the probe runs that chose it and before the sign-off run. The reviewer worked by reading and
+hand calculation and ran no simulator. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - At ss_cold code 31 the frequency falls from -0.7 to -0.25 V, because the ring's own df/dI is
+       negative there. Added current cannot restore the sign.
+     - Serious
+     - Agreed. It is the ss_cold fold of W2, pending with its attempts.
+     - overrange bench at ss_cold
+   * - G2
+     - At ss_cold code 31 the rise from +0.5 to +0.7 V is about 0.05 MHz, because the ring sits on its
+       ceiling (about 0.11 MHz/uA) and the creep pair's input device is near triode with dp at about
+       0.48 V.
+     - Serious
+     - Agreed, measured 0.06 MHz. Same cause as G1, pending.
+     - overrange bench at ss_cold
+   * - G3
+     - The overrange bench runs codes 0 and 31 only, not the trimmed codes, where at ss_cold the fine
+       current at -0.7 V (about 0.36 I_C) is also under the fold.
+     - Serious
+     - Not added in this step. The row already fails at ss_cold, and every trimmed code lies between the
+       two ends of the slope law. The ss_cold case stays pending.
+     - overrange bench
+   * - G4
+     - The smaller main tails cost about 3 % of the lowest ss_cold segment.
+     - Minor
+     - Accepted. The trim bench gives 62.4 MHz/V against 62.0 before the change at ss_cold code 25,
+       so the creep pair made it up in the transistor run.
+     - trim bench at ss_cold
+   * - G5
+     - The rhigh was read as 1440 squares and 1.96 MOhm, and the model's law does not hold the creep
+       slope beyond the main pair's steering point.
+     - Minor
+     - The kit's rhigh takes 0.04 um off the width, so the 36 legs are 1617 squares and 2.2 MOhm, which
+       the sizing code computes. The model holds the control to its fitted span of -0.25 to 0.25 V, so
+       it is never read beyond the steering point (case F4).
+     - sizing check, model bench
