@@ -507,8 +507,8 @@ hand calculation and ran no simulator. Its findings:
    * - G4
      - The smaller main tails cost about 3 % of the lowest ss_cold segment.
      - Minor
-     - Accepted. The trim bench gives 62.4 MHz/V against 62.0 before the change at ss_cold code 25,
-       so the creep pair made it up in the transistor run.
+     - Accepted. The trim bench gives 62.4 MHz/V against 62.7 before the change at ss_cold code 25,
+       about half the loss that the hand calculation gives.
      - trim bench at ss_cold
    * - G5
      - The rhigh was read as 1440 squares and 1.96 MOhm, and the model's law does not hold the creep
