@@ -2,7 +2,7 @@ currents: supply current of each block and in all, averaged over whole output pe
 * the vco of cells/vco.spice with a 0 V meter on each block's supply, written by make
 * (python3 -m averingtune.meters), because a deck can't split the supply net inside a subcircuit
 .include ../build/currents/vco_metered.spice
-.param code=14 vd=0 vcm=0.7 dvdd=0
+.param code=13 vd=0 vcm=0.7 dvdd=0
 .include vco_harness.inc
 
 ven ens 0 {vdd}
@@ -13,8 +13,8 @@ ren ens en 1k
 .save v(out) i(vdd) i(v.xdut.vmeter_vco_core) i(v.xdut.vmeter_coarse_dac) i(v.xdut.vmeter_fine_tune) i(v.xdut.vmeter_out_buffer)
 
 .control
-* the post averages over the last 32 output periods, 63.5 to 138 ns at tt and
-* code 14, whose two halves agreed within 0.01 uA in every block, while the 16
+* the post averages over the last 32 output periods, 63.5 to 138 ns. In a run at tt,
+* code 14 and the fine block before its switched degeneration, the two halves agreed within 0.01 uA in every block, while the 16
 * periods before them read 0.15 uA less in the core
 tran 10p 140n 0 15p
 wrdata currents v(out) i(vdd) i(v.xdut.vmeter_vco_core) i(v.xdut.vmeter_coarse_dac) i(v.xdut.vmeter_fine_tune) i(v.xdut.vmeter_out_buffer)
