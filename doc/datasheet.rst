@@ -143,9 +143,11 @@ Every row is signed off at three corners:
        at low codes.
 
 The crossings that these ranges also allow (ss at 85 C, ff at -40 C, ff at 85 C and 1.08 V, ss with bcs
-and ff with wcs passives) were run once outside CI with each block's shortest bench. Every block
-worked at each of them, and the replica loop kept at least 62 degrees of phase margin (Crossings,
-section "Results"). The trim, switching and startup benches were not run at the crossings.
+and ff with wcs passives) were run once outside CI with each block's shortest bench and the trim
+bench. Every block worked at each of them, the replica loop kept at least 62 degrees of phase margin,
+and 433 MHz lay inside the fine span with at least 35 % spare. The fine gain is met at the three ff
+crossings and misses in the outer segments at the two ss crossings, as at ss_cold (Crossings, section
+"Results"). The switching and startup benches were not run at the crossings.
 
 Electrical characteristics
 --------------------------
@@ -172,7 +174,7 @@ specification's limits.
      - Source
    * - Frequency at the nominal code 13, zero control (MHz)
      - 411.35 to 454.65, tt
-     - 423.30
+     - 432.87
      -
      -
      - met
@@ -186,24 +188,24 @@ specification's limits.
      - extracted layout
    * - Trimmed code
      -
-     - 14
-     - 26
-     - 5
+     - 13
+     - 25
+     - 2
      - printed
      - extracted layout
    * - Spare of 433 MHz in the fine span of the trimmed code (%)
      - 10 or more
-     - 46.62
-     - 43.96
-     - 43.43
+     - 47.88
+     - 49.68
+     - 36.46
      - met
      - extracted layout
    * - Fine gain segments at the trimmed code (MHz/V)
      - 80 to 200
-     - 90.3 to 111.1
-     - 49.1 to 86.8
-     - 182.1 to 275.0
-     - met at tt, open at ss_cold and ff_hot
+     - 90.9 to 104.3
+     - 62.4 to 110.6
+     - 124.6 to 149.7
+     - met at tt and ff_hot, open at ss_cold
      - extracted layout
    * - Replica drop over 32 codes (mV)
      - 410 to 490
@@ -214,63 +216,77 @@ specification's limits.
      - extracted layout
    * - Supply power at 433 MHz (uW)
      - 600 or less, tt
-     - 466.0
-     - (432.5)
-     - (501.9)
+     - 495.3
+     - (453.8)
+     - (516.0)
      - met
      - extracted layout
    * - Current with en = 0 (uA)
      - stated
      - 21.8
      - 21.4
-     - 24.3
+     - 24.6
      - printed
      - extracted layout
    * - Duty cycle at the nominal code, 16 mismatch samples (%)
      - 45 to 55
-     - 47.59 to 50.61
+     - 47.98 to 50.75
      -
      -
      - met
      - extracted layout
    * - Replica loop phase margin over 32 codes (deg)
      - 55 or more
-     - 86.9 to 88.0
-     - 63.8 to 71.3
-     - 92.8 to 93.1
+     - 89.7 to 90.8
+     - 64.9 to 71.6
+     - 93.5 to 93.6
      - met
      - schematic
    * - Enable to 1 % settling, codes 0 and 31 (ns)
      - 1000 or less
-     - 84.9, 52.5
-     - 91.8, 56.3
-     - 83.6, 52.2
+     - 76.7, 48.8
+     - 85.6, 51.2
+     - 65.3, 44.3
      - met
      - extracted layout
    * - Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV)
      - 360 or more, project
-     - 464.7, 595.0
-     - 421.4, 641.1
-     - 435.3, 449.6
+     - 548.7, 583.2
+     - 544.7, 617.2
+     - 458.3, 453.7
      - met
      - extracted layout
    * - Least frequency step between codes, v_d -0.25 and +0.25 V (MHz)
      - 0.1 or more, project
-     - 5.84, 5.57
-     - 4.68, 5.23
-     - 6.32, 1.48
+     - 5.37, 6.09
+     - 5.11, 5.11
+     - 3.44, 6.12
      - met
+     - extracted layout
+   * - Least ring swing over v_d -0.7 to +0.7 V, codes 0 and 31 (mV)
+     - 360 or more, project
+     - 499.8, 497.0
+     - 478.8, 430.9
+     - 443.5, 495.2
+     - met
+     - extracted layout
+   * - Least frequency rise between adjacent controls over v_d -0.7 to +0.7 V, codes 0 and 31 (MHz)
+     - 0.1 or more, project
+     - 7.51, 0.40
+     - 0.90, -13.60
+     - 17.34, 1.45
+     - met at tt and ff_hot, open at ss_cold
      - extracted layout
    * - Replica drop at codes 0 and 31, 16 mismatch samples (mV)
      - 410 to 490, project
-     - 446.35 to 457.74
+     - 445.20 to 458.94
      -
      -
      - met
      - extracted layout
    * - Least rise of a stage's tail current per code, 16 mismatch samples (uA)
      - 0.001 or more, project
-     - 1.07 to 1.40
+     - 1.11 to 1.43
      -
      -
      - met
@@ -278,23 +294,30 @@ specification's limits.
    * - Phase noise at 500 kHz offset, estimate from .noise with an impulse sensitivity function
        (dBc/Hz)
      - -88 or less, stretch
-     - -90.56
-     - -91.90
+     - -90.52
+     - -91.96
      - -89.43
      - met, estimate
      - extracted layout
    * - Supply pushing (MHz per 100 mV)
      - 3 or less, stretch
-     - 15.39
-     - 17.12
-     - 13.02
+     - 16.64
+     - 17.77
+     - 14.54
      - missed
      - extracted layout
-   * - Model frequency error against the transistors, 26 held-out points (%)
+   * - Model frequency error against the transistors, 20 held-out points (%)
      - 3 or less
-     - 1.086
-     - 0.691
-     - 1.965
+     - 1.510
+     - 1.968
+     - 1.885
+     - met
+     - model against extracted layout
+   * - Model fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%)
+     - 10 or less, project
+     - 1.538
+     - 2.762
+     - 5.811
      - met
      - model against extracted layout
    * - Core area, bounding box (um2)
@@ -327,32 +350,49 @@ the model bench finds I_C = 0.868 uA (35.66 + code) at tt, 0.834 uA (34.44 + cod
 57.8 uA at tt. The line holds within 0.11 uA of every code (residuals of the same block runs, read
 offline).
 
-The fine block is an NMOS pair of W/L 20 (20 um by 1 um) whose sources are joined by a kit rppd
-resistor R of 107 kOhm typical. Each side's tail sits on vbn at half the DAC's coded diode current,
-which is 3.3 to 6.6 uA over the codes, so the fine current grows with the code. A PMOS mirror copies
-7/4 of the vctrlp side's load current into the fine bias diode (vbf), and every ring stage's fine tail
-is four times that diode (X_m = 4). The fine current added to one ring stage is
+The fine block is an NMOS pair of 18 um by 1 um whose sources are joined by a degeneration switched
+by the code pins. A fixed kit rppd of 205 kOhm stands in parallel with five binary branches of
+930 kOhm / 2^k, each drawn as two halves with an NMOS switch between them at the pair's common source
+level, gated by bit k. The degeneration conductance is therefore
 
 .. math::
 
-   I_t = X_m \cdot \frac{7}{4} \left( \frac{I_C}{8} + \frac{v_d}{R + 2/g_m} \right), \qquad X_m = 4
+   G(\mathrm{code}) = G_0 + G_u \, \mathrm{code}, \qquad G_0 = \frac{1}{205\ \mathrm{k\Omega}}, \quad
+   G_u = \frac{1}{930\ \mathrm{k\Omega}}
 
-with v_d = vctrlp - vctrln and g_m that of one fine input device. At code 13 this is about 33 uA and
-60 uA/V per ring stage. The fine current is not mirrored into the replica, so it flows into the diode
-half of each load and widens the ring's swing as it raises the stage current. The frequency therefore
-rises more slowly with I_t than equation 1 of the reference design, f = I_B / (2 N C_t V_sw), gives for
-a fixed swing (section "Topology of the ring VCO"). The fine gain is the product of the two slopes, as
-in its equation 4:
+typical, from 205 kOhm at code 0 to 26.2 kOhm at code 31. ff_hot trims at low codes, where the ring's
+frequency follows the fine current almost in proportion, and ss_cold at high codes, where the fine
+current widens the swing, so the slope rises with the code. Each side's tail sits on vbn at 11/64 of
+I_C. A floor leg of 3/32 of I_C on vbn pulls on each load diode, so that current stays whatever the
+control. A small creep pair (2 um by 1 um, tails of 1/64 of I_C) on a kit rhigh of 2.2 MOhm shares the
+loads and keeps the fine current rising where the main pair is fully steered. A PMOS mirror copies 7/8
+of the vctrlp side's load current into the fine bias diode (vbf), and every ring stage's fine tail is
+four times that diode, so X = 3.5. The fine current added to one ring stage is
+
+.. math::
+
+   I_t = X \left( \frac{9}{32} I_C + \left[ \frac{v_d}{1/G(\mathrm{code}) + 2/g_m} \right]_{\pm 11 I_C / 64}
+   + \left[ \frac{v_d}{R_{cr}} \right]_{\pm I_C / 64} \right), \qquad X = 3.5
+
+with v_d = vctrlp - vctrln, g_m that of one main input device, R_cr the creep resistor, and each bracket
+limited to its pair's tail. The fine current is 0.98 I_C at zero control, 0.33 I_C at least with both
+pairs steered away, and 1.64 I_C at most. The slope X / (1/G + 2/g_m) is 23.7 uA/V at ff_hot code 2,
+52.5 uA/V at tt code 13 and 79.8 uA/V at ss_cold code 25 (sizing report), and it rises by 2.2 to
+3.4 uA/V from each code to the next. The fine current is not mirrored into the replica, so it flows
+into the diode half of each load and widens the ring's swing as it raises the stage current. The
+frequency therefore rises more slowly with I_t than equation 1 of the reference design, f = I_B /
+(2 N C_t V_sw), gives for a fixed swing (section "Topology of the ring VCO"). The fine gain is the
+product of the two slopes, as in its equation 4:
 
 .. math::
 
    K_{VCO} = \frac{\partial f}{\partial I_t} \, \frac{\partial I_t}{\partial v_d}
 
 The trim bench searches from the nominal code for the code nearest 433 MHz at zero control. Where the
-fine span of that code does not oscillate throughout, it tries up to three codes, from that code upward. At
-the trimmed code it steps v_d from -0.25 to +0.25 V in four segments of 125 mV and prints the gain of
-each segment and the spare of 433 MHz at both ends of the span. The trimmed codes are 14, 26 and 5 at
-tt, ss_cold and ff_hot, and the spare is 43.43 % or more at every corner.
+fine span of that code does not oscillate throughout, it tries the next code up and then the next code
+down. At the trimmed code it steps v_d from -0.25 to +0.25 V in four segments of 125 mV and prints the
+gain of each segment and the spare of 433 MHz at both ends of the span. The trimmed codes are 13, 25
+and 2 at tt, ss_cold and ff_hot, and the spare is 36.46 % or more at every corner.
 
 The coarse and fine tuning curves over all 32 codes come from the behavioural model below, fitted
 at each corner and drawn beside the transistor points of the same run.
@@ -362,23 +402,37 @@ at each corner and drawn beside the transistor points of the same run.
 
 *Frequency against v_d at the trimmed code of each corner. The dotted line is 433 MHz.*
 
-The fine gain row is met at tt (90.3 to 111.1 MHz/V) and open at the two other corners. At ss_cold
-code 26 it is 49.1 to 86.8 MHz/V, with two segments under 80 MHz/V, because the diode half carries
-almost none of I_C at 450 mV and the fine current widens the swing almost as fast as it adds current.
-At ff_hot code 5 it is 182.1 to 275.0 MHz/V, with three segments over 200 MHz/V, because the swing
-stays pinned and the frequency follows the current. Meeting both corners would need a fine slope about
-2.5 times lower at ff_hot than at ss_cold, which a resistor-set slope cannot give. Three recorded
-attempts failed (Design failures, section "Ring", entry "The fine gain at ff_hot stays above
-200 MHz/V"), and the row stays in the sign-off pending list with this best figure (Design review,
-section "Review of the ring change", case C1).
+The fine gain row is met at tt (90.9 to 104.3 MHz/V at code 13) and ff_hot (124.6 to 149.7 MHz/V at
+code 2), and open at ss_cold (62.4 to 110.6 MHz/V at code 25). At ss_cold the frequency follows an
+S-shaped curve of the ring's fine current at 1.08 V. Where the fine current is under about 0.5 I_C the
+swing falls under the replica's drop and the frequency hardly moves, and above about 1.25 I_C the
+ring's low level reaches the pair and the tails and the frequency stops rising, so the outer segments
+fall under 80 MHz/V. A sensitivity run found that the load half sets that curve, and three recorded
+attempts on it met ss_cold but put ff_hot above its band (Design failures, section "Ring", entry "The
+fine gain at ss_cold stays below 80 MHz/V at the ends of the span"). The row stays in the sign-off
+pending list with this best figure. At ff_hot the trim search reached its bound of six runs at code 2
+(439.6 MHz at zero control) without running codes 1 and 0, so the row there is judged one code above
+the nearest.
 
-Two design checks of the sizing report are also missed. At code 0 the coded fine tail of one side is
-1.74 times the peak signal current, against a rule of 2. At ff_hot, code 0 and -0.25 V the fine current
-is 9.2 uA, under the 15 uA floor that the first cut's ring needed. The switching bench steps all 32
-codes on the pins at v_d = -0.25 V and +0.25 V at every corner. Its least ring swing (421.4 mV) stays
-above 360 mV, 80 % of the replica drop, and its least frequency step between codes (1.48 MHz) stays
-above 0.1 MHz, so the ring switches fully at every code, including ff_hot code 0 at -0.25 V, and the
-frequency rises with every code.
+The switching bench steps codes 0 to 15 and 15 to 31 on the pins at v_d = -0.25 V and +0.25 V at every
+corner, in four runs side by side. Its least ring swing (453.7 mV) stays above 360 mV, 80 % of the
+replica drop, and its least frequency step between codes (3.44 MHz, ff_hot at -0.25 V) stays above
+0.1 MHz, so the ring switches fully at every code and the frequency rises with every code at both ends
+of the fine span, including the 15 to 16 step where the slope's largest branch switches.
+
+Beyond the fine span
+--------------------
+
+A charge pump at its rail, or a band search with the loop open, can put the fine control well outside
+-0.25 to +0.25 V. The overrange bench runs codes 0 and 31 at v_d = -0.7, -0.5, -0.25, 0, +0.25, +0.5
+and +0.7 V, each from its own operating point, because near the pair's cut-off the fine bias settles
+over hundreds of nanoseconds. The floor legs keep the ring running with full swing at every point and
+corner (least 430.9 mV). The frequency rises from each control to the next by at least 0.40 MHz at tt
+and 1.45 MHz at ff_hot, where the creep pair carries the rise beyond the main pair's steering point.
+At ss_cold code 31 the curve folds, falling by 13.6 MHz from -0.5 to -0.25 V, where the fine current
+drops under about 0.5 I_C, and it rises by under 0.1 MHz from +0.5 to +0.7 V on the ring's ceiling.
+The loop's sign is therefore held at tt and ff_hot and at ss_cold code 0, but not at ss_cold code 31
+below the span, which stays open in the pending list.
 
 Enable settling
 ---------------
@@ -473,10 +527,37 @@ Power and idle current
 ----------------------
 
 The supply power at 433 MHz is measured at the trimmed code with zero control, over whole periods. It
-is 466.0 uW at tt, against 600 uW. At ss_cold and ff_hot it is 432.5 and 501.9 uW, printed but not
+is 495.3 uW at tt, against 600 uW. At ss_cold and ff_hot it is 453.8 and 516.0 uW, printed but not
 judged, since the limit holds at the typical corner.
 
-With en = 0 the supply current is 21.8, 21.4 and 24.3 uA at tt, ss_cold and ff_hot. The reference
+The currents bench meters each block's supply at tt, code 13 and zero control (``make currents``, one
+run on commit d87ddd4, 432.88 MHz, averaged over 32 output periods):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (uA)
+     - Share (%)
+   * - Core: ring, replica and OTA
+     - 328.61
+     - 79.6
+   * - Coarse DAC and its bias diodes
+     - 24.56
+     - 5.9
+   * - Fine block
+     - 32.32
+     - 7.8
+   * - Output buffer into 10 fF
+     - 27.33
+     - 6.6
+   * - Total
+     - 412.82
+     - 100
+
+The buffer draws a little over its 25 uA budget, as it did before the fine block changed.
+
+With en = 0 the supply current is 21.8, 21.4 and 24.6 uA at tt, ss_cold and ff_hot. The reference
 branch, the 5 uA hold bias and the 5 uA hold device stay on, and every tail, the OTA and the buffer
 are off.
 
@@ -520,13 +601,16 @@ follows the reference design's equation 1 with the block laws of this port:
 
    I_C &= i_u \, (n_0 + \mathrm{code}) \\
    I_t &= I_{t0} + g \, v_d \left(1 - k_f \left(\frac{g \, v_d}{I_{t0}}\right)^2\right), \qquad
-   I_{t0} = i_{f0} + q_f I_C, \qquad \frac{1}{g} = r_f + \frac{v_f}{I_C} \\
+   I_{t0} = i_{f0} + q_f I_C, \qquad \frac{1}{g} = \frac{1}{G_d} + \frac{v_f}{I_C} \\
+   G_d &= g_0 + g_1 b_0 + g_2 b_1 + g_4 b_2 + g_8 b_3 + g_{16} b_4 \\
    V_{sw} &= v_{th} + v_s \ln\left(e^{\sqrt{(I_{D0} + I_t)/i_{spec}}} - 1\right) \\
    C_{eff} &= c_0 + (I_C + I_t) \left(\frac{c_b}{I_C - I_{D0}} + \frac{c_d}{I_{D0} + I_t}
              + \frac{c_e \, I_n}{(I_{D0} + I_t)^2}\right), \qquad I_n = 10\ \mu\mathrm{A} \\
    f &= \frac{I_C + I_t}{2 N C_{eff} V_{sw}}, \qquad N = 4 \ (\mathrm{stages})
 
-I_C is the stage's coarse current and I_t its fine current. V_sw is the drop of the load's diode half
+I_C is the stage's coarse current and I_t its fine current. G_d follows the degeneration switched by
+the code bits b_0 to b_4, with a weight of its own for each bit, so the law carries the switch
+resistances and the branches' own spread. V_sw is the drop of the load's diode half
 at I_D0 + I_t, where I_D0 is the diode half's current at the replica drop, because the biased half
 carries the rest of I_C as a current source. C_eff is not a single capacitance. The ring never
 settles to the diode half's drop within half a period, and how far each node gets depends on how the
@@ -540,25 +624,28 @@ The parameters are fitted at each corner by the model bench from runs of the dra
 netlist and the blocks' schematics:
 
 - I_C from operating points of the DAC at all 32 codes, read through a copy of one stage's coarse tail;
-- I_t from operating points of the fine block at codes 0, 8, 16, 24 and 31 and v_d from -0.3 to 0.3 V
-  in steps of 50 mV, read through a copy of one stage's fine tail;
+- I_t from operating points of the fine block at codes 0, 1, 2, 4, 8, 16 and 31 (each bit alone, so
+  every weight is set) and v_d of -0.25, -0.125, 0, +0.125 and +0.25 V, read through a copy of one
+  stage's fine tail;
 - V_sw from a DC sweep of the replica's diode half, scaled by four to a ring load, fitted from 4 to
   100 uA, and I_D0 from that law at the replica drop of the whole VCO at codes 0, 16 and 31;
-- c_0, c_b, c_d and c_e by least squares on the relative period from control staircases at codes 4,
-  16 and 28, at v_d = -0.25, 0 and +0.25 V. The bench fails if C_eff is not positive at every code
-  over the span.
+- c_0, c_b, c_d and c_e by least squares on the relative period from control staircases at codes 2,
+  16 and 29, at v_d = -0.25, 0 and +0.25 V, together with the fine gain from -0.125 to +0.125 V at
+  those codes, a 1 % gain error weighing as much as a 1 % period error. The bench fails if C_eff is not
+  positive at every code over the span.
 
-The bench then runs the compiled model in ngspice at the 26 points that the fit did not use (codes 0,
-10, 22 and 31 at all five controls, and codes 4, 16 and 28 at -0.125 and +0.125 V) and compares each with
-the transistor staircase at that point. The worst error is 1.086 % at tt, 0.691 % at ss_cold and
-1.965 % at ff_hot, against the 3 % limit (CI run recorded in the README, model bench).
+The bench then runs the compiled model in ngspice at the 20 points that the fit did not use (codes 0,
+10, 22 and 31 at all five controls) and compares each with the transistor staircase at that point. The
+worst error is 1.510 % at tt, 1.968 % at ss_cold and 1.885 % at ff_hot, against the 3 % limit (CI run
+recorded in the README, model bench).
 
-The bench also prints the gain of each 125 mV segment at the held-out codes, from the model and from
-the transistors. The model follows the frequency more closely than its slope. At tt code 0 the
-transistors give 90.4 to 134.5 MHz/V and the model 71.1 to 128.2 MHz/V, and at ff_hot code 31 the
-transistors give 123.6 to 145.0 MHz/V and the model 91.0 to 171.8 MHz/V. At ss_cold code 0 the first
-segment is negative in both (-65.8 MHz/V in the transistors, -47.3 MHz/V in the model). A loop design
-should take K_VCO from the trim bench's segments rather than from the model's slope.
+The synthesizer's loop bandwidth follows the fine gain, so a row of the project's own compares the
+model's gain from -0.125 to +0.125 V with the transistors' at the same four codes. The worst error is
+1.538 % at tt, 2.762 % at ss_cold and 5.811 % at ff_hot (code 0, 110.4 against 117.2 MHz/V), against
+10 %. The gain fit bends the model's outer segments: at high codes the segment from -0.25 to -0.125 V
+reads far below the transistors' (tt code 31, 55.9 against 117.8 MHz/V, and ff_hot code 31, 52.6
+against 180.2 MHz/V), and the top segment above them. A loop design should take K_VCO near zero
+control from the model and at the ends of the span from the trim bench's segments.
 
 .. list-table:: Model parameters, the CI run recorded in the README
    :header-rows: 1
@@ -581,29 +668,54 @@ should take K_VCO from the trim bench's segments rather than from the model's sl
      - 36.652
    * - i_f0
      - uA
-     - 2.088
-     - 0.987
-     - 3.073
+     - 2.834
+     - 1.067
+     - 4.425
    * - q_f
      -
-     - 0.8309
-     - 0.7895
-     - 0.8612
-   * - r_f
-     - kOhm
-     - 15.47
-     - 16.22
-     - 14.57
+     - 0.9313
+     - 0.8625
+     - 0.9815
+   * - g_0
+     - uS
+     - 22.592
+     - 20.434
+     - 25.466
+   * - g_1
+     - uS
+     - 4.009
+     - 3.536
+     - 4.628
+   * - g_2
+     - uS
+     - 8.043
+     - 7.078
+     - 9.303
+   * - g_4
+     - uS
+     - 16.167
+     - 14.161
+     - 18.762
+   * - g_8
+     - uS
+     - 32.855
+     - 28.774
+     - 38.236
+   * - g_16
+     - uS
+     - 66.502
+     - 58.224
+     - 77.590
    * - v_f
      - V
-     - 0.0994
-     - 0.1056
-     - 0.0921
+     - 0.2700
+     - 0.2397
+     - 0.2981
    * - k_f
      -
-     - 0.0365
-     - 0.0375
-     - 0.0437
+     - 0.2379
+     - 0.2270
+     - 0.2531
    * - i_spec
      - uA
      - 1.8326
@@ -626,24 +738,24 @@ should take K_VCO from the trim bench's segments rather than from the model's sl
      - 12.192
    * - c_0
      - fF
-     - 34.08
-     - 30.58
-     - 57.48
+     - 43.24
+     - 29.53
+     - 70.97
    * - c_b
      - fF
-     - 1.002
-     - 3.460
-     - -4.335
+     - -0.831
+     - 3.800
+     - -6.175
    * - c_d
      - fF
-     - -0.076
-     - 0.212
-     - -6.734
+     - -2.501
+     - 0.331
+     - -11.013
    * - c_e
      - fF
-     - -2.847
-     - -2.127
-     - -4.911
+     - -4.229
+     - -1.856
+     - -10.535
 
 The parameters hold at their own corner only. The model has no supply or temperature input, so
 supply pushing, the enable settling, the replica loop and phase noise are not modelled, and the code

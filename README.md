@@ -5,8 +5,11 @@ transceiver, on the IHP SG13G2 process with its sg13_lv devices. It runs from 1.
 -40 to 85 C. Four NMOS source-coupled stages with symmetric PMOS loads form the ring. A quarter-scale
 replica stage and a five-transistor OTA hold the load drop at 450 mV by driving the biased half of
 every load. A 5-bit binary DAC on pins sets the stage current for coarse tuning, and a degenerated
-NMOS pair adds tuning current to the ring tails only, so the replica never sees it. The fine pair's
-tails follow the coded current, so the fine current grows with the code. A MIM capacitor on every ring
+NMOS pair adds tuning current to the ring tails only, so the replica never sees it. The pair's
+degeneration is switched by the same code pins, so the fine slope rises with the code: the fast corner
+trims at low codes and gets the lower slope, the slow corner at high codes and gets the higher one.
+Floor legs under the pair's loads keep a third of the stage current flowing as fine current at any
+control, and a small creep pair keeps it rising beyond the fine span. A MIM capacitor on every ring
 node centres the band. A differential-to-CMOS buffer drives the output.
 
 ```
@@ -15,7 +18,8 @@ node centres the band. A differential-to-CMOS buffer drives the output.
               │      ──vbh (hold bias)───┼────────┼──────┐   │
               │                          ▼        ▼      ▼   ▼
  vctrlp ─► fine_tune ──vbf (fine tail bias)──► vco_core: four delay_cell stages
- vctrln ─►                                      replica_cell + ota ──vbp──► every biased load half
+ vctrln ─►    ▲                                 replica_cell + ota ──vbp──► every biased load half
+ b4..b0 ──────┘ (degeneration switches)
  vsw ─────────────────────────────────────────► ota (compares the replica drop with vsw)
                                                 stage 4 ──► out_buffer ──► out (10 fF)
  en ──► coarse_dac, vco_core, out_buffer
@@ -31,45 +35,59 @@ lists every open item.
 ## Results
 
 The figures come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` in
-`.ci/run` on a clean clone of commit 38e7bb8 (`HOME` empty, `CI=true`), which ended SIGNOFF OPEN and
-SIGNOFF PASS. That `.ci/run` took 1865 s of wall time on 8 cores. The whole-VCO spec check in it took
-1438 s, with the switching run at ff_hot on the extracted core as the longest single simulation, and
-its two planted circuit faults took 363 s. The vco_core netlist is the one extracted from its layout in the same run, and the DAC,
-fine block and buffer are schematics. The loop bench opens the replica loop in the core's schematic,
-because its row is judged on the schematic. The datasheet's plots were drawn from the same run's
-folders by `make datasheet-plots` and `make tuning-curves` (doc/plots.txt, doc/tuning_curves.txt).
-A row marked open is listed in signoff/pending with its reason.
+`.ci/run` on a clean clone of commit d87ddd4 (`HOME` empty, `CI=true`), which ended SIGNOFF OPEN and
+SIGNOFF PASS. That `.ci/run` took 1513 s of wall time on 8 cores, 13 s over the 25-minute aim. The
+whole-VCO spec check in it took 1149 s, its two planted circuit faults 282 s, and the core's run about
+15 s, so the two sign-off runs took about 1450 s, and the rest built the tables, layout and model and ran
+`make typical` and the tests. The spec check is bound by the machine's eight cores rather than by one
+run, and the startup bench (1.3 us transients, about 12 minutes a corner) is its longest. The vco_core
+netlist is the one extracted from its layout in the same run, and the DAC, fine block and buffer are
+schematics. The loop bench opens the replica loop in the core's schematic, because its row is judged
+on the schematic. The datasheet's plots were drawn from the same run's folders by `make datasheet-plots`
+and `make tuning-curves` (doc/plots.txt, doc/tuning_curves.txt). A row marked open is listed in
+signoff/pending with its reason.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Frequency, nominal code 13, zero control (MHz) | 411.35 to 454.65, tt | extracted core | 423.30 | | | met |
+| Frequency, nominal code 13, zero control (MHz) | 411.35 to 454.65, tt | extracted core | 432.87 | | | met |
 | Output swing (% of vdd) | 90 or more | extracted core | 100.0 | 100.0 | 100.0 | met |
-| Trimmed code | | extracted core | 14 | 26 | 5 | |
-| Spare of 433 MHz in the fine span (%) | 10 or more | extracted core | 46.62 | 43.96 | 43.43 | met |
-| Fine gain segments (MHz/V) | 80 to 200 | extracted core | 90.3 to 111.1 | 49.1 to 86.8 | 182.1 to 275.0 | open at ss_cold and ff_hot |
+| Trimmed code | | extracted core | 13 | 25 | 2 | |
+| Spare of 433 MHz in the fine span (%) | 10 or more | extracted core | 47.88 | 49.68 | 36.46 | met |
+| Fine gain segments (MHz/V) | 80 to 200 | extracted core | 90.9 to 104.3 | 62.4 to 110.6 | 124.6 to 149.7 | open at ss_cold |
 | Replica drop over 32 codes (mV) | 410 to 490 | extracted core | 449.7 to 453.3 | 450.8 to 453.2 | 447.5 to 452.3 | met |
-| Supply power at 433 MHz (uW) | 600 or less, tt | extracted core | 466.0 | (432.5) | (501.9) | met |
-| Duty cycle, 16 mismatch samples (%) | 45 to 55 | extracted core | 47.59 to 50.61 | | | met |
-| Replica loop phase margin over 32 codes (deg) | 55 or more | schematic core | 86.9 to 88.0 | 63.8 to 71.3 | 92.8 to 93.1 | met |
-| Enable to 1 % settling, codes 0 and 31 (ns) | 1000 or less | extracted core | 84.9, 52.5 | 91.8, 56.3 | 83.6, 52.2 | met |
-| Current with en = 0 (uA) | stated | extracted core | 21.8 | 21.4 | 24.3 | |
-| Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV) | 360 or more (own row) | extracted core | 464.7, 595.0 | 421.4, 641.1 | 435.3, 449.6 | met |
-| Least frequency step between codes, v_d -0.25 and +0.25 V (MHz) | 0.1 or more (own row) | extracted core | 5.84, 5.57 | 4.68, 5.23 | 6.32, 1.48 | met |
-| Replica drop at codes 0 and 31, 16 mismatch samples (mV) | 410 to 490 (own row) | extracted core | 446.35 to 457.74 | | | met |
-| Least rise of a stage's tail current per code, 16 mismatch samples (uA) | 0.001 or more (own row) | extracted core | 1.07 to 1.40 | | | met |
-| Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.56 | -91.90 | -89.43 | met, estimate |
-| Supply pushing (MHz per 100 mV) | 3 or less, stretch | extracted core | 15.39 | 17.12 | 13.02 | missed |
-| Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 32.7 | 33.8 | 33.4 | |
-| Model against transistors, 26 held-out points (%) | 3 or less | extracted core | 1.086 | 0.691 | 1.965 | met |
-| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | caught by the model row, 5.547 to 5.868 % at the three corners | | | met |
-| Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | caught by the replica_drop row, down to 186.97 mV (ss_cold), 10 of 96 points outside | | | met |
+| Supply power at 433 MHz (uW) | 600 or less, tt | extracted core | 495.3 | (453.8) | (516.0) | met |
+| Duty cycle, 16 mismatch samples (%) | 45 to 55 | extracted core | 47.98 to 50.75 | | | met |
+| Replica loop phase margin over 32 codes (deg) | 55 or more | schematic core | 89.7 to 90.8 | 64.9 to 71.6 | 93.5 to 93.6 | met |
+| Enable to 1 % settling, codes 0 and 31 (ns) | 1000 or less | extracted core | 76.7, 48.8 | 85.6, 51.2 | 65.3, 44.3 | met |
+| Current with en = 0 (uA) | stated | extracted core | 21.8 | 21.4 | 24.6 | |
+| Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV) | 360 or more (own row) | extracted core | 548.7, 583.2 | 544.7, 617.2 | 458.3, 453.7 | met |
+| Least frequency step between codes, v_d -0.25 and +0.25 V (MHz) | 0.1 or more (own row) | extracted core | 5.37, 6.09 | 5.11, 5.11 | 3.44, 6.12 | met |
+| Least ring swing, v_d -0.7 to +0.7 V, codes 0 and 31 (mV) | 360 or more (own row) | extracted core | 499.8, 497.0 | 478.8, 430.9 | 443.5, 495.2 | met |
+| Least frequency rise between those controls, codes 0 and 31 (MHz) | 0.1 or more (own row) | extracted core | 7.51, 0.40 | 0.90, -13.60 | 17.34, 1.45 | open at ss_cold code 31 |
+| Replica drop at codes 0 and 31, 16 mismatch samples (mV) | 410 to 490 (own row) | extracted core | 445.20 to 458.94 | | | met |
+| Least rise of a stage's tail current per code, 16 mismatch samples (uA) | 0.001 or more (own row) | extracted core | 1.11 to 1.43 | | | met |
+| Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.52 | -91.96 | -89.43 | met, estimate |
+| Supply pushing (MHz per 100 mV) | 3 or less, stretch | extracted core | 16.64 | 17.77 | 14.54 | missed |
+| Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 32.3 | 33.5 | 33.4 | |
+| Model against transistors, 20 held-out points (%) | 3 or less | extracted core | 1.510 | 1.968 | 1.885 | met |
+| Model's fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%) | 10 or less (own row) | extracted core | 1.538 | 2.762 | 5.811 | met |
+| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | caught by the model row, 6.133 to 6.491 % at the three corners | | | met |
+| Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | caught by the replica_drop row, down to 187.99 mV (ss_cold), 10 of 96 points outside | | | met |
 
-Figures in parentheses are printed at corners that the row does not judge. The fine gain misses at
-ss_cold and ff_hot for the reason in the design review (case C1): at ss_cold the diode half carries
-almost none of I_C at 450 mV, so the fine current widens the swing nearly as fast as it adds current,
-while at ff_hot the swing stays pinned and the frequency follows the current. The phase-noise figure is
-an estimate from .noise at the balanced operating point with an impulse sensitivity function, not a
-periodic noise analysis, which ngspice does not have.
+Figures in parentheses are printed at corners that the row does not judge. The fine slope rises with
+the code, so ff_hot, which trims at low codes, and tt are met. At ss_cold the frequency follows an
+S-shaped curve of the fine current at 1.08 V, flat where the fine current is small and flat again where
+the ring's low level reaches the pair and the tails, so the outer segments stay under 80 MHz/V and the
+curve folds below -0.25 V at code 31. A stronger load half met both in three recorded attempts but put
+ff_hot above its band (doc/failures.rst), so both stay open with their best figures. At ff_hot the trim
+search reached its bound of six runs at code 2 (439.6 MHz at zero control) without running codes 1 and
+0, so the row is judged at code 2, one code above the nearest. The phase-noise figure is an estimate
+from .noise at the balanced operating point with an impulse sensitivity function, not a periodic noise
+analysis, which ngspice does not have.
+
+The supply current at tt, code 13 and zero control, from one run of `make currents` on commit d87ddd4
+(432.88 MHz), is 412.82 uA: 328.61 uA in the core (ring, replica and OTA), 24.56 uA in the DAC,
+32.32 uA in the fine block and 27.33 uA in the output buffer.
 
 The drawn core:
 
@@ -97,19 +115,22 @@ Each bench prints its count of analyses at one corner:
 | osc | 1 | 90 ns transient at the nominal code |
 | replica | 32 | operating point at each code |
 | loop | 96 | operating point and two AC runs (Tian's probe) at each code, on the core's own schematic opened at vbp |
-| trim | 3 to 9 | up to six search transients and up to three control staircases, from the trimmed code upward |
+| trim | 3 to 9 | up to six search transients and up to three control staircases, at the trimmed code, then the next code up and down |
 | duty | 1 a sample, 16 samples at tt | 100 ns transient at the nominal code |
 | startup | 2 | 1.3 us transient at codes 0 and 31 |
 | pushing | 2 | 90 ns transients at vdd - 50 mV and vdd + 50 mV |
 | pnoise | 4 | operating point, two noise runs, 80 ns transient |
-| switching | 2 | 2.24 us transients stepping all 32 codes on the pins, at v_d = -0.25 V and +0.25 V |
+| switching | 1 a run, 4 runs side by side | 1.19 or 1.26 us transient stepping codes 0 to 15 or 15 to 31 on the pins after a settling slot, at v_d = -0.25 V or +0.25 V |
+| overrange | 7 a run, codes 0 and 31 in two runs | 96 ns transient from its own operating point at each of v_d = -0.7, -0.5, -0.25, 0, +0.25, +0.5 and +0.7 V |
+| currents | 1 | 140 ns transient at code 13 with a supply meter on each block, on a copy of vco that make writes |
 | mismatch | 32 a sample, 16 samples at tt | operating point at each code |
-| model | 11 | operating points of the DAC (32 codes) and the fine block (65 points), a DC sweep of the replica's diode half and the replica drop at three codes in three runs, seven control staircases (codes 0, 4, 10, 16, 22, 28, 31), and one run of the Verilog-A model at the 26 compared points |
+| model | 11 | operating points of the DAC (32 codes) and the fine block (35 points, codes 0, 1, 2, 4, 8, 16 and 31), a DC sweep of the replica's diode half and the replica drop at three codes in three runs, seven control staircases (codes 0, 2, 10, 16, 22, 29, 31), and one run of the Verilog-A model at the 20 compared points |
 | core (vco_core) | 2 | operating points at the lowest and highest tail current |
 | rules (vco_core) | 0 | LU.b and wide-metal spacing measured on the GDS, port labels against the extracted netlist |
 
 The crossings (ss at 85 C, ff at -40 C, ff at 85 C and 1.08 V, ss with bcs and ff with wcs passives)
-are run once outside CI by `make crossings` and recorded in doc/crossings.rst.
+are run once outside CI by `make crossings`, with the osc, replica, loop, trim and core benches, and
+recorded in doc/crossings.rst.
 
 ## Ports
 
@@ -131,16 +152,18 @@ matplotlib for the plots. Only a run whose
 last line is SIGNOFF PASS is signed off. signoff/vco_core.toml ends SIGNOFF PASS, and
 signoff/vco.toml ends SIGNOFF OPEN with the open items in signoff/pending.
 
-    make typical         # runs the VCO at the typical corner and prints its frequency
+    make typical         # builds the core's GDS and the model, runs the VCO at tt and prints its frequency
     make layout          # draws the core into build/layout/vco_core.gds
     make check           # tables, sizing, layout, tests, sizing check and both sign-off runs
     make crossings       # the crossings, outside CI
+    make currents        # the supply current of each block at tt and code 13
     make layout-picture  # redraws doc/vco_core_layout.png from the GDS
     make model           # compiles veriloga/vco.va into build/vco.osdi with OpenVAF
     make tuning-curves   # the model's tuning curves from a model bench run (RUN=...)
     make datasheet-plots # the datasheet's bench plots from a sign-off run (RUN=...)
 
-`.ci/run` installs what is missing and runs `make check`.
+`.ci/run` installs what is missing, runs `make typical` from the empty build folder and then
+`make check`.
 
 ## Files
 
@@ -156,6 +179,7 @@ signoff/vco.toml ends SIGNOFF OPEN with the open items in signoff/pending.
 | averingtune/measure.py | frequency, duty, levels, settling, phase margin, Tian's loop gain, gain segments, spare, steps, phase-noise estimate |
 | averingtune/ngspice.py | batch ngspice runs and netlist edits for the command benches |
 | averingtune/model.py | the model's frequency law, the fits of its parameters and the comparison with the transistors |
+| averingtune/meters.py | generator of build/currents/vco_metered.spice, the vco with a meter on each block's supply |
 | veriloga/vco.va | the Verilog-A model |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
 | crossings/ | configurations of the crossings run |
