@@ -284,6 +284,6 @@ line through the nominal code, I proportional to 32 + code, which at ff_hot land
 lies near code 1. Walking down one code a run, it reached its bound of six runs at code 2 (439.6 MHz at
 zero control) without running codes 1 and 0, so the clean-clone CI run of d87ddd4 judged the fine gain
 and spare at code 2, one code above the nearest. Both are met there (124.6 to 149.7 MHz/V, 36.46 %
-spare), and code 1 carries a slope about 4 % lower by the law of the sizing report. A seed from two
+spare), and code 1 carries a slope about 14 % lower by the law of the sizing report. A seed from two
 search points would reach the nearest code within the bound. It was not changed in this step.
 
