@@ -309,7 +309,9 @@ have the fine block's law, so its figures that depend on I_t are its own estimat
        block's DC run.
      - Must fix
      - Code 10, between the fitted codes 4 and 16 and below the MSB step, joins the compared codes, so
-       26 points are compared. The planted MSB slip is a fault of the sign-off. A slip in the ring's
+       26 points were compared. Since the fit moved to codes 2, 16 and 29 with the switched fine law,
+       codes 0, 10, 22 and 31 give 20 compared points, and the planted MSB slip is still caught
+       (6.133 to 6.491 %, clean-clone CI run of d87ddd4). The planted MSB slip is a fault of the sign-off. A slip in the ring's
        fine tail changes every staircase, and the fitted weights can follow part of it, so the model
        bench is not its check. The trim and switching benches see it.
      - model bench, planted fault
