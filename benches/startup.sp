@@ -15,7 +15,9 @@ let runs = 0
 foreach code 0 31
   alterparam code = $code
   reset
-  tran 10p 1.3u 0 15p
+  * 430 ns after the edge holds every code's settled frequency for over 300 ns, and its last
+  * 20 periods read the final period of a 1.3 us run
+  tran 10p 450n 0 15p
   meas tran idle_supply avg i(vdd) from=10n to=19n
   let idle = -1e6 * idle_supply
   echo "idle_ua = $&idle"

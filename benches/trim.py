@@ -69,6 +69,31 @@ def window(t, values, start, stop):
     return t[inside], values[inside]
 
 
+def next_code(found):
+    """The next code to run, from the codes run so far and their frequencies.
+
+    One run gives a line through the DAC's zero current at code -32. From two
+    runs on, the line goes through the two that lie nearest the target, so
+    that a corner far from the nominal code is reached in two or three runs.
+    A code that was run already is passed by one step towards the target.
+    None means the search cannot go further inside the code range.
+    """
+    ranked = sorted(found, key=lambda key: (abs(found[key] - TARGET), key))
+    nearest = ranked[0]
+    if len(ranked) == 1 or found[ranked[1]] == found[nearest]:
+        estimate = TARGET * (32 + nearest) / found[nearest] - 32
+    else:
+        other = ranked[1]
+        slope = (found[other] - found[nearest]) / (other - nearest)
+        estimate = nearest + (TARGET - found[nearest]) / slope
+    code = min(max(round(estimate), CODES[0]), CODES[-1])
+    if code in found:
+        code = nearest + (1 if found[nearest] < TARGET else -1)
+    if code not in CODES or code in found:
+        return None
+    return code
+
+
 def code_search(runner, setup):
     level = setup["vdd"] / 2
     found = {}
@@ -98,22 +123,13 @@ def code_search(runner, setup):
     if not run(nominal):
         raise ValueError(f"no steady oscillation at the nominal code {nominal}")
 
-    # linear model around the nominal code
-    seed = round(TARGET * (32 + nominal) / found[nominal] - 32)
-    code = min(max(seed, CODES[0]), CODES[-1])
-
-    for _ in CODES:
-        if code not in runs:
-            if len(runs) >= SEARCH_RUNS:
-                break
-            if not run(code):
-                break
+    code = next_code(found)
+    while code is not None and len(runs) < SEARCH_RUNS:
+        if not run(code):
+            break
         if bracketed():
             break
-        following = code + (1 if found[code] < TARGET else -1)
-        if following not in CODES:
-            break
-        code = following
+        code = next_code(found)
 
     trimmed = min(found, key=lambda key: (abs(found[key] - TARGET), key))
     return trimmed, found, bracketed()

@@ -10,3 +10,27 @@ def test_staircase_codes_try_both_neighbours():
 def test_staircase_codes_stay_inside_the_dac():
     assert trim.staircase_codes(31) == [31, 30]
     assert trim.staircase_codes(0) == [0, 1]
+
+
+def test_next_code_from_one_run_follows_the_dac_line():
+    # 433e6 * (32 + 13) / 500e6 - 32 = 6.97, and 433e6 * 45 / 380e6 - 32 = 19.28
+    assert trim.next_code({13: 500e6}) == 7
+    assert trim.next_code({13: 380e6}) == 19
+
+
+def test_next_code_from_two_runs_takes_their_line():
+    # 11 MHz a code between codes 3 and 13: 3 + (433 - 450) / 11 = 1.45, in either order
+    assert trim.next_code({13: 560e6, 3: 450e6}) == 1
+    assert trim.next_code({3: 450e6, 13: 560e6}) == 1
+    # falling frequencies: 20 + (433 - 420) / -2 = 13.5, a swapped sign would give 26.5
+    assert trim.next_code({20: 420e6, 25: 410e6}) == 14
+
+
+def test_next_code_steps_past_a_code_run_already():
+    # the line points back at code 2, so the search steps one code below it
+    assert trim.next_code({2: 440e6, 4: 470e6}) == 1
+
+
+def test_next_code_ends_at_the_range():
+    assert trim.next_code({0: 450e6, 13: 560e6}) is None
+    assert trim.next_code({31: 400e6, 20: 380e6}) is None
