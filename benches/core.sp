@@ -1,5 +1,5 @@
 core: replica drop of vco_core alone at the lowest and highest tail current
-.param itail=6.667u ifine=8.45u
+.param itail=6.667u ifine=8.45u cut=1
 
 vdd vdd 0 {vdd}
 
@@ -22,7 +22,12 @@ rsw vswsrc vsw 10k
 ven ens 0 {vdd}
 ren ens en 1k
 
-xdut vdd 0 en vbn vbf vbc vbh vbr vsw outp outn vco_core
+* coded diode fingers, cut at code 0 and all on at code 31
+vcut2 cut2 0 {vdd*cut}
+vcut3 cut3 0 {vdd*cut}
+vcut4 cut4 0 {vdd*cut}
+
+xdut vdd 0 en vbn vbf vbc vbh vbr vsw outp outn cut2 cut3 cut4 vco_core
 cp outp 0 20f
 cn outn 0 20f
 
@@ -33,9 +38,11 @@ foreach point 0 1
   if $point = 0
     alterparam itail = 6.667u
     alterparam ifine = 8.45u
+    alterparam cut = 1
   else
     alterparam itail = 13.125u
     alterparam ifine = 14.1u
+    alterparam cut = 0
   end
   reset
   op

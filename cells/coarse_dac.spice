@@ -1,4 +1,4 @@
-.subckt coarse_dac vdd vss en iref b0 b1 b2 b3 b4 vbn vbc vbh
+.subckt coarse_dac vdd vss en iref b0 b1 b2 b3 b4 vbn vbc vbh cut2 cut3 cut4
 
 * enable and bit gating
 xinvp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; small static gates, load is a few switch gates

@@ -1,10 +1,29 @@
-.subckt delay_cell vdd vss inp inn outp outn vbn vbf vbp
+.subckt delay_cell vdd vss inp inn outp outn vbn vbf vbp cut2 cut3 cut4
 
 * symmetric loads
 xdp outn outn vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1 ; diode half, w/l 10 keeps its 450 mV current near half of i_c at ff_hot code 0
 xbp outn vbp vdd vdd sg13_lv_pmos w=12u l=0.4u ng=3 ; biased half, 3x the diode so it carries i_c at ss_cold code 31 with vbp above 0.42 V
 xdn outp outp vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1 ; as xdp
 xbn outp vbp vdd vdd sg13_lv_pmos w=12u l=0.4u ng=3 ; as xbp
+
+* coded diode fingers
+* binary on b2 to b4, unit 0.3u, so the diode reaches w/l 15 near code 28 where ss_cold trims
+* and stays at w/l 10 below code 4 where ff_hot trims
+xdp2 outn outn sp2 vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 ; 1 unit
+xdp3 outn outn sp3 vdd sg13_lv_pmos w=0.6u l=0.4u ng=1 ; 2 units
+xdp4 outn outn sp4 vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 ; 4 units
+xdn2 outp outp sn2 vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 ; as xdp2
+xdn3 outp outp sn3 vdd sg13_lv_pmos w=0.6u l=0.4u ng=1 ; as xdp3
+xdn4 outp outp sn4 vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 ; as xdp4
+
+* finger switches
+* in the source, so a cut finger leaves only its drain and gate on the ring node
+xsp2 sp2 cut2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; on while cut2 is low, 5x the finger's w/l keeps its drop small against the diode's
+xsp3 sp3 cut3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as xsp2, for twice the finger
+xsp4 sp4 cut4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as xsp2, for four times the finger
+xsn2 sn2 cut2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; as xsp2
+xsn3 sn3 cut3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as xsp3
+xsn4 sn4 cut4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as xsp4
 
 * pair
 xmp outn inp tail vss sg13_lv_nmos w=4u l=0.15u ng=2 ; short for gm/id, the ring needs gain where the load is nearly a diode at ff_hot
@@ -16,6 +35,8 @@ xtf tail vbf vss vss sg13_lv_nmos w=8u l=1u ng=4 ; fine tail, 4 bias units, x_m 
 
 * node capacitance
 * the short pair leaves the nodes light, so a mim on each output centres the band at tt
-xcp outp vss cap_cmim w=2.2u l=2.2u ; 7.6 fF
-xcn outn vss cap_cmim w=2.2u l=2.2u ; as xcp
+* the coded fingers load each node even while cut, 6 % of the frequency at ff_hot code 3,
+* so the mim is smaller by about as much
+xcp outp vss cap_cmim w=1.6u l=1.6u ; about 4.1 fF
+xcn outn vss cap_cmim w=1.6u l=1.6u ; as xcp
 .ends delay_cell

@@ -35,6 +35,21 @@ xtailn sn vbn vss vss sg13_lv_nmos w=2.75u l=1u ng=2 ; as xtailp
 xflp dp vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; 0.75 nb, 3/32 of i_c
 xfln dn vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; as xflp, keeps the two sides equal
 
+* coded floor legs
+* on b2 to b4 with the ring's diode fingers, to about 5/32 of i_c near code 28
+xflp2 dp vbn fp2 vss sg13_lv_nmos w=0.15u l=1u ng=1 ; 1 unit, 0.3/32 of i_c
+xflp3 dp vbn fp3 vss sg13_lv_nmos w=0.3u l=1u ng=1 ; 2 units
+xflp4 dp vbn fp4 vss sg13_lv_nmos w=0.6u l=1u ng=1 ; 4 units
+xfln2 dn vbn fn2 vss sg13_lv_nmos w=0.15u l=1u ng=1 ; as xflp2
+xfln3 dn vbn fn3 vss sg13_lv_nmos w=0.3u l=1u ng=1 ; as xflp3
+xfln4 dn vbn fn4 vss sg13_lv_nmos w=0.6u l=1u ng=1 ; as xflp4
+xsfp2 fp2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; source switch, on with b2, under a uA through it
+xsfp3 fp3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xsfp2
+xsfp4 fp4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xsfp2, wider for four units
+xsfn2 fn2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xsfp2
+xsfn3 fn3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xsfp3
+xsfn4 fn4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xsfp4
+
 * creep pair
 * a small pair on a 2.2 mohm rhigh that stays linear far beyond the span, so the fine current
 * keeps rising where the main pair is fully steered and the loop's sign holds at the rails

@@ -4,9 +4,9 @@
 .include out_buffer.spice
 .subckt vco vdd vss en iref vsw b0 b1 b2 b3 b4 vctrlp vctrln out
 
-xdac vdd vss en iref b0 b1 b2 b3 b4 vbn vbc vbh coarse_dac
+xdac vdd vss en iref b0 b1 b2 b3 b4 vbn vbc vbh cut2 cut3 cut4 coarse_dac
 xfine vdd vss b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf fine_tune
-xcore vdd vss en vbn vbf vbc vbh iref vsw ringp ringn vco_core
+xcore vdd vss en vbn vbf vbc vbh iref vsw ringp ringn cut2 cut3 cut4 vco_core
 xbuf vdd vss en ringp ringn out out_buffer
 
 * wire loads between blocks

@@ -1,16 +1,16 @@
 .include delay_cell.spice
 .include replica_cell.spice
 .include ota.spice
-.subckt vco_core vdd vss en vbn vbf vbc vbh vbr vsw outp outn
+.subckt vco_core vdd vss en vbn vbf vbc vbh vbr vsw outp outn cut2 cut3 cut4
 
 * ring, one inversion at the first stage
-x1 vdd vss outn outp a1p a1n vbn vbf vbp delay_cell
-x2 vdd vss a1p a1n a2p a2n vbn vbf vbp delay_cell
-x3 vdd vss a2p a2n a3p a3n vbn vbf vbp delay_cell
-x4 vdd vss a3p a3n outp outn vbn vbf vbp delay_cell
+x1 vdd vss outn outp a1p a1n vbn vbf vbp cut2 cut3 cut4 delay_cell
+x2 vdd vss a1p a1n a2p a2n vbn vbf vbp cut2 cut3 cut4 delay_cell
+x3 vdd vss a2p a2n a3p a3n vbn vbf vbp cut2 cut3 cut4 delay_cell
+x4 vdd vss a3p a3n outp outn vbn vbf vbp cut2 cut3 cut4 delay_cell
 
 * replica loop
-xrep vdd vss vbn vbf vbp rep replica_cell
+xrep vdd vss vbn vbf vbp rep cut2 cut3 cut4 replica_cell
 xamp vdd vss rep vsw vbc vbp ota
 
 * disabled state
