@@ -3,16 +3,20 @@ comparison of the model with the transistors.
 
     I_C   = i_u (n_0 + code)
     I_t   = I_t0 + g v_d (1 - k_f (g v_d / I_t0)^2)
-            I_t0 = i_f0 + q_f I_C,  1 / g = 1 / G_d + v_f / I_C
+            I_t0 = i_f0 + (q_f + f_4 b_2 + f_8 b_3 + f_16 b_4) I_C,  1 / g = 1 / G_d + v_f / I_C
             G_d  = g_0 + g_1 b_0 + g_2 b_1 + g_4 b_2 + g_8 b_3 + g_16 b_4
-    V_sw  = v_th + v_s ln(exp(sqrt((I_D0 + I_t) / i_spec)) - 1)
+    s     = 1 + d_4 b_2 + d_8 b_3 + d_16 b_4
+    V_sw  = v_th + v_s ln(exp(sqrt((i_d0 + I_t / s) / i_spec)) - 1)
     C_eff = c_0 + (I_C + I_t) (c_b / I_B + c_d / I_D + c_e I_n / I_D^2)
-            I_B = I_C - I_D0,  I_D = I_D0 + I_t,  I_n = 10 uA
+            I_B = I_C - s i_d0,  I_D = s i_d0 + I_t,  I_n = 10 uA
     v_d is held to the fitted span, -0.25 to 0.25 V
     f     = (I_C + I_t) / (2 N C_eff V_sw)
     K     = (f(code, 0.125 V) - f(code, -0.125 V)) / 0.25 V
 
-b_0 to b_4 are the bits of the code, b_4 the most significant.
+b_0 to b_4 are the bits of the code, b_4 the most significant. s is the width
+of the load's diode half over its width at code 0, whose coded fingers (and
+the fine block's coded floor legs) follow b_2 to b_4, and i_d0 is the diode's
+current at the replica's drop at code 0.
 """
 
 import math
@@ -26,7 +30,12 @@ SPAN = (-0.25, 0.25)
 BITS = 5
 BIT_WEIGHTS = tuple(f"g_{2 ** bit}" for bit in range(BITS))
 DEGENERATION = ("g_0",) + BIT_WEIGHTS
-FINE = ("i_f0", "q_f") + DEGENERATION + ("v_f", "k_f")
+# the coded floor and diode fingers follow b_2 to b_4
+CODED_BITS = (2, 3, 4)
+FLOOR_WEIGHTS = tuple(f"f_{2 ** bit}" for bit in CODED_BITS)
+WIDTH_WEIGHTS = tuple(f"d_{2 ** bit}" for bit in CODED_BITS)
+FINE = ("i_f0", "q_f") + FLOOR_WEIGHTS + DEGENERATION + ("v_f", "k_f")
+DIODE = ("i_spec", "v_th", "v_s") + WIDTH_WEIGHTS
 GAIN_CONTROLS = (-0.125, 0.125)
 
 
@@ -112,9 +121,15 @@ def degeneration(p, code):
     return p["g_0"] + code_bits(code) @ np.array([p[name] for name in BIT_WEIGHTS])
 
 
+def floor_share(p, code):
+    """q_f plus the coded floor's share of I_C at each code."""
+    coded = code_bits(code)[:, list(CODED_BITS)]
+    return p["q_f"] + coded @ np.array([p[name] for name in FLOOR_WEIGHTS])
+
+
 def fine_current(p, code, coarse, vd):
     """I_t at a code, its coarse current I_C and control v_d."""
-    quiescent = p["i_f0"] + p["q_f"] * coarse
+    quiescent = p["i_f0"] + floor_share(p, code) * coarse
     slope = 1 / (1 / degeneration(p, code) + p["v_f"] / coarse)
     signal = slope * vd
     return quiescent + signal * (1 - p["k_f"] * (signal / quiescent) ** 2)
@@ -136,6 +151,10 @@ def fit_fine(code, coarse, vd, current):
     mix = np.column_stack([np.ones(codes.size), code_bits(codes)])
     if codes.size < len(DEGENERATION) + 1 or np.linalg.matrix_rank(mix) < len(DEGENERATION):
         raise FitError(f"fine: codes {codes.astype(int).tolist()} do not determine every bit weight and v_f")
+    bits = code_bits(code)
+    floor_mix = np.column_stack([np.ones(code.size), coarse, coarse[:, None] * bits[:, list(CODED_BITS)]])
+    if np.linalg.matrix_rank(floor_mix) < floor_mix.shape[1]:
+        raise FitError(f"fine: codes {codes.astype(int).tolist()} do not determine i_f0, q_f and the floor weights")
     if np.any(coarse <= 0):
         raise FitError("fine: a coarse current is not positive")
     for level in codes:
@@ -150,10 +169,13 @@ def fit_fine(code, coarse, vd, current):
         quiescent.append(intercept)
         slopes.append(slope)
         levels.append(np.mean(coarse[at]))
-    q_f, i_f0 = np.polyfit(levels, quiescent, 1)
+    levels = np.array(levels)
+    coded = code_bits(codes)[:, list(CODED_BITS)]
+    floor_start = np.linalg.lstsq(np.column_stack([np.ones(codes.size), levels, levels[:, None] * coded]),
+                                  np.array(quiescent), rcond=None)[0]
     weights = np.linalg.lstsq(mix, np.array(slopes), rcond=None)[0]
-    scale = np.array([1e-6, 1] + [1e-6] * len(DEGENERATION) + [0.1, 0.01])
-    start = np.concatenate([[i_f0, q_f], weights, [0.0, 0.0]]) / scale
+    scale = np.array([1e-6, 1] + [0.01] * len(FLOOR_WEIGHTS) + [1e-6] * len(DEGENERATION) + [0.1, 0.01])
+    start = np.concatenate([floor_start, weights, [0.0, 0.0]]) / scale
 
     def residual(x):
         p = dict(zip(FINE, x * scale))
@@ -197,43 +219,65 @@ def fit_diode(current, voltage):
     return dict(zip(names, levenberg_marquardt(residual, start) * scale))
 
 
+def fit_width(p, current, voltage):
+    """Width of a diode half over the width of the law p, from its drop over current."""
+    current = _checked("width currents", current, 2)
+    voltage = _checked("width drops", voltage, 2)
+    if current.size != voltage.size:
+        raise FitError("width: currents and drops differ in length")
+
+    def residual(x):
+        if x[0] <= 0:
+            return np.full(current.size, np.inf)
+        return diode_voltage(p, current / x[0]) - voltage
+
+    return float(levenberg_marquardt(residual, [1.0])[0])
+
+
+def diode_width(p, code):
+    """s, the diode half's width over its width at code 0."""
+    coded = code_bits(code)[:, list(CODED_BITS)]
+    return 1 + coded @ np.array([p[name] for name in WIDTH_WEIGHTS])
+
+
 # node capacitance and frequency
 
 def operating_point(p, code, vd):
-    """I_C, I_t and V_sw at a code and a control."""
+    """I_C, I_t, V_sw and the diode width s at a code and a control."""
     coarse = coarse_current(p, code)
     fine = fine_current(p, code, coarse, vd)
-    return coarse, fine, diode_voltage(p, p["i_d0"] + fine)
+    width = diode_width(p, code)
+    return coarse, fine, diode_voltage(p, p["i_d0"] + fine / width), width
 
 
-def capacitance_terms(p, coarse, fine):
+def capacitance_terms(p, coarse, fine, width=1.0):
     """The terms whose weights c_0 to c_e make C_eff, one column each."""
     total = coarse + fine
-    biased = coarse - p["i_d0"]
-    diode = p["i_d0"] + fine
+    biased = coarse - width * p["i_d0"]
+    diode = width * p["i_d0"] + fine
     return np.column_stack(np.broadcast_arrays(
         np.ones_like(total), total / biased, total / diode,
         total * NORMALISING_CURRENT / diode ** 2)).astype(float)
 
 
-def effective_capacitance(p, coarse, fine):
+def effective_capacitance(p, coarse, fine, width=1.0):
     weights = np.array([p[name] for name in CAPACITANCES])
-    return capacitance_terms(p, np.atleast_1d(coarse), np.atleast_1d(fine)) @ weights
+    return capacitance_terms(p, np.atleast_1d(coarse), np.atleast_1d(fine), width) @ weights
 
 
 def frequency(p, code, vd):
     """Frequency of the law at codes and controls."""
     vd = np.clip(np.atleast_1d(np.asarray(vd, dtype=float)), *SPAN)
-    coarse, fine, swing = operating_point(p, np.atleast_1d(code), vd)
-    return (coarse + fine) / (2 * STAGES * effective_capacitance(p, coarse, fine) * swing)
+    coarse, fine, swing, width = operating_point(p, np.atleast_1d(code), vd)
+    return (coarse + fine) / (2 * STAGES * effective_capacitance(p, coarse, fine, width) * swing)
 
 
 def period_terms(p, codes, vds):
     """The period's share of each weight c_0 to c_e at codes and controls, one column each."""
-    coarse, fine, swing = operating_point(p, codes, vds)
-    if np.any(coarse <= p["i_d0"]):
+    coarse, fine, swing, width = operating_point(p, codes, vds)
+    if np.any(coarse <= width * p["i_d0"]):
         raise FitError("capacitance: the biased half carries no current at a fitted point")
-    return capacitance_terms(p, coarse, fine) * (2 * STAGES * swing / (coarse + fine))[:, None]
+    return capacitance_terms(p, coarse, fine, width) * (2 * STAGES * swing / (coarse + fine))[:, None]
 
 
 def fit_capacitance(p, codes, vds, frequencies, chords=()):

@@ -18,6 +18,8 @@ CODES = range(0, 32)
 DIODE_STOP = 30e-6
 DIODE_STEP = 0.5e-6
 DROP_CODES = (0, 16, 31)
+# code 0 and each coded bit alone, so that every diode finger's width is fitted
+DIODE_CODES = (0, 4, 8, 16)
 
 STAIRCASE = (-0.25, -0.125, 0.0, 0.125, 0.25)
 # code 0, each bit alone and one code with every bit, so each bit weight and v_f are determined
@@ -91,17 +93,23 @@ def blocks_deck(setup):
 
 
 def diode_deck(setup):
-    # the replica's diode half alone: tails off, biased half off at vbp = vdd, rep sunk by a source
+    # the replica's diode half alone: tails off, biased half off at vbp = vdd, rep sunk by a source,
+    # with the cut lines of the coded fingers set as the dac sets them at each code
     core = ngspice.subcircuit(Path(setup["netlist"]).read_text(), "vco_core")
     probe = ngspice.add_ports(core, "vco_core_probe", ["rep", "vbp"])
+    sweeps = "".join(
+        f"alterparam code = {code}\nreset\ndc isink 0 {DIODE_STOP:g} {DIODE_STEP:g}\n"
+        f"wrdata diode_{code}.txt v(rep)\n"
+        for code in DIODE_CODES)
     return (f"model: diode law of the replica load\n"
             f".include {setup['header']}\n.include {setup['netlist']}\n\n{probe}\n"
+            f".param code=0\n{BITS}"
             "vdd vdd 0 {vdd}\n"
-            "xcore vdd 0 0 0 0 0 0 0 vsw ringp ringn rep vbp vco_core_probe\n"
+            + "".join(f"vcut{bit} cut{bit} 0 {{vdd*(1-bit{bit})}}\n" for bit in model.CODED_BITS)
+            + "xcore vdd 0 0 0 0 0 0 0 vsw ringp ringn cut2 cut3 cut4 rep vbp vco_core_probe\n"
             "vsw vsw 0 {vdd-0.45}\nvbp vbp 0 {vdd}\n"
             "isink rep 0 0\n"
-            f".control\ndc isink 0 {DIODE_STOP:g} {DIODE_STEP:g}\n"
-            "wrdata diode.txt v(rep)\n.endc\n.end\n")
+            f".control\n{sweeps}.endc\n.end\n")
 
 
 def drop_deck(setup):
@@ -145,9 +153,11 @@ def block_runs(setup):
     if len(coarse) != len(CODES) or len(fine) != len(FINE_CODES) * len(FINE_CONTROLS):
         raise SimulationError(f"currents: {len(coarse)} coarse and {len(fine)} fine points printed")
 
-    runner.run("diode", diode_deck(setup), ["diode.txt"])
-    current, data = measure.read_wrdata(folder / "diode.txt", ["rep"])
-    diode = np.column_stack([current * RING_SCALE, setup["vdd"] - data["rep"]])
+    runner.run("diode", diode_deck(setup), [f"diode_{code}.txt" for code in DIODE_CODES])
+    diode = {}
+    for code in DIODE_CODES:
+        current, data = measure.read_wrdata(folder / f"diode_{code}.txt", ["rep"])
+        diode[code] = np.column_stack([current * RING_SCALE, setup["vdd"] - data["rep"]])
 
     log = runner.run("drop", drop_deck(setup))
     drop = printed(log, "drop", 2)
@@ -178,8 +188,13 @@ def transistor_runs(setup, codes):
 def fitted(coarse, fine, diode, drop, transistor):
     p = model.fit_dac(coarse[:, 0], coarse[:, 1])
     p.update(model.fit_fine(fine[:, 0], model.coarse_current(p, fine[:, 0]), fine[:, 1], fine[:, 2]))
-    inside = (diode[:, 0] >= DIODE_RANGE[0]) & (diode[:, 0] <= DIODE_RANGE[1])
-    p.update(model.fit_diode(diode[inside, 0], diode[inside, 1]))
+    base = diode[0]
+    inside = (base[:, 0] >= DIODE_RANGE[0]) & (base[:, 0] <= DIODE_RANGE[1])
+    p.update(model.fit_diode(base[inside, 0], base[inside, 1]))
+    for name, code in zip(model.WIDTH_WEIGHTS, DIODE_CODES[1:]):
+        sweep = diode[code]
+        inside = (sweep[:, 0] >= DIODE_RANGE[0]) & (sweep[:, 0] <= DIODE_RANGE[1])
+        p[name] = model.fit_width(p, sweep[inside, 0], sweep[inside, 1]) - 1
     p["i_d0"] = float(model.diode_current(p, np.mean(drop[:, 1])))
     # levels at the fit controls, fine gain from the chord points
     points = [(code, vd) for code in FIT_CODES for vd in FIT_CONTROLS]
@@ -193,8 +208,8 @@ def fitted(coarse, fine, diode, drop, transistor):
 def capacitance_range(p):
     # the law must stay a positive capacitance over every code and the whole span
     codes, vds = np.meshgrid(CODES, np.linspace(*model.SPAN, 51))
-    coarse, fine, _ = model.operating_point(p, codes.ravel(), vds.ravel())
-    values = model.effective_capacitance(p, coarse, fine)
+    coarse, fine, _, width = model.operating_point(p, codes.ravel(), vds.ravel())
+    values = model.effective_capacitance(p, coarse, fine, width)
     if not np.all(np.isfinite(values)) or values.min() <= 0:
         raise ValueError(f"the fitted C_eff reaches {values.min() * 1e15:.2f} fF inside the span")
     return values.min(), values.max()

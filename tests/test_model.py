@@ -12,8 +12,10 @@ from averingtune.ngspice import SimulationError
 KNOWN = {
     "i_u": 0.87e-6, "n_0": 35.7,
     "i_f0": 2.7e-6, "q_f": 0.92, "v_f": 0.24, "k_f": 0.19,
+    "f_4": 0.033, "f_8": 0.066, "f_16": 0.131,
     "g_0": 20.7e-6, "g_1": 3.8e-6, "g_2": 7.7e-6, "g_4": 15.4e-6, "g_8": 31.3e-6, "g_16": 63.2e-6,
     "i_spec": 1.83e-6, "v_th": 0.359, "v_s": 0.0668, "i_d0": 4.7e-6,
+    "d_4": 0.075, "d_8": 0.15, "d_16": 0.3,
     "c_0": 34.1e-15, "c_b": 1.0e-15, "c_d": -0.1e-15, "c_e": -2.8e-15,
 }
 FINE_CODES = (0, 1, 2, 4, 8, 16, 31)
@@ -62,7 +64,7 @@ def test_fine_fit_recovers_the_law():
 
 
 def test_switched_fine_law_gives_the_hand_figures():
-    law = dict(KNOWN, i_u=1e-6, n_0=35.0, i_f0=2e-6, q_f=0.95, v_f=0.25, k_f=0.2,
+    law = dict(KNOWN, i_u=1e-6, n_0=35.0, i_f0=2e-6, q_f=0.95, v_f=0.25, k_f=0.2, f_4=0.0, f_8=0.0, f_16=0.0,
                g_0=20e-6, g_1=4e-6, g_2=8e-6, g_4=16e-6, g_8=32e-6, g_16=64e-6)
     # code 5: I_C = 40 uA, G_d = 40 uS, 1/g = 25 + 6.25 kOhm, g v_d = 4 uA, I_t0 = 40 uA
     coarse = model.coarse_current(law, 5)
@@ -140,11 +142,42 @@ def test_a_garbled_chord_fails():
 
 def test_plain_law_gives_the_hand_figure():
     law = dict(KNOWN, c_b=0.0, c_d=0.0, c_e=0.0)
+    # code 13 sets b2 and b3: floor 0.92 + 0.033 + 0.066 = 1.019 of I_C, diode 1 + 0.075 + 0.15 = 1.225 wide
     coarse = 0.87e-6 * (35.7 + 13)
-    quiescent = 2.7e-6 + 0.92 * coarse
-    swing = model.diode_voltage(law, 4.7e-6 + quiescent)
+    quiescent = 2.7e-6 + 1.019 * coarse
+    swing = model.diode_voltage(law, 4.7e-6 + quiescent / 1.225)
     hand = (coarse + quiescent) / (8 * 34.1e-15 * swing)
     assert model.frequency(law, 13, 0.0)[0] == pytest.approx(hand, rel=1e-12)
+
+
+def test_coded_floor_and_width_follow_b2_to_b4():
+    law = dict(KNOWN, q_f=0.9, f_4=0.01, f_8=0.02, f_16=0.04, d_4=0.1, d_8=0.2, d_16=0.4)
+    # codes 3, 4, 8, 16, 28: no coded bit, b2, b3, b4, and b2 b3 b4
+    codes = [3, 4, 8, 16, 28]
+    assert model.floor_share(law, codes) == pytest.approx([0.9, 0.91, 0.92, 0.94, 0.97], rel=1e-12)
+    assert model.diode_width(law, codes) == pytest.approx([1.0, 1.1, 1.2, 1.4, 1.7], rel=1e-12)
+    # a swapped bit order would give b4's weight to code 4
+    assert model.diode_width(law, 4)[0] != pytest.approx(1.4)
+
+
+def test_a_wider_diode_narrows_the_swing():
+    # the same current through a diode twice as wide drops as the law's half current does
+    law = dict(KNOWN, d_4=1.0, d_8=0.0, d_16=0.0, q_f=0.0, i_f0=20e-6, f_4=0.0, f_8=0.0, f_16=0.0)
+    _, fine, swing, width = model.operating_point(law, [0, 4], [0.0, 0.0])
+    assert width == pytest.approx([1.0, 2.0])
+    assert swing[0] == pytest.approx(model.diode_voltage(law, 4.7e-6 + fine[0]), rel=1e-12)
+    assert swing[1] == pytest.approx(model.diode_voltage(law, 4.7e-6 + fine[1] / 2), rel=1e-12)
+    assert swing[1] < swing[0]
+
+
+def test_width_fit_recovers_a_wider_diode_and_fails_on_garbage():
+    current = np.linspace(4e-6, 100e-6, 40)
+    assert model.fit_width(KNOWN, current, model.diode_voltage(KNOWN, current / 1.3)) == pytest.approx(1.3, rel=1e-6)
+    assert model.fit_width(KNOWN, current, model.diode_voltage(KNOWN, current / 0.65)) == pytest.approx(0.65, rel=1e-6)
+    with pytest.raises(model.FitError):
+        model.fit_width(KNOWN, current[:1], model.diode_voltage(KNOWN, current[:1]))
+    with pytest.raises(model.FitError):
+        model.fit_width(KNOWN, current, np.full(current.size, math.nan))
 
 
 # the comparison
@@ -263,7 +296,8 @@ def test_the_bench_fit_recovers_the_law_and_keeps_its_points_apart():
     coarse = np.column_stack([codes, model.coarse_current(KNOWN, codes)])
     fine = np.column_stack(fine_runs(KNOWN, bench.FINE_CODES, bench.FINE_CONTROLS))[:, [0, 2, 3]]
     current = np.linspace(4e-6, 100e-6, 60)
-    diode = np.column_stack([current, model.diode_voltage(KNOWN, current)])
+    diode = {code: np.column_stack([current, model.diode_voltage(KNOWN, current / model.diode_width(KNOWN, code)[0])])
+             for code in bench.DIODE_CODES}
     drop = np.column_stack([bench.DROP_CODES, np.full(3, model.diode_voltage(KNOWN, KNOWN["i_d0"]))])
     staircases = sorted(set(bench.FIT_CODES) | set(bench.HELD_OUT_CODES))
     transistor = points(KNOWN, *(column.ravel() for column in np.meshgrid(staircases, bench.STAIRCASE)))
@@ -354,6 +388,6 @@ def test_a_falling_transistor_gain_fails():
 
 def test_the_module_declares_every_fitted_parameter():
     declared = set(re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", VERILOG_A.read_text(), re.MULTILINE))
-    fitted = {"i_u", "n_0", *model.FINE, "i_spec", "v_th", "v_s", "i_d0", *model.CAPACITANCES}
+    fitted = {"i_u", "n_0", *model.FINE, *model.DIODE, "i_d0", *model.CAPACITANCES}
     assert fitted == set(KNOWN)
     assert fitted <= declared

@@ -22,6 +22,11 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     parameter real v_f = 0.241 from [0:inf);
     parameter real k_f = 0.186 from [0:inf);
 
+    // coded floor, share of i_c on b2 to b4
+    parameter real f_4 = 0.0094 from [0:inf);
+    parameter real f_8 = 0.0188 from [0:inf);
+    parameter real f_16 = 0.0375 from [0:inf);
+
     // degeneration conductance at code 0 and the weight of each code bit
     parameter real g_0 = 20.7e-6 from (0:inf);
     parameter real g_1 = 3.84e-6 from [0:inf);
@@ -35,6 +40,11 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     parameter real v_th = 0.36;
     parameter real v_s = 0.067 from (0:inf);
     parameter real i_d0 = 4.7e-6 from (0:inf);
+
+    // coded diode fingers, width over the code 0 diode on b2 to b4
+    parameter real d_4 = 0.075 from [0:inf);
+    parameter real d_8 = 0.15 from [0:inf);
+    parameter real d_16 = 0.3 from [0:inf);
 
     // node capacitance
     parameter real c_0 = 35e-15;
@@ -51,7 +61,7 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     parameter real logic_width = 0.02 from (0:inf);
     parameter real edge_width = 0.05 from (0:inf);
 
-    real supply, enable, bit0, bit1, bit2, bit3, bit4, code, i_c, i_t0, g_d, g, v_d, i_t, inversion_root, v_sw, c_eff, f;
+    real supply, enable, bit0, bit1, bit2, bit3, bit4, code, i_c, i_t0, g_d, g, v_d, i_t, width, inversion_root, v_sw, c_eff, f;
 
     analog function real logic;
         input level, threshold, width;
@@ -71,17 +81,19 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
 
         i_c = i_u * (n_0 + code);
 
-        i_t0 = i_f0 + q_f * i_c;
+        i_t0 = i_f0 + (q_f + f_4 * bit2 + f_8 * bit3 + f_16 * bit4) * i_c;
         g_d = g_0 + g_1 * bit0 + g_2 * bit1 + g_4 * bit2 + g_8 * bit3 + g_16 * bit4;
         g = 1 / (1 / g_d + v_f / i_c);
         // the capacitance law is fitted inside the span only, so the control is held to it
         v_d = min(max(V(vctrlp, vctrln), v_d_low), v_d_high);
         i_t = i_t0 + g * v_d * (1 - k_f * pow(g * v_d / i_t0, 2));
 
-        inversion_root = sqrt((i_d0 + i_t) / i_spec);
+        width = 1 + d_4 * bit2 + d_8 * bit3 + d_16 * bit4;
+        inversion_root = sqrt((i_d0 + i_t / width) / i_spec);
         v_sw = v_th + v_s * (inversion_root + ln(1 - exp(-inversion_root)));
 
-        c_eff = c_0 + (i_c + i_t) * (c_b / (i_c - i_d0) + c_d / (i_d0 + i_t) + c_e * i_n / pow(i_d0 + i_t, 2));
+        c_eff = c_0 + (i_c + i_t) * (c_b / (i_c - width * i_d0) + c_d / (width * i_d0 + i_t)
+            + c_e * i_n / pow(width * i_d0 + i_t, 2));
         f = enable * (i_c + i_t) / (2 * stages * c_eff * v_sw);
 
         // the phase has no dc path, so it is held at zero until the transient starts
