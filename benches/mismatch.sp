@@ -13,7 +13,7 @@ ren ens en 1k
 * balanced level, so its tail sits at the ring's tail voltage, and its supply
 * current is a ring stage's whole tail current at zero control, coarse and fine
 vstage vdd stage_supply 0
-xstage stage_supply 0 xdut.ringp xdut.ringn stagep stagen xdut.vbn xdut.vbf xdut.xcore.vbp delay_cell
+xstage stage_supply 0 xdut.ringp xdut.ringn stagep stagen xdut.vbn xdut.vbf xdut.xcore.vbp xdut.cut2 xdut.cut3 xdut.cut4 delay_cell
 
 .control
 echo "* stage tail current at each code, uA" > mismatch_tails.txt

@@ -56,7 +56,7 @@ rref iref 0 10meg
 vcp vctrlp 0 {vcm+vd/2}
 vcn vctrln 0 {vcm-vd/2}
 
-xdac vdd 0 en iref b0 b1 b2 b3 b4 vbn vbc vbh coarse_dac
+xdac vdd 0 en iref b0 b1 b2 b3 b4 vbn vbc vbh cut2 cut3 cut4 coarse_dac
 xfine vdd 0 b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf fine_tune
 
 * copies of one ring stage's coarse and fine tails, drains held at mid supply

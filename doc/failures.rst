@@ -151,6 +151,59 @@ pinned and the frequency follows the current (design review, case C1). A stronge
 band and the replica's ff_hot bound moved with it, which is a change of the drawn core. The row stays in
 the pending list with its best figure on the extracted core.
 
+**A load that follows the code, against a stronger load everywhere.** Both candidates for the ss_cold
+fine gain were probed on the schematic core with 12.5 fF of wiring on each ring node
+(``signoff sim signoff/vco.toml BENCH --corner C --schematic``, commit 599db44 plus each candidate).
+That setup runs about 8 % slower than the extracted core at tt (10 fF matches it: 432.0 MHz at code
+13 against 432.9), so its codes sit three to four above the extracted core's, and the landed design
+on it trims at tt 17, ss_cold 31 (424.3 MHz at zero control, short of 433 MHz) and ff_hot 3. Candidate
+(a) adds diode fingers of 0.3, 0.6 and 1.2 um to each load's diode half on b2 to b4 (W/L 10 below
+code 4, 15.25 from code 28), quarter-scale twins in the replica, floor legs coded on the same bits
+(3/32 to 5.1/32 of I_C), and a ring-node MIM of 1.6 um, because the cut fingers alone slowed ff_hot
+code 3 by 6 %. Candidate (b) takes diode halves of W/L 15 and floor legs of 5/32 of I_C everywhere,
+with the band moved by a 4 um MIM and a DAC of 21 + code units of 1.72 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Landed design
+     - Candidate (a)
+     - Candidate (b)
+   * - tt: code, gain segments (MHz/V), power (uW)
+     - 17, 98.1 to 118.6, 532.7
+     - 13, 110.3 to 123.3, 521.2
+     - 16, 87.7 to 91.6, 802.1
+   * - ss_cold: code, gain segments (MHz/V)
+     - 31, 46.8 to 140.7
+     - 26, 102.4 to 145.9
+     - 27, 25.6 to 79.9
+   * - ff_hot: code, gain segments (MHz/V)
+     - 3, 123.0 to 151.1
+     - 2, 121.3 to 144.4
+     - 4, 150.1 to 175.7
+   * - Least rise, v_d -0.7 to +0.7 V, ss_cold code 31 and ff_hot code 0 (MHz)
+     - not run
+     - 0.28, 17.18
+     - 0.45, 23.05
+   * - Least ring swing there (mV)
+     - not run
+     - 536.8, 449.9
+     - 611.4, 362.1
+   * - Least code step, v_d -0.25 and +0.25 V, ss_cold and ff_hot (MHz)
+     - not run
+     - 4.89, 5.49, 3.36, 3.66
+     - 6.16, 5.93, -2.49 (code 0 to 1), 1.52
+   * - Replica drop over 32 codes, ss_cold and ff_hot (mV)
+     - not run
+     - 450.3 to 452.8, 447.4 to 451.1
+     - 451.2 to 455.3, 447.4 to 455.2
+
+Candidate (b) needs 1.35 times the code 0 current to keep ff_hot code 0 in full swing at +0.7 V, and
+the capacitance that then brings ff_hot into its band costs 802 uW at tt and flattens ss_cold again.
+Candidate (a) meets every figure, and was picked. Its carries at b2 to b4 step up by 7 to 43 MHz
+because the coded floor outweighs the wider diode, and ff_hot trims just under the first b2 step.
+
 **Beyond the fine span the curve turned over or went flat.** With the first fine block the ring folded
 back and stopped at ss_cold beyond -0.5 V, and at tt code 0 the overrange bench read 416.8 MHz at
 -0.7 V against 305.3 MHz at -0.25 V with a 168 mV swing. The floor legs keep a third of I_C of unseen
