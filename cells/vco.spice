@@ -17,4 +17,7 @@ xwbh vbh vss cparasitic c=3f
 xwrf iref vss cparasitic c=5f
 xwrp ringp vss cparasitic c=3f
 xwrn ringn vss cparasitic c=3f
+xwc2 cut2 vss cparasitic c=8f ; from the dac to the core, as vbn
+xwc3 cut3 vss cparasitic c=8f
+xwc4 cut4 vss cparasitic c=8f
 .ends vco
