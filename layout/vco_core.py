@@ -8,7 +8,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # registers SG13_dev
 
 # side of the eight ring-node capacitors, the one size left open after extraction
-node_mim = 2.2
+node_mim = 1.6
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -47,6 +47,24 @@ def label(metal, text, x, y):
     rect(metal, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     rect(metal + ".pin", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     cell.shapes(layer[metal + ".pin"]).insert(db.DText(text, db.DTrans(x, y)))
+
+
+# one pmos pcell, measured before it is placed: activ box, strip and gate positions
+# fingers under 0.3 um get contact pads wider than the channel and a longer pitch
+def measured(width, length, count=1):
+    pcell = layout.create_cell("pmos", "SG13_dev", {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": count})
+    activ = db.DBox()
+    centres = {5: set(), 6: set()}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 0:
+            continue
+        for shape in pcell.shapes(index).each():
+            if info.layer == 1:
+                activ += shape.dbbox()
+            elif info.layer in centres:
+                centres[info.layer].add(round(shape.dbbox().center().x, 3))
+    return pcell, activ, sorted(centres[6]), sorted(centres[5])
 
 
 # one pcell row, whose pitch holds for fingers 0.3 um wide or more
@@ -180,7 +198,72 @@ wire(strips[3], load_y + 0.35, column["outp"], load_y + 0.35, 0.2, "Metal2")
 for x in (load_x - 1.38, load_x + 13.08):
     gate, tie = dummy("pmos", x, load_y, 2.0, 0.4, +1)
     wire(gate, tie, gate, top_y + 0.5, 0.26)
-rect("NWell", 0.0, load_y - 1.2, width, top_y + 1.24)
+
+# coded diode fingers above the vdd rail, tops aligned
+# a leg is a switch and then its finger, drawn from start along direction, with the switch's vdd strip
+# nearest start (s vdd s for two fingers) and the finger's out strip farthest
+code_top = top_y + 2.55
+code_pad = code_top + 0.7
+cut_y = {"cut2": code_pad, "cut3": code_pad + 0.45, "cut4": code_pad + 0.9}
+
+
+def leg(cut, switch, finger, start, direction):
+    placed = []
+    for channel, length, count in (switch, finger + (1,)):
+        pcell, activ, strips, gates = measured(channel, length, count)
+        left = start if direction > 0 else start - activ.width()
+        bottom = code_top - activ.height()
+        cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(left, bottom)))
+        strips, gates = [left + x for x in strips][::direction], [left + x for x in gates][::direction]
+        placed.append((strips, gates, length, bottom))
+        start += direction * (activ.width() + 0.21)
+    (switch_strips, switch_gates, switch_length, switch_bottom), (finger_strips, finger_gates, finger_length, _) = placed
+
+    # sources joined 0.2 um above the row, which clears both the supply strip ends and the gate pads
+    double = len(switch_strips) == 3
+    supplies = switch_strips[1:2] if double else switch_strips[:1]
+    sources = [finger_strips[0], switch_strips[-1]] + switch_strips[:1] * double
+    for x in supplies:
+        wire(x, top_y + 0.5, x, switch_bottom)
+    for x in sources:
+        wire(x, code_top - 0.1, x, code_top + 0.28)
+    wire(min(sources), code_top + 0.28, max(sources), code_top + 0.28)
+
+    spot = switch_strips[1] if double else switch_gates[0]
+    strap(switch_gates, switch_length, code_top, +1, [spot], offset=0.5)
+    wire(spot, code_pad, spot, cut_y[cut])
+    via("Metal1", "Metal2", spot, cut_y[cut])
+
+    out = finger_strips[1]
+    strap(finger_gates, finger_length, code_top, +1, offset=0.5, reach=out)
+    wire(out, code_top - 0.1, out, code_pad)
+    via("Metal1", "Metal2", out, code_top - 0.15)
+    return out, start
+
+
+# ring legs, outn on the left half mirrored by outp on the right, a dummy at each end
+ring_legs = [("cut2", (0.5, 0.13, 1), (0.3, 0.4)), ("cut3", (1.0, 0.13, 1), (0.6, 0.4)),
+             ("cut4", (2.0, 0.13, 2), (1.2, 0.4))]
+for direction, landing in ((-1, load_y + 1.65), (+1, load_y + 0.35)):
+    start = width / 2 + direction * 0.105
+    outs = []
+    for cut, switch, finger in ring_legs:
+        out, start = leg(cut, switch, finger, start, direction)
+        outs.append(out)
+    left = start if direction > 0 else start - 1.08
+    dummy("pmos", left, code_top - 1.2, 1.2, 0.4, +1)
+    outer = left + (0.93 if direction > 0 else 0.15)
+    wire(outer, top_y + 0.5, outer, code_top - 1.2)
+
+    # both drops reach the lower load track so that each output carries the same metal3
+    drop = width / 2 + direction * 4.5
+    wire(min(outs), code_top - 0.15, max(outs), code_top - 0.15, 0.2, "Metal2")
+    via("Metal2", "Metal3", drop, code_top - 0.15)
+    wire(drop, code_top - 0.15, drop, load_y + 0.35, 0.2, "Metal3")
+    via("Metal2", "Metal3", drop, landing)
+for y in cut_y.values():
+    wire(0.0, y, width, y, 0.2, "Metal2")
+rect("NWell", 0.0, load_y - 1.2, width, code_top + 0.4)
 
 # columns to the ring centre, where the top cell joins the stages
 for name, ends in (("outp", (pair_y + 0.25, load_y + 0.35)), ("outn", (pair_y + 1.65, load_y + 1.65))):
@@ -190,7 +273,7 @@ for name, ends in (("outp", (pair_y + 0.25, load_y + 0.35)), ("outn", (pair_y + 
 
 # node capacitors over the loads, bottom plates joined and taken down to the rail
 # each strap covers its whole top plate, which is narrower than the TopMetal1 width on small sides,
-# and sides from 2 to 4.2 um pass both kit decks
+# and sides of 1.6 um and from 2 to 4.2 um pass both kit decks
 mim_y = load_y + 1.0 - node_mim / 2
 left, right = mim_x - 0.85 - node_mim, mim_x + 0.85
 for x in (left, right):
@@ -255,6 +338,21 @@ wire(off_x, load_y + 0.5, strips[7], load_y + 0.5, 0.2, "Metal2")
 for x in (0.32, 8.54):
     gate, tie = dummy("pmos", x, load_y, 1.0, 0.4, +1)
     wire(gate, tie, gate, top_y + 0.5, 0.26)
+
+# quarter-scale legs above the rail, placed from the right as the ring's are from the centre
+replica_legs = [("cut4", (0.5, 0.13, 1), (0.3, 0.4)), ("cut3", (0.25, 0.13, 1), (0.15, 0.4)),
+                ("cut2", (0.15, 0.13, 1), (0.15, 0.8))]
+start = 7.76
+outs = []
+for cut, switch, finger in replica_legs:
+    out, start = leg(cut, switch, finger, start, -1)
+    outs.append(out)
+wire(min(outs), code_top - 0.15, max(outs), code_top - 0.15, 0.2, "Metal2")
+via("Metal2", "Metal3", 3.0, code_top - 0.15)
+wire(3.0, code_top - 0.15, 3.0, load_y + 0.5, 0.2, "Metal3")
+via("Metal2", "Metal3", 3.0, load_y + 0.5)
+for y in cut_y.values():
+    wire(0.0, y, 8.0, y, 0.2, "Metal2")
 
 # preset device xpre, vbp to vbr while en is low
 strips, gates = row("pmos", 10.32, load_y, 1.0, 1, 0.5)
@@ -335,7 +433,7 @@ rect("Metal1", -18.0, -0.5, 31.5, 0.5)
 for y in (top_y - 0.5, -0.5 - top_y):
     place("ntap1", {"w": "52.5u", "l": "1u"}, -18.0, y)
     rect("Metal1", -18.0, y, 35.0, y + 1.0)
-rect("NWell", width, load_y - 1.7, 32.5, top_y + 0.74)
+rect("NWell", width, load_y - 1.7, 32.5, code_top - 0.1)
 
 # ring links, vertical on metal3 and horizontal on metal4
 # each runs 5.4 um from pin to pin, and both wires of the inverting link into stage 1 run 6.0 um
@@ -370,6 +468,15 @@ for name, (x, y) in buses.items():
 wire(width, buses["vbn"][1], side, buses["vbn"][1], 0.2, "Metal2")
 wire(width, buses["vbp"][1], side, buses["vbp"][1], 0.26)
 via("Metal2", "Metal3", buses["vbp"][0], 0.5 - out_y)
+
+# cut lines from the upper stages into the replica, and down to the lower stages on metal4
+for (cut, y), x in zip(cut_y.items(), (18.6, 19.25, 19.9)):
+    wire(width, y - 0.5, side, y - 0.5, 0.2, "Metal2")
+    wire(width, 0.5 - y, x, 0.5 - y, 0.2, "Metal2")
+    for end in (y - 0.5, 0.5 - y):
+        via("Metal2", "Metal4", x, end)
+    wire(x, 0.5 - y, x, y - 0.5, 0.2, "Metal4")
+    label("Metal4", cut, x, 0.0)
 
 # replica node down to the amplifier's a gates
 wire(side + rep_x, pair_y, side + rep_x, 0.5 - plus, 0.2, "Metal3")
