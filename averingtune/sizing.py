@@ -96,6 +96,7 @@ FINE_LOAD_LENGTH_UM = 2.0
 # a bias unit (w=2u l=1u) carries I_C / 8 from the DAC's 2-unit tail diode, and the tails and floor
 # legs step in eighth units
 UNIT_SHARE = 1 / (2 * COARSE_MIRROR)
+BIAS_UNIT_UM = 2.0
 FINE_UNIT_STEP = 0.125
 # creep pair: tails of an eighth unit (w=0.5u l=2u) on a rhigh of about 2.2 MOhm, which keeps the fine
 # current rising where the main pair is fully steered. Its tail comes out of the stage budget
@@ -110,6 +111,29 @@ FLOOR_TARGET = 1 / 3
 GRID_UM = 0.01
 FINGER_MAX_UM = 2.0
 FINGER_MIN_UM = 0.3
+# kit's least drawn width
+WIDTH_MIN_UM = 0.15
+
+# coded load: diode fingers and floor legs on b2 to b4 in binary weights, the unit on b2. The code stands in
+# for the corner, as it does for the degeneration, since ss_cold trims at high codes and ff_hot at low ones.
+CODED_BITS = (2, 3, 4)
+# diode half W/L that straightened the ss_cold curve in the recorded attempts on the schematic core (attempt 1:
+# ss_cold code 29 at 86.6 to 160.4 MHz/V), and which put ff_hot above its band when drawn at every code
+DIODE_WL_TOP = 15.0
+# unit finger on b2, l as the load. The tables ask for 0.27 um at L = 0.4 um to go from the ff_hot code 0 bound to
+# DIODE_WL_TOP over the seven units. It is rounded up so that a quarter of the b3 finger is drawable, and only the
+# b2 twin in the replica needs a longer L.
+DIODE_UNIT_UM = 0.3
+# floor of attempt 3, which kept ss_cold code 31 rising at every step from -0.7 to +0.7 V
+FLOOR_TOP = 5 / 32
+# most on resistance of a finger's switch against the finger's 1/gm at the replica's drop. The switch takes that share
+# of its finger's weight, and the switches double with their fingers so every bit loses the same share.
+FINGER_SWITCH_SHARE = 0.03
+FINGER_SWITCH_MIN_UM = 0.5
+# recorded sensitivity at ss_cold and -0.25 V: the W/L 15 diode (2 um more at L = 0.4 um) moved the frequency by
+# -16.1 MHz, -4.3 % (design review, case P1)
+DIODE_SHIFT = -0.043
+DIODE_SHIFT_UM = 2.0
 
 # kit MIM: area term per um2 scaled by the capacitor corner, edge term per um of perimeter unscaled
 CMIM_AREA = 1.5e-15
@@ -117,11 +141,11 @@ CMIM_EDGE = 40e-18
 # kit capacitor corners, the same factor on the MIM area term and on the wire loads
 CAP_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 
-# ring-node MIM side in um, the band's centring knob. It is set from whole-VCO trim runs on the extracted
-# core and not from the table model, whose frequency is 10 to 25 % off at ss_cold and ff_hot. With the drawn
-# wiring (about 12.5 fF a node) a 3 um side left ss_cold at 400 MHz at code 31, and 2.2 um trims to codes 13,
-# 25 and 3 at tt, ss_cold and ff_hot (signoff sim signoff/vco.toml trim, extracted core)
-MIM_SIDE_UM = 2.2
+# ring-node MIM side in um, the band's centring knob. It is set from whole-VCO trim runs and not from the table
+# model, whose frequency is 10 to 25 % off at ss_cold and ff_hot. The 2.2 um of the extracted core was cut to
+# 1.6 um on the probe of the coded load, because the cut fingers' own capacitance (about 3 fF a node) slowed the
+# ring by about 6 %. It will be recentred on the extracted core.
+MIM_SIDE_UM = 1.6
 # side in the schematic trim runs of TRIM below, which the calibration refits
 TRIM_MIM_SIDE_UM = 3.0
 
@@ -154,6 +178,17 @@ CORE_TRIM = {
     "ss_cold": {"code": 25, "staircase": (411.64, 419.48, 433.40, 446.67, 454.62)},
     "ff_hot": {"code": 2, "staircase": (407.31, 421.92, 436.96, 453.07, 470.31)},
 }
+
+# trim bench on the schematic core with 12.5 fF of wiring a ring node, cells of the coded load (signoff sim
+# signoff/vco.toml trim --corner C --schematic): trimmed code and the staircase there (MHz at V_D_POINTS)
+CODED_TRIM = {
+    "tt": {"code": 13, "staircase": (404.4, 418.1, 432.8, 448.0, 463.4)},
+    "ss_cold": {"code": 26, "staircase": (401.1, 415.9, 434.1, 451.6, 464.4)},
+    "ff_hot": {"code": 2, "staircase": (400.7, 415.9, 431.6, 448.5, 466.5)},
+}
+# switching bench on the same probe at ss_cold and -0.25 V, every code stepped on the pins: least step (MHz) over
+# codes 0 to 15 and 15 to 31
+CODED_LEAST_STEP = (5.05, 4.89)
 
 # typical degeneration, set from the transistor runs because the table model's fine-gain derating holds
 # at tt only (DF_DI_DERATING). The fixed rppd sets the slope at ff_hot, which trims at low codes, and
@@ -240,12 +275,103 @@ def frequency(current, capacitance, swing, stages=STAGES):
     return current / (2 * stages * capacitance * swing)
 
 
+def coded_units(code, bits=CODED_BITS):
+    """Units of the coded fingers and floor legs that code switches in, binary from the first of bits."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} outside 0..31")
+    return sum(2 ** index for index, bit in enumerate(bits) if code >> bit & 1)
+
+
+def coded_width(code, base_um, unit_um, bits=CODED_BITS):
+    """Diode half's width at code, the fixed half and the fingers switched in."""
+    return base_um + unit_um * coded_units(code, bits)
+
+
+def diode_unit_need(base_wl, length_um, top_wl=DIODE_WL_TOP, bits=CODED_BITS):
+    """Unit finger width in um that takes the diode from base_wl with no bit set to top_wl with every bit set."""
+    return (top_wl - base_wl) * length_um / (2 ** len(bits) - 1)
+
+
+def ceil_grid(width_um):
+    return round(math.ceil(width_um / GRID_UM - 1e-6) * GRID_UM, 6)
+
+
+def diode_unit(need_um):
+    """Unit on the grid, rounded up, and at least twice the least width, so the b3 twin keeps the ring's L."""
+    return max(ceil_grid(need_um), 2 * WIDTH_MIN_UM)
+
+
+def replica_twin(width_um, length_um, minimum=WIDTH_MIN_UM):
+    """(w, l) of a quarter-scale twin. Under minimum, w and l double together, keeping W/L a quarter."""
+    width, length = width_um / 4, length_um
+    while width < minimum - 1e-9:
+        width, length = 2 * width, 2 * length
+    return round(width, 6), round(length, 6)
+
+
+def floor_unit_share(base, top=FLOOR_TOP, bits=CODED_BITS):
+    """Coded floor leg unit as a share of I_C, from base to about top with every bit set, on a drawable leg."""
+    need = (top - base) / (2 ** len(bits) - 1)
+    return max(ceil_grid(floor_leg_width(need)), WIDTH_MIN_UM) / BIAS_UNIT_UM * UNIT_SHARE
+
+
+def floor_leg_width(share):
+    """Width in um at BIAS_LENGTH_UM of a leg that carries share of I_C."""
+    return round(share / UNIT_SHARE * BIAS_UNIT_UM, 6)
+
+
+def floor_switch_widths(legs):
+    """Floor leg switches as wide as their legs and no narrower than FINGER_MIN_UM, in um."""
+    return tuple(max(FINGER_MIN_UM, width) for width in legs)
+
+
+def doubled_widths(need_um, count, minimum):
+    """count widths, each twice the one before, the last the least power of two times minimum not under need_um."""
+    widest = minimum * 2 ** max(0, math.ceil(math.log2(need_um / minimum) - 1e-9))
+    return tuple(max(minimum, widest / 2 ** (count - 1 - index)) for index in range(count))
+
+
+def finger_switch_widths(loss_unit, share=FINGER_SWITCH_SHARE, count=len(CODED_BITS), minimum=FINGER_SWITCH_MIN_UM):
+    """Finger switch widths in um, doubling with the fingers, the widest taking at most share of its finger.
+
+    loss_unit is gm R_on of the widest finger on a 1 um switch, so that switch needs loss_unit / share um.
+    """
+    return doubled_widths(loss_unit / share, count, minimum)
+
+
+def p1_steps(f_ref, code_ref, unit_um, floor_hz, bits=CODED_BITS):
+    """{code: (code step, diode step, floor step)} in Hz from code to code + 1 wherever the coded units change.
+
+    The frequency follows the coarse law from f_ref at code_ref, and floor_hz(code) is the frequency that
+    one unit of floor legs adds at code.
+    """
+    steps = {}
+    for code in range(31):
+        net = coded_units(code + 1, bits) - coded_units(code, bits)
+        if not net:
+            continue
+        f = f_ref * (32 + code) / (32 + code_ref)
+        diode = net * f * DIODE_SHIFT * unit_um / DIODE_SHIFT_UM
+        steps[code] = (f / (32 + code), diode, net * floor_hz(code + 1))
+    return steps
+
+
+def p1_row(steps):
+    """Every diode step, with the floor's, under one code step of the coarse law."""
+    code, (coarse, diode, floor) = min(steps.items(), key=lambda item: sum(item[1]))
+    text = (f"least {sum((coarse, diode, floor)) / 1e6:+.2f} MHz at {code} to {code + 1} (code {coarse / 1e6:+.2f}, "
+            f"diode {diode / 1e6:+.2f}, floor {floor / 1e6:+.2f})")
+    return ("diode step under one code step at ss_cold, -0.25 V (P1)", text, coarse + diode + floor > 0)
+
+
 @dataclass(frozen=True)
 class FineBlock:
     """Fine block as shares of the stage coarse current I_C, with typical resistances in Ohm.
 
     mirror is X, the ring-stage fine current per unit of dp load current. branches holds the
     switched branch of each bit (both halves), bit 0 first, and switches their widths in um.
+    floor is the fixed floor leg and floor_unit the coded leg on the first of CODED_BITS. The
+    properties are taken at code 0, where no coded leg is on.
     """
     mirror: float
     tail: float
@@ -255,6 +381,13 @@ class FineBlock:
     r_fixed: float = R_FIXED_DRAWN
     branches: tuple = ()
     switches: tuple = ()
+    floor_unit: float = 0.0
+
+    def floor_at(self, code):
+        return self.floor + self.floor_unit * coded_units(code)
+
+    def quiescent_at(self, code):
+        return self.mirror * (self.tail + self.floor_at(code) + self.creep)
 
     @property
     def quiescent(self):
@@ -297,13 +430,13 @@ def fine_slope(mirror, conductance, gm):
     return mirror / (1 / conductance + 2 / gm)
 
 
-def fine_current(block, coarse, v_d, r_eff):
-    """Fine current per stage. Each pair steers at most its tail, and the floor legs stay."""
+def fine_current(block, coarse, v_d, r_eff, code=0):
+    """Fine current per stage. Each pair steers at most its tail, and the floor legs of code stay."""
     tail = block.tail * coarse
     steered = min(max(v_d / r_eff, -tail), tail)
     creep = block.creep * coarse
     crept = min(max(v_d / block.r_creep, -creep), creep) if creep else 0.0
-    return block.mirror * ((block.tail + block.floor + block.creep) * coarse + steered + crept)
+    return block.mirror * ((block.tail + block.floor_at(code) + block.creep) * coarse + steered + crept)
 
 
 def floor_units(mirror, target=FLOOR_TARGET, step=FINE_UNIT_STEP):
@@ -323,7 +456,7 @@ def tail_units(mirror, floor, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], ste
 
 def stage_current(code, block):
     """Coarse and fine current of one stage at zero control."""
-    return coarse_current(code) * (1 + block.quiescent)
+    return coarse_current(code) * (1 + block.quiescent_at(code))
 
 
 def quiescent_ratio(i_tail, r_eff, v_peak=V_D_MAX):
@@ -340,10 +473,8 @@ def switch_widths(r_on_unit, branches, share=SWITCH_SHARE, minimum=SWITCH_MIN_UM
 
     r_on_unit is the on resistance of a switch of the minimum width.
     """
-    top = len(branches) - 1
-    need = r_on_unit * minimum / (share * branches[top])
-    widest = minimum * 2 ** max(0, math.ceil(math.log2(need / minimum) - 1e-9))
-    return tuple(max(minimum, widest / 2 ** (top - bit)) for bit in range(len(branches)))
+    need = r_on_unit * minimum / (share * branches[-1])
+    return doubled_widths(need, len(branches), minimum)
 
 
 def rule_conductances(points, mirror):
@@ -521,11 +652,15 @@ def load_bounds(pmos_ff, pmos_ss, length, vdd_ss=CORNERS["ss_cold"].vdd, i_floor
             "diode": diode, "biased": biased, "reason": reason}
 
 
-def check_load(pmos_ff, pmos_ss, load, vdd_ss=CORNERS["ss_cold"].vdd, i_floor=I_T_MIN):
-    """Diode share at ff_hot code 0 and vbp at ss_cold code 31 for I_C + i_floor."""
+def check_load(pmos_ff, pmos_ss, load, vdd_ss=CORNERS["ss_cold"].vdd, i_floor=I_T_MIN, w_top=None):
+    """Diode share at ff_hot code 0 and vbp at ss_cold code 31 for I_C + i_floor.
+
+    w_top is the diode's width at code 31 with its coded fingers, the load's own by default.
+    """
     length, w_diode, w_biased = load
     share = diode_current(pmos_ff, length, w_diode, V_REPLICA) / coarse_current(0)
-    rest = coarse_current(31) + i_floor - diode_current(pmos_ss, length, w_diode, V_REPLICA)
+    w_top = w_diode if w_top is None else w_top
+    rest = coarse_current(31) + i_floor - diode_current(pmos_ss, length, w_top, V_REPLICA)
     vbp = vdd_ss - biased_vsg(pmos_ss, length, w_biased, rest, vdd_ss)
     return share, vbp
 
@@ -560,16 +695,27 @@ class Design:
     fine_width: float = 0.0
     r_on_unit: float = 0.0
     rule: tuple = ()
+    diode_unit: float = 0.0
+    diode_unit_need: float = 0.0
+    finger_switches: tuple = ()
+    finger_need: float = 0.0
 
     @property
     def load(self):
         return (self.load_length, self.w_diode, self.w_biased)
 
+    def diode_width(self, code):
+        return coded_width(code, self.w_diode, self.diode_unit)
+
+    def fingers(self):
+        """Width of each coded finger in um, on the first of CODED_BITS first."""
+        return tuple(self.diode_unit * 2 ** index for index in range(len(CODED_BITS)))
+
     def tail(self, code):
         return self.fine.tail * coarse_current(code)
 
     def quiescent(self, code):
-        return self.fine.quiescent * coarse_current(code)
+        return self.fine.quiescent_at(code) * coarse_current(code)
 
 
 def trim_design():
@@ -597,9 +743,11 @@ class Model:
         self.vdd = self.corner.vdd
         self.scale = scale
         self.derating = derating
-        length, w_diode, _ = design.load
-        self.i_d0 = diode_current(self.pmos, length, w_diode, V_REPLICA)
         self._r_eff = {}
+
+    def i_d0(self, code):
+        """Diode half's current at the replica's drop, with the fingers that code switches in."""
+        return diode_current(self.pmos, self.design.load_length, self.design.diode_width(code), V_REPLICA)
 
     def fine_vgs(self, code):
         d = self.design
@@ -632,15 +780,15 @@ class Model:
         return fine_slope(self.design.fine.mirror, self.conductance(code), self.fine_gm(code))
 
     def fine(self, code, v_d):
-        return fine_current(self.design.fine, coarse_current(code), v_d, self.r_eff(code))
+        return fine_current(self.design.fine, coarse_current(code), v_d, self.r_eff(code), code)
 
-    def swing(self, i_t):
-        length, w_diode, _ = self.design.load
-        return swing(self.pmos, length, w_diode, self.i_d0 + i_t, self.vdd)
+    def swing(self, i_t, code):
+        length = self.design.load_length
+        return swing(self.pmos, length, self.design.diode_width(code), self.i_d0(code) + i_t, self.vdd)
 
     def vsg_biased(self, code):
         length, _, w_biased = self.design.load
-        return biased_vsg(self.pmos, length, w_biased, coarse_current(code) - self.i_d0, self.vdd)
+        return biased_vsg(self.pmos, length, w_biased, coarse_current(code) - self.i_d0(code), self.vdd)
 
     def vbp(self, code):
         return self.vdd - self.vsg_biased(code)
@@ -651,9 +799,12 @@ class Model:
     def node_capacitance(self, i_t, code, pair_width=None, mim=True, points=9):
         """Node capacitance from the tables averaged over the swing window, with the wire and the MIM."""
         d = self.design
-        length, w_diode, w_biased = d.load
+        length, _, w_biased = d.load
+        w_diode = d.diode_width(code)
+        # a cut finger keeps its gate and drain on the node, taken with its channel off
+        w_cut = d.diode_width(31) - w_diode
         width = d.pair_width if pair_width is None else pair_width
-        v_sw = self.swing(i_t)
+        v_sw = self.swing(i_t, code)
         vsg_b = self.vsg_biased(code)
         i_half = 0.5 * (coarse_current(code) + i_t)
         vgs_half = self.nmos.vgs_for_current(i_half, PAIR_LENGTH_UM, 0.0, width, diode=True)
@@ -665,6 +816,9 @@ class Model:
             p = self.pmos
             diode = (p.value("cgg_F", length, x, x, w_diode) + p.value("cdd_F", length, x, x, w_diode)
                      - 2 * p.value("cgd_F", length, x, x, w_diode))
+            if w_cut:
+                diode += (p.value("cgg_F", length, 0.0, x, w_cut) + p.value("cdd_F", length, 0.0, x, w_cut)
+                          - 2 * p.value("cgd_F", length, 0.0, x, w_cut))
             biased = p.value("cdd_F", length, vsg_b, x, w_biased)
             n = self.nmos
             # gate-drain capacitances counted twice for the opposite swing on the other side
@@ -677,7 +831,7 @@ class Model:
 
     def table_frequency(self, code, i_t):
         c = effective_capacitance(self.node_capacitance(i_t, code), self.scale)
-        return frequency(coarse_current(code) + i_t, c, self.swing(i_t))
+        return frequency(coarse_current(code) + i_t, c, self.swing(i_t, code))
 
     def frequency(self, code, v_d):
         quiescent = self.table_frequency(code, self.fine(code, 0.0))
@@ -688,7 +842,8 @@ class Model:
     def balance(self, code, v_d):
         d = self.design
         i_half = 0.5 * (coarse_current(code) + self.fine(code, v_d))
-        return stage_balance(self.pmos, self.nmos, d.load, PAIR_LENGTH_UM, d.pair_width,
+        load = (d.load_length, d.diode_width(code), d.w_biased)
+        return stage_balance(self.pmos, self.nmos, load, PAIR_LENGTH_UM, d.pair_width,
                              self.vsg_biased(code), i_half, self.vdd)
 
     def trimmed_code(self):
@@ -713,7 +868,7 @@ def _size_mim(design, tables):
     model = Model(design, tables, "tt")
     code = NOMINAL_CODE
     i_t = design.quiescent(code)
-    v_sw = model.swing(i_t)
+    v_sw = model.swing(i_t, code)
     c_effective = (coarse_current(code) + i_t) / (2 * STAGES * F_TARGET * v_sw)
     design.c_target = c_effective / C_EFF_SCALE
     design.c_other = model.node_capacitance(i_t, code, mim=False)
@@ -744,7 +899,28 @@ def _size_fine_currents(design):
     tail = tail_units(mirror, floor)
     design.fine = FineBlock(mirror=mirror, tail=tail * UNIT_SHARE, floor=floor * UNIT_SHARE,
                             creep=CREEP_UNITS * UNIT_SHARE, r_creep=R_CREEP_DRAWN,
-                            r_fixed=R_FIXED_DRAWN, branches=binary_branches())
+                            r_fixed=R_FIXED_DRAWN, branches=binary_branches(),
+                            floor_unit=floor_unit_share(floor * UNIT_SHARE))
+
+
+def finger_loss(ptable, length, finger_um, switch_um, vdd):
+    """gm R_on of a finger and its switch at the replica's drop, the share of the finger's weight that it takes."""
+    gm = ptable.value("gm_S", length, V_REPLICA, V_REPLICA, finger_um)
+    return gm / ptable.value("gds_S", SWITCH_LENGTH_UM, vdd, 0.0, switch_um)
+
+
+def _size_coded_load(design, tables):
+    """Diode unit from the ff_hot code 0 bound to DIODE_WL_TOP, and the finger switches at the worst corner."""
+    missing = [name for name in CORNERS if name not in tables]
+    if missing:
+        raise TableError(f"gm/ID table missing for {', '.join(missing)}")
+    length = design.load_length
+    design.diode_unit_need = diode_unit_need(design.bounds["ratio_max"], length)
+    design.diode_unit = diode_unit(design.diode_unit_need)
+    widest = design.fingers()[-1]
+    loss = max(finger_loss(tables[name][PMOS], length, widest, 1.0, CORNERS[name].vdd) for name in CORNERS)
+    design.finger_need = loss / FINGER_SWITCH_SHARE
+    design.finger_switches = finger_switch_widths(loss)
 
 
 def _size_switches(design, tables):
@@ -788,6 +964,7 @@ def size(tables, load_length):
     w_biased = bounds["biased"] * load_length
     design = Design(load_length, w_diode, w_biased, bounds["reason"], bounds)
 
+    _size_coded_load(design, tables)
     _size_fine_currents(design)
     _size_fine_pair(design, tables)
     _size_pair(design, tables)
@@ -826,7 +1003,7 @@ class CornerResult:
 def evaluate(design, tables, corner):
     model = Model(design, tables, corner)
     nominal = NOMINAL_CODE
-    swings = [model.swing(model.fine(nominal, v)) for v in V_D_POINTS]
+    swings = [model.swing(model.fine(nominal, v), nominal) for v in V_D_POINTS]
     codes = {code: model.frequency(code, 0.0) for code in sorted({0, nominal, *REPORT_CODES})}
     vbp = {code: model.vbp(code) for code in REPORT_CODES}
     trimmed = model.trimmed_code()
@@ -838,7 +1015,7 @@ def evaluate(design, tables, corner):
     slopes = [model.slope(code) for code in CODES]
     tail_ratios = [quiescent_ratio(design.tail(code), model.r_eff(code)) for code in CODES]
     return CornerResult(
-        corner=corner, i_d0=model.i_d0, swing_min=min(swings), swing_max=max(swings),
+        corner=corner, i_d0=model.i_d0(nominal), swing_min=min(swings), swing_max=max(swings),
         c_node=c_node, c_effective=effective_capacitance(c_node), mim=model.mim(),
         codes=codes, vbp=vbp, trimmed=trimmed, k_segments=k,
         gains={key: point.gain for key, point in balances.items()},
@@ -865,9 +1042,44 @@ def gain_rows(results):
     return rows
 
 
+def diode_shares(design, tables, corner):
+    """{code: diode half's current at 450 mV as a share of I_C} at a corner."""
+    model = Model(design, tables, corner)
+    return {code: model.i_d0(code) / coarse_current(code) for code in CODES}
+
+
+def ss_cold_steps(design, tables):
+    """P1 steps at ss_cold and -0.25 V around the coded probe's trimmed code, and the df/dI_t they take.
+
+    df/dI_t is the probe's first staircase segment over the model's slope, the floor's gain at -0.25 V.
+    """
+    run = CODED_TRIM["ss_cold"]
+    code = run["code"]
+    df_di = gain_segments(run["staircase"])[0] * 1e6 / Model(design, tables, "ss_cold").slope(code)
+    fine = design.fine
+
+    def floor_hz(step):
+        return fine.mirror * fine.floor_unit * coarse_current(step) * df_di
+
+    return p1_steps(run["staircase"][0] * 1e6, code, design.diode_unit, floor_hz), df_di
+
+
+def coded_rows(design, tables):
+    shares = diode_shares(design, tables, "ff_hot")
+    code = max(shares, key=shares.get)
+    rows = [("diode share at ff_hot, most over the codes", f"{shares[code]:.3f} at code {code}",
+             shares[code] <= DIODE_SHARE_MAX + 1e-6),
+            ("diode unit from the tables against DIODE_UNIT_UM (um)",
+             f"{design.diode_unit:.2f} against {DIODE_UNIT_UM}", math.isclose(design.diode_unit, DIODE_UNIT_UM))]
+    rows.append(p1_row(ss_cold_steps(design, tables)[0]))
+    return rows
+
+
 def checks(design, tables, results):
     """Named pass/fail rows of a design."""
-    rows = load_rows(*check_load(tables["ff_hot"][PMOS], tables["ss_cold"][PMOS], design.load))
+    rows = load_rows(*check_load(tables["ff_hot"][PMOS], tables["ss_cold"][PMOS], design.load,
+                                 w_top=design.diode_width(31)))
+    rows += coded_rows(design, tables)
     for name, result in results.items():
         top = CORNERS[name].vdd - VBP_TOP_MARGIN
         worst = max(result.vbp.values())
@@ -1054,7 +1266,16 @@ def devices(design):
     rows += [("delay_cell", "xtc", "units", 2 * X_M, "coarse tail, 4 I_dac"),
              ("delay_cell", "xtf", "units", X_M, "fine tail, X_m")]
     for instance in ("xcp", "xcn"):
-        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, from the extracted trim"))
+        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, cut for the fingers on the probe"))
+    coded = list(zip(CODED_BITS, design.fingers(), design.finger_switches))
+    for index, (bit, finger, switch) in enumerate(coded):
+        for side in "pn":
+            rows += [("delay_cell", f"xd{side}{bit}", "w", finger, f"{2 ** index} diode unit(s) on b{bit}"),
+                     ("delay_cell", f"xd{side}{bit}", "l", length, "load length chosen"),
+                     ("delay_cell", f"xs{side}{bit}", "gate", f"cut{bit}", f"cut line of b{bit}"),
+                     ("delay_cell", f"xs{side}{bit}", "w", switch,
+                      f"R_on under {FINGER_SWITCH_SHARE:.0%} of the finger's 1/gm"),
+                     ("delay_cell", f"xs{side}{bit}", "l", SWITCH_LENGTH_UM, "switch length")]
     for instance, width in (("xdr", w_diode / 4), ("xbr", w_biased / 4), ("xmr", w_pair / 4)):
         rows.append(("replica_cell", instance, "w", snap_width(width)[0], "quarter of the ring's"))
     for instance in ("xdr", "xbr"):
@@ -1062,6 +1283,15 @@ def devices(design):
     rows += [("replica_cell", "xmr", "l", PAIR_LENGTH_UM, "pair length"),
              ("replica_cell", "xtc", "units", 2 * X_M // 4, "quarter of the coarse tail"),
              ("replica_cell", "xtf", "units", X_M // 4, "quarter of the fine tail")]
+    for bit, finger, switch in coded:
+        twin_width, twin_length = replica_twin(finger, length)
+        stretched = "quarter W/L, l doubled for the least width" if twin_length > length else "quarter of the ring's"
+        rows += [("replica_cell", f"xdr{bit}", "w", twin_width, stretched),
+                 ("replica_cell", f"xdr{bit}", "l", twin_length, stretched),
+                 ("replica_cell", f"xsr{bit}", "gate", f"cut{bit}", f"cut line of b{bit}"),
+                 ("replica_cell", f"xsr{bit}", "w", max(WIDTH_MIN_UM, switch / 4),
+                  "quarter of the ring's switch, at least the least width"),
+                 ("replica_cell", f"xsr{bit}", "l", SWITCH_LENGTH_UM, "switch length")]
     fine = design.fine
     for instance in ("xinp", "xinn"):
         rows += [("fine_tune", instance, "w", snap_width(design.fine_width)[0],
@@ -1084,6 +1314,17 @@ def devices(design):
                  ("fine_tune", instance, "units", fine.floor / UNIT_SHARE,
                   f"{FLOOR_TARGET:.2f} of I_C with the pair steered"),
                  ("fine_tune", instance, "l", BIAS_LENGTH_UM, "bias length, matches the dac diode")]
+    shares = [fine.floor_unit * 2 ** index for index in range(len(CODED_BITS))]
+    legs = [floor_leg_width(share) for share in shares]
+    for bit, share, switch in zip(CODED_BITS, shares, floor_switch_widths(legs)):
+        for side in "pn":
+            rows += [("fine_tune", f"xfl{side}{bit}", "gate", "vbn", "coded bias"),
+                     ("fine_tune", f"xfl{side}{bit}", "units", share / UNIT_SHARE,
+                      f"{share * 32:g}/32 of I_C on b{bit}, towards FLOOR_TOP"),
+                     ("fine_tune", f"xfl{side}{bit}", "l", BIAS_LENGTH_UM, "bias length, matches the dac diode"),
+                     ("fine_tune", f"xsf{side}{bit}", "gate", f"b{bit}", f"bit {bit}"),
+                     ("fine_tune", f"xsf{side}{bit}", "w", switch, "as wide as its leg, at least FINGER_MIN_UM"),
+                     ("fine_tune", f"xsf{side}{bit}", "l", SWITCH_LENGTH_UM, "switch length")]
     for instance in ("xctp", "xctn"):
         rows += [("fine_tune", instance, "gate", "vbn", "coded bias"),
                  ("fine_tune", instance, "units", fine.creep / UNIT_SHARE, "CREEP_UNITS")]
@@ -1244,7 +1485,7 @@ def switching_rows(tables):
         model = Model(design, tables, corner)
         for (code, v_d), (f_run, swing_run) in sorted(points.items()):
             rows.append((corner, code, v_d, f_run * 1e6, model.frequency(code, v_d), swing_run * 1e-3,
-                         model.swing(model.fine(code, v_d))))
+                         model.swing(model.fine(code, v_d), code)))
     return rows
 
 
@@ -1341,9 +1582,13 @@ def fine_section(design, tables, results):
         f"a side, drawn {fine.floor / UNIT_SHARE:.2f} ({fraction(fine.floor)} of I_C)")
     add(f"  split tails: the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget at code {nominal} leaves "
         f"{design.tail_budget:.2f} bias units a side, drawn {fine.tail / UNIT_SHARE:.2f} ({fraction(fine.tail)} of I_C)")
-    add(f"  fine current a stage: {fine.least:.2f} I_C least (pair steered), {fine.quiescent:.2f} I_C at v_d 0, "
-        f"{fine.largest:.2f} I_C largest, and the stage carries {stage_current(nominal, fine) * 1e6:.1f} uA at "
-        f"code {nominal}")
+    add(f"  coded floor legs on b2 to b4, {fine.floor_unit * 32:g}/32 of I_C a unit: {fine.floor_at(31) * 32:g}/32 "
+        f"of I_C from code 28, {fine.floor_at(nominal) * 32:g}/32 at code {nominal}")
+    extra = fine.mirror * (fine.floor_at(31) - fine.floor)
+    add(f"  fine current a stage below code 4: {fine.least:.2f} I_C least (pair steered), {fine.quiescent:.2f} I_C at "
+        f"v_d 0, {fine.largest:.2f} I_C largest, and {extra:.2f} I_C more from code 28")
+    add(f"  the stage carries {stage_current(nominal, fine) * 1e6:.1f} uA at code {nominal}, "
+        f"{coarse_current(nominal) * (1 + fine.quiescent) * 1e6:.1f} uA of it without the coded legs")
     add(f"  fine pair at L = {FINE_LENGTH_UM:.0f} um, gm/ID {FINE_GM_ID:.0f} at the code 0 tail of "
         f"{design.tail(0) * 1e6:.2f} uA: W = {design.fine_width:.2f} um")
     add(f"  degeneration G(code) = G_0 + G_u code, typical: R_FIXED_DRAWN {fine.r_fixed / 1e3:.1f} kOhm "
@@ -1394,12 +1639,13 @@ def fine_section(design, tables, results):
     add("")
 
     add("Model against the DC run of the fine block (copies of one ring stage's coarse and fine tails, cells of "
-        "2c1dbe2)")
+        "2c1dbe2, so the model leaves out the coded floor legs)")
     add(f"{'corner':<8} {'code':>4} {'I_C run (uA)':>13} {'I_t/I_C at 0':>13} {'slope (uA/V)':>14} {'run/model':>10} "
         f"{'outer/inner':>12} {'I_t/I_C at -0.7 V':>18}")
     ratios = []
+    uncoded = replace(design, fine=replace(fine, floor_unit=0.0))
     for corner in CORNERS:
-        model = Model(design, tables, corner)
+        model = Model(uncoded, tables, corner)
         for code in sorted(code for name, code in FINE_DC if name == corner):
             i_c, i_0 = dc_point(corner, code, 0.0)
             slope = dc_slope(corner, code)
@@ -1417,6 +1663,98 @@ def fine_section(design, tables, results):
     least, most = min(ratios), max(ratios)
     add(f"  note: the run's slope is {least[0]:.2f} of the law's at {least[1]} code {least[2]} and {most[0]:.2f} at "
         f"{most[1]} code {most[2]}. The law leaves out the pair's body effect and takes the switches at VSB = 0.")
+    return lines
+
+
+def floor_loss(ntable, code, leg_um, switch_um, vdd):
+    """gm R_on of a coded floor leg and its switch at code, the share of the leg's current that the switch takes."""
+    vgs = ntable.vgs_for_current(coarse_current(code) * UNIT_SHARE, BIAS_LENGTH_UM, 0.0, BIAS_UNIT_UM, diode=True)
+    gm = ntable.value("gm_S", BIAS_LENGTH_UM, vgs, FINE_VDS, leg_um)
+    return gm / ntable.value("gds_S", SWITCH_LENGTH_UM, vdd, 0.0, switch_um)
+
+
+def coded_section(design, tables, results):
+    lines = []
+    add = lines.append
+    length = design.load_length
+    fine = design.fine
+    base_wl = design.w_diode / length
+    top_wl = design.diode_width(31) / length
+    floor_need = (FLOOR_TOP - fine.floor) / (2 ** len(CODED_BITS) - 1)
+    add("Coded load (diode fingers and floor legs on b2, b3 and b4, binary from b2)")
+    add(f"  diode: from W/L {design.bounds['ratio_max']:.2f} below code 4 (the ff_hot code 0 bound) to DIODE_WL_TOP "
+        f"{DIODE_WL_TOP:g} with every bit set takes {design.diode_unit_need:.3f} um a unit at L = {length:.2f} um. "
+        f"Drawn {design.diode_unit:.2f} um (W/L {design.diode_unit / length:.2f} a unit), rounded up so the b3 twin "
+        f"keeps the ring's L, which gives W/L {top_wl:.2f} from code 28.")
+    add(f"  floor: from {fraction(fine.floor)} of I_C to FLOOR_TOP {fraction(FLOOR_TOP)} takes "
+        f"{floor_need * 32:.3f}/32 a unit, a {floor_leg_width(floor_need):.3f} um leg at L = {BIAS_LENGTH_UM:g} um. "
+        f"Drawn at the least width of {WIDTH_MIN_UM} um, {fine.floor_unit * 32:g}/32 a unit and "
+        f"{fine.floor_at(31) * 32:g}/32 from code 28.")
+    losses = {name: [finger_loss(tables[name][PMOS], length, finger, switch, CORNERS[name].vdd)
+                     for finger, switch in zip(design.fingers(), design.finger_switches)] for name in CORNERS}
+    worst = max(CORNERS, key=lambda name: losses[name][-1])
+    add(f"  finger switches: R_on at most {FINGER_SWITCH_SHARE:.0%} of the finger's 1/gm at {V_REPLICA * 1e3:.0f} mV "
+        f"at every corner, so the b4 finger's switch needs {design.finger_need:.2f} um at {worst}. Widths are "
+        f"{FINGER_SWITCH_MIN_UM} um times a power of two and double with their fingers, "
+        f"{design.finger_switches[0] / SWITCH_LENGTH_UM / (design.diode_unit / length):.2f} times the finger's W/L.")
+    add("  twins: a quarter of each finger and switch, w and l doubled where a quarter is under the least width")
+    add(f"  {'bit':<4} {'units':>5} {'finger (um)':>11} {'W/L':>5} {'switch (um)':>11} "
+        f"{'gm R_on, ' + '/'.join(CORNERS):>28} {'twin w/l (um)':>14} {'twin switch':>11}")
+    for index, (bit, finger, switch) in enumerate(zip(CODED_BITS, design.fingers(), design.finger_switches)):
+        loss = "/".join(f"{losses[name][index]:.1%}" for name in CORNERS)
+        twin = "/".join(f"{value:.2f}" for value in replica_twin(finger, length))
+        add(f"  {f'b{bit}':<4} {2 ** index:5d} {finger:11.2f} {finger / length:5.2f} {switch:11.2f} {loss:>28} "
+            f"{twin:>14} {max(WIDTH_MIN_UM, switch / 4):11.2f}")
+    ss_cold = tables["ss_cold"][NMOS]
+    vdd = CORNERS["ss_cold"].vdd
+    shares = [fine.floor_unit * 2 ** index for index in range(len(CODED_BITS))]
+    legs = [floor_leg_width(share) for share in shares]
+    add(f"  {'bit':<4} {'floor leg (um)':>14} {'of I_C':>8} {'switch (um)':>11} {'gm R_on, ss_cold code 31':>25}")
+    for bit, share, leg, switch in zip(CODED_BITS, shares, legs, floor_switch_widths(legs)):
+        add(f"  {f'b{bit}':<4} {leg:14.2f} {f'{share * 32:g}/32':>8} {switch:11.2f} "
+            f"{floor_loss(ss_cold, 31, leg, switch, vdd):25.1%}")
+    add(f"{'corner':<8} {'probe code':>10} {'diode W/L':>9} {'floor':>8} {'model code':>10} {'diode W/L':>9} "
+        f"{'floor':>8}")
+    for name, result in results.items():
+        probe, model = CODED_TRIM[name]["code"], result.trimmed
+        add(f"{name:<8} {probe:10d} {design.diode_width(probe) / length:9.2f} "
+            f"{f'{fine.floor_at(probe) * 32:g}/32':>8} {model:10d} {design.diode_width(model) / length:9.2f} "
+            f"{f'{fine.floor_at(model) * 32:g}/32':>8}")
+    add("  probe code: trimmed code on the schematic core with 12.5 fF of wiring a ring node and the coded cells "
+        "(signoff sim signoff/vco.toml trim --corner C --schematic); model code: the rows below. floor in I_C.")
+    ff_hot = diode_shares(design, tables, "ff_hot")
+    slow = diode_shares(design, tables, "ss_cold")
+    add(f"  diode at {V_REPLICA * 1e3:.0f} mV as a share of I_C: ff_hot {ff_hot[0]:.3f} at code 0 and {ff_hot[3]:.3f} "
+        f"at code 3 (W/L {base_wl:.2f}), ss_cold {slow[28]:.3f} at code 28 and {slow[31]:.3f} at code 31 "
+        f"(W/L {top_wl:.2f})")
+    add("")
+
+    steps, df_di = ss_cold_steps(design, tables)
+    run = CODED_TRIM["ss_cold"]
+    code = run["code"]
+    f_run = run["staircase"][0] * 1e6
+    per_unit = DIODE_SHIFT * design.diode_unit / DIODE_SHIFT_UM
+    floor_unit = fine.mirror * fine.floor_unit * coarse_current(code)
+    add("Bit weights against one code step at ss_cold, -0.25 V (review case P1)")
+    add(f"  A diode 2 um wider (W/L 10 to 15) moved ss_cold at -0.25 V by {DIODE_SHIFT:.1%} in the recorded runs, "
+        f"so a unit of {design.diode_unit:.2f} um moves it by {per_unit:.2%}.")
+    add(f"  The coarse law carries the probe's {f_run / 1e6:.1f} MHz at code {code} and -0.25 V to every code as "
+        f"f (32 + code) / {32 + code}, so one code step, f / (32 + code), is {f_run / (32 + code) / 1e6:.2f} MHz.")
+    add(f"  A floor unit adds X {fine.floor_unit * 32:g}/32 of I_C of fine current ({floor_unit * 1e6:.2f} uA at code "
+        f"{code}) at {df_di * 1e-12:.2f} MHz/uA, the probe's first staircase segment over the model's slope there.")
+    add(f"  {'bit':<4} {'units':>5} {'diode (MHz)':>11} {'floor (MHz)':>11}   at code {code}")
+    for index, bit in enumerate(CODED_BITS):
+        add(f"  {f'b{bit}':<4} {2 ** index:5d} {2 ** index * per_unit * f_run / 1e6:+11.2f} "
+            f"{2 ** index * floor_unit * df_di / 1e6:+11.2f}")
+    add(f"  {'step':<9} {'units':>5} {'code step':>9} {'diode':>7} {'floor':>7} {'net (MHz)':>9}")
+    for low, (coarse, diode, floor) in steps.items():
+        net = coded_units(low + 1) - coded_units(low)
+        add(f"  {f'{low} to {low + 1}':<9} {net:+5d} {coarse / 1e6:9.2f} {diode / 1e6:+7.2f} {floor / 1e6:+7.2f} "
+            f"{(coarse + diode + floor) / 1e6:+9.2f}")
+    add("  A carry nets one unit, so every step carries b2's weight alone. The check passes while the net rises at "
+        "every step.")
+    add(f"  note: the switching run on the probe rose at every code at ss_cold and -0.25 V, by at least "
+        f"{CODED_LEAST_STEP[0]} MHz over codes 0 to 15 and {CODED_LEAST_STEP[1]} MHz over 15 to 31.")
     return lines
 
 
@@ -1458,8 +1796,8 @@ def report(design, tables, results, candidates):
     add(f"Pair and node capacitance at tt, code {nominal}")
     add(f"  pair at L = {PAIR_LENGTH_UM} um, gm/ID {PAIR_GM_ID:.0f} at {i_half * 1e6:.1f} uA a side: "
         f"W = {design.pair_width:.2f} um")
-    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, from the trim "
-        f"runs on the extracted core (the schematic trim runs below had {TRIM_MIM_SIDE_UM:.1f} um)")
+    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, cut from 2.2 um "
+        f"for the coded fingers on the probe (the schematic trim runs below had {TRIM_MIM_SIDE_UM:.1f} um)")
     add(f"  model alone: node C for {F_TARGET / 1e6:.0f} MHz {design.c_target * 1e15:.1f} fF from the tables "
         f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective), devices and wire "
         f"{design.c_other * 1e15:.1f} fF, so a MIM of {(design.c_target - design.c_other) * 1e15:.1f} fF "
@@ -1471,6 +1809,9 @@ def report(design, tables, results, candidates):
     add("")
 
     lines += fine_section(design, tables, results)
+    add("")
+
+    lines += coded_section(design, tables, results)
     add("")
 
     add("Devices (one stage side, replica at quarter scale)")

@@ -1,4 +1,5 @@
 from dataclasses import replace
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -31,7 +32,8 @@ def test_frequency():
 
 def drawn_block(**changes):
     block = sizing.FineBlock(mirror=3.5, tail=3 / 16, floor=3 / 32, r_fixed=205e3,
-                             branches=sizing.binary_branches(930e3), switches=(1.0, 1.0, 1.0, 2.0, 4.0))
+                             branches=sizing.binary_branches(930e3), switches=(1.0, 1.0, 1.0, 2.0, 4.0),
+                             floor_unit=0.3 / 32)
     return replace(block, **changes)
 
 
@@ -63,8 +65,10 @@ def test_shares_of_the_drawn_block():
     assert block.least == pytest.approx(0.328125)
     assert block.quiescent == pytest.approx(0.984375)
     assert block.largest == pytest.approx(1.640625)
-    # 37.5 uA * 1.984375 = 74.414 uA a stage at code 13
-    assert sizing.stage_current(13, block) == pytest.approx(74.414e-6, rel=1e-4)
+    # 37.5 uA * 1.984375 = 74.414 uA a stage at code 13 without the coded legs
+    assert sizing.stage_current(13, replace(block, floor_unit=0.0)) == pytest.approx(74.414e-6, rel=1e-4)
+    # code 13 sets b2 and b3, 3 units of 0.3/32: 37.5 uA * (1 + 3.5 * (6/32 + 3.9/32)) = 78.105 uA
+    assert sizing.stage_current(13, block) == pytest.approx(78.105e-6, rel=1e-4)
 
 
 def test_code_conductance_by_hand():
@@ -402,9 +406,10 @@ def test_mim_term():
     # the top level's 3 fF on the last stage spread over four nodes, 0.75 fF and 0.825 fF at cap_wcs
     assert sizing.C_WIRE == pytest.approx(0.75e-15, rel=1e-9)
     assert sizing.wire_capacitance("cap_wcs") == pytest.approx(0.825e-15, rel=1e-9)
-    # the drawn 2.2 um MIM: 1.5 fF * 4.84 + 40 aF * 8.8 = 7.612 fF
-    assert sizing.MIM_SIDE_UM == 2.2
-    assert sizing.mim_capacitance(sizing.MIM_SIDE_UM) == pytest.approx(7.612e-15, rel=1e-6)
+    # the drawn 1.6 um MIM: 1.5 fF * 2.56 + 40 aF * 6.4 = 4.096 fF, and the 2.2 um before the coded load 7.612 fF
+    assert sizing.MIM_SIDE_UM == 1.6
+    assert sizing.mim_capacitance(sizing.MIM_SIDE_UM) == pytest.approx(4.096e-15, rel=1e-6)
+    assert sizing.mim_capacitance(2.2) == pytest.approx(7.612e-15, rel=1e-6)
     # the 3 um MIM of the schematic trim runs: 1.5 fF * 9 + 40 aF * 12 = 13.98 fF
     assert sizing.mim_capacitance(sizing.TRIM_MIM_SIDE_UM) == pytest.approx(13.98e-15, rel=1e-6)
     with pytest.raises(sizing.SizingError):
@@ -636,7 +641,8 @@ xs2 m2 b3 n2 vss sg13_lv_nmos w=1u l=0.13u
 
 def drawn_design(**changes):
     return sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.02, mim_side=3.0,
-                         fine=drawn_block(**changes), fine_width=19.45)
+                         fine=drawn_block(**changes), fine_width=19.45, diode_unit=0.3,
+                         finger_switches=(0.5, 1.0, 2.0))
 
 
 def test_devices_describe_mim_and_tails():
@@ -693,7 +699,8 @@ def test_fine_block_against_its_cell():
     drawn = {"tail": 11 / 64, "creep": 1 / 64}
     rows = [row for row in sizing.devices(drawn_design(**drawn)) if row[0] == "fine_tune"]
     compared = sizing.compare(rows, cells)
-    assert len(compared) == 53
+    # 53 rows before the coded load, and 6 coded legs and 6 switches of 3 rows each
+    assert len(compared) == 53 + 36
     assert [row[:3] for row in compared if not row[5]] == []
     # the bit 2 halves drawn as 116.39 kOhm against 58.125k sized for a doubled weight
     branches = list(sizing.binary_branches(930e3))
@@ -730,3 +737,144 @@ def test_drawn_and_trim_wire():
     assert trim.wire == sizing.C_WIRE
     assert trim.mim_side == 3.0
     assert sizing.Design(0.4, 4.0, 12.0, "test", {}).wire == sizing.C_WIRE_DRAWN
+
+
+def test_coded_diode_by_hand():
+    # 4 um and 0.3 um a unit at L 0.4 um: b2 + 2 b3 + 4 b4 units, W/L = (4 + 0.3 units) / 0.4
+    # code 0 and 3: no unit, 10; 4: 1 unit, 10.75; 13 (8 + 4 + 1): 3 units, 12.25; 26 (16 + 8 + 2): 6 units, 14.5;
+    # 28 and 31: 7 units, 15.25
+    wl = {code: sizing.coded_width(code, 4.0, 0.3) / 0.4 for code in (0, 3, 4, 13, 26, 28, 31)}
+    assert wl == pytest.approx({0: 10.0, 3: 10.0, 4: 10.75, 13: 12.25, 26: 14.5, 28: 15.25, 31: 15.25})
+    # a doubled unit: 4.6 / 0.4 = 11.5 at code 4, and 8.2 / 0.4 = 20.5 at code 31
+    assert sizing.coded_width(4, 4.0, 0.6) / 0.4 == pytest.approx(11.5)
+    assert sizing.coded_width(31, 4.0, 0.6) / 0.4 == pytest.approx(20.5)
+    # bits swapped (b4 on the unit): code 4 takes 4 units, 5.2 / 0.4 = 13; code 26 takes 1 + 2, 4.9 / 0.4 = 12.25
+    swapped = (4, 3, 2)
+    assert sizing.coded_width(4, 4.0, 0.3, swapped) / 0.4 == pytest.approx(13.0)
+    assert sizing.coded_width(26, 4.0, 0.3, swapped) / 0.4 == pytest.approx(12.25)
+    with pytest.raises(ValueError):
+        sizing.coded_units(32)
+    # the design carries its own diode: 4.1 + 0.9 = 5.0 um at code 13
+    assert drawn_design().diode_width(13) == pytest.approx(5.0)
+    assert drawn_design().fingers() == pytest.approx((0.3, 0.6, 1.2))
+
+
+def test_diode_unit_from_the_bound():
+    # (15 - 10.27) * 0.4 / 7 = 0.2703 um, 0.28 on the grid, raised to 2 * 0.15 = 0.3 for the b3 twin;
+    # from today's W/L 10: 5 * 0.4 / 7 = 0.2857 um, also 0.3
+    assert sizing.diode_unit_need(10.27, 0.4) == pytest.approx(0.27029, rel=1e-4)
+    assert sizing.diode_unit(sizing.diode_unit_need(10.27, 0.4)) == pytest.approx(0.3)
+    assert sizing.diode_unit(sizing.diode_unit_need(10.0, 0.4)) == pytest.approx(0.3)
+    # W/L 5 at the bound needs 10 * 0.4 / 7 = 0.5714, 0.58 on the grid
+    assert sizing.diode_unit(sizing.diode_unit_need(5.0, 0.4)) == pytest.approx(0.58)
+    # the drawn unit on the sized 4.108 um: (4.108 + 7 * 0.3) / 0.4 = 15.52 from code 28
+    assert sizing.coded_width(28, 4.108, 0.3) / 0.4 == pytest.approx(15.52)
+
+
+def test_replica_twins_by_hand():
+    # b2: 0.3 / 4 = 0.075 um is under 0.15, so w and l double: 0.15 / 0.8, W/L 0.1875 = 0.75 / 4
+    assert sizing.replica_twin(0.3, 0.4) == (0.15, 0.8)
+    assert 0.15 / 0.8 == pytest.approx(0.3 / 0.4 / 4)
+    # b3 and b4: 0.6 / 4 = 0.15 and 1.2 / 4 = 0.3 keep l = 0.4
+    assert sizing.replica_twin(0.6, 0.4) == (0.15, 0.4)
+    assert sizing.replica_twin(1.2, 0.4) == (0.3, 0.4)
+    # a 0.1 um finger: 0.025 doubles three times to 0.2 / 3.2, W/L 0.0625 = 0.25 / 4
+    assert sizing.replica_twin(0.1, 0.4) == (0.2, 3.2)
+
+
+def test_coded_floor_by_hand():
+    # (5/32 - 3/32) / 7 = 0.2857/32 of I_C, a 0.2857/32 * 8 * 2 = 0.143 um leg, drawn 0.15 um = 0.3/32
+    assert sizing.floor_unit_share(3 / 32) == pytest.approx(0.3 / 32)
+    block = drawn_block()
+    # floor 3/32 + 0.3/32 units: codes 0 and 3 none, 4 one, 13 three, 26 six, 28 and 31 seven
+    shares = {code: block.floor_at(code) * 32 for code in (0, 3, 4, 13, 26, 28, 31)}
+    assert shares == pytest.approx({0: 3.0, 3: 3.0, 4: 3.3, 13: 3.9, 26: 4.8, 28: 5.1, 31: 5.1})
+    # at -3 V the pair steers its whole 9.375 uA tail (3/16 of 50 uA) and only the floor is left at code 28:
+    # 3.5 * 5.1/32 * 50 uA = 27.891 uA
+    coarse = sizing.coarse_current(28)
+    assert sizing.fine_current(block, coarse, -3.0, 220e3, code=28) == pytest.approx(27.891e-6, rel=1e-4)
+    # legs of 0.15, 0.3 and 0.6 um at L 1 um (I_C / 8 a 2 um unit), switches as wide, at least 0.3 um
+    legs = [sizing.floor_leg_width(share / 32) for share in (0.3, 0.6, 1.2)]
+    assert legs == pytest.approx([0.15, 0.3, 0.6])
+    assert sizing.floor_switch_widths(legs) == pytest.approx((0.3, 0.3, 0.6))
+
+
+def test_finger_switches_by_hand():
+    # 1.5 kOhm a um against a 34 uS finger at 3 %: 1500 * 34u / 0.03 = 1.7 um, so 2 um and halving
+    assert sizing.finger_switch_widths(1500.0 * 34e-6) == pytest.approx((0.5, 1.0, 2.0))
+    # 60 uS needs 3 um, so 4 um; 15 uS needs 0.75 um, so 1 um, and nothing under 0.5 um
+    assert sizing.finger_switch_widths(1500.0 * 60e-6) == pytest.approx((1.0, 2.0, 4.0))
+    assert sizing.finger_switch_widths(1500.0 * 15e-6) == pytest.approx((0.5, 0.5, 1.0))
+    # the drawn switch against its finger: 0.5 / 0.13 over 0.3 / 0.4 is 5.13 times the W/L
+    assert (0.5 / 0.13) / (0.3 / 0.4) == pytest.approx(5.128, rel=1e-3)
+
+
+def test_p1_check_by_hand():
+    # coarse law from 401.1 MHz at code 26: f(27) = 401.1 * 59 / 58 = 408.02 MHz, code step 408.02 / 59 = 6.916 MHz,
+    # one 0.3 um unit -4.3 % * 0.3 / 2 = -0.645 %, -2.632 MHz, so the step at 27 to 28 nets +4.284 MHz
+    steps = sizing.p1_steps(401.1e6, 26, 0.3, lambda code: 0.0)
+    assert sorted(steps) == [3, 7, 11, 15, 19, 23, 27]
+    coarse, diode, floor = steps[27]
+    assert coarse == pytest.approx(6.9155e6, rel=1e-4)
+    assert diode == pytest.approx(-2.6317e6, rel=1e-4)
+    row = sizing.p1_row(steps)
+    assert row[2] is True
+    assert row[1] == "least +4.28 MHz at 27 to 28 (code +6.92, diode -2.63, floor +0.00)"
+    # a floor of 1 MHz a unit lifts it to +5.28
+    assert sum(sizing.p1_steps(401.1e6, 26, 0.3, lambda code: 1e6)[27]) == pytest.approx(5.284e6, rel=1e-3)
+    # four times the unit (b4's weight on every step): -10.53 MHz against 6.92, -3.61
+    heavy = sizing.p1_steps(401.1e6, 26, 1.2, lambda code: 0.0)
+    assert sum(heavy[27]) == pytest.approx(-3.611e6, rel=1e-3)
+    assert sizing.p1_row(heavy)[2] is False
+    # bits swapped: 11 to 12 goes from 2 to 6 units, f(11) = 297.37 MHz, 4 * -0.645 % = -7.672 MHz against 6.916
+    swapped = sizing.p1_steps(401.1e6, 26, 0.3, lambda code: 0.0, bits=(4, 3, 2))
+    assert sum(swapped[11]) == pytest.approx(-0.756e6, rel=2e-3)
+    assert sizing.p1_row(swapped)[2] is False
+
+
+def test_diode_share_follows_the_code(tmp_path):
+    # square law, vt 0.3, k' 100u at L 1 um: 50u * 0.15^2 = 1.125 uA a W/L at 450 mV
+    # W/L 10 at code 0: 11.25 / 26.667 = 0.4219; W/L 17 from code 28: 19.125 / 50 = 0.3825
+    tables = square_tables(tmp_path)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, fine=drawn_block(), diode_unit=1.0)
+    shares = sizing.diode_shares(design, tables, "ff_hot")
+    assert shares[0] == pytest.approx(0.4219, rel=2e-3)
+    assert shares[28] == pytest.approx(0.3825, rel=2e-3)
+    # vbp at ss_cold code 31 with the W/L 17 diode: the biased half carries 72.5 - 19.125 = 53.375 uA,
+    # vsg = 0.3 + sqrt(2 * 53.375 / 1000) = 0.6267, vbp = 1.08 - 0.6267 = 0.4533
+    pmos = tables["ss_cold"]["sg13_lv_pmos"]
+    _, vbp = sizing.check_load(pmos, pmos, (1.0, 10.0, 10.0), w_top=17.0)
+    assert vbp == pytest.approx(0.4533, abs=1e-3)
+
+
+def test_missing_table_of_the_coded_load_fails(tmp_path):
+    # the shares, the P1 steps and the finger switches need their corners' tables
+    tables = square_tables(tmp_path)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {"ratio_max": 10.0}, fine=drawn_block(), diode_unit=1.0)
+    with pytest.raises(gmid.TableError, match="gm/ID table missing for ff_hot"):
+        sizing.diode_shares(design, {"tt": tables["tt"]}, "ff_hot")
+    with pytest.raises(gmid.TableError, match="gm/ID table missing for ss_cold"):
+        sizing.ss_cold_steps(design, {})
+    del tables["ff_hot"]
+    with pytest.raises(gmid.TableError, match="gm/ID table missing for ff_hot"):
+        sizing._size_coded_load(design, tables)
+
+
+def test_coded_load_against_its_cells():
+    # every finger, twin, switch and coded leg of the drawn design matches the cells
+    cells = sizing.read_cells()
+    coded = re.compile(r"x(d[pnr]|s[pnr]|flp|fln|sfp|sfn)[234]$")
+    rows = [row for row in sizing.devices(drawn_design(tail=11 / 64, creep=1 / 64)) if coded.match(row[1])]
+    compared = sizing.compare(rows, cells)
+    # delay cell 6 fingers x 2 and 6 switches x 3, replica 3 twins x 2 and 3 switches x 3, fine block 36
+    assert len(compared) == 30 + 15 + 36
+    assert [row[:3] for row in compared if not row[5]] == []
+    values = {(row[1], row[2]): row[3] for row in rows}
+    # twin switches a quarter of 0.5, 1 and 2 um, at least 0.15: 0.15, 0.25 and 0.5
+    assert [values[(f"xsr{bit}", "w")] for bit in (2, 3, 4)] == pytest.approx([0.15, 0.25, 0.5])
+    assert values[("xdr2", "l")] == pytest.approx(0.8)
+    # a doubled unit fails on every ring finger and every twin: the b2 twin comes out 0.15 / 0.4 against 0.15 / 0.8
+    doubled = [row for row in sizing.devices(replace(drawn_design(tail=11 / 64, creep=1 / 64), diode_unit=0.6))
+               if coded.match(row[1]) and row[1][:3] in ("xdp", "xdn", "xdr")]
+    failed = {row[1] for row in sizing.compare(doubled, cells) if not row[5]}
+    assert failed == {f"xd{side}{bit}" for side in "pnr" for bit in (2, 3, 4)}
