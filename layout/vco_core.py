@@ -242,8 +242,8 @@ def leg(cut, switch, finger, start, direction):
 
 
 # ring legs, outn on the left half mirrored by outp on the right, a dummy at each end
-ring_legs = [("cut2", (0.7, 0.13, 1), (0.4, 0.4)), ("cut3", (1.4, 0.13, 1), (0.8, 0.4)),
-             ("cut4", (2.8, 0.13, 2), (1.6, 0.4))]
+ring_legs = [("cut2", (0.7, 0.13, 1), (0.4, 0.2)), ("cut3", (1.4, 0.13, 1), (0.8, 0.2)),
+             ("cut4", (2.8, 0.13, 2), (1.6, 0.2))]
 for direction, landing in ((-1, load_y + 1.65), (+1, load_y + 0.35)):
     start = width / 2 + direction * 0.105
     outs = []
@@ -340,8 +340,8 @@ for x in (0.32, 8.54):
     wire(gate, tie, gate, top_y + 0.5, 0.26)
 
 # quarter-scale legs above the rail, placed from the right as the ring's are from the centre
-replica_legs = [("cut4", (0.7, 0.13, 1), (0.4, 0.4)), ("cut3", (0.35, 0.13, 1), (0.2, 0.4)),
-                ("cut2", (0.18, 0.13, 1), (0.15, 0.6))]
+replica_legs = [("cut4", (0.7, 0.13, 1), (0.4, 0.2)), ("cut3", (0.35, 0.13, 1), (0.2, 0.2)),
+                ("cut2", (0.18, 0.13, 1), (0.15, 0.3))]
 start = 7.76
 outs = []
 for cut, switch, finger in replica_legs:
