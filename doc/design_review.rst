@@ -520,3 +520,135 @@ hand calculation and ran no simulator. Its findings:
        the sizing code computes. The model holds the control to its fitted span of -0.25 to 0.25 V, so
        it is never read beyond the steering point (case F4).
      - sizing check, model bench
+
+Review of the switched fine block and the slow-corner plan
+----------------------------------------------------------
+
+The design with the switched degeneration (clean-clone CI green in 1556 s on 8 cores, signoff/vco.toml
+SIGNOFF OPEN with kvco and overrange_rise open at ss_cold, signoff/vco_core.toml SIGNOFF PASS) was rerun
+and read. Its cases H1 and H4 are kept here; H2 and H3, the phase-noise estimate and the model beyond
+the span, are a later step. The plan for H1 then went to a reviewer who had no part in it, with the
+specification, the plan, the landed cells, the design failures and the probe, and found P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - H1
+     - The fine gain at ss_cold is 62.4 to 110.6 MHz/V at code 25, and at code 31 the frequency falls
+       from -0.7 to -0.25 V (-13.6 MHz). At ss_cold the diode half is weakest at the 450 mV drop, so the
+       unseen fine current widens the swing until the ring's low level reaches the pair and the tails.
+       A diode of W/L 15 met ss_cold but put ff_hot above its band.
+     - Serious
+     - The load follows the code, as the degeneration does: diode fingers switched by b2 to b4 with
+       twins in the replica, and floor legs coded on the same bits (design failures, "A load that
+       follows the code, against a stronger load everywhere", and "The coded load on the extracted
+       core"). A stronger load everywhere was probed beside it and failed on power and on the ss_cold
+       gain.
+     - trim, overrange, switching, replica, loop and startup benches at every corner, make crossings
+   * - H4
+     - The trim search seeded from one line and stopped at its bound of six runs at ff_hot code 2,
+       without running codes 1 and 0.
+     - Minor
+     - The search takes each next code from the line through its two runs nearest 433 MHz. On the
+       switched-degeneration design it reached ff_hot code 1 in four runs (433.92 MHz, ``signoff sim
+       signoff/vco.toml trim --corner ff_hot``, commit e22df6b).
+     - trim bench at every corner, test_trim.py
+   * - P1
+     - A diode widening carried by two bits makes the coarse curve fall at ss_cold at -0.25 V, because
+       one bit of two carries about -8 MHz against a code step of 5 to 7 MHz.
+     - Serious
+     - Binary weights on b2 to b4, so that a carry nets one unit, and the coded floor on the same bits
+       offsets the wider diode. The sizing report checks one unit's weight against one code step.
+     - switching bench at every corner, sizing report
+   * - P2
+     - The stronger diode alone leaves the fold at ss_cold code 31.
+     - Serious
+     - The floor legs follow the same bits, to 5.1/32 of I_C from code 28.
+     - overrange bench at codes 0 and 31
+   * - P3
+     - A replica that sees the floor moves the turn-over of the ss_cold curve inside the span, and the
+       floor is part of the fine block's output.
+     - Serious
+     - That candidate was dropped.
+     - (none needed)
+   * - P4
+     - CI already took 1513 to 1556 s against a 25-minute aim.
+     - Serious
+     - The startup bench runs 450 ns instead of 1.3 us. At tt the last 20 periods of the short run
+       read the final period of the long one to within 1e-6 at codes 0 and 31, and the settling times
+       were the same (76.7 and 48.8 ns, ``signoff sim signoff/vco.toml startup --corner tt`` on 599db44
+       and e22df6b).
+     - startup bench, CI wall time in the README
+   * - P5
+     - Model rows judged at the codes and supply points they were fitted from cannot fail.
+     - Serious
+     - Taken into the later model step. The model's present rows compare only held-out codes.
+     - model bench
+
+Review of the coded load
+------------------------
+
+Before the coded load was built, the picked candidate went to two reviewers in turn, neither of whom had
+a part in it, with the specification, the plan, the sizing report, the probe table of both candidates
+and the cell change, and nothing else. Each worked by reading and hand calculation and ran no
+simulator. The first reviewer's report ended after its first two findings, and the rest of it was not
+received, so a second reviewer was asked for other faults. Their findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - K1
+     - The model takes one diode law a corner, while the diode's W/L now follows the code. At ss_cold
+       code 31 the unchanged law reads the swing about 7.6 % high, so the model misses the 3 % row at
+       the held-out codes.
+     - Serious
+     - The model bench sweeps the replica's diode at codes 0, 4, 8 and 16 and fits a width weight for
+       each coded bit, and the fine law carries a floor weight for each.
+     - model bench (model_error, model_gain)
+   * - K2
+     - The probe's own ring-node wiring capacitors were inside the reviewed change, so LVS of the drawn
+       core would fail.
+     - Serious
+     - They were never part of the cells. The cells carry no wiring on the ring nodes, which the
+       extracted core provides.
+     - core sign-off (LVS)
+   * - K3
+     - The probe setup ran slower than the extracted core, so the extracted core trims ss_cold three or
+       more codes lower, where a 0.3 um unit gives a weaker diode than the probe's.
+     - Serious
+     - Confirmed on the extracted core: ss_cold trimmed at code 23 with 63.1 MHz/V in the top segment.
+       The unit went to 0.4 um, and then to l=0.2u, which meets the row at code 22 (design failures,
+       "The coded load on the extracted core").
+     - trim bench at ss_cold
+   * - K4
+     - vco_core gains three ports and 54 devices, and nothing that instantiates or draws it was
+       updated.
+     - Serious
+     - The layout draws the fingers, switches, twins and cut lines with both outputs' legs mirrored
+       about the stage centre, and the core, model, mismatch, loop and pnoise benches wire the cut
+       lines.
+     - core sign-off, every bench
+   * - K5
+     - The sizing code and the model kept a floor that does not follow the code, and the sizing code a
+       2.2 um MIM.
+     - Serious
+     - Both carry the coded floor. The sizing code carries the coded diode, its twins and switches, and
+       the MIM of the cells.
+     - sizing check, model bench
+   * - K6
+     - The new cut lines between the DAC and the core had no estimated wire load.
+     - Minor
+     - 8 fF each, as vbn.
+     - every bench on the whole VCO

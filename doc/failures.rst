@@ -204,6 +204,30 @@ the capacitance that then brings ff_hot into its band costs 802 uW at tt and fla
 Candidate (a) meets every figure, and was picked. Its carries at b2 to b4 step up by 7 to 43 MHz
 because the coded floor outweighs the wider diode, and ff_hot trims just under the first b2 step.
 
+**The coded load on the extracted core.** The probe setup ran slower than the extracted core, so on
+the drawn core ss_cold trimmed lower than on the probe, where the coded diode is weaker. Three attempts
+on the extracted core (``signoff sim signoff/vco.toml trim --corner C``), each with the layout drawn to
+match:
+
+1. units of 0.3 um at l=0.4u, MIM 1.6 um (commit 4302d11): ss_cold code 23 (W/L 13.75) at 108, 123,
+   102 and 63.1 MHz/V, tt code 13 at 104.7 to 116.7 MHz/V, ff_hot code 3 at 124.8 to 155.1 MHz/V;
+2. units of 0.4 um at l=0.4u (commit 81994b7): ss_cold code 24 (W/L 16) at 118.6, 129.6, 105.4 and
+   65.2 MHz/V, and overrange_rise at ss_cold code 31 fell to 0.09 MHz;
+3. units of 0.4 um at l=0.2u, W/L 2 a unit with half the gate area (commit 539c89b): ss_cold code 22 (W/L 20) at 121.7,
+   134.0, 118.2 and 81.05 MHz/V, tt code 11 at 102.5 to 112.5 MHz/V, ff_hot code 3 at 124.7 to
+   155.5 MHz/V.
+
+A 1.9 um MIM with attempt 3, tried to bring tt back to code 13, put ss_cold at code 24 with 78.8 MHz/V in
+the top segment, because the degeneration's slope is steeper there and the span reaches the ceiling
+sooner. The MIM stays at 1.6 um and the nominal code is 11. Sensitivity runs on the schematic core at
+ss_cold code 24 (overrange bench, 12 fF of wiring on each ring node) put the ceiling 9.6 to 10.6 %
+above the zero-control frequency for every change of the diode, and a fine block with twice the load
+width (more headroom for its pair) left it there. Coded tail legs in the fine block, which widen the
+pair's linear range, lowered it to 6 %, because the added current widened the swing further, and
+without the coded floor the curve folded again at -0.7 V (-10.9 MHz). The 8.2 fF of extracted wiring on
+each stage's tail node lowers the ceiling from 9.9 to 7.8 % above the zero-control frequency on the
+schematic, and the extracted core reaches only 6.3 % at code 23.
+
 **Beyond the fine span the curve turned over or went flat.** With the first fine block the ring folded
 back and stopped at ss_cold beyond -0.5 V, and at tt code 0 the overrange bench read 416.8 MHz at
 -0.7 V against 305.3 MHz at -0.25 V with a 168 mV swing. The floor legs keep a third of I_C of unseen
