@@ -9,12 +9,17 @@ NMOS pair adds tuning current to the ring tails only, so the replica never sees 
 degeneration is switched by the same code pins, so the fine slope rises with the code: the fast corner
 trims at low codes and gets the lower slope, the slow corner at high codes and gets the higher one.
 Floor legs under the pair's loads keep a third of the stage current flowing as fine current at any
-control, and a small creep pair keeps it rising beyond the fine span. A MIM capacitor on every ring
-node centres the band. A differential-to-CMOS buffer drives the output.
+control, and a small creep pair keeps it rising beyond the fine span. The load follows the code too:
+diode fingers switched by b2 to b4 widen each load's diode half from W/L 10 below code 4 to 24 from
+code 28, with quarter-scale twins in the replica, and the floor legs grow on the same bits, so the slow
+corner, which trims at high codes, gets the stronger diode that its fine gain needs while the fast
+corner keeps the weaker one. A MIM capacitor on every ring node centres the band. A
+differential-to-CMOS buffer drives the output.
 
 ```
  iref ──► coarse_dac ──vbn (coded tail bias)──────┬──────────┐
  b4..b0 ─►    │      ──vbc (fixed bias)──┐        │          │
+              │      ──cut2..cut4 (coded diode fingers)──────┼──► vco_core
               │      ──vbh (hold bias)───┼────────┼──────┐   │
               │                          ▼        ▼      ▼   ▼
  vctrlp ─► fine_tune ──vbf (fine tail bias)──► vco_core: four delay_cell stages
@@ -117,14 +122,14 @@ Each bench prints its count of analyses at one corner:
 | loop | 96 | operating point and two AC runs (Tian's probe) at each code, on the core's own schematic opened at vbp |
 | trim | 3 to 9 | up to six search transients and up to three control staircases, at the trimmed code, then the next code up and down |
 | duty | 1 a sample, 16 samples at tt | 100 ns transient at the nominal code |
-| startup | 2 | 1.3 us transient at codes 0 and 31 |
+| startup | 2 | 450 ns transient at codes 0 and 31 |
 | pushing | 2 | 90 ns transients at vdd - 50 mV and vdd + 50 mV |
 | pnoise | 4 | operating point, two noise runs, 80 ns transient |
 | switching | 1 a run, 4 runs side by side | 1.19 or 1.26 us transient stepping codes 0 to 15 or 15 to 31 on the pins after a settling slot, at v_d = -0.25 V or +0.25 V |
 | overrange | 7 a run, codes 0 and 31 in two runs | 96 ns transient from its own operating point at each of v_d = -0.7, -0.5, -0.25, 0, +0.25, +0.5 and +0.7 V |
 | currents | 1 | 140 ns transient at code 13 with a supply meter on each block, on a copy of vco that make writes |
 | mismatch | 32 a sample, 16 samples at tt | operating point at each code |
-| model | 11 | operating points of the DAC (32 codes) and the fine block (35 points, codes 0, 1, 2, 4, 8, 16 and 31), a DC sweep of the replica's diode half and the replica drop at three codes in three runs, seven control staircases (codes 0, 2, 10, 16, 22, 29, 31), and one run of the Verilog-A model at the 20 compared points |
+| model | 11 | operating points of the DAC (32 codes) and the fine block (35 points, codes 0, 1, 2, 4, 8, 16 and 31), DC sweeps of the replica's diode half at codes 0, 4, 8 and 16 and the replica drop at three codes in three runs, seven control staircases (codes 0, 2, 10, 16, 22, 29, 31), and one run of the Verilog-A model at the 20 compared points |
 | core (vco_core) | 2 | operating points at the lowest and highest tail current |
 | rules (vco_core) | 0 | LU.b and wide-metal spacing measured on the GDS, port labels against the extracted netlist |
 
