@@ -34,9 +34,8 @@ NMOS, PMOS = gmid.DEVICES
 F_TARGET = 433e6
 STAGES = 4
 CODES = range(32)
-# the benches' nominal code. It will be set again from the trim of the extracted core, and the
-# schematic trim at tt already lands on code 8 with the drawn MIM.
-NOMINAL_CODE = 13
+# the benches' nominal code, where the extracted core with the final coded load trims at tt (attempt 3 below)
+NOMINAL_CODE = 11
 REPORT_CODES = (0, 16, 31)
 X_M = 4
 # the ring's coarse tail is 8 bias units against the DAC's 2-unit tail diode
@@ -118,22 +117,39 @@ WIDTH_MIN_UM = 0.15
 # for the corner, as it does for the degeneration, since ss_cold trims at high codes and ff_hot at low ones.
 CODED_BITS = (2, 3, 4)
 # diode half W/L that straightened the ss_cold curve in the recorded attempts on the schematic core (attempt 1:
-# ss_cold code 29 at 86.6 to 160.4 MHz/V), and which put ff_hot above its band when drawn at every code
+# ss_cold code 29 at 86.6 to 160.4 MHz/V), and which put ff_hot above its band when drawn at every code. It is
+# the end of the table rule only, since the extracted core needed W/L 20 at ss_cold.
 DIODE_WL_TOP = 15.0
-# unit finger on b2, l as the load. The tables ask for 0.27 um at L = 0.4 um to go from the ff_hot code 0 bound to
-# DIODE_WL_TOP over the seven units. It is rounded up so that a quarter of the b3 finger is drawable, and only the
-# b2 twin in the replica needs a longer L.
-DIODE_UNIT_UM = 0.3
+# unit finger on b2 and the fingers' length, set from the trim runs on the extracted core below and not from the
+# tables. The table rule (DIODE_WL_TOP over the units) is only reported beside them, because the tables can't
+# predict the top segment of the ss_cold span, which is set by the ring's headroom at 1.08 V. The short finger
+# doubles W/L a unit and carries less gate capacitance, and only it lifted that segment above 80 MHz/V.
+DIODE_UNIT_UM = 0.4
+FINGER_LENGTH_UM = 0.2
+# attempts 1 to 3 on the extracted core with the coded load, trim bench (signoff sim signoff/vco.toml trim --corner
+# ss_cold): unit finger and its length (um), trimmed code, diode W/L of the half there as the runs quote it (fixed
+# half W/L 10) and the gain segments at that code (MHz/V). Attempts 1 and 3 had the 1.6 um MIM.
+FINGER_ATTEMPTS = (
+    (0.3, 0.4, 23, 13.75, (108.0, 123.0, 102.0, 63.1)),
+    (0.4, 0.4, 24, 16.0, (118.6, 129.6, 105.4, 65.2)),
+    (0.4, 0.2, 22, 20.0, (121.7, 134.0, 118.2, 81.05)),
+)
+# attempt 3 at every corner: trimmed code and the least and largest gain segment there (MHz/V)
+FINGER_TRIM = {"tt": (11, 102.5, 112.5), "ss_cold": (22, 81.05, 134.0), "ff_hot": (3, 124.7, 155.5)}
 # floor of attempt 3, which kept ss_cold code 31 rising at every step from -0.7 to +0.7 V
 FLOOR_TOP = 5 / 32
 # most on resistance of a finger's switch against the finger's 1/gm at the replica's drop. The switch takes that share
 # of its finger's weight, and the switches double with their fingers so every bit loses the same share.
 FINGER_SWITCH_SHARE = 0.03
-FINGER_SWITCH_MIN_UM = 0.5
-# recorded sensitivity at ss_cold and -0.25 V: the W/L 15 diode (2 um more at L = 0.4 um) moved the frequency by
-# -16.1 MHz, -4.3 % (design review, case P1)
+# b2 switch W/L over the unit's width at the load length, on a 0.1 um grid. The rule was set on the 0.4u/0.4u unit
+# of attempt 2 (0.65 um, drawn 0.7 um), and the 0.2 um finger kept those switches, so the load length stays in
+# the rule. The share above is checked at every corner with the finger at its own length.
+FINGER_SWITCH_RATIO = 5.0
+FINGER_SWITCH_GRID_UM = 0.1
+# recorded sensitivity at ss_cold and -0.25 V: the W/L 15 diode (2 um more at L = 0.4 um, W/L +5) moved the
+# frequency by -16.1 MHz, -4.3 % (design review, case P1). It is scaled by the W/L that a unit adds.
 DIODE_SHIFT = -0.043
-DIODE_SHIFT_UM = 2.0
+DIODE_SHIFT_WL = 5.0
 
 # kit MIM: area term per um2 scaled by the capacitor corner, edge term per um of perimeter unscaled
 CMIM_AREA = 1.5e-15
@@ -143,8 +159,8 @@ CAP_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 
 # ring-node MIM side in um, the band's centring knob. It is set from whole-VCO trim runs and not from the table
 # model, whose frequency is 10 to 25 % off at ss_cold and ff_hot. The 2.2 um of the extracted core was cut to
-# 1.6 um on the probe of the coded load, because the cut fingers' own capacitance (about 3 fF a node) slowed the
-# ring by about 6 %. It will be recentred on the extracted core.
+# 1.6 um for the coded fingers. A 1.9 um MIM, tried on the extracted core to bring tt to code 13, put ss_cold at
+# code 24 with 78.8 MHz/V in its top segment, so the MIM stays at 1.6 um and the nominal code moved to 11.
 MIM_SIDE_UM = 1.6
 # side in the schematic trim runs of TRIM below, which the calibration refits
 TRIM_MIM_SIDE_UM = 3.0
@@ -178,17 +194,6 @@ CORE_TRIM = {
     "ss_cold": {"code": 25, "staircase": (411.64, 419.48, 433.40, 446.67, 454.62)},
     "ff_hot": {"code": 2, "staircase": (407.31, 421.92, 436.96, 453.07, 470.31)},
 }
-
-# trim bench on the schematic core with 12.5 fF of wiring a ring node, cells of the coded load (signoff sim
-# signoff/vco.toml trim --corner C --schematic): trimmed code and the staircase there (MHz at V_D_POINTS)
-CODED_TRIM = {
-    "tt": {"code": 13, "staircase": (404.4, 418.1, 432.8, 448.0, 463.4)},
-    "ss_cold": {"code": 26, "staircase": (401.1, 415.9, 434.1, 451.6, 464.4)},
-    "ff_hot": {"code": 2, "staircase": (400.7, 415.9, 431.6, 448.5, 466.5)},
-}
-# switching bench on the same probe at ss_cold and -0.25 V, every code stepped on the pins: least step (MHz) over
-# codes 0 to 15 and 15 to 31
-CODED_LEAST_STEP = (5.05, 4.89)
 
 # typical degeneration, set from the transistor runs because the table model's fine-gain derating holds
 # at tt only (DF_DI_DERATING). The fixed rppd sets the slope at ff_hot, which trims at low codes, and
@@ -282,9 +287,9 @@ def coded_units(code, bits=CODED_BITS):
     return sum(2 ** index for index, bit in enumerate(bits) if code >> bit & 1)
 
 
-def coded_width(code, base_um, unit_um, bits=CODED_BITS):
-    """Diode half's width at code, the fixed half and the fingers switched in."""
-    return base_um + unit_um * coded_units(code, bits)
+def coded_ratio(code, base_wl, unit_wl, bits=CODED_BITS):
+    """Diode half's W/L at code, the fixed half and the fingers switched in."""
+    return base_wl + unit_wl * coded_units(code, bits)
 
 
 def diode_unit_need(base_wl, length_um, top_wl=DIODE_WL_TOP, bits=CODED_BITS):
@@ -292,21 +297,21 @@ def diode_unit_need(base_wl, length_um, top_wl=DIODE_WL_TOP, bits=CODED_BITS):
     return (top_wl - base_wl) * length_um / (2 ** len(bits) - 1)
 
 
-def ceil_grid(width_um):
-    return round(math.ceil(width_um / GRID_UM - 1e-6) * GRID_UM, 6)
-
-
-def diode_unit(need_um):
-    """Unit on the grid, rounded up, and at least twice the least width, so the b3 twin keeps the ring's L."""
-    return max(ceil_grid(need_um), 2 * WIDTH_MIN_UM)
+def ceil_grid(width_um, grid=GRID_UM):
+    return round(math.ceil(width_um / grid - 1e-6) * grid, 6)
 
 
 def replica_twin(width_um, length_um, minimum=WIDTH_MIN_UM):
-    """(w, l) of a quarter-scale twin. Under minimum, w and l double together, keeping W/L a quarter."""
-    width, length = width_um / 4, length_um
-    while width < minimum - 1e-9:
-        width, length = 2 * width, 2 * length
-    return round(width, 6), round(length, 6)
+    """(w, l) of a quarter-scale twin. A quarter under minimum is raised to it and l grows by the same factor."""
+    width = width_um / 4
+    if width >= minimum - 1e-9:
+        return round(width, 6), round(length_um, 6)
+    return minimum, round(round(length_um * minimum / width / GRID_UM) * GRID_UM, 6)
+
+
+def twin_switch(switch_um, minimum=WIDTH_MIN_UM):
+    """Quarter of a finger switch on the grid, rounded up, and at least the least width."""
+    return max(minimum, ceil_grid(switch_um / 4))
 
 
 def floor_unit_share(base, top=FLOOR_TOP, bits=CODED_BITS):
@@ -331,19 +336,17 @@ def doubled_widths(need_um, count, minimum):
     return tuple(max(minimum, widest / 2 ** (count - 1 - index)) for index in range(count))
 
 
-def finger_switch_widths(loss_unit, share=FINGER_SWITCH_SHARE, count=len(CODED_BITS), minimum=FINGER_SWITCH_MIN_UM):
-    """Finger switch widths in um, doubling with the fingers, the widest taking at most share of its finger.
-
-    loss_unit is gm R_on of the widest finger on a 1 um switch, so that switch needs loss_unit / share um.
-    """
-    return doubled_widths(loss_unit / share, count, minimum)
+def finger_switch_widths(unit_um, length_um, ratio=FINGER_SWITCH_RATIO, count=len(CODED_BITS)):
+    """Finger switch widths in um, the b2 switch at ratio times the unit's W/L at length_um, doubling after it."""
+    first = ceil_grid(ratio * unit_um / length_um * SWITCH_LENGTH_UM, FINGER_SWITCH_GRID_UM)
+    return tuple(round(first * 2 ** index, 6) for index in range(count))
 
 
-def p1_steps(f_ref, code_ref, unit_um, floor_hz, bits=CODED_BITS):
+def p1_steps(f_ref, code_ref, unit_wl, floor_hz, bits=CODED_BITS):
     """{code: (code step, diode step, floor step)} in Hz from code to code + 1 wherever the coded units change.
 
-    The frequency follows the coarse law from f_ref at code_ref, and floor_hz(code) is the frequency that
-    one unit of floor legs adds at code.
+    The frequency follows the coarse law from f_ref at code_ref, a unit of W/L unit_wl moves it by the recorded
+    DIODE_SHIFT scaled by W/L, and floor_hz(code) is the frequency that one unit of floor legs adds at code.
     """
     steps = {}
     for code in range(31):
@@ -351,7 +354,7 @@ def p1_steps(f_ref, code_ref, unit_um, floor_hz, bits=CODED_BITS):
         if not net:
             continue
         f = f_ref * (32 + code) / (32 + code_ref)
-        diode = net * f * DIODE_SHIFT * unit_um / DIODE_SHIFT_UM
+        diode = net * f * DIODE_SHIFT * unit_wl / DIODE_SHIFT_WL
         steps[code] = (f / (32 + code), diode, net * floor_hz(code + 1))
     return steps
 
@@ -445,9 +448,13 @@ def floor_units(mirror, target=FLOOR_TARGET, step=FINE_UNIT_STEP):
 
 
 def tail_units(mirror, floor, code=NOMINAL_CODE, stage_max=STAGE_CURRENT[1], step=FINE_UNIT_STEP,
-               creep=CREEP_UNITS):
-    """Largest tail a side in bias units, in steps of step, that keeps the stage within stage_max at code."""
-    share = (stage_max / coarse_current(code) - 1) / mirror - (floor + creep) * UNIT_SHARE
+               creep=CREEP_UNITS, coded=0.0):
+    """Largest tail a side in bias units, in steps of step, that keeps the stage within stage_max at code.
+
+    coded is the coded floor leg unit in bias units, whose legs that code switches in share the budget.
+    """
+    legs = floor + coded * coded_units(code) + creep
+    share = (stage_max / coarse_current(code) - 1) / mirror - legs * UNIT_SHARE
     units = math.floor(share / UNIT_SHARE / step + 1e-9) * step
     if units < step:
         raise SizingError(f"the stage budget leaves no fine tail at code {code}")
@@ -579,13 +586,17 @@ def _bisect(function, low, high, target, count=80):
     return 0.5 * (low + high)
 
 
-def diode_current(ptable, length, width, v):
-    return ptable.value("id_A", length, v, v, width)
+def diode_current(ptable, length, width, v, fingers=()):
+    """Current of a diode-connected half at a drop of v, with fingers as (length, width) pairs beside it."""
+    current = ptable.value("id_A", length, v, v, width)
+    for finger_length, finger_width in fingers:
+        current += ptable.value("id_A", finger_length, v, v, finger_width)
+    return current
 
 
-def swing(ptable, length, width, current, vdd):
+def swing(ptable, length, width, current, vdd, fingers=()):
     """Drop of a diode-connected load half that carries current."""
-    return _bisect(lambda v: diode_current(ptable, length, width, v), 0.0, vdd, current)
+    return _bisect(lambda v: diode_current(ptable, length, width, v, fingers), 0.0, vdd, current)
 
 
 def biased_vsg(ptable, length, width, current, vdd, vsd=V_REPLICA):
@@ -608,17 +619,18 @@ class Balance:
         return self.pair_gm / (self.load_conductance + self.pair_gds)
 
 
-def stage_balance(ptable, ntable, load, pair_length, pair_width, vsg_b, i_half, vdd):
-    """Balanced point of a stage, each side carrying i_half."""
+def stage_balance(ptable, ntable, load, pair_length, pair_width, vsg_b, i_half, vdd, fingers=()):
+    """Balanced point of a stage, each side carrying i_half, with the diode fingers that are switched in."""
     length, w_diode, w_biased = load
 
     def load_current(v):
-        return diode_current(ptable, length, w_diode, v) + ptable.value("id_A", length, vsg_b, v, w_biased)
+        return diode_current(ptable, length, w_diode, v, fingers) + ptable.value("id_A", length, vsg_b, v, w_biased)
 
     drop = _bisect(load_current, 0.0, vdd, i_half)
-    g_load = (ptable.value("gm_S", length, drop, drop, w_diode)
-              + ptable.value("gds_S", length, drop, drop, w_diode)
-              + ptable.value("gds_S", length, vsg_b, drop, w_biased))
+    g_load = ptable.value("gds_S", length, vsg_b, drop, w_biased)
+    for part_length, part_width in ((length, w_diode), *fingers):
+        g_load += (ptable.value("gm_S", part_length, drop, drop, part_width)
+                   + ptable.value("gds_S", part_length, drop, drop, part_width))
 
     # the pair's gate and drain sit at the same common mode at the balance, so VDS = VGS
     vgs = ntable.vgs_for_current(i_half, pair_length, 0.0, pair_width, diode=True)
@@ -652,15 +664,14 @@ def load_bounds(pmos_ff, pmos_ss, length, vdd_ss=CORNERS["ss_cold"].vdd, i_floor
             "diode": diode, "biased": biased, "reason": reason}
 
 
-def check_load(pmos_ff, pmos_ss, load, vdd_ss=CORNERS["ss_cold"].vdd, i_floor=I_T_MIN, w_top=None):
+def check_load(pmos_ff, pmos_ss, load, vdd_ss=CORNERS["ss_cold"].vdd, i_floor=I_T_MIN, fingers=()):
     """Diode share at ff_hot code 0 and vbp at ss_cold code 31 for I_C + i_floor.
 
-    w_top is the diode's width at code 31 with its coded fingers, the load's own by default.
+    fingers are the (length, width) pairs that code 31 switches in beside the diode.
     """
     length, w_diode, w_biased = load
     share = diode_current(pmos_ff, length, w_diode, V_REPLICA) / coarse_current(0)
-    w_top = w_diode if w_top is None else w_top
-    rest = coarse_current(31) + i_floor - diode_current(pmos_ss, length, w_top, V_REPLICA)
+    rest = coarse_current(31) + i_floor - diode_current(pmos_ss, length, w_diode, V_REPLICA, fingers)
     vbp = vdd_ss - biased_vsg(pmos_ss, length, w_biased, rest, vdd_ss)
     return share, vbp
 
@@ -697,15 +708,24 @@ class Design:
     rule: tuple = ()
     diode_unit: float = 0.0
     diode_unit_need: float = 0.0
+    finger_length: float = FINGER_LENGTH_UM
     finger_switches: tuple = ()
-    finger_need: float = 0.0
 
     @property
     def load(self):
         return (self.load_length, self.w_diode, self.w_biased)
 
-    def diode_width(self, code):
-        return coded_width(code, self.w_diode, self.diode_unit)
+    def finger_width(self, code):
+        """Width of the fingers that code switches in, in um."""
+        return self.diode_unit * coded_units(code)
+
+    def switched_in(self, code):
+        """The fingers on at code as (length, width) pairs, none below code 4."""
+        width = self.finger_width(code)
+        return ((self.finger_length, width),) if width else ()
+
+    def diode_ratio(self, code):
+        return coded_ratio(code, self.w_diode / self.load_length, self.diode_unit / self.finger_length)
 
     def fingers(self):
         """Width of each coded finger in um, on the first of CODED_BITS first."""
@@ -747,7 +767,8 @@ class Model:
 
     def i_d0(self, code):
         """Diode half's current at the replica's drop, with the fingers that code switches in."""
-        return diode_current(self.pmos, self.design.load_length, self.design.diode_width(code), V_REPLICA)
+        d = self.design
+        return diode_current(self.pmos, d.load_length, d.w_diode, V_REPLICA, d.switched_in(code))
 
     def fine_vgs(self, code):
         d = self.design
@@ -783,8 +804,8 @@ class Model:
         return fine_current(self.design.fine, coarse_current(code), v_d, self.r_eff(code), code)
 
     def swing(self, i_t, code):
-        length = self.design.load_length
-        return swing(self.pmos, length, self.design.diode_width(code), self.i_d0(code) + i_t, self.vdd)
+        d = self.design
+        return swing(self.pmos, d.load_length, d.w_diode, self.i_d0(code) + i_t, self.vdd, d.switched_in(code))
 
     def vsg_biased(self, code):
         length, _, w_biased = self.design.load
@@ -799,10 +820,11 @@ class Model:
     def node_capacitance(self, i_t, code, pair_width=None, mim=True, points=9):
         """Node capacitance from the tables averaged over the swing window, with the wire and the MIM."""
         d = self.design
-        length, _, w_biased = d.load
-        w_diode = d.diode_width(code)
+        length, w_diode, w_biased = d.load
+        w_on = d.finger_width(code)
         # a cut finger keeps its gate and drain on the node, taken with its channel off
-        w_cut = d.diode_width(31) - w_diode
+        w_cut = d.finger_width(31) - w_on
+        length_finger = d.finger_length
         width = d.pair_width if pair_width is None else pair_width
         v_sw = self.swing(i_t, code)
         vsg_b = self.vsg_biased(code)
@@ -816,9 +838,13 @@ class Model:
             p = self.pmos
             diode = (p.value("cgg_F", length, x, x, w_diode) + p.value("cdd_F", length, x, x, w_diode)
                      - 2 * p.value("cgd_F", length, x, x, w_diode))
+            if w_on:
+                diode += (p.value("cgg_F", length_finger, x, x, w_on) + p.value("cdd_F", length_finger, x, x, w_on)
+                          - 2 * p.value("cgd_F", length_finger, x, x, w_on))
             if w_cut:
-                diode += (p.value("cgg_F", length, 0.0, x, w_cut) + p.value("cdd_F", length, 0.0, x, w_cut)
-                          - 2 * p.value("cgd_F", length, 0.0, x, w_cut))
+                diode += (p.value("cgg_F", length_finger, 0.0, x, w_cut)
+                          + p.value("cdd_F", length_finger, 0.0, x, w_cut)
+                          - 2 * p.value("cgd_F", length_finger, 0.0, x, w_cut))
             biased = p.value("cdd_F", length, vsg_b, x, w_biased)
             n = self.nmos
             # gate-drain capacitances counted twice for the opposite swing on the other side
@@ -842,9 +868,8 @@ class Model:
     def balance(self, code, v_d):
         d = self.design
         i_half = 0.5 * (coarse_current(code) + self.fine(code, v_d))
-        load = (d.load_length, d.diode_width(code), d.w_biased)
-        return stage_balance(self.pmos, self.nmos, load, PAIR_LENGTH_UM, d.pair_width,
-                             self.vsg_biased(code), i_half, self.vdd)
+        return stage_balance(self.pmos, self.nmos, d.load, PAIR_LENGTH_UM, d.pair_width,
+                             self.vsg_biased(code), i_half, self.vdd, d.switched_in(code))
 
     def trimmed_code(self):
         errors = [abs(self.frequency(code, 0.0) - F_TARGET) for code in CODES]
@@ -894,13 +919,14 @@ def _size_fine_currents(design):
     mirror = X_M * FINE_MIRROR_UNITS / FINE_LOAD_UNITS
     design.floor_need = FLOOR_TARGET / mirror / UNIT_SHARE
     floor = floor_units(mirror)
+    floor_unit = floor_unit_share(floor * UNIT_SHARE)
+    coded = floor_unit / UNIT_SHARE
     design.tail_budget = ((STAGE_CURRENT[1] / coarse_current(NOMINAL_CODE) - 1) / mirror / UNIT_SHARE
-                          - floor - CREEP_UNITS)
-    tail = tail_units(mirror, floor)
+                          - floor - coded * coded_units(NOMINAL_CODE) - CREEP_UNITS)
+    tail = tail_units(mirror, floor, coded=coded)
     design.fine = FineBlock(mirror=mirror, tail=tail * UNIT_SHARE, floor=floor * UNIT_SHARE,
                             creep=CREEP_UNITS * UNIT_SHARE, r_creep=R_CREEP_DRAWN,
-                            r_fixed=R_FIXED_DRAWN, branches=binary_branches(),
-                            floor_unit=floor_unit_share(floor * UNIT_SHARE))
+                            r_fixed=R_FIXED_DRAWN, branches=binary_branches(), floor_unit=floor_unit)
 
 
 def finger_loss(ptable, length, finger_um, switch_um, vdd):
@@ -909,18 +935,21 @@ def finger_loss(ptable, length, finger_um, switch_um, vdd):
     return gm / ptable.value("gds_S", SWITCH_LENGTH_UM, vdd, 0.0, switch_um)
 
 
-def _size_coded_load(design, tables):
-    """Diode unit from the ff_hot code 0 bound to DIODE_WL_TOP, and the finger switches at the worst corner."""
+def finger_losses(design, tables):
+    """{corner: gm R_on of each coded finger with its switch}, b2 first."""
     missing = [name for name in CORNERS if name not in tables]
     if missing:
         raise TableError(f"gm/ID table missing for {', '.join(missing)}")
-    length = design.load_length
-    design.diode_unit_need = diode_unit_need(design.bounds["ratio_max"], length)
-    design.diode_unit = diode_unit(design.diode_unit_need)
-    widest = design.fingers()[-1]
-    loss = max(finger_loss(tables[name][PMOS], length, widest, 1.0, CORNERS[name].vdd) for name in CORNERS)
-    design.finger_need = loss / FINGER_SWITCH_SHARE
-    design.finger_switches = finger_switch_widths(loss)
+    return {name: [finger_loss(tables[name][PMOS], design.finger_length, finger, switch, CORNERS[name].vdd)
+                   for finger, switch in zip(design.fingers(), design.finger_switches)] for name in CORNERS}
+
+
+def _size_coded_load(design):
+    """Drawn unit and finger length, the table rule's unit beside them, and the finger switches."""
+    design.finger_length = FINGER_LENGTH_UM
+    design.diode_unit_need = diode_unit_need(design.bounds["ratio_max"], FINGER_LENGTH_UM)
+    design.diode_unit = DIODE_UNIT_UM
+    design.finger_switches = finger_switch_widths(DIODE_UNIT_UM, design.load_length)
 
 
 def _size_switches(design, tables):
@@ -964,7 +993,7 @@ def size(tables, load_length):
     w_biased = bounds["biased"] * load_length
     design = Design(load_length, w_diode, w_biased, bounds["reason"], bounds)
 
-    _size_coded_load(design, tables)
+    _size_coded_load(design)
     _size_fine_currents(design)
     _size_fine_pair(design, tables)
     _size_pair(design, tables)
@@ -1048,37 +1077,51 @@ def diode_shares(design, tables, corner):
     return {code: model.i_d0(code) / coarse_current(code) for code in CODES}
 
 
-def ss_cold_steps(design, tables):
-    """P1 steps at ss_cold and -0.25 V around the coded probe's trimmed code, and the df/dI_t they take.
+def p1_reference(segments=FINGER_ATTEMPTS[-1][4], step=V_D_POINTS[1] - V_D_POINTS[0]):
+    """Frequency at -0.25 V of the ss_cold trimmed code, F_TARGET less the two lower gain segments."""
+    return F_TARGET - step * 1e6 * (segments[0] + segments[1])
 
-    df/dI_t is the probe's first staircase segment over the model's slope, the floor's gain at -0.25 V.
+
+def ss_cold_steps(design, tables):
+    """P1 steps at ss_cold and -0.25 V around the trimmed code of attempt 3, and the df/dI_t they take.
+
+    df/dI_t is the run's first gain segment over the model's slope, the floor's gain at -0.25 V.
     """
-    run = CODED_TRIM["ss_cold"]
-    code = run["code"]
-    df_di = gain_segments(run["staircase"])[0] * 1e6 / Model(design, tables, "ss_cold").slope(code)
+    code, segments = FINGER_ATTEMPTS[-1][2], FINGER_ATTEMPTS[-1][4]
+    df_di = segments[0] * 1e6 / Model(design, tables, "ss_cold").slope(code)
     fine = design.fine
 
     def floor_hz(step):
         return fine.mirror * fine.floor_unit * coarse_current(step) * df_di
 
-    return p1_steps(run["staircase"][0] * 1e6, code, design.diode_unit, floor_hz), df_di
+    unit_wl = design.diode_unit / design.finger_length
+    return p1_steps(p1_reference(segments), code, unit_wl, floor_hz), df_di
 
 
 def coded_rows(design, tables):
     shares = diode_shares(design, tables, "ff_hot")
     code = max(shares, key=shares.get)
     rows = [("diode share at ff_hot, most over the codes", f"{shares[code]:.3f} at code {code}",
-             shares[code] <= DIODE_SHARE_MAX + 1e-6),
-            ("diode unit from the tables against DIODE_UNIT_UM (um)",
-             f"{design.diode_unit:.2f} against {DIODE_UNIT_UM}", math.isclose(design.diode_unit, DIODE_UNIT_UM))]
+             shares[code] <= DIODE_SHARE_MAX + 1e-6)]
+    rows += switch_share_rows(finger_losses(design, tables))
     rows.append(p1_row(ss_cold_steps(design, tables)[0]))
+    return rows
+
+
+def switch_share_rows(losses, share=FINGER_SWITCH_SHARE):
+    """Most gm R_on over the fingers against share, a row per corner."""
+    rows = []
+    for name, values in losses.items():
+        index = max(range(len(values)), key=values.__getitem__)
+        rows.append((f"finger switch R_on against the finger's 1/gm, {name}",
+                     f"{values[index]:.1%} at b{CODED_BITS[index]}", values[index] <= share))
     return rows
 
 
 def checks(design, tables, results):
     """Named pass/fail rows of a design."""
     rows = load_rows(*check_load(tables["ff_hot"][PMOS], tables["ss_cold"][PMOS], design.load,
-                                 w_top=design.diode_width(31)))
+                                 fingers=design.switched_in(31)))
     rows += coded_rows(design, tables)
     for name, result in results.items():
         top = CORNERS[name].vdd - VBP_TOP_MARGIN
@@ -1266,15 +1309,15 @@ def devices(design):
     rows += [("delay_cell", "xtc", "units", 2 * X_M, "coarse tail, 4 I_dac"),
              ("delay_cell", "xtf", "units", X_M, "fine tail, X_m")]
     for instance in ("xcp", "xcn"):
-        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, cut for the fingers on the probe"))
+        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, from the extracted core runs"))
     coded = list(zip(CODED_BITS, design.fingers(), design.finger_switches))
     for index, (bit, finger, switch) in enumerate(coded):
         for side in "pn":
             rows += [("delay_cell", f"xd{side}{bit}", "w", finger, f"{2 ** index} diode unit(s) on b{bit}"),
-                     ("delay_cell", f"xd{side}{bit}", "l", length, "load length chosen"),
+                     ("delay_cell", f"xd{side}{bit}", "l", design.finger_length, "FINGER_LENGTH_UM"),
                      ("delay_cell", f"xs{side}{bit}", "gate", f"cut{bit}", f"cut line of b{bit}"),
                      ("delay_cell", f"xs{side}{bit}", "w", switch,
-                      f"R_on under {FINGER_SWITCH_SHARE:.0%} of the finger's 1/gm"),
+                      f"{FINGER_SWITCH_RATIO:g} times the unit's W/L at the load length, doubled {index} time(s)"),
                      ("delay_cell", f"xs{side}{bit}", "l", SWITCH_LENGTH_UM, "switch length")]
     for instance, width in (("xdr", w_diode / 4), ("xbr", w_biased / 4), ("xmr", w_pair / 4)):
         rows.append(("replica_cell", instance, "w", snap_width(width)[0], "quarter of the ring's"))
@@ -1284,13 +1327,14 @@ def devices(design):
              ("replica_cell", "xtc", "units", 2 * X_M // 4, "quarter of the coarse tail"),
              ("replica_cell", "xtf", "units", X_M // 4, "quarter of the fine tail")]
     for bit, finger, switch in coded:
-        twin_width, twin_length = replica_twin(finger, length)
-        stretched = "quarter W/L, l doubled for the least width" if twin_length > length else "quarter of the ring's"
+        twin_width, twin_length = replica_twin(finger, design.finger_length)
+        stretched = ("quarter W/L, w raised to the least width and l with it"
+                     if twin_length > design.finger_length else "quarter of the ring's")
         rows += [("replica_cell", f"xdr{bit}", "w", twin_width, stretched),
                  ("replica_cell", f"xdr{bit}", "l", twin_length, stretched),
                  ("replica_cell", f"xsr{bit}", "gate", f"cut{bit}", f"cut line of b{bit}"),
-                 ("replica_cell", f"xsr{bit}", "w", max(WIDTH_MIN_UM, switch / 4),
-                  "quarter of the ring's switch, at least the least width"),
+                 ("replica_cell", f"xsr{bit}", "w", twin_switch(switch),
+                  "quarter of the ring's switch, rounded up on the grid"),
                  ("replica_cell", f"xsr{bit}", "l", SWITCH_LENGTH_UM, "switch length")]
     fine = design.fine
     for instance in ("xinp", "xinn"):
@@ -1580,8 +1624,9 @@ def fine_section(design, tables, results):
         f"{fine.mirror:g} on the ring's {X_M}-unit fine tails")
     add(f"  floor legs: {FLOOR_TARGET:.2f} of I_C with the pair steered away needs {design.floor_need:.2f} bias units "
         f"a side, drawn {fine.floor / UNIT_SHARE:.2f} ({fraction(fine.floor)} of I_C)")
-    add(f"  split tails: the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget at code {nominal} leaves "
-        f"{design.tail_budget:.2f} bias units a side, drawn {fine.tail / UNIT_SHARE:.2f} ({fraction(fine.tail)} of I_C)")
+    add(f"  split tails: the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget at code {nominal}, with its coded floor "
+        f"legs, leaves {design.tail_budget:.2f} bias units a side, drawn {fine.tail / UNIT_SHARE:.2f} "
+        f"({fraction(fine.tail)} of I_C)")
     add(f"  coded floor legs on b2 to b4, {fine.floor_unit * 32:g}/32 of I_C a unit: {fine.floor_at(31) * 32:g}/32 "
         f"of I_C from code 28, {fine.floor_at(nominal) * 32:g}/32 at code {nominal}")
     extra = fine.mirror * (fine.floor_at(31) - fine.floor)
@@ -1677,34 +1722,50 @@ def coded_section(design, tables, results):
     lines = []
     add = lines.append
     length = design.load_length
+    finger_length = design.finger_length
     fine = design.fine
-    base_wl = design.w_diode / length
-    top_wl = design.diode_width(31) / length
+    unit_wl = design.diode_unit / finger_length
+    base_wl = design.diode_ratio(0)
+    top_wl = design.diode_ratio(31)
     floor_need = (FLOOR_TOP - fine.floor) / (2 ** len(CODED_BITS) - 1)
     add("Coded load (diode fingers and floor legs on b2, b3 and b4, binary from b2)")
-    add(f"  diode: from W/L {design.bounds['ratio_max']:.2f} below code 4 (the ff_hot code 0 bound) to DIODE_WL_TOP "
-        f"{DIODE_WL_TOP:g} with every bit set takes {design.diode_unit_need:.3f} um a unit at L = {length:.2f} um. "
-        f"Drawn {design.diode_unit:.2f} um (W/L {design.diode_unit / length:.2f} a unit), rounded up so the b3 twin "
-        f"keeps the ring's L, which gives W/L {top_wl:.2f} from code 28.")
+    add(f"  diode: DIODE_UNIT_UM {design.diode_unit:g} um at FINGER_LENGTH_UM {finger_length:g} um, W/L {unit_wl:g} a "
+        f"unit, so the half goes from W/L {base_wl:.2f} below code 4 to {top_wl:.2f} from code 28. Both are set from "
+        f"the trim runs on the extracted core below, because the tables can't predict the top segment of the "
+        f"ss_cold span.")
+    add(f"  table rule: from the ff_hot code 0 bound W/L {design.bounds['ratio_max']:.2f} to DIODE_WL_TOP "
+        f"{DIODE_WL_TOP:g} over the seven units takes {design.diode_unit_need:.3f} um a unit at L = "
+        f"{finger_length:g} um (W/L {design.diode_unit_need / finger_length:.2f} a unit), against the drawn "
+        f"{design.diode_unit:g} um.")
+    add(f"  {'attempt':<8} {'unit (um)':>9} {'L (um)':>7} {'W/L a unit':>10} {'ss_cold code':>12} {'diode W/L':>9} "
+        f"{'gain segments (MHz/V)':>26}")
+    for number, (unit, unit_length, code, ratio, segments) in enumerate(FINGER_ATTEMPTS, 1):
+        gains = ", ".join(f"{value:g}" for value in segments)
+        add(f"  {number:<8} {unit:9.2f} {unit_length:7.2f} {unit / unit_length:10.2f} {code:12d} {ratio:9.2f} "
+            f"{gains:>26}")
+    add(f"  trim bench on the extracted core (signoff sim signoff/vco.toml trim --corner ss_cold), diode W/L with the "
+        f"4 um half as drawn. Only the short finger lifted the top segment over {K_LIMITS[0] / 1e6:.0f} MHz/V.")
     add(f"  floor: from {fraction(fine.floor)} of I_C to FLOOR_TOP {fraction(FLOOR_TOP)} takes "
         f"{floor_need * 32:.3f}/32 a unit, a {floor_leg_width(floor_need):.3f} um leg at L = {BIAS_LENGTH_UM:g} um. "
         f"Drawn at the least width of {WIDTH_MIN_UM} um, {fine.floor_unit * 32:g}/32 a unit and "
         f"{fine.floor_at(31) * 32:g}/32 from code 28.")
-    losses = {name: [finger_loss(tables[name][PMOS], length, finger, switch, CORNERS[name].vdd)
-                     for finger, switch in zip(design.fingers(), design.finger_switches)] for name in CORNERS}
-    worst = max(CORNERS, key=lambda name: losses[name][-1])
-    add(f"  finger switches: R_on at most {FINGER_SWITCH_SHARE:.0%} of the finger's 1/gm at {V_REPLICA * 1e3:.0f} mV "
-        f"at every corner, so the b4 finger's switch needs {design.finger_need:.2f} um at {worst}. Widths are "
-        f"{FINGER_SWITCH_MIN_UM} um times a power of two and double with their fingers, "
-        f"{design.finger_switches[0] / SWITCH_LENGTH_UM / (design.diode_unit / length):.2f} times the finger's W/L.")
-    add("  twins: a quarter of each finger and switch, w and l doubled where a quarter is under the least width")
+    losses = finger_losses(design, tables)
+    worst = max(CORNERS, key=lambda name: max(losses[name]))
+    rule = FINGER_SWITCH_RATIO * design.diode_unit / length * SWITCH_LENGTH_UM
+    add(f"  finger switches: the b2 switch takes a W/L of {FINGER_SWITCH_RATIO:g} times the unit's width over the "
+        f"{length:g} um load length ({rule:.3f} um, drawn {design.finger_switches[0]:g} um on the "
+        f"{FINGER_SWITCH_GRID_UM} um grid), and b3 and b4 double it. gm R_on at {V_REPLICA * 1e3:.0f} mV, with the "
+        f"finger at its own length, must stay under {FINGER_SWITCH_SHARE:.0%} at every corner and is at most "
+        f"{max(losses[worst]):.1%} at {worst}.")
+    add("  twins: a quarter of each finger. A quarter under the least width is raised to it and l grows by the same "
+        "factor. Twin switches are a quarter of the ring's, rounded up on the grid.")
     add(f"  {'bit':<4} {'units':>5} {'finger (um)':>11} {'W/L':>5} {'switch (um)':>11} "
         f"{'gm R_on, ' + '/'.join(CORNERS):>28} {'twin w/l (um)':>14} {'twin switch':>11}")
     for index, (bit, finger, switch) in enumerate(zip(CODED_BITS, design.fingers(), design.finger_switches)):
         loss = "/".join(f"{losses[name][index]:.1%}" for name in CORNERS)
-        twin = "/".join(f"{value:.2f}" for value in replica_twin(finger, length))
-        add(f"  {f'b{bit}':<4} {2 ** index:5d} {finger:11.2f} {finger / length:5.2f} {switch:11.2f} {loss:>28} "
-            f"{twin:>14} {max(WIDTH_MIN_UM, switch / 4):11.2f}")
+        twin = "/".join(f"{value:.2f}" for value in replica_twin(finger, finger_length))
+        add(f"  {f'b{bit}':<4} {2 ** index:5d} {finger:11.2f} {finger / finger_length:5.2f} {switch:11.2f} "
+            f"{loss:>28} {twin:>14} {twin_switch(switch):11.2f}")
     ss_cold = tables["ss_cold"][NMOS]
     vdd = CORNERS["ss_cold"].vdd
     shares = [fine.floor_unit * 2 ** index for index in range(len(CODED_BITS))]
@@ -1713,15 +1774,16 @@ def coded_section(design, tables, results):
     for bit, share, leg, switch in zip(CODED_BITS, shares, legs, floor_switch_widths(legs)):
         add(f"  {f'b{bit}':<4} {leg:14.2f} {f'{share * 32:g}/32':>8} {switch:11.2f} "
             f"{floor_loss(ss_cold, 31, leg, switch, vdd):25.1%}")
-    add(f"{'corner':<8} {'probe code':>10} {'diode W/L':>9} {'floor':>8} {'model code':>10} {'diode W/L':>9} "
-        f"{'floor':>8}")
+    add(f"{'corner':<8} {'run code':>8} {'diode W/L':>9} {'floor':>8} {'K run (MHz/V)':>15} {'model code':>10} "
+        f"{'diode W/L':>9} {'floor':>8}")
     for name, result in results.items():
-        probe, model = CODED_TRIM[name]["code"], result.trimmed
-        add(f"{name:<8} {probe:10d} {design.diode_width(probe) / length:9.2f} "
-            f"{f'{fine.floor_at(probe) * 32:g}/32':>8} {model:10d} {design.diode_width(model) / length:9.2f} "
+        code, least, largest = FINGER_TRIM[name]
+        model = result.trimmed
+        add(f"{name:<8} {code:8d} {design.diode_ratio(code):9.2f} {f'{fine.floor_at(code) * 32:g}/32':>8} "
+            f"{f'{least:g} to {largest:g}':>15} {model:10d} {design.diode_ratio(model):9.2f} "
             f"{f'{fine.floor_at(model) * 32:g}/32':>8}")
-    add("  probe code: trimmed code on the schematic core with 12.5 fF of wiring a ring node and the coded cells "
-        "(signoff sim signoff/vco.toml trim --corner C --schematic); model code: the rows below. floor in I_C.")
+    add(f"  run code: trimmed code of attempt 3 on the extracted core, and the nominal code is {NOMINAL_CODE}. "
+        f"model code: the rows below. diode W/L with the sized half of W/L {base_wl:.2f}, floor in I_C.")
     ff_hot = diode_shares(design, tables, "ff_hot")
     slow = diode_shares(design, tables, "ss_cold")
     add(f"  diode at {V_REPLICA * 1e3:.0f} mV as a share of I_C: ff_hot {ff_hot[0]:.3f} at code 0 and {ff_hot[3]:.3f} "
@@ -1730,18 +1792,20 @@ def coded_section(design, tables, results):
     add("")
 
     steps, df_di = ss_cold_steps(design, tables)
-    run = CODED_TRIM["ss_cold"]
-    code = run["code"]
-    f_run = run["staircase"][0] * 1e6
-    per_unit = DIODE_SHIFT * design.diode_unit / DIODE_SHIFT_UM
+    code, segments = FINGER_ATTEMPTS[-1][2], FINGER_ATTEMPTS[-1][4]
+    f_run = p1_reference(segments)
+    per_unit = DIODE_SHIFT * unit_wl / DIODE_SHIFT_WL
     floor_unit = fine.mirror * fine.floor_unit * coarse_current(code)
     add("Bit weights against one code step at ss_cold, -0.25 V (review case P1)")
-    add(f"  A diode 2 um wider (W/L 10 to 15) moved ss_cold at -0.25 V by {DIODE_SHIFT:.1%} in the recorded runs, "
-        f"so a unit of {design.diode_unit:.2f} um moves it by {per_unit:.2%}.")
-    add(f"  The coarse law carries the probe's {f_run / 1e6:.1f} MHz at code {code} and -0.25 V to every code as "
-        f"f (32 + code) / {32 + code}, so one code step, f / (32 + code), is {f_run / (32 + code) / 1e6:.2f} MHz.")
+    add(f"  A diode 2 um wider at L = 0.4 um (W/L +{DIODE_SHIFT_WL:g}, 10 to 15) moved ss_cold at -0.25 V by "
+        f"{DIODE_SHIFT:.1%} in the recorded runs. The shift is scaled by W/L, so a unit of {design.diode_unit:g} um "
+        f"at L = {finger_length:g} um (W/L +{unit_wl:g}) moves it by {per_unit:.2%}.")
+    add(f"  Attempt 3 trims ss_cold at code {code}, taken at {F_TARGET / 1e6:.0f} MHz at v_d 0, and its two lower "
+        f"segments ({segments[0]:g} and {segments[1]:g} MHz/V) put -0.25 V at {f_run / 1e6:.2f} MHz.")
+    add(f"  The coarse law carries that to every code as f (32 + code) / {32 + code}, so one code step, "
+        f"f / (32 + code), is {f_run / (32 + code) / 1e6:.2f} MHz.")
     add(f"  A floor unit adds X {fine.floor_unit * 32:g}/32 of I_C of fine current ({floor_unit * 1e6:.2f} uA at code "
-        f"{code}) at {df_di * 1e-12:.2f} MHz/uA, the probe's first staircase segment over the model's slope there.")
+        f"{code}) at {df_di * 1e-12:.2f} MHz/uA, the run's first segment over the model's slope there.")
     add(f"  {'bit':<4} {'units':>5} {'diode (MHz)':>11} {'floor (MHz)':>11}   at code {code}")
     for index, bit in enumerate(CODED_BITS):
         add(f"  {f'b{bit}':<4} {2 ** index:5d} {2 ** index * per_unit * f_run / 1e6:+11.2f} "
@@ -1753,8 +1817,6 @@ def coded_section(design, tables, results):
             f"{(coarse + diode + floor) / 1e6:+9.2f}")
     add("  A carry nets one unit, so every step carries b2's weight alone. The check passes while the net rises at "
         "every step.")
-    add(f"  note: the switching run on the probe rose at every code at ss_cold and -0.25 V, by at least "
-        f"{CODED_LEAST_STEP[0]} MHz over codes 0 to 15 and {CODED_LEAST_STEP[1]} MHz over 15 to 31.")
     return lines
 
 
@@ -1796,16 +1858,16 @@ def report(design, tables, results, candidates):
     add(f"Pair and node capacitance at tt, code {nominal}")
     add(f"  pair at L = {PAIR_LENGTH_UM} um, gm/ID {PAIR_GM_ID:.0f} at {i_half * 1e6:.1f} uA a side: "
         f"W = {design.pair_width:.2f} um")
-    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, cut from 2.2 um "
-        f"for the coded fingers on the probe (the schematic trim runs below had {TRIM_MIM_SIDE_UM:.1f} um)")
+    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, on which the "
+        f"extracted core with the final coded load trims tt at code {FINGER_TRIM['tt'][0]} (the schematic trim runs "
+        f"below had {TRIM_MIM_SIDE_UM:.1f} um)")
     add(f"  model alone: node C for {F_TARGET / 1e6:.0f} MHz {design.c_target * 1e15:.1f} fF from the tables "
         f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective), devices and wire "
         f"{design.c_other * 1e15:.1f} fF, so a MIM of {(design.c_target - design.c_other) * 1e15:.1f} fF "
         f"(w = l = {design.mim_model_side:.2f} um)")
-    add(f"  note: the model's own MIM is {own / mim - 1:+.0%} off the drawn one because it centres code {nominal}, "
-        f"while the trim with the drawn MIM lands on code {TRIM['tt']['code']}; with the drawn MIM the model puts "
-        f"code {nominal} at {tt.codes[nominal] / 1e6:.1f} MHz (trim search {TRIM['tt']['search'][nominal]} MHz). "
-        f"Away from tt the model is up to {off:.0%} off the trim runs (rows below), so the MIM follows the trim.")
+    add(f"  note: the model's own MIM is {own / mim - 1:+.0%} off the drawn one, and with the drawn MIM the model "
+        f"puts code {nominal} at {tt.codes[nominal] / 1e6:.1f} MHz. Away from tt the model is up to {off:.0%} off "
+        f"the trim runs (rows below), so the MIM follows the runs.")
     add("")
 
     lines += fine_section(design, tables, results)

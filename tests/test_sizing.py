@@ -149,15 +149,27 @@ def test_slope_falling_with_the_code_fails():
 def test_floor_and_tails_from_the_budget():
     # floor: 1/3 / 3.5 = 0.0952 of I_C, 0.762 bias units of I_C / 8, nearest eighth 0.75 (3/32 of I_C)
     assert sizing.floor_units(3.5) == pytest.approx(0.75)
-    # tails: 75 / 37.5 - 1 = 1 of I_C, / 3.5 = 0.2857, less the floor's 0.09375 and the creep tail's
-    # 0.015625 leaves 0.1763, 1.411 bias units, an eighth below 1.375 (11/64 of I_C)
-    assert sizing.tail_units(3.5, 0.75) == pytest.approx(1.375)
+    # tails at code 13: 75 / 37.5 - 1 = 1 of I_C, / 3.5 = 0.2857, less the floor's 0.09375 and the creep
+    # tail's 0.015625 leaves 0.1763, 1.411 bias units, an eighth below 1.375 (11/64 of I_C)
+    assert sizing.tail_units(3.5, 0.75, code=13) == pytest.approx(1.375)
     # with X = 4: floor round(5.33) eighths = 0.625, tails (0.25 - 0.078125 - 0.015625) * 8 = 1.25 units
     assert sizing.floor_units(4.0) == pytest.approx(0.625)
-    assert sizing.tail_units(4.0, 0.625) == pytest.approx(1.25)
+    assert sizing.tail_units(4.0, 0.625, code=13) == pytest.approx(1.25)
     # at a budget under the floor no tail is left
     with pytest.raises(sizing.SizingError):
         sizing.tail_units(3.5, 0.75, stage_max=40e-6)
+
+
+def test_tails_at_the_nominal_code():
+    # code 11: 75 / 35.833 - 1 = 1.0930 of I_C, / 3.5 = 0.31229. Its b3 switches in 2 coded legs of 0.075 units:
+    # 0.31229 - (0.75 + 0.15 + 0.125) / 8 = 0.18417, 1.473 units, an eighth below 1.375 as drawn
+    assert sizing.NOMINAL_CODE == 11
+    assert sizing.tail_units(3.5, 0.75, coded=0.075) == pytest.approx(1.375)
+    # without the coded legs 0.31229 - 0.875 / 8 = 0.20292, 1.623 units, an eighth below 1.5
+    assert sizing.tail_units(3.5, 0.75) == pytest.approx(1.5)
+    # the drawn tails at code 11: 35.833 uA * (1 + 3.5 * (11/64 + 3/32 + 0.6/32 + 1/64)) = 35.833 * 2.05 = 73.458 uA
+    block = drawn_block(tail=11 / 64, creep=1 / 64)
+    assert sizing.stage_current(11, block) == pytest.approx(73.458e-6, rel=1e-4)
 
 
 def test_rhigh_by_hand():
@@ -641,8 +653,8 @@ xs2 m2 b3 n2 vss sg13_lv_nmos w=1u l=0.13u
 
 def drawn_design(**changes):
     return sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.02, mim_side=3.0,
-                         fine=drawn_block(**changes), fine_width=19.45, diode_unit=0.3,
-                         finger_switches=(0.5, 1.0, 2.0))
+                         fine=drawn_block(**changes), fine_width=19.45, diode_unit=0.4,
+                         finger_switches=(0.7, 1.4, 2.8))
 
 
 def test_devices_describe_mim_and_tails():
@@ -740,46 +752,62 @@ def test_drawn_and_trim_wire():
 
 
 def test_coded_diode_by_hand():
-    # 4 um and 0.3 um a unit at L 0.4 um: b2 + 2 b3 + 4 b4 units, W/L = (4 + 0.3 units) / 0.4
-    # code 0 and 3: no unit, 10; 4: 1 unit, 10.75; 13 (8 + 4 + 1): 3 units, 12.25; 26 (16 + 8 + 2): 6 units, 14.5;
-    # 28 and 31: 7 units, 15.25
-    wl = {code: sizing.coded_width(code, 4.0, 0.3) / 0.4 for code in (0, 3, 4, 13, 26, 28, 31)}
-    assert wl == pytest.approx({0: 10.0, 3: 10.0, 4: 10.75, 13: 12.25, 26: 14.5, 28: 15.25, 31: 15.25})
-    # a doubled unit: 4.6 / 0.4 = 11.5 at code 4, and 8.2 / 0.4 = 20.5 at code 31
-    assert sizing.coded_width(4, 4.0, 0.6) / 0.4 == pytest.approx(11.5)
-    assert sizing.coded_width(31, 4.0, 0.6) / 0.4 == pytest.approx(20.5)
-    # bits swapped (b4 on the unit): code 4 takes 4 units, 5.2 / 0.4 = 13; code 26 takes 1 + 2, 4.9 / 0.4 = 12.25
+    # fixed half 4u/0.4u (W/L 10) and 0.4u/0.2u a unit (W/L 2): b2 + 2 b3 + 4 b4 units
+    # codes 0 and 3: no unit, 10; 4: 1 unit, 12; 13 (8 + 4 + 1): 3 units, 16; 22 (16 + 4 + 2): 5 units, 20;
+    # 28 and 31: 7 units, 24
+    wl = {code: sizing.coded_ratio(code, 4.0 / 0.4, 0.4 / 0.2) for code in (0, 3, 4, 13, 22, 28, 31)}
+    assert wl == pytest.approx({0: 10.0, 3: 10.0, 4: 12.0, 13: 16.0, 22: 20.0, 28: 24.0, 31: 24.0})
+    # the unit at the load length is half as strong: 10 + 5 * 0.4 / 0.4 = 15 at code 22, not 20
+    assert sizing.coded_ratio(22, 10.0, 0.4 / 0.4) == pytest.approx(15.0)
+    # the recorded attempts: 0.3u/0.4u at code 23 (16 + 4 + 2 + 1), 5 units of 0.75, 13.75; 0.4u/0.4u at code 24
+    # (16 + 8), 6 units of 1, 16
+    for unit, length, code, ratio, _ in sizing.FINGER_ATTEMPTS:
+        assert sizing.coded_ratio(code, 10.0, unit / length) == pytest.approx(ratio)
+    # bits swapped (b4 on the unit): code 4 takes 4 units, 10 + 8 = 18; code 13 takes 4 + 2, 10 + 12 = 22
     swapped = (4, 3, 2)
-    assert sizing.coded_width(4, 4.0, 0.3, swapped) / 0.4 == pytest.approx(13.0)
-    assert sizing.coded_width(26, 4.0, 0.3, swapped) / 0.4 == pytest.approx(12.25)
+    assert sizing.coded_ratio(4, 10.0, 2.0, swapped) == pytest.approx(18.0)
+    assert sizing.coded_ratio(13, 10.0, 2.0, swapped) == pytest.approx(22.0)
     with pytest.raises(ValueError):
         sizing.coded_units(32)
-    # the design carries its own diode: 4.1 + 0.9 = 5.0 um at code 13
-    assert drawn_design().diode_width(13) == pytest.approx(5.0)
-    assert drawn_design().fingers() == pytest.approx((0.3, 0.6, 1.2))
+    # the design: 4.1 / 0.4 + 3 * 0.4 / 0.2 = 10.25 + 6 = 16.25 at code 13, fingers 0.4 + 0.8 = 1.2 um at 0.2 um
+    design = drawn_design()
+    assert design.diode_ratio(13) == pytest.approx(16.25)
+    (length, width), = design.switched_in(13)
+    assert (length, width) == pytest.approx((0.2, 1.2))
+    assert design.switched_in(3) == ()
+    assert design.fingers() == pytest.approx((0.4, 0.8, 1.6))
 
 
-def test_diode_unit_from_the_bound():
-    # (15 - 10.27) * 0.4 / 7 = 0.2703 um, 0.28 on the grid, raised to 2 * 0.15 = 0.3 for the b3 twin;
-    # from today's W/L 10: 5 * 0.4 / 7 = 0.2857 um, also 0.3
+def test_diode_unit_beside_the_table_rule():
+    # table rule at the finger length: (15 - 10.27) * 0.2 / 7 = 0.13514 um; at 0.4 um twice that, 0.27029 um
+    assert sizing.diode_unit_need(10.27, 0.2) == pytest.approx(0.13514, rel=1e-4)
     assert sizing.diode_unit_need(10.27, 0.4) == pytest.approx(0.27029, rel=1e-4)
-    assert sizing.diode_unit(sizing.diode_unit_need(10.27, 0.4)) == pytest.approx(0.3)
-    assert sizing.diode_unit(sizing.diode_unit_need(10.0, 0.4)) == pytest.approx(0.3)
-    # W/L 5 at the bound needs 10 * 0.4 / 7 = 0.5714, 0.58 on the grid
-    assert sizing.diode_unit(sizing.diode_unit_need(5.0, 0.4)) == pytest.approx(0.58)
-    # the drawn unit on the sized 4.108 um: (4.108 + 7 * 0.3) / 0.4 = 15.52 from code 28
-    assert sizing.coded_width(28, 4.108, 0.3) / 0.4 == pytest.approx(15.52)
+    # the drawn unit and length are the runs', whatever the bound
+    assert (sizing.DIODE_UNIT_UM, sizing.FINGER_LENGTH_UM) == (0.4, 0.2)
+    design = sizing.Design(0.4, 4.108, 12.27, "test", {"ratio_max": 10.27})
+    sizing._size_coded_load(design)
+    assert (design.diode_unit, design.finger_length) == (0.4, 0.2)
+    assert design.diode_unit_need == pytest.approx(0.13514, rel=1e-4)
+    assert design.finger_switches == pytest.approx((0.7, 1.4, 2.8))
+    # 4.108 / 0.4 + 7 * 0.4 / 0.2 = 10.27 + 14 = 24.27 from code 28
+    assert design.diode_ratio(28) == pytest.approx(24.27)
 
 
 def test_replica_twins_by_hand():
-    # b2: 0.3 / 4 = 0.075 um is under 0.15, so w and l double: 0.15 / 0.8, W/L 0.1875 = 0.75 / 4
+    # b2: 0.4 / 4 = 0.1 um is under 0.15, raised by 1.5 and l with it: 0.15 / 0.3, W/L 0.5 = 2 / 4.
+    # Doubling both would give 0.2 / 0.4, which the cell does not carry.
+    assert sizing.replica_twin(0.4, 0.2) == (0.15, 0.3)
+    assert 0.15 / 0.3 == pytest.approx(0.4 / 0.2 / 4)
+    assert sizing.replica_twin(0.4, 0.2) != (0.2, 0.4)
+    # b3 and b4: 0.8 / 4 = 0.2 and 1.6 / 4 = 0.4 keep l = 0.2
+    assert sizing.replica_twin(0.8, 0.2) == (0.2, 0.2)
+    assert sizing.replica_twin(1.6, 0.2) == (0.4, 0.2)
+    # the first cut's 0.3u/0.4u: 0.075 is raised by 2, 0.15 / 0.8
     assert sizing.replica_twin(0.3, 0.4) == (0.15, 0.8)
-    assert 0.15 / 0.8 == pytest.approx(0.3 / 0.4 / 4)
-    # b3 and b4: 0.6 / 4 = 0.15 and 1.2 / 4 = 0.3 keep l = 0.4
-    assert sizing.replica_twin(0.6, 0.4) == (0.15, 0.4)
-    assert sizing.replica_twin(1.2, 0.4) == (0.3, 0.4)
-    # a 0.1 um finger: 0.025 doubles three times to 0.2 / 3.2, W/L 0.0625 = 0.25 / 4
-    assert sizing.replica_twin(0.1, 0.4) == (0.2, 3.2)
+    # a 0.1 um finger: 0.025 raised by 6 to 0.15 / 2.4, W/L 0.0625 = 0.25 / 4
+    assert sizing.replica_twin(0.1, 0.4) == (0.15, 2.4)
+    # twin switches: 0.7 / 4 = 0.175 rounds up to 0.18, 1.4 / 4 = 0.35, 2.8 / 4 = 0.7; 0.5 / 4 = 0.125 takes 0.15
+    assert [sizing.twin_switch(width) for width in (0.7, 1.4, 2.8, 0.5)] == pytest.approx([0.18, 0.35, 0.7, 0.15])
 
 
 def test_coded_floor_by_hand():
@@ -799,36 +827,60 @@ def test_coded_floor_by_hand():
     assert sizing.floor_switch_widths(legs) == pytest.approx((0.3, 0.3, 0.6))
 
 
-def test_finger_switches_by_hand():
-    # 1.5 kOhm a um against a 34 uS finger at 3 %: 1500 * 34u / 0.03 = 1.7 um, so 2 um and halving
-    assert sizing.finger_switch_widths(1500.0 * 34e-6) == pytest.approx((0.5, 1.0, 2.0))
-    # 60 uS needs 3 um, so 4 um; 15 uS needs 0.75 um, so 1 um, and nothing under 0.5 um
-    assert sizing.finger_switch_widths(1500.0 * 60e-6) == pytest.approx((1.0, 2.0, 4.0))
-    assert sizing.finger_switch_widths(1500.0 * 15e-6) == pytest.approx((0.5, 0.5, 1.0))
-    # the drawn switch against its finger: 0.5 / 0.13 over 0.3 / 0.4 is 5.13 times the W/L
-    assert (0.5 / 0.13) / (0.3 / 0.4) == pytest.approx(5.128, rel=1e-3)
+def test_finger_switches_by_hand(tmp_path, monkeypatch):
+    # 5 * 0.4 / 0.4 * 0.13 = 0.65 um, 0.7 on the 0.1 um grid, doubling: 0.7, 1.4, 2.8
+    assert sizing.finger_switch_widths(0.4, 0.4) == pytest.approx((0.7, 1.4, 2.8))
+    # the first cut's 0.3 um unit: 5 * 0.75 * 0.13 = 0.4875, so 0.5, 1, 2 as it was drawn
+    assert sizing.finger_switch_widths(0.3, 0.4) == pytest.approx((0.5, 1.0, 2.0))
+    # at the finger's own 0.2 um the rule doubles: 5 * 2 * 0.13 = 1.3 um, 1.3, 2.6, 5.2
+    assert sizing.finger_switch_widths(0.4, 0.2) == pytest.approx((1.3, 2.6, 5.2))
+    # square law at L 1 um (k' 100u): a 2 um finger at 450 mV has gm = 200u * 0.15 = 30 uS, a 7 um switch at
+    # vsg 1.2 V and vds 0 has gds = 700u * 0.9 = 630 uS, gm R_on = 4.76 %; the 8 um finger on 28 um is the same
+    monkeypatch.setattr(sizing, "SWITCH_LENGTH_UM", 1.0)
+    pmos = table(tmp_path, "p", 0.3, 100e-6)
+    assert sizing.finger_loss(pmos, 1.0, 2.0, 7.0, 1.2) == pytest.approx(0.047619, rel=1e-4)
+    assert sizing.finger_loss(pmos, 1.0, 8.0, 28.0, 1.2) == pytest.approx(0.047619, rel=1e-4)
+    # share rows: 2.7 % passes the 3 % bound, 4.1 % fails
+    rows = sizing.switch_share_rows({"tt": [0.027, 0.027, 0.027], "ff_hot": [0.041, 0.041, 0.041]})
+    assert [ok for *_, ok in rows] == [True, False]
+    assert rows[1][1] == "4.1% at b2"
+
+
+def test_finger_share_of_a_design(tmp_path, monkeypatch):
+    # square law, vdd 1.2 at tt and 1.08 at ss_cold; fingers 1, 2, 4 um at 1 um on switches 3, 6, 12 um:
+    # tt 100u * 0.15 / (300u * 0.9) = 5.56 %, ss_cold 15 / (300 * 0.78) = 6.41 %, every bit alike
+    monkeypatch.setattr(sizing, "SWITCH_LENGTH_UM", 1.0)
+    tables = square_tables(tmp_path)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, diode_unit=1.0, finger_length=1.0,
+                           finger_switches=(3.0, 6.0, 12.0))
+    losses = sizing.finger_losses(design, tables)
+    assert losses["tt"] == pytest.approx([0.05556] * 3, rel=1e-3)
+    assert losses["ss_cold"] == pytest.approx([0.06410] * 3, rel=1e-3)
 
 
 def test_p1_check_by_hand():
-    # coarse law from 401.1 MHz at code 26: f(27) = 401.1 * 59 / 58 = 408.02 MHz, code step 408.02 / 59 = 6.916 MHz,
-    # one 0.3 um unit -4.3 % * 0.3 / 2 = -0.645 %, -2.632 MHz, so the step at 27 to 28 nets +4.284 MHz
-    steps = sizing.p1_steps(401.1e6, 26, 0.3, lambda code: 0.0)
+    # attempt 3 at ss_cold code 22: 433 - 0.125 * (121.7 + 134.0) = 401.0375 MHz at -0.25 V
+    assert sizing.p1_reference() == pytest.approx(401.0375e6, rel=1e-9)
+    # coarse law: f(27) = 401.0375 * 59 / 54 = 438.171 MHz, code step 401.0375 / 54 = 7.4266 MHz;
+    # a unit of W/L 2 is -4.3 % * 2 / 5 = -1.72 %, -7.5365 MHz, so 27 to 28 nets -0.110 MHz without a floor
+    steps = sizing.p1_steps(401.0375e6, 22, 2.0, lambda code: 0.0)
     assert sorted(steps) == [3, 7, 11, 15, 19, 23, 27]
     coarse, diode, floor = steps[27]
-    assert coarse == pytest.approx(6.9155e6, rel=1e-4)
-    assert diode == pytest.approx(-2.6317e6, rel=1e-4)
-    row = sizing.p1_row(steps)
+    assert coarse == pytest.approx(7.4266e6, rel=1e-4)
+    assert diode == pytest.approx(-7.5365e6, rel=1e-4)
+    assert sum(steps[27]) == pytest.approx(-0.1099e6, rel=1e-2)
+    assert sizing.p1_row(steps)[2] is False
+    # a floor of 1 MHz a unit lifts it to +0.890 MHz, still the least step (3 to 4 nets 7.427 - 4.471 + 1)
+    lifted = sizing.p1_steps(401.0375e6, 22, 2.0, lambda code: 1e6)
+    row = sizing.p1_row(lifted)
     assert row[2] is True
-    assert row[1] == "least +4.28 MHz at 27 to 28 (code +6.92, diode -2.63, floor +0.00)"
-    # a floor of 1 MHz a unit lifts it to +5.28
-    assert sum(sizing.p1_steps(401.1e6, 26, 0.3, lambda code: 1e6)[27]) == pytest.approx(5.284e6, rel=1e-3)
-    # four times the unit (b4's weight on every step): -10.53 MHz against 6.92, -3.61
-    heavy = sizing.p1_steps(401.1e6, 26, 1.2, lambda code: 0.0)
-    assert sum(heavy[27]) == pytest.approx(-3.611e6, rel=1e-3)
-    assert sizing.p1_row(heavy)[2] is False
-    # bits swapped: 11 to 12 goes from 2 to 6 units, f(11) = 297.37 MHz, 4 * -0.645 % = -7.672 MHz against 6.916
-    swapped = sizing.p1_steps(401.1e6, 26, 0.3, lambda code: 0.0, bits=(4, 3, 2))
-    assert sum(swapped[11]) == pytest.approx(-0.756e6, rel=2e-3)
+    assert row[1] == "least +0.89 MHz at 27 to 28 (code +7.43, diode -7.54, floor +1.00)"
+    assert sum(lifted[3]) == pytest.approx(3.956e6, rel=1e-3)
+    # the same unit at the load length (W/L 1) weighs half: -3.768 MHz, +3.658 MHz without a floor
+    assert sum(sizing.p1_steps(401.0375e6, 22, 1.0, lambda code: 0.0)[27]) == pytest.approx(3.658e6, rel=1e-3)
+    # bits swapped: 11 to 12 goes from 2 to 6 units, f(11) = 319.344 MHz, 4 * -1.72 % = -21.971 MHz against 7.427
+    swapped = sizing.p1_steps(401.0375e6, 22, 2.0, lambda code: 1e6, bits=(4, 3, 2))
+    assert sum(swapped[11]) == pytest.approx(-21.971e6 + 7.4266e6 + 4e6, rel=1e-3)
     assert sizing.p1_row(swapped)[2] is False
 
 
@@ -836,28 +888,32 @@ def test_diode_share_follows_the_code(tmp_path):
     # square law, vt 0.3, k' 100u at L 1 um: 50u * 0.15^2 = 1.125 uA a W/L at 450 mV
     # W/L 10 at code 0: 11.25 / 26.667 = 0.4219; W/L 17 from code 28: 19.125 / 50 = 0.3825
     tables = square_tables(tmp_path)
-    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, fine=drawn_block(), diode_unit=1.0)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, fine=drawn_block(), diode_unit=1.0, finger_length=1.0)
     shares = sizing.diode_shares(design, tables, "ff_hot")
     assert shares[0] == pytest.approx(0.4219, rel=2e-3)
     assert shares[28] == pytest.approx(0.3825, rel=2e-3)
     # vbp at ss_cold code 31 with the W/L 17 diode: the biased half carries 72.5 - 19.125 = 53.375 uA,
     # vsg = 0.3 + sqrt(2 * 53.375 / 1000) = 0.6267, vbp = 1.08 - 0.6267 = 0.4533
     pmos = tables["ss_cold"]["sg13_lv_pmos"]
-    _, vbp = sizing.check_load(pmos, pmos, (1.0, 10.0, 10.0), w_top=17.0)
+    _, vbp = sizing.check_load(pmos, pmos, (1.0, 10.0, 10.0), fingers=design.switched_in(31))
     assert vbp == pytest.approx(0.4533, abs=1e-3)
+    # the fingers counted twice (W/L 24) leave 72.5 - 27 = 45.5 uA, vsg 0.6017, vbp 0.4783
+    _, vbp = sizing.check_load(pmos, pmos, (1.0, 10.0, 10.0), fingers=((1.0, 14.0),))
+    assert vbp == pytest.approx(0.4783, abs=1e-3)
 
 
 def test_missing_table_of_the_coded_load_fails(tmp_path):
     # the shares, the P1 steps and the finger switches need their corners' tables
     tables = square_tables(tmp_path)
-    design = sizing.Design(1.0, 10.0, 10.0, "test", {"ratio_max": 10.0}, fine=drawn_block(), diode_unit=1.0)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {"ratio_max": 10.0}, fine=drawn_block(), diode_unit=1.0,
+                           finger_length=1.0, finger_switches=(3.0, 6.0, 12.0))
     with pytest.raises(gmid.TableError, match="gm/ID table missing for ff_hot"):
         sizing.diode_shares(design, {"tt": tables["tt"]}, "ff_hot")
     with pytest.raises(gmid.TableError, match="gm/ID table missing for ss_cold"):
         sizing.ss_cold_steps(design, {})
     del tables["ff_hot"]
     with pytest.raises(gmid.TableError, match="gm/ID table missing for ff_hot"):
-        sizing._size_coded_load(design, tables)
+        sizing.finger_losses(design, tables)
 
 
 def test_coded_load_against_its_cells():
@@ -870,11 +926,16 @@ def test_coded_load_against_its_cells():
     assert len(compared) == 30 + 15 + 36
     assert [row[:3] for row in compared if not row[5]] == []
     values = {(row[1], row[2]): row[3] for row in rows}
-    # twin switches a quarter of 0.5, 1 and 2 um, at least 0.15: 0.15, 0.25 and 0.5
-    assert [values[(f"xsr{bit}", "w")] for bit in (2, 3, 4)] == pytest.approx([0.15, 0.25, 0.5])
-    assert values[("xdr2", "l")] == pytest.approx(0.8)
-    # a doubled unit fails on every ring finger and every twin: the b2 twin comes out 0.15 / 0.4 against 0.15 / 0.8
-    doubled = [row for row in sizing.devices(replace(drawn_design(tail=11 / 64, creep=1 / 64), diode_unit=0.6))
+    # twin switches a quarter of 0.7, 1.4 and 2.8 um rounded up on the grid: 0.18, 0.35 and 0.7
+    assert [values[(f"xsr{bit}", "w")] for bit in (2, 3, 4)] == pytest.approx([0.18, 0.35, 0.7])
+    assert values[("xdr2", "w")] == pytest.approx(0.15) and values[("xdr2", "l")] == pytest.approx(0.3)
+    assert [values[(f"xdp{bit}", "l")] for bit in (2, 3, 4)] == pytest.approx([0.2] * 3)
+    # a doubled unit fails on every ring finger and every twin: the b2 twin comes out 0.2 / 0.2 against 0.15 / 0.3
+    doubled = [row for row in sizing.devices(replace(drawn_design(tail=11 / 64, creep=1 / 64), diode_unit=0.8))
                if coded.match(row[1]) and row[1][:3] in ("xdp", "xdn", "xdr")]
     failed = {row[1] for row in sizing.compare(doubled, cells) if not row[5]}
     assert failed == {f"xd{side}{bit}" for side in "pnr" for bit in (2, 3, 4)}
+    # fingers at the load length fail on every length: 0.4 against 0.2, and the b2 twin 0.15 / 0.6 against 0.3
+    long = [row for row in sizing.devices(replace(drawn_design(tail=11 / 64, creep=1 / 64), finger_length=0.4))
+            if coded.match(row[1]) and row[2] == "l" and row[1][:3] in ("xdp", "xdn", "xdr")]
+    assert [row[5] for row in sizing.compare(long, cells)] == [False] * 9
