@@ -7,8 +7,9 @@ the vco_core netlist extracted from its layout, except the loop bench, which ope
 the core's schematic as its row requires. The core bench runs on the extracted core. The run is
 ``make crossings``, which calls ``signoff sim crossings/vco.toml BENCH --corner CORNER`` and
 ``signoff sim crossings/vco_core.toml core --corner CORNER`` for each corner below. The figures are from
-that run on the present circuit (ring-node MIM 2.2 um, degeneration switched by the code, floor legs
-under the fine loads, the cells of commit 2c1dbe2), with its commands run three at a time.
+that run's commands on the present circuit (the load's diode fingers and the floor legs coded on b2 to
+b4, ring-node MIM 1.6 um, the cells of commit 539c89b), run two at a time, and the trim bench's four at
+a time beside other benches.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,7 @@ under the fine loads, the cells of commit 2c1dbe2), with its commands run three 
 Results
 -------
 
-The osc bench runs at the nominal code 13 with zero fine control. The replica bench gives the drop at
+The osc bench runs at the nominal code 11 with zero fine control. The replica bench gives the drop at
 all 32 codes, the loop bench the replica loop's phase margin at all 32 codes, and the core bench the
 core's replica drop at the lowest and highest tail current.
 
@@ -62,45 +63,45 @@ core's replica drop at the lowest and highest tail current.
      - Loop phase margin (deg)
      - Core drop (mV)
    * - ss_hot
-     - 379.78
-     - 99.99
-     - 449.65 to 454.01
-     - 0.494 to 0.565
-     - 88.95 to 91.77
-     - 449.64 to 453.99
+     - 375.15
+     - 100
+     - 449.65 to 453.58
+     - 0.500 to 0.565
+     - 89.93 to 97.63
+     - 449.64 to 453.57
    * - ff_cold
-     - 495.17
+     - 489.05
      - 100
-     - 449.77 to 452.47
-     - 0.791 to 0.851
-     - 90.40 to 91.94
-     - 449.77 to 452.45
+     - 449.77 to 451.91
+     - 0.803 to 0.851
+     - 91.89 to 97.23
+     - 449.77 to 451.88
    * - ff_hot_low
-     - 467.87
+     - 495.58
      - 100
-     - 447.42 to 452.12
-     - 0.611 to 0.693
-     - 92.59 to 93.09
-     - 447.40 to 452.09
+     - 447.41 to 449.75
+     - 0.652 to 0.693
+     - 92.97 to 95.01
+     - 447.39 to 449.70
    * - ss_cold_bcs
-     - 382.16
+     - 364.62
      - 100
-     - 450.77 to 453.21
+     - 450.77 to 453.19
      - 0.460 to 0.514
-     - 62.56 to 65.21
-     - 450.76 to 453.20
+     - 64.38 to 70.86
+     - 450.76 to 453.18
    * - ff_hot_wcs
-     - 483.63
+     - 515.91
      - 100
-     - 447.47 to 452.29
-     - 0.841 to 0.921
-     - 97.48 to 99.09
-     - 447.44 to 452.24
+     - 447.46 to 449.95
+     - 0.879 to 0.921
+     - 97.43 to 98.14
+     - 447.44 to 449.88
 
 Every block worked at every crossing. The replica holds its drop inside 410 to 490 mV at every code,
-the loop keeps at least 62 degrees (ss with bcs passives, where the MIM and the zero resistor are
+the loop keeps at least 64 degrees (ss with bcs passives, where the MIM and the zero resistor are
 smallest), and vbp stays inside the OTA's output range. The ring runs with full output swing at the
-nominal code everywhere. Its free-running frequency at that code moves from 374 to 480 MHz, which the
+nominal code everywhere. Its free-running frequency at that code moves from 365 to 516 MHz, which the
 coarse code trims as at the three sign-off corners.
 
 The trim bench gives the code nearest 433 MHz at zero control, the frequency at v_d of -0.25, -0.125,
@@ -115,36 +116,37 @@ The trim bench gives the code nearest 433 MHz at zero control, the frequency at 
      - Gain segments (MHz/V)
      - Spare (%)
    * - ss_hot
-     - 22
-     - 410.11, 419.87, 430.79, 439.74, 445.43
-     - 78.1, 87.4, 71.6, 45.6
-     - 35.19
+     - 18
+     - 405.30, 417.74, 430.10, 440.48, 448.02
+     - 99.5, 98.9, 83.0, 60.3
+     - 35.16
    * - ff_cold
      - 5
-     - 407.32, 419.94, 433.08, 446.76, 461.00
-     - 101.0, 105.1, 109.4, 113.9
-     - 47.84
+     - 401.93, 416.62, 432.09, 448.49, 465.92
+     - 117.5, 123.8, 131.2, 139.4
+     - 48.55
    * - ff_hot_low
-     - 7
-     - 397.69, 413.63, 431.18, 450.10, 469.94
-     - 127.5, 140.4, 151.4, 158.7
-     - 48.87
+     - 4
+     - 400.61, 425.32, 451.86, 479.99, 507.55
+     - 197.7, 212.3, 225.0, 220.5
+     - 30.29
    * - ss_cold_bcs
-     - 21
-     - 411.48, 417.03, 430.98, 445.29, 454.04
-     - 44.4, 111.6, 114.5, 70.0
-     - 49.43
+     - 20
+     - 401.99, 417.63, 435.95, 452.36, 463.08
+     - 125.1, 146.6, 131.3, 85.8
+     - 49.24
    * - ff_hot_wcs
-     - 5
-     - 407.03, 419.84, 433.37, 447.82, 463.28
-     - 102.4, 108.3, 115.6, 123.7
-     - 46.17
+     - 3
+     - 390.32, 402.50, 415.23, 428.84, 443.41
+     - 97.4, 101.8, 108.9, 116.6
+     - 19.61
 
-433 MHz lies inside the fine span with at least 35 % spare at every crossing. The fine gain is inside
-80 to 200 MHz/V at the three ff crossings. At the two ss crossings, both at 1.08 V, the lowest and the
-highest segments fall under 80 MHz/V for the same reason as at ss_cold: the ring's frequency flattens
-where the fine current is small and again where the ring's low level reaches the pair and the tails
-(design failures, "The fine gain at ss_cold stays below 80 MHz/V at the ends of the span"). Both
-crossings are listed in signoff/pending. The switching and startup benches were not run at the
-crossings, so the code steps and the enable settling there are not shown.
-
+433 MHz lies inside the fine span with at least 19 % spare at every crossing. The fine gain is inside
+80 to 200 MHz/V at ss with bcs passives and at the ff crossings at 1.32 V. Two crossings miss it. At ss,
+85 C and 1.08 V the top segment falls to 60.3 MHz/V at code 18, where the diode fingers carry W/L 18 and
+the ring's frequency flattens as the unseen fine current widens its swing, as at ss_cold before the
+coded load (design failures, "The coded load on the extracted core"). At ff, 85 C and 1.08 V the trim
+lands at code 4, just above the first coded step, where the slope of the degeneration and the first
+diode finger and floor unit together give 197.7 to 225.0 MHz/V. Both are listed in signoff/pending.
+The switching and startup benches were not run at the crossings, so the code steps and the enable
+settling there are not shown.
