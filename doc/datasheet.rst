@@ -9,8 +9,11 @@ transceiver, built on IHP SG13G2 with the kit's sg13_lv devices. Four NMOS sourc
 symmetric PMOS loads form the ring. A quarter-scale replica stage and a five-transistor OTA hold the load
 drop at 450 mV by driving the biased half of every load. A 5-bit binary DAC, coded on pins, sets the
 stage current for coarse tuning. A degenerated NMOS pair adds fine-tuning current to the ring tails
-only, so the replica never sees it. A MIM capacitor on every ring node centres the band, and a
-differential-to-CMOS buffer drives the output.
+only, so the replica never sees it. The degeneration of that pair and the diode half of every load
+both follow the code bits, because the code stands in for the corner: the slow corner trims at high
+codes and needs a steeper fine slope and a stronger diode, the fast corner trims at low codes and needs
+neither. A MIM capacitor on every ring node centres the band, and a differential-to-CMOS buffer drives
+the output.
 
 The topology is that of "Automatic Design of Micropower CMOS Voltage Controlled Oscillator (433 MHz)
 for PLL Application" (A. Ayed, M. Lahiani, H. Ghariani, Journal of Applied Sciences), section "Topology
@@ -24,6 +27,7 @@ Block diagram
 
     iref ──► coarse_dac ──vbn (coded tail bias)──────┬──────────┐
     b4..b0 ─►    │      ──vbc (fixed bias)──┐        │          │
+                 │      ──cut2..cut4 (coded diode fingers)──────┼──► vco_core
                  │      ──vbh (hold bias)───┼────────┼──────┐   │
                  │                          ▼        ▼      ▼   ▼
     vctrlp ─► fine_tune ──vbf (fine tail bias)──► vco_core: four delay_cell stages
