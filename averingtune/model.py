@@ -7,7 +7,7 @@ comparison of the model with the transistors.
             G_d  = g_0 + g_1 b_0 + g_2 b_1 + g_4 b_2 + g_8 b_3 + g_16 b_4
     s     = 1 + d_4 b_2 + d_8 b_3 + d_16 b_4
     V_sw  = v_th + v_s ln(exp(sqrt((i_d0 + I_t / s) / i_spec)) - 1)
-    C_eff = c_0 + (I_C + I_t) (c_b / I_B + c_d / I_D + c_e I_n / I_D^2)
+    C_eff = c_0 + c_w (s - 1) + (I_C + I_t) (c_b / I_B + c_d / I_D + c_e I_n / I_D^2)
             I_B = I_C - s i_d0,  I_D = s i_d0 + I_t,  I_n = 10 uA
     v_d is held to the fitted span, -0.25 to 0.25 V
     f     = (I_C + I_t) / (2 N C_eff V_sw)
@@ -25,7 +25,7 @@ import numpy as np
 
 STAGES = 4
 NORMALISING_CURRENT = 10e-6
-CAPACITANCES = ("c_0", "c_b", "c_d", "c_e")
+CAPACITANCES = ("c_0", "c_b", "c_d", "c_e", "c_w")
 SPAN = (-0.25, 0.25)
 BITS = 5
 BIT_WEIGHTS = tuple(f"g_{2 ** bit}" for bit in range(BITS))
@@ -255,9 +255,10 @@ def capacitance_terms(p, coarse, fine, width=1.0):
     total = coarse + fine
     biased = coarse - width * p["i_d0"]
     diode = width * p["i_d0"] + fine
+    # the coded fingers' channels load the ring node only while they conduct
     return np.column_stack(np.broadcast_arrays(
         np.ones_like(total), total / biased, total / diode,
-        total * NORMALISING_CURRENT / diode ** 2)).astype(float)
+        total * NORMALISING_CURRENT / diode ** 2, width - 1 + 0 * total)).astype(float)
 
 
 def effective_capacitance(p, coarse, fine, width=1.0):

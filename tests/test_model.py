@@ -16,7 +16,7 @@ KNOWN = {
     "g_0": 20.7e-6, "g_1": 3.8e-6, "g_2": 7.7e-6, "g_4": 15.4e-6, "g_8": 31.3e-6, "g_16": 63.2e-6,
     "i_spec": 1.83e-6, "v_th": 0.359, "v_s": 0.0668, "i_d0": 4.7e-6,
     "d_4": 0.075, "d_8": 0.15, "d_16": 0.3,
-    "c_0": 34.1e-15, "c_b": 1.0e-15, "c_d": -0.1e-15, "c_e": -2.8e-15,
+    "c_0": 34.1e-15, "c_b": 1.0e-15, "c_d": -0.1e-15, "c_e": -2.8e-15, "c_w": 3.0e-15,
 }
 FINE_CODES = (0, 1, 2, 4, 8, 16, 31)
 STAIRCASE = (-0.25, -0.125, 0.0, 0.125, 0.25)
@@ -146,8 +146,12 @@ def test_plain_law_gives_the_hand_figure():
     coarse = 0.87e-6 * (35.7 + 13)
     quiescent = 2.7e-6 + 1.019 * coarse
     swing = model.diode_voltage(law, 4.7e-6 + quiescent / 1.225)
-    hand = (coarse + quiescent) / (8 * 34.1e-15 * swing)
+    # the conducting fingers add c_w (s - 1) = 3.0 fF * 0.225 = 0.675 fF to c_0
+    hand = (coarse + quiescent) / (8 * 34.775e-15 * swing)
     assert model.frequency(law, 13, 0.0)[0] == pytest.approx(hand, rel=1e-12)
+    # at code 3 no finger conducts, so c_0 alone is left
+    plain = dict(law, c_w=0.0)
+    assert model.frequency(law, 3, 0.0)[0] == pytest.approx(model.frequency(plain, 3, 0.0)[0], rel=1e-12)
 
 
 def test_coded_floor_and_width_follow_b2_to_b4():
