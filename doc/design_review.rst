@@ -615,7 +615,9 @@ received, so a second reviewer was asked for other faults. Their findings:
        the held-out codes.
      - Serious
      - The model bench sweeps the replica's diode at codes 0, 4, 8 and 16 and fits a width weight for
-       each coded bit, and the fine law carries a floor weight for each.
+       each coded bit, and the fine law carries a floor weight for each. The first CI run still missed
+       at ff_hot code 0 (3.58 %), so the capacitance law gained a weight on the conducting fingers
+       (design failures, "The model missed ff_hot code 0 after the coded load").
      - model bench (model_error, model_gain)
    * - K2
      - The probe's own ring-node wiring capacitors were inside the reviewed change, so LVS of the drawn
