@@ -23,9 +23,11 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     parameter real k_f = 0.186 from [0:inf);
 
     // coded floor, share of i_c on b2 to b4
-    parameter real f_4 = 0.0094 from [0:inf);
-    parameter real f_8 = 0.0188 from [0:inf);
-    parameter real f_16 = 0.0375 from [0:inf);
+    // unbounded, because the fit reads them from the fine block's own currents, and a wrong
+    // dac makes one negative, which the model must still run with
+    parameter real f_4 = 0.0094;
+    parameter real f_8 = 0.0188;
+    parameter real f_16 = 0.0375;
 
     // degeneration conductance at code 0 and the weight of each code bit
     parameter real g_0 = 20.7e-6 from (0:inf);
