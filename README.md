@@ -39,77 +39,107 @@ lists every open item.
 
 ## Results
 
-The figures come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` in
-`.ci/run` on a clean clone of commit d87ddd4 (`HOME` empty, `CI=true`), which ended SIGNOFF OPEN and
-SIGNOFF PASS. That `.ci/run` took 1513 s of wall time on 8 cores, 13 s over the 25-minute aim. The
-whole-VCO spec check in it took 1149 s, its two planted circuit faults 282 s, and the core's run about
-15 s, so the two sign-off runs took about 1450 s, and the rest built the tables, layout and model and ran
-`make typical` and the tests. The spec check is bound by the machine's eight cores rather than by one
-run, and the startup bench (1.3 us transients, about 12 minutes a corner) is its longest. The vco_core
-netlist is the one extracted from its layout in the same run, and the DAC, fine block and buffer are
-schematics. The loop bench opens the replica loop in the core's schematic, because its row is judged
-on the schematic. The datasheet's plots were drawn from the same run's folders by `make datasheet-plots`
-and `make tuning-curves` (doc/plots.txt, doc/tuning_curves.txt). A row marked open is listed in
-signoff/pending with its reason.
+The figures come from the clean-clone CI run of commit 665c6e2, in which `.ci/run` ran `make typical`
+and `make check` on a clean clone (`HOME` empty, `CI=true`). Its whole-VCO sign-off, `signoff run
+signoff/vco.toml`, ended SIGNOFF FAIL. Every row of its spec check is met except the code-step row at
+ff_hot, which is open, but one of the two planted circuit faults was not caught. With the DAC's 16-unit
+source drawn as a copy of the 8-unit one, the model bench fitted the b4 floor weight f_16 below zero
+(-0.0034 to -0.0050 at the three corners), the parameter's bound in veriloga/vco.va stopped ngspice, and
+the model_error row gave no value instead of failing. `make check` stops at the first failed
+configuration, so `signoff run signoff/vco_core.toml` did not run and the drawn core has no sign-off
+figures from this run. Commit ecdd8bf has since removed the bound on the floor weights, and no CI run of
+it is recorded here.
+
+That `.ci/run` took 1851 s of wall time on 8 cores, 351 s over the 25-minute aim, although the startup
+bench now runs 450 ns instead of 1.3 us. The whole-VCO spec check took 1352 s and its two planted faults
+404 s, and the remaining 95 s or so built the tables, sizing, layout and model and ran `make typical`
+and the tests. The vco_core netlist is the one Magic extracted from the run's own layout, and the DAC,
+fine block and buffer are schematics. The loop bench opens the replica loop in the core's schematic,
+because its row is judged on the schematic. The datasheet's bench plots were drawn from the same run's
+folders by `make datasheet-plots` (doc/plots.txt). The model's tuning curves (doc/tuning_curves.png)
+were not redrawn, because `make tuning-curves` runs the model in ngspice, and still show the design
+before the coded load. A row marked open is listed in signoff/pending with its reason.
+
+The model's capacitance law gained its fifth weight, c_w on the conducting diode fingers, after the
+clean-clone CI run of commit 8ecddeb missed model_error at ff_hot code 0 (3.58 %). The held-out points
+of that earlier run therefore informed the law's form, though not its fitted values (design failures,
+"The model missed ff_hot code 0 after the coded load"). The model figures below come from the later run
+of 665c6e2.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Frequency, nominal code 13, zero control (MHz) | 411.35 to 454.65, tt | extracted core | 432.87 | | | met |
+| Frequency, nominal code 11, zero control (MHz) | 411.35 to 454.65, tt | extracted core | 426.5 | (353.1) | (535.8) | met |
 | Output swing (% of vdd) | 90 or more | extracted core | 100.0 | 100.0 | 100.0 | met |
-| Trimmed code | | extracted core | 13 | 25 | 2 | |
-| Spare of 433 MHz in the fine span (%) | 10 or more | extracted core | 47.88 | 49.68 | 36.46 | met |
-| Fine gain segments (MHz/V) | 80 to 200 | extracted core | 90.9 to 104.3 | 62.4 to 110.6 | 124.6 to 149.7 | open at ss_cold |
-| Replica drop over 32 codes (mV) | 410 to 490 | extracted core | 449.7 to 453.3 | 450.8 to 453.2 | 447.5 to 452.3 | met |
-| Supply power at 433 MHz (uW) | 600 or less, tt | extracted core | 495.3 | (453.8) | (516.0) | met |
-| Duty cycle, 16 mismatch samples (%) | 45 to 55 | extracted core | 47.98 to 50.75 | | | met |
-| Replica loop phase margin over 32 codes (deg) | 55 or more | schematic core | 89.7 to 90.8 | 64.9 to 71.6 | 93.5 to 93.6 | met |
-| Enable to 1 % settling, codes 0 and 31 (ns) | 1000 or less | extracted core | 76.7, 48.8 | 85.6, 51.2 | 65.3, 44.3 | met |
-| Current with en = 0 (uA) | stated | extracted core | 21.8 | 21.4 | 24.6 | |
-| Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV) | 360 or more (own row) | extracted core | 548.7, 583.2 | 544.7, 617.2 | 458.3, 453.7 | met |
-| Least frequency step between codes, v_d -0.25 and +0.25 V (MHz) | 0.1 or more (own row) | extracted core | 5.37, 6.09 | 5.11, 5.11 | 3.44, 6.12 | met |
-| Least ring swing, v_d -0.7 to +0.7 V, codes 0 and 31 (mV) | 360 or more (own row) | extracted core | 499.8, 497.0 | 478.8, 430.9 | 443.5, 495.2 | met |
-| Least frequency rise between those controls, codes 0 and 31 (MHz) | 0.1 or more (own row) | extracted core | 7.51, 0.40 | 0.90, -13.60 | 17.34, 1.45 | open at ss_cold code 31 |
-| Replica drop at codes 0 and 31, 16 mismatch samples (mV) | 410 to 490 (own row) | extracted core | 445.20 to 458.94 | | | met |
-| Least rise of a stage's tail current per code, 16 mismatch samples (uA) | 0.001 or more (own row) | extracted core | 1.11 to 1.43 | | | met |
-| Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.52 | -91.96 | -89.43 | met, estimate |
-| Supply pushing (MHz per 100 mV) | 3 or less, stretch | extracted core | 16.64 | 17.77 | 14.54 | missed |
-| Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 32.3 | 33.5 | 33.4 | |
-| Model against transistors, 20 held-out points (%) | 3 or less | extracted core | 1.510 | 1.968 | 1.885 | met |
-| Model's fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%) | 10 or less (own row) | extracted core | 1.538 | 2.762 | 5.811 | met |
-| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | caught by the model row, 6.133 to 6.491 % at the three corners | | | met |
-| Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | caught by the replica_drop row, down to 187.99 mV (ss_cold), 10 of 96 points outside | | | met |
+| Trimmed code | | extracted core | 11 | 22 | 3 | |
+| Spare of 433 MHz in the fine span (%) | 10 or more | extracted core | 39.67 | 48.04 | 48.95 | met |
+| Fine gain segments (MHz/V) | 80 to 200 | extracted core | 102.45 to 112.49 | 81.05 to 134.00 | 124.67 to 155.50 | met |
+| Replica drop over 32 codes (mV) | 410 to 490 | extracted core | 449.7 to 452.8 | 450.8 to 453.2 | 447.5 to 450.0 | met |
+| Supply power at 433 MHz (uW) | 600 or less, tt | extracted core | 491.7 | (458.2) | (525.7) | met |
+| Duty cycle, 16 mismatch samples (%) | 45 to 55 | extracted core | 48.60 to 50.08 | | | met |
+| Replica loop phase margin over 32 codes (deg) | 55 or more | schematic core | 90.4 to 97.6 | 69.9 to 77.0 | 93.4 to 95.7 | met |
+| Enable to 1 % settling, codes 0 and 31 (ns) | 1000 or less | extracted core | 79.1, 50.5 | 85.6, 49.0 | 67.1, 92.6 | met |
+| Current with en = 0, codes 0 and 31 (uA) | stated | extracted core | 21.8, 21.8 | 21.4, 21.4 | 24.7, 25.2 | |
+| Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV) | 360 or more (own row) | extracted core | 547.0, 583.1 | 558.9, 617.1 | 450.4, 381.7 | met |
+| Least frequency step between codes, v_d -0.25 and +0.25 V (MHz) | 0.1 or more (own row) | extracted core | 5.75, 6.83 | 5.22, 5.59 | 2.04, -0.39 | open at ff_hot, +0.25 V |
+| Least ring swing, v_d -0.7 to +0.7 V, codes 0 and 31 (mV) | 360 or more (own row) | extracted core | 499.5, 536.3 | 478.2, 530.9 | 440.5, 382.9 | met |
+| Least frequency rise between those controls, codes 0 and 31 (MHz) | 0.1 or more (own row) | extracted core | 7.45, 1.83 | 1.00, 0.15 | 17.04, 3.67 | met |
+| Replica drop at codes 0 and 31, 16 mismatch samples (mV) | 410 to 490 (own row) | extracted core | 445.42 to 457.05 | | | met |
+| Least rise of a stage's tail current per code, 16 mismatch samples (uA) | 0.001 or more (own row) | extracted core | 1.03 to 1.56 | | | met |
+| Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.44 | -92.03 | -88.91 | met, estimate without the bias lines' noise |
+| Supply pushing at the nominal code (MHz per 100 mV) | 3 or less, stretch | extracted core | 17.34 | 18.41 | 14.55 | missed |
+| Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 33.4 | 34.2 | 35.2 | |
+| Model against transistors, 20 held-out points (%) | 3 or less | extracted core | 0.794 | 1.980 | 2.035 | met |
+| Model's fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%) | 10 or less (own row) | extracted core | 0.495 | 7.587 | 4.083 | met |
+| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | not caught, the model bench stopped at every corner (f_16 fitted below its bound) | | | failed |
+| Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | caught by the replica_drop row, down to 188.53 mV (ss_cold), 12 of 95 printed points outside | | | met |
 
-Figures in parentheses are printed at corners that the row does not judge. The fine slope rises with
-the code, so ff_hot, which trims at low codes, and tt are met. At ss_cold the frequency follows an
-S-shaped curve of the fine current at 1.08 V, flat where the fine current is small and flat again where
-the ring's low level reaches the pair and the tails, so the outer segments stay under 80 MHz/V and the
-curve folds below -0.25 V at code 31. A stronger load half met both in three recorded attempts but put
-ff_hot above its band (doc/failures.rst), so both stay open with their best figures. At ff_hot the trim
-search reached its bound of six runs at code 2 (439.6 MHz at zero control) without running codes 1 and
-0, so the row is judged at code 2, one code above the nearest. The phase-noise figure is an estimate
-from .noise at the balanced operating point with an impulse sensitivity function, not a periodic noise
-analysis, which ngspice does not have.
+Figures in parentheses are printed at corners that the row does not judge. The coded load meets the
+fine gain at every corner, the least being 81.05 MHz/V in the top segment at ss_cold code 22, and at
+ss_cold code 31 the frequency now rises at every step beyond the fine span (least 0.15 MHz, from +0.5
+to +0.7 V). Both rows were open on the design before it. One row is open. At ff_hot and +0.25 V the ring
+reaches about 1 GHz at codes 28 to 31 (995.8, 1002.2, 1002.6 and 1002.2 MHz) and stops rising with b0
+and b1, so the step from code 30 to 31 is -0.39 MHz. The coded diode and floor make the ring fast enough
+there to meet its own speed limit. ff_hot trims at code 3, and the other steps of that run rise by
+0.42 MHz or more.
 
-The supply current at tt, code 13 and zero control, from one run of `make currents` on commit d87ddd4
-(432.88 MHz), is 412.82 uA: 328.61 uA in the core (ring, replica and OTA), 24.56 uA in the DAC,
-32.32 uA in the fine block and 27.33 uA in the output buffer.
+signoff/pending also holds items that no CI row judges. Three rules of the sizing report miss with the
+coded load: the diode's share of I_C at 450 mV at ff_hot reaches 0.500 at code 28 against 0.45, the b2
+finger switch's on resistance is 4.1 % of its finger's 1/gm at ff_hot against 3 %, and the stage gain
+at ff_hot code 31 and +0.25 V is 1.70, just under the 1.7 rule. The switching and overrange benches
+still show full swing at those codes. The fine gain misses at two of the crossings, which run outside
+CI. Supply pushing, a stretch row, is missed because the ring tails' current follows the tail node with
+vdd. The phase-noise figure is an estimate from .noise at the balanced operating point with an impulse
+sensitivity function, since ngspice has no periodic noise analysis, and it leaves out the noise of the
+shared bias lines vbn, vbf and vbp. A review probe outside the benches put that term alone at -75.7 to
+-76.6 dBc/Hz, over the stretch limit, so the printed estimate is optimistic. The model holds its
+frequency against the supply and holds the control at the fitted span, while the transistors push and
+keep rising beyond it.
 
-The drawn core:
+The supply current by block was not measured on the coded load, because the currents bench (now at
+code 11) was not rerun. On the design before it, at tt, code 13 and zero control (one run of `make
+currents` on commit d87ddd4, 432.88 MHz), it was 412.82 uA: 328.61 uA in the core (ring, replica and
+OTA), 24.56 uA in the DAC, 32.32 uA in the fine block and 27.33 uA in the output buffer.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS | clean, match | 57 devices and 11 ports match | | | met |
-| Replica drop of the core alone, lowest and highest tail current (mV) | 410 to 490 | 449.7, 453.2 | 450.8, 453.2 | 447.4, 452.2 | met |
-| Largest distance from N+ outside a well to a substrate tie, own script (um) | 20 or less | 8.10 | | | met |
-| Wide-metal spacing errors, own script | 0 | 0 | | | met |
-| Bounding box (um2) | stretch, printed | 2647 (84.84 um by 31.2 um) | | | |
-| Planted layout fault (ring stages without substrate ties) | caught | caught by the latch-up row | | | met |
+The drawn core, whose sign-off (signoff/vco_core.toml) did not run in the CI run of 665c6e2:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS | clean, match | DRC and LVS not run. Magic's extraction for the whole-VCO benches gave the 14 ports of vco_core | not run |
+| Replica drop of the core alone, lowest and highest tail current (mV) | 410 to 490 | not run | not run |
+| Largest distance from N+ outside a well to a substrate tie, own script (um) | 20 or less | not run | not run |
+| Wide-metal spacing errors, own script | 0 | not run | not run |
+| Bounding box (um2) | stretch, printed | 3054.2 (84.84 um by 36.0 um), read from the GDS that the run drew | |
+| Planted layout fault (ring stages without substrate ties) | caught | not run | not run |
 
 The core is laid out as one stage cell placed four times around the ring centre, with the replica beside
-the ring on the same rows, the OTA mirrored below it and the 1.35 pF MIM apart (doc/vco_core_layout.png).
-Each stage's loads interleave the two sides' diode and biased fingers on a common centroid with end
-dummies, the pair is interdigitated as a a b b b b a a with dummies, and every ring node carries 12.2 to
-12.7 fF of extracted wiring.
+the ring on the same rows, the OTA mirrored below it and the 1.35 pF MIM apart. Each stage's loads
+interleave the two sides' diode and biased fingers on a common centroid with end dummies, and the pair
+is interdigitated as a a b b b b a a with dummies. The coded diode fingers and their switches form a row
+above each stage's loads, the outn legs on the left half mirrored by the outp legs on the right about
+the stage's centre, with a dummy at each end and the three cut lines on metal2 over the row. The
+replica's quarter-scale legs sit in the same row above its load. The ring-node MIMs are 1.6 um by
+1.6 um. The picture below was drawn from the layout of commit 4302d11, before the fingers took their
+final size and length.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -127,7 +157,7 @@ Each bench prints its count of analyses at one corner:
 | pnoise | 4 | operating point, two noise runs, 80 ns transient |
 | switching | 1 a run, 4 runs side by side | 1.19 or 1.26 us transient stepping codes 0 to 15 or 15 to 31 on the pins after a settling slot, at v_d = -0.25 V or +0.25 V |
 | overrange | 7 a run, codes 0 and 31 in two runs | 96 ns transient from its own operating point at each of v_d = -0.7, -0.5, -0.25, 0, +0.25, +0.5 and +0.7 V |
-| currents | 1 | 140 ns transient at code 13 with a supply meter on each block, on a copy of vco that make writes |
+| currents | 1 | 140 ns transient at code 11 with a supply meter on each block, on a copy of vco that make writes |
 | mismatch | 32 a sample, 16 samples at tt | operating point at each code |
 | model | 11 | operating points of the DAC (32 codes) and the fine block (35 points, codes 0, 1, 2, 4, 8, 16 and 31), DC sweeps of the replica's diode half at codes 0, 4, 8 and 16 and the replica drop at three codes in three runs, seven control staircases (codes 0, 2, 10, 16, 22, 29, 31), and one run of the Verilog-A model at the 20 compared points |
 | core (vco_core) | 2 | operating points at the lowest and highest tail current |
@@ -135,7 +165,9 @@ Each bench prints its count of analyses at one corner:
 
 The crossings (ss at 85 C, ff at -40 C, ff at 85 C and 1.08 V, ss with bcs and ff with wcs passives)
 are run once outside CI by `make crossings`, with the osc, replica, loop, trim and core benches, and
-recorded in doc/crossings.rst.
+recorded in doc/crossings.rst. They were rerun on the coded load (cells of commit 539c89b). Every block
+works at each of them, and the fine gain misses at ss, 85 C and 1.08 V in its top segment and at ff,
+85 C and 1.08 V just above the first coded step, both listed in signoff/pending.
 
 ## Ports
 
@@ -145,7 +177,7 @@ recorded in doc/crossings.rst.
 | en | input | CMOS | 1 runs the VCO. 0 stops the ring, holds one ring node low through a 5 uA hold device, presets vbp to the reference level and holds out low |
 | iref | input | 10 uA drawn out of the pin | reference current into a PMOS diode to vdd |
 | vsw | input | vdd - 0.45 V | swing reference, a gate input |
-| b0 to b4 | input | CMOS, static | coarse code, b4 is the MSB, coarse current I_C = 0.833 uA (32 + code) per stage |
+| b0 to b4 | input | CMOS, static | coarse code, b4 is the MSB, coarse current I_C = 0.833 uA (32 + code) per stage. The bits also switch the fine block's degeneration, and b2 to b4 the load's diode fingers and the floor legs |
 | vctrlp, vctrln | input | 0.7 V common mode | fine control, -0.25 to 0.25 V differential (gates), frequency rises with vctrlp - vctrln |
 | out | output | CMOS | VCO clock into 10 fF |
 
@@ -154,14 +186,14 @@ recorded in doc/crossings.rst.
 The sign-off tool `signoff` must be installed, with the IHP SG13G2 PDK and its KLayout PCells under
 `$PDK_ROOT`, ngspice, OpenVAF, KLayout, Magic, netgen, Python 3 with numpy, klayout and pytest, and
 matplotlib for the plots. Only a run whose
-last line is SIGNOFF PASS is signed off. signoff/vco_core.toml ends SIGNOFF PASS, and
-signoff/vco.toml ends SIGNOFF OPEN with the open items in signoff/pending.
+last line is SIGNOFF PASS is signed off. The verdicts of the last recorded CI run are under Results,
+and signoff/pending lists the open items.
 
     make typical         # builds the core's GDS and the model, runs the VCO at tt and prints its frequency
     make layout          # draws the core into build/layout/vco_core.gds
     make check           # tables, sizing, layout, tests, sizing check and both sign-off runs
     make crossings       # the crossings, outside CI
-    make currents        # the supply current of each block at tt and code 13
+    make currents        # the supply current of each block at tt and code 11
     make layout-picture  # redraws doc/vco_core_layout.png from the GDS
     make model           # compiles veriloga/vco.va into build/vco.osdi with OpenVAF
     make tuning-curves   # the model's tuning curves from a model bench run (RUN=...)
