@@ -74,7 +74,8 @@ Ports
    * - b0 to b4
      - input
      - CMOS, static
-     - Coarse code, b4 is the MSB
+     - Coarse code, b4 is the MSB. The bits also switch the fine block's degeneration, and b2 to b4 the
+       load's diode fingers and the floor legs.
    * - vctrlp, vctrln
      - input
      - 0.7 V common mode
@@ -143,29 +144,31 @@ Every row is signed off at three corners:
      - 1.32
      - 85
      - bcs
-     - The diode half is strongest and carries near half of I_C at code 0, so the stage gain is lowest
-       at low codes.
+     - The diode half is strongest and carries near half of I_C (0.45 at code 0 and 0.50 at code 28
+       in the sizing report), so the stage gain is lowest here, 1.70 at code 31 and +0.25 V.
 
 The crossings that these ranges also allow (ss at 85 C, ff at -40 C, ff at 85 C and 1.08 V, ss with bcs
-and ff with wcs passives) were run once outside CI with each block's shortest bench and the trim
-bench. Every block worked at each of them, the replica loop kept at least 62 degrees of phase margin,
-and 433 MHz lay inside the fine span with at least 35 % spare. The fine gain is met at the three ff
-crossings and misses in the outer segments at the two ss crossings, as at ss_cold (Crossings, section
-"Results"). The switching and startup benches were not run at the crossings.
+and ff with wcs passives) were run once outside CI on the coded load with each block's shortest bench
+and the trim bench. Every block worked at each of them, and 433 MHz lay inside the fine span at every
+crossing. The fine gain is met at three crossings and missed at two, in the top segment at ss, 85 C and
+1.08 V and just above the first coded step at ff, 85 C and 1.08 V (Crossings, section "Results"). The
+switching and startup benches were not run at the crossings.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run recorded in the README, which ran ``signoff run
-signoff/vco.toml`` and ``signoff run signoff/vco_core.toml`` on a clean clone and ended SIGNOFF OPEN and
-SIGNOFF PASS. A figure marked "extracted layout" was simulated with the vco_core netlist extracted from
-its layout in that run, beside the schematics of the DAC, the fine block and the buffer. The replica
-loop is opened in the core's schematic, because the specification judges its phase margin on the
-schematic. Figures in parentheses are at corners that the row does not judge. A stretch row is printed
-and gates nothing. Rows with the limit marked "project" are the project's own checks beside the
+Every figure below comes from the clean-clone CI run of commit 665c6e2 recorded in the README, which
+ran ``signoff run signoff/vco.toml`` on a clean clone. That sign-off ended SIGNOFF FAIL, because one of
+its two planted circuit faults stopped the model bench instead of failing the model row, and
+``signoff run signoff/vco_core.toml`` did not run after it, so the core sign-off has no figures from
+this run (section "Layout"). A figure marked "extracted layout" was simulated with the vco_core netlist
+extracted from its layout in that run, beside the schematics of the DAC, the fine block and the buffer.
+The replica loop is opened in the core's schematic, because the specification judges its phase margin
+on the schematic. Figures in parentheses are at corners that the row does not judge. A stretch row is
+printed and gates nothing. Rows with the limit marked "project" are the project's own checks beside the
 specification's limits.
 
-.. list-table:: Electrical characteristics, the CI run recorded in the README
+.. list-table:: Electrical characteristics, the clean-clone CI run of 665c6e2
    :header-rows: 1
    :widths: 24 13 11 11 11 14 16
 
@@ -176,11 +179,11 @@ specification's limits.
      - ff_hot
      - Status
      - Source
-   * - Frequency at the nominal code 13, zero control (MHz)
+   * - Frequency at the nominal code 11, zero control (MHz)
      - 411.35 to 454.65, tt
-     - 432.87
-     -
-     -
+     - 426.5
+     - (353.1)
+     - (535.8)
      - met
      - extracted layout
    * - Output swing (% of vdd)
@@ -192,105 +195,105 @@ specification's limits.
      - extracted layout
    * - Trimmed code
      -
-     - 13
-     - 25
-     - 2
+     - 11
+     - 22
+     - 3
      - printed
      - extracted layout
    * - Spare of 433 MHz in the fine span of the trimmed code (%)
      - 10 or more
-     - 47.88
-     - 49.68
-     - 36.46
+     - 39.67
+     - 48.04
+     - 48.95
      - met
      - extracted layout
    * - Fine gain segments at the trimmed code (MHz/V)
      - 80 to 200
-     - 90.9 to 104.3
-     - 62.4 to 110.6
-     - 124.6 to 149.7
-     - met at tt and ff_hot, open at ss_cold
+     - 102.45 to 112.49
+     - 81.05 to 134.00
+     - 124.67 to 155.50
+     - met
      - extracted layout
    * - Replica drop over 32 codes (mV)
      - 410 to 490
-     - 449.7 to 453.3
+     - 449.7 to 452.8
      - 450.8 to 453.2
-     - 447.5 to 452.3
+     - 447.5 to 450.0
      - met
      - extracted layout
    * - Supply power at 433 MHz (uW)
      - 600 or less, tt
-     - 495.3
-     - (453.8)
-     - (516.0)
+     - 491.7
+     - (458.2)
+     - (525.7)
      - met
      - extracted layout
-   * - Current with en = 0 (uA)
+   * - Current with en = 0, codes 0 and 31 (uA)
      - stated
-     - 21.8
-     - 21.4
-     - 24.6
+     - 21.8, 21.8
+     - 21.4, 21.4
+     - 24.7, 25.2
      - printed
      - extracted layout
    * - Duty cycle at the nominal code, 16 mismatch samples (%)
      - 45 to 55
-     - 47.98 to 50.75
+     - 48.60 to 50.08
      -
      -
      - met
      - extracted layout
    * - Replica loop phase margin over 32 codes (deg)
      - 55 or more
-     - 89.7 to 90.8
-     - 64.9 to 71.6
-     - 93.5 to 93.6
+     - 90.4 to 97.6
+     - 69.9 to 77.0
+     - 93.4 to 95.7
      - met
      - schematic
    * - Enable to 1 % settling, codes 0 and 31 (ns)
      - 1000 or less
-     - 76.7, 48.8
-     - 85.6, 51.2
-     - 65.3, 44.3
+     - 79.1, 50.5
+     - 85.6, 49.0
+     - 67.1, 92.6
      - met
      - extracted layout
    * - Least ring swing over 32 stepped codes, v_d -0.25 and +0.25 V (mV)
      - 360 or more, project
-     - 548.7, 583.2
-     - 544.7, 617.2
-     - 458.3, 453.7
+     - 547.0, 583.1
+     - 558.9, 617.1
+     - 450.4, 381.7
      - met
      - extracted layout
    * - Least frequency step between codes, v_d -0.25 and +0.25 V (MHz)
      - 0.1 or more, project
-     - 5.37, 6.09
-     - 5.11, 5.11
-     - 3.44, 6.12
-     - met
+     - 5.75, 6.83
+     - 5.22, 5.59
+     - 2.04, -0.39
+     - met at tt and ss_cold, open at ff_hot
      - extracted layout
    * - Least ring swing over v_d -0.7 to +0.7 V, codes 0 and 31 (mV)
      - 360 or more, project
-     - 499.8, 497.0
-     - 478.8, 430.9
-     - 443.5, 495.2
+     - 499.5, 536.3
+     - 478.2, 530.9
+     - 440.5, 382.9
      - met
      - extracted layout
    * - Least frequency rise between adjacent controls over v_d -0.7 to +0.7 V, codes 0 and 31 (MHz)
      - 0.1 or more, project
-     - 7.51, 0.40
-     - 0.90, -13.60
-     - 17.34, 1.45
-     - met at tt and ff_hot, open at ss_cold
+     - 7.45, 1.83
+     - 1.00, 0.15
+     - 17.04, 3.67
+     - met
      - extracted layout
    * - Replica drop at codes 0 and 31, 16 mismatch samples (mV)
      - 410 to 490, project
-     - 445.20 to 458.94
+     - 445.42 to 457.05
      -
      -
      - met
      - extracted layout
    * - Least rise of a stage's tail current per code, 16 mismatch samples (uA)
      - 0.001 or more, project
-     - 1.11 to 1.43
+     - 1.03 to 1.56
      -
      -
      - met
@@ -298,39 +301,39 @@ specification's limits.
    * - Phase noise at 500 kHz offset, estimate from .noise with an impulse sensitivity function
        (dBc/Hz)
      - -88 or less, stretch
-     - -90.52
-     - -91.96
-     - -89.43
-     - met, estimate
+     - -90.44
+     - -92.03
+     - -88.91
+     - met, estimate without the bias lines' noise
      - extracted layout
-   * - Supply pushing (MHz per 100 mV)
+   * - Supply pushing at the nominal code (MHz per 100 mV)
      - 3 or less, stretch
-     - 16.64
-     - 17.77
-     - 14.54
+     - 17.34
+     - 18.41
+     - 14.55
      - missed
      - extracted layout
    * - Model frequency error against the transistors, 20 held-out points (%)
      - 3 or less
-     - 1.510
-     - 1.968
-     - 1.885
+     - 0.794
+     - 1.980
+     - 2.035
      - met
      - model against extracted layout
    * - Model fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%)
      - 10 or less, project
-     - 1.538
-     - 2.762
-     - 5.811
+     - 0.495
+     - 7.587
+     - 4.083
      - met
      - model against extracted layout
    * - Core area, bounding box (um2)
      - reported, stretch
-     - 2647
+     - 3054.2
      -
      -
      - printed
-     - drawn layout
+     - GDS drawn in the run
 
 Coarse and fine tuning
 ----------------------
@@ -350,9 +353,25 @@ replica loop holds the load drop at every code.
 
 These are the drawn ratios. Read through a copy of one stage's coarse tail with its drain at vdd / 2,
 the model bench finds I_C = 0.868 uA (35.66 + code) at tt, 0.834 uA (34.44 + code) at ss_cold and
-0.895 uA (36.65 + code) at ff_hot (CI run recorded in the README), so the stage current is 30.9 to
-57.8 uA at tt. The line holds within 0.11 uA of every code (residuals of the same block runs, read
-offline).
+0.895 uA (36.65 + code) at ff_hot, so the stage current is 30.9 to 57.8 uA at tt.
+
+The load's diode half follows the code as well. Each load's diode half (4 um by 0.4 um, W/L 10) has
+diode fingers of 0.4, 0.8 and 1.6 um at l = 0.2 um on b2, b3 and b4, W/L 2 a unit. Each finger reaches
+vdd through a PMOS switch in its source (0.7, 1.4 and 2.8 um at l = 0.13 um), so a cut finger leaves
+only its drain and gate on the ring node. The DAC drives the switches through the cut lines cut2 to
+cut4, each the NAND of its bit and en, which are low while the bit is 1 and en is 1. The diode half is
+therefore
+
+.. math::
+
+   W/L = 10 + 2 \, (b_2 + 2 \, b_3 + 4 \, b_4)
+
+from W/L 10 below code 4 to 24 from code 28. The replica's diode half carries quarter-scale twins of the
+fingers and switches on the same cut lines, so the replica holds the drop of the load that the ring
+has at each code. The slow corner trims at high codes, where its fine gain needs the stronger diode,
+and the fast corner trims where every finger is cut. The binary weights make a carry net one unit, so
+no code step carries more diode than one finger of 0.4 um (Design review, section "Review of the
+switched fine block and the slow-corner plan", case P1). With en = 0 every finger is cut.
 
 The fine block is an NMOS pair of 18 um by 1 um whose sources are joined by a degeneration switched
 by the code pins. A fixed kit rppd of 205 kOhm stands in parallel with five binary branches of
@@ -368,61 +387,89 @@ typical, from 205 kOhm at code 0 to 26.2 kOhm at code 31. ff_hot trims at low co
 frequency follows the fine current almost in proportion, and ss_cold at high codes, where the fine
 current widens the swing, so the slope rises with the code. Each side's tail sits on vbn at 11/64 of
 I_C. A floor leg of 3/32 of I_C on vbn pulls on each load diode, so that current stays whatever the
-control. A small creep pair (2 um by 1 um, tails of 1/64 of I_C) on a kit rhigh of 2.2 MOhm shares the
-loads and keeps the fine current rising where the main pair is fully steered. A PMOS mirror copies 7/8
-of the vctrlp side's load current into the fine bias diode (vbf), and every ring stage's fine tail is
-four times that diode, so X = 3.5. The fine current added to one ring stage is
+control, and coded floor legs of 0.3/32, 0.6/32 and 1.2/32 of I_C beside it, switched by b2, b3 and b4,
+raise the floor to 5.1/32 of I_C from code 28. A small creep pair (2 um by 1 um, tails of 1/64 of I_C)
+on a kit rhigh of 2.2 MOhm shares the loads and keeps the fine current rising where the main pair is
+fully steered. A PMOS mirror copies 7/8 of the vctrlp side's load current into the fine bias diode
+(vbf), and every ring stage's fine tail is four times that diode, so X = 3.5. The fine current added to
+one ring stage is
 
 .. math::
 
-   I_t = X \left( \frac{9}{32} I_C + \left[ \frac{v_d}{1/G(\mathrm{code}) + 2/g_m} \right]_{\pm 11 I_C / 64}
-   + \left[ \frac{v_d}{R_{cr}} \right]_{\pm I_C / 64} \right), \qquad X = 3.5
+   I_t = X \left( \frac{9 + 0.3 \, n_h}{32} I_C
+   + \left[ \frac{v_d}{1/G(\mathrm{code}) + 2/g_m} \right]_{\pm 11 I_C / 64}
+   + \left[ \frac{v_d}{R_{cr}} \right]_{\pm I_C / 64} \right), \qquad X = 3.5, \quad
+   n_h = b_2 + 2 \, b_3 + 4 \, b_4
 
 with v_d = vctrlp - vctrln, g_m that of one main input device, R_cr the creep resistor, and each bracket
-limited to its pair's tail. The fine current is 0.98 I_C at zero control, 0.33 I_C at least with both
-pairs steered away, and 1.64 I_C at most. The slope X / (1/G + 2/g_m) is 23.7 uA/V at ff_hot code 2,
-52.5 uA/V at tt code 13 and 79.8 uA/V at ss_cold code 25 (sizing report), and it rises by 2.2 to
-3.4 uA/V from each code to the next. The fine current is not mirrored into the replica, so it flows
-into the diode half of each load and widens the ring's swing as it raises the stage current. The
-frequency therefore rises more slowly with I_t than equation 1 of the reference design, f = I_B /
-(2 N C_t V_sw), gives for a fixed swing (section "Topology of the ring VCO"). The fine gain is the
-product of the two slopes, as in its equation 4:
+limited to its pair's tail. Below code 4 the fine current is 0.98 I_C at zero control, 0.33 I_C at least
+with both pairs steered away, and 1.64 I_C at most, and the coded floor adds 0.23 I_C from code 28
+(sizing report of the run). The slope X / (1/G + 2/g_m) rises by 2.2 to 3.4 uA/V from each code to the
+next. The fine current is not mirrored into the replica, so it flows into the diode half of each load
+and widens the ring's swing as it raises the stage current. The frequency therefore rises more slowly
+with I_t than equation 1 of the reference design, f = I_B / (2 N C_t V_sw), gives for a fixed swing
+(section "Topology of the ring VCO"). The fine gain is the product of the two slopes, as in its
+equation 4:
 
 .. math::
 
    K_{VCO} = \frac{\partial f}{\partial I_t} \, \frac{\partial I_t}{\partial v_d}
 
-The trim bench searches from the nominal code for the code nearest 433 MHz at zero control. Where the
-fine span of that code does not oscillate throughout, it tries the next code up and then the next code
-down. At the trimmed code it steps v_d from -0.25 to +0.25 V in four segments of 125 mV and prints the
-gain of each segment and the spare of 433 MHz at both ends of the span. The trimmed codes are 13, 25
-and 2 at tt, ss_cold and ff_hot, and the spare is 36.46 % or more at every corner.
-
-The coarse and fine tuning curves over all 32 codes come from the behavioural model below, fitted
-at each corner and drawn beside the transistor points of the same run.
+The trim bench searches from the nominal code for the code nearest 433 MHz at zero control, taking each
+next code from the line through its two runs nearest 433 MHz. Where the fine span of that code does not
+oscillate throughout, it tries the next code up and then the next code down. At the trimmed code it
+steps v_d from -0.25 to +0.25 V in four segments of 125 mV and prints the gain of each segment and the
+spare of 433 MHz at both ends of the span. The trimmed codes are 11, 22 and 3 at tt, ss_cold and
+ff_hot, found in two, three and three search runs, with diode halves of W/L 14, 20 and 10. The spare is
+39.67 % or more at every corner.
 
 .. image:: fine_gain.png
    :alt: Frequency against the fine control at the trimmed codes
 
-*Frequency against v_d at the trimmed code of each corner. The dotted line is 433 MHz.*
+*Frequency against v_d at the trimmed code of each corner, the clean-clone CI run of 665c6e2. The
+dotted line is 433 MHz.*
 
-The fine gain row is met at tt (90.9 to 104.3 MHz/V at code 13) and ff_hot (124.6 to 149.7 MHz/V at
-code 2), and open at ss_cold (62.4 to 110.6 MHz/V at code 25). At ss_cold the frequency follows an
-S-shaped curve of the ring's fine current at 1.08 V. Where the fine current is under about 0.5 I_C the
-swing falls under the replica's drop and the frequency hardly moves, and above about 1.25 I_C the
-ring's low level reaches the pair and the tails and the frequency stops rising, so the outer segments
-fall under 80 MHz/V. A sensitivity run found that the load half sets that curve, and three recorded
-attempts on it met ss_cold but put ff_hot above its band (Design failures, section "Ring", entry "The
-fine gain at ss_cold stays below 80 MHz/V at the ends of the span"). The row stays in the sign-off
-pending list with this best figure. At ff_hot the trim search reached its bound of six runs at code 2
-(439.6 MHz at zero control) without running codes 1 and 0, so the row there is judged one code above
-the nearest.
+.. list-table:: Trim bench at the trimmed codes, the clean-clone CI run of 665c6e2
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Frequency at v_d -0.25, -0.125, 0, +0.125, +0.25 V (MHz)
+     - Gain segments (MHz/V)
+     - Spare (%)
+   * - tt
+     - 11
+     - 400.33, 413.13, 426.58, 440.42, 454.48
+     - 102.45, 107.57, 110.72, 112.49
+     - 39.67
+   * - ss_cold
+     - 22
+     - 403.46, 418.67, 435.42, 450.19, 460.32
+     - 121.64, 134.00, 118.15, 81.05
+     - 48.04
+   * - ff_hot
+     - 3
+     - 397.45, 413.04, 429.67, 447.64, 467.08
+     - 124.67, 133.09, 143.77, 155.50
+     - 48.95
+
+The fine gain row is met at every corner. Its least figure is the top segment at ss_cold code 22
+(81.05 MHz/V). At ss_cold the frequency still follows an S-shaped curve of the ring's fine current at
+1.08 V, flattening where the ring's low level reaches the pair and the tails, and the diode of W/L 20 at
+that code lifts the top segment just over 80 MHz/V. At two of the crossings the row is missed (Crossings,
+section "Results").
 
 The switching bench steps codes 0 to 15 and 15 to 31 on the pins at v_d = -0.25 V and +0.25 V at every
-corner, in four runs side by side. Its least ring swing (453.7 mV) stays above 360 mV, 80 % of the
-replica drop, and its least frequency step between codes (3.44 MHz, ff_hot at -0.25 V) stays above
-0.1 MHz, so the ring switches fully at every code and the frequency rises with every code at both ends
-of the fine span, including the 15 to 16 step where the slope's largest branch switches.
+corner, in four runs side by side. Its least ring swing is 381.7 mV (ff_hot code 28, +0.25 V), above
+360 mV, 80 % of the replica drop. At tt and ss_cold the frequency rises by at least 5.22 MHz from each
+code to the next, and at ff_hot and -0.25 V by at least 2.04 MHz. At ff_hot and +0.25 V the ring reaches
+about 1 GHz at codes 28 to 31 (995.8, 1002.2, 1002.6 and 1002.2 MHz) and stops rising with b0 and b1, so
+the step from code 30 to 31 is -0.39 MHz. There the coded diode and floor make the ring fast enough to
+meet its own speed limit. ff_hot trims at code 3, the other steps of that run rise by 0.42 MHz or more,
+and the row stays in the sign-off pending list. The carries into b2, b3 and b4 step up more than the
+other codes, because the coded floor outweighs the wider diode. The largest step is 18.8 MHz at tt
+(code 7 to 8, +0.25 V) and 101.8 MHz at ff_hot (code 27 to 28, +0.25 V), where the fine span of each
+code still reaches the next.
 
 Beyond the fine span
 --------------------
@@ -431,41 +478,105 @@ A charge pump at its rail, or a band search with the loop open, can put the fine
 -0.25 to +0.25 V. The overrange bench runs codes 0 and 31 at v_d = -0.7, -0.5, -0.25, 0, +0.25, +0.5
 and +0.7 V, each from its own operating point, because near the pair's cut-off the fine bias settles
 over hundreds of nanoseconds. The floor legs keep the ring running with full swing at every point and
-corner (least 430.9 mV). The frequency rises from each control to the next by at least 0.40 MHz at tt
-and 1.45 MHz at ff_hot, where the creep pair carries the rise beyond the main pair's steering point.
-At ss_cold code 31 the curve folds, falling by 13.6 MHz from -0.5 to -0.25 V, where the fine current
-drops under about 0.5 I_C, and it rises by under 0.1 MHz from +0.5 to +0.7 V on the ring's ceiling.
-The loop's sign is therefore held at tt and ff_hot and at ss_cold code 0, but not at ss_cold code 31
-below the span, which stays open in the pending list.
+corner. The least swing is 382.9 mV, at ff_hot code 31 and +0.7 V, where the ring runs at 1106.5 MHz.
+
+The frequency rises from each control to the next at every corner and at both codes, so the loop keeps
+its sign beyond the span. The least rise is 1.83 MHz at tt, 3.67 MHz at ff_hot and 0.15 MHz at ss_cold,
+each at code 31. At ss_cold code 31 the curve rises from 443.65 MHz at -0.7 V to 525.94 MHz at +0.7 V.
+The design before the coded load folded there below -0.25 V, and the coded floor of 5.1/32 of I_C from
+code 28 was added against that fold (Design review, section "Review of the switched fine block and the
+slow-corner plan", case P2). The least rise, from +0.5 to +0.7 V, lies on the ring's ceiling.
+
+.. list-table:: Overrange bench, frequency (MHz) at each control, the clean-clone CI run of 665c6e2
+   :header-rows: 1
+
+   * - Corner, code
+     - -0.7 V
+     - -0.5 V
+     - -0.25 V
+     - 0
+     - +0.25 V
+     - +0.5 V
+     - +0.7 V
+   * - tt, 0
+     - 302.59
+     - 310.03
+     - 320.46
+     - 331.37
+     - 342.62
+     - 354.17
+     - 362.81
+   * - tt, 31
+     - 526.22
+     - 528.05
+     - 551.54
+     - 602.23
+     - 654.17
+     - 679.68
+     - 682.71
+   * - ss_cold, 0
+     - 260.90
+     - 261.89
+     - 267.58
+     - 274.86
+     - 282.58
+     - 289.90
+     - 293.03
+   * - ss_cold, 31
+     - 443.65
+     - 445.57
+     - 458.26
+     - 498.91
+     - 521.98
+     - 525.79
+     - 525.94
+   * - ff_hot, 0
+     - 344.85
+     - 361.90
+     - 385.65
+     - 412.51
+     - 443.12
+     - 477.49
+     - 506.52
+   * - ff_hot, 31
+     - 619.82
+     - 623.49
+     - 682.39
+     - 826.27
+     - 999.27
+     - 1091.22
+     - 1106.49
 
 Enable settling
 ---------------
 
 With en = 0 the DAC cuts its sources at their drains and pulls the tail bias low, so every ring and
-fine tail is off. The sources keep their gates on iref, so only their small drain nodes must recover
-when en rises. While disabled, vbp is preset to the reference diode level, and a 5 uA hold device fed
-from the reference pulls ring node a1p toward the swing's low level. The ring therefore restarts from
-a defined, unbalanced state. The buffer's headers and footers are off and its output gate holds out
-low.
+fine tail is off. The cut lines are high, so every diode finger is cut. The sources keep their gates on
+iref, so only their small drain nodes must recover when en rises. While disabled, vbp is preset to the
+reference diode level, and a 5 uA hold device fed from the reference pulls ring node a1p toward the
+swing's low level. The ring therefore restarts from a defined, unbalanced state. The buffer's headers
+and footers are off and its output gate holds out low.
 
-The startup bench drives en with a 100 ps edge through 1 kOhm and runs 1.3 us at codes 0 and 31.
-Settling is the time from the edge until every period stays within 1 % of the final period. The
-slowest case is 91.8 ns at ss_cold code 0, against the 1000 ns limit.
+The startup bench drives en with a 100 ps edge through 1 kOhm and runs 450 ns at codes 0 and 31.
+Settling is the time from the edge until every period stays within 1 % of the final period, taken from
+the last 20 periods of the run. The slowest case is 92.6 ns at ff_hot code 31, against the 1000 ns
+limit, where the frequency overshoots its final value by under 5 % and then falls back.
 
 .. image:: enable_settling.png
    :alt: Frequency error of each period after en rises, codes 0 and 31
 
-*Frequency of each period after en rises, as its error from the final frequency, at codes 0 and 31.
-The dotted lines are the 1 % bounds.*
+*Frequency of each period after en rises, as its error from the final frequency, at codes 0 and 31,
+the clean-clone CI run of 665c6e2. The dotted lines are the 1 % bounds.*
 
 Replica loop
 ------------
 
 The replica is a quarter-scale delay cell with its pair switched fully (one gate at vdd, the other at
-vss) and its fine tail held off. The OTA has an NMOS input pair of 4 um by 1 um, long for offset,
-which adds straight to the drop error. The replica node drives the input on the mirror's diode side and
-vsw the output side, so vbp rises when the drop is too small. vbp drives the biased half of every ring
-load and of the replica. The OTA's tail is one bias unit of 5 uA from vbc.
+vss) and its fine tail held off. Its diode half carries quarter-scale twins of the coded fingers on the
+same cut lines. The OTA has an NMOS input pair of 4 um by 1 um, long for offset, which adds straight to
+the drop error. The replica node drives the input on the mirror's diode side and vsw the output side, so
+vbp rises when the drop is too small. vbp drives the biased half of every ring load and of the replica.
+The OTA's tail is one bias unit of 5 uA from vbc.
 
 The compensation is a kit MIM of 30 um by 30 um (1.35 pF) with its bottom plate on vdd, which sets the
 dominant pole at vbp and holds the load's source-gate voltage when vdd moves. The weak replica diode
@@ -476,14 +587,15 @@ ss_cold").
 
 The loop bench opens the loop at the OTA output in a copy of the core's schematic and measures the
 loop gain by Tian's method at all 32 codes. It prints the DC loop gain, the unity-gain frequency and vbp
-beside each margin, and fails where a code has no unity-gain crossing. The least margin is 63.8 degrees
-at ss_cold, against the 55 degree limit, and the replica holds its drop within 447.5 to 453.3 mV at
+beside each margin, and fails where a code has no unity-gain crossing. The least margin is 69.9 degrees
+at ss_cold, against the 55 degree limit, and the replica holds its drop within 447.5 to 453.2 mV at
 every code and corner.
 
 .. image:: replica_loop.png
    :alt: Replica loop gain and phase against frequency
 
-*Replica loop gain (solid) and phase (dashed) at codes 0, 13 and 31, schematic core.*
+*Replica loop gain (solid) and phase (dashed) at codes 0, 11 and 31, schematic core, the clean-clone CI
+run of 665c6e2.*
 
 Duty cycle over mismatch
 ------------------------
@@ -494,10 +606,10 @@ threshold mismatch therefore does not shift the switching instant. A weak cross-
 two inverter outputs complementary, so the switching instant is the ring's differential crossing. A
 NAND with en and an output inverter drive out.
 
-The duty bench runs the nominal code at tt over 16 mismatch samples with fixed seeds and gives 47.59 to
-50.61 %, against 45 to 55 %. The same samples hold the replica drop at codes 0 and 31 within 446.35 to
-457.74 mV, where the OTA and replica offsets add straight to the drop. They also show the least rise of
-a stage's tail current from one code to the next as 1.07 to 1.40 uA, so no binary step falls.
+The duty bench runs the nominal code at tt over 16 mismatch samples with fixed seeds and gives 48.60 to
+50.08 %, against 45 to 55 %. The same samples hold the replica drop at codes 0 and 31 within 445.42 to
+457.05 mV, where the OTA and replica offsets add straight to the drop. They also show the least rise of
+a stage's tail current from one code to the next as 1.03 to 1.56 uA, so no binary step falls.
 
 Phase noise
 -----------
@@ -509,15 +621,21 @@ an impulse sensitivity function. The charge swing C_node V_swing is I_stage / (2
 current at that point and the frequency of a short transient. Flicker noise and the cyclostationary
 bias of the switching pair are left out.
 
-The estimate at 500 kHz offset is -90.56, -91.90 and -89.43 dBc/Hz at tt, ss_cold and ff_hot, which
-meets the stretch limit of -88 dBc/Hz at every corner. The node capacitance I_stage / (2 N f V_swing)
-from the same bench is 32.7, 33.8 and 33.4 fF.
+The estimate at 500 kHz offset is -90.44, -92.03 and -88.91 dBc/Hz at tt, ss_cold and ff_hot, at the
+nominal code, which meets the stretch limit of -88 dBc/Hz at every corner. The node capacitance
+I_stage / (2 N f V_swing) from the same bench is 33.4, 34.2 and 35.2 fF.
+
+The estimate leaves out the low-frequency and flicker noise of the shared bias lines vbn, vbf and vbp,
+which moves every stage at once. A review probe on the extracted core at code 13, outside the project's
+benches, put that term alone at -75.7, -76.0 and -76.6 dBc/Hz at tt, ss_cold and ff_hot, over the
+stretch limit, so the printed estimate is optimistic. The bench does not yet add the term, and the item
+stays in the sign-off pending list.
 
 Supply pushing
 --------------
 
 The pushing bench runs the nominal code at vdd - 50 mV and vdd + 50 mV, with the swing reference
-following vdd, and prints the frequency change. It is 15.39, 17.12 and 13.02 MHz per 100 mV at tt,
+following vdd, and prints the frequency change. It is 17.34, 18.41 and 14.55 MHz per 100 mV at tt,
 ss_cold and ff_hot. The stretch limit of 3 MHz per 100 mV is missed.
 
 The dominant term is the ring tails' current, which follows the tail node as vdd moves. An
@@ -531,13 +649,14 @@ Power and idle current
 ----------------------
 
 The supply power at 433 MHz is measured at the trimmed code with zero control, over whole periods. It
-is 495.3 uW at tt, against 600 uW. At ss_cold and ff_hot it is 453.8 and 516.0 uW, printed but not
+is 491.7 uW at tt, against 600 uW. At ss_cold and ff_hot it is 458.2 and 525.7 uW, printed but not
 judged, since the limit holds at the typical corner.
 
-The currents bench meters each block's supply at tt, code 13 and zero control (``make currents``, one
-run on commit d87ddd4, 432.88 MHz, averaged over 32 output periods):
+The supply current of each block was not measured on the coded load, because the currents bench (now
+at code 11) was not rerun. The table holds the design before it, metered at tt, code 13 and zero control
+(``make currents``, one run on commit d87ddd4, 432.88 MHz, averaged over 32 output periods):
 
-.. list-table::
+.. list-table:: Supply current by block, the design before the coded load
    :header-rows: 1
 
    * - Block
@@ -559,11 +678,11 @@ run on commit d87ddd4, 432.88 MHz, averaged over 32 output periods):
      - 412.82
      - 100
 
-The buffer draws a little over its 25 uA budget, as it did before the fine block changed.
+On that design the buffer drew a little over its 25 uA budget.
 
-With en = 0 the supply current is 21.8, 21.4 and 24.6 uA at tt, ss_cold and ff_hot. The reference
-branch, the 5 uA hold bias and the 5 uA hold device stay on, and every tail, the OTA and the buffer
-are off.
+With en = 0 the supply current is 21.8, 21.4 and 24.7 uA at tt, ss_cold and ff_hot with code 0 set, and
+25.2 uA at ff_hot with code 31. The reference branch, the 5 uA hold bias and the 5 uA hold device stay
+on, and every tail, every diode finger, the OTA and the buffer are off.
 
 Behavioural model
 -----------------
@@ -605,53 +724,70 @@ follows the reference design's equation 1 with the block laws of this port:
 
    I_C &= i_u \, (n_0 + \mathrm{code}) \\
    I_t &= I_{t0} + g \, v_d \left(1 - k_f \left(\frac{g \, v_d}{I_{t0}}\right)^2\right), \qquad
-   I_{t0} = i_{f0} + q_f I_C, \qquad \frac{1}{g} = \frac{1}{G_d} + \frac{v_f}{I_C} \\
+   I_{t0} = i_{f0} + (q_f + f_4 b_2 + f_8 b_3 + f_{16} b_4) \, I_C, \qquad
+   \frac{1}{g} = \frac{1}{G_d} + \frac{v_f}{I_C} \\
    G_d &= g_0 + g_1 b_0 + g_2 b_1 + g_4 b_2 + g_8 b_3 + g_{16} b_4 \\
-   V_{sw} &= v_{th} + v_s \ln\left(e^{\sqrt{(I_{D0} + I_t)/i_{spec}}} - 1\right) \\
-   C_{eff} &= c_0 + (I_C + I_t) \left(\frac{c_b}{I_C - I_{D0}} + \frac{c_d}{I_{D0} + I_t}
-             + \frac{c_e \, I_n}{(I_{D0} + I_t)^2}\right), \qquad I_n = 10\ \mu\mathrm{A} \\
+   s &= 1 + d_4 b_2 + d_8 b_3 + d_{16} b_4 \\
+   V_{sw} &= v_{th} + v_s \ln\left(e^{\sqrt{(I_{D0} + I_t / s)/i_{spec}}} - 1\right) \\
+   C_{eff} &= c_0 + c_w (s - 1) + (I_C + I_t) \left(\frac{c_b}{I_C - s I_{D0}}
+             + \frac{c_d}{s I_{D0} + I_t} + \frac{c_e \, I_n}{(s I_{D0} + I_t)^2}\right),
+             \qquad I_n = 10\ \mu\mathrm{A} \\
    f &= \frac{I_C + I_t}{2 N C_{eff} V_{sw}}, \qquad N = 4 \ (\mathrm{stages})
 
 I_C is the stage's coarse current and I_t its fine current. G_d follows the degeneration switched by
 the code bits b_0 to b_4, with a weight of its own for each bit, so the law carries the switch
-resistances and the branches' own spread. V_sw is the drop of the load's diode half
-at I_D0 + I_t, where I_D0 is the diode half's current at the replica drop, because the biased half
-carries the rest of I_C as a current source. C_eff is not a single capacitance. The ring never
-settles to the diode half's drop within half a period, and how far each node gets depends on how the
-tail current splits between the biased half (I_C - I_D0) and the diode half (I_D0 + I_t). A single
-C_eff missed the transistors by 6 to 15 % (Design failures, section "Model"). The weights c_b, c_d
-and c_e describe that split and have no meaning of their own, and I_n is only a normalising current.
-v_d is held to the fitted span of -0.25 to 0.25 V (parameters v_d_low and v_d_high), so beyond it the
-frequency stays at the span's edge.
+resistances and the branches' own spread. The weights f_4, f_8 and f_16 carry the coded floor legs.
+s is the width of the load's diode half over its width at code 0, with a weight d_4, d_8 or d_16 for
+each coded finger. V_sw is the drop of the load's diode half at s I_D0 + I_t, where I_D0 is the code 0
+diode's current at the replica drop, because the biased half carries the rest of I_C as a current
+source. C_eff is not a single capacitance. The ring never settles to the diode half's drop within half
+a period, and how far each node gets depends on how the tail current splits between the biased half
+(I_C - s I_D0) and the diode half (s I_D0 + I_t). A single C_eff missed the transistors by 6 to 15 %
+(Design failures, section "Model"). The weights c_b, c_d and c_e describe that split and have no
+meaning of their own, and I_n is only a normalising current. The weight c_w adds the channel
+capacitance of the fingers that conduct, since a cut finger leaves only its drain and gate on the ring
+node. v_d is held to the fitted span of -0.25 to 0.25 V (parameters v_d_low and v_d_high), so beyond
+it the frequency stays at the span's edge.
 
 The parameters are fitted at each corner by the model bench from runs of the drawn core's extracted
 netlist and the blocks' schematics:
 
 - I_C from operating points of the DAC at all 32 codes, read through a copy of one stage's coarse tail;
 - I_t from operating points of the fine block at codes 0, 1, 2, 4, 8, 16 and 31 (each bit alone, so
-  every weight is set) and v_d of -0.25, -0.125, 0, +0.125 and +0.25 V, read through a copy of one
-  stage's fine tail;
-- V_sw from a DC sweep of the replica's diode half, scaled by four to a ring load, fitted from 4 to
-  100 uA, and I_D0 from that law at the replica drop of the whole VCO at codes 0, 16 and 31;
-- c_0, c_b, c_d and c_e by least squares on the relative period from control staircases at codes 2,
-  16 and 29, at v_d = -0.25, 0 and +0.25 V, together with the fine gain from -0.125 to +0.125 V at
+  every degeneration and floor weight is set) and v_d of -0.25, -0.125, 0, +0.125 and +0.25 V, read
+  through a copy of one stage's fine tail;
+- V_sw from a DC sweep of the replica's diode half at code 0, scaled by four to a ring load, fitted
+  from 4 to 100 uA, and d_4, d_8 and d_16 from the same sweep at codes 4, 8 and 16 (each coded bit
+  alone), as the width that puts the code 0 law on each sweep;
+- I_D0 from the code 0 law at the replica drop of the whole VCO at codes 0, 16 and 31;
+- c_0, c_b, c_d, c_e and c_w by least squares on the relative period from control staircases at codes
+  2, 16 and 29, at v_d = -0.25, 0 and +0.25 V, together with the fine gain from -0.125 to +0.125 V at
   those codes, a 1 % gain error weighing as much as a 1 % period error. The bench fails if C_eff is not
   positive at every code over the span.
 
+Against the drawn ratios of 0.2, 0.4 and 0.8, the sweeps give d_4 of 0.16 to 0.22, d_8 of 0.22 to 0.35
+and d_16 of 0.46 to 0.64 over the corners, so the wider fingers add less than their drawn W/L. The
+fitted C_eff lies within 35.2 to 39.9 fF at tt, 35.8 to 42.4 fF at ss_cold and 28.7 to 36.1 fF at
+ff_hot over every code and the span.
+
 The bench then runs the compiled model in ngspice at the 20 points that the fit did not use (codes 0,
 10, 22 and 31 at all five controls) and compares each with the transistor staircase at that point. The
-worst error is 1.510 % at tt, 1.968 % at ss_cold and 1.885 % at ff_hot, against the 3 % limit (CI run
-recorded in the README, model bench).
+worst error is 0.794 % at tt (code 22, -0.25 V), 1.980 % at ss_cold (code 10, -0.25 V) and 2.035 % at
+ff_hot (code 0, +0.25 V), against the 3 % limit. The weight c_w was added after the clean-clone CI run
+of commit 8ecddeb missed this row at ff_hot code 0 (3.58 %), so the held-out points of that run informed
+the law's form, though not its fitted values (Design failures, section "Model", entry "The model missed
+ff_hot code 0 after the coded load").
 
 The synthesizer's loop bandwidth follows the fine gain, so a row of the project's own compares the
 model's gain from -0.125 to +0.125 V with the transistors' at the same four codes. The worst error is
-1.538 % at tt, 2.762 % at ss_cold and 5.811 % at ff_hot (code 0, 110.4 against 117.2 MHz/V), against
-10 %. The gain fit bends the model's outer segments: at high codes the segment from -0.25 to -0.125 V
-reads far below the transistors' (tt code 31, 55.9 against 117.8 MHz/V, and ff_hot code 31, 52.6
-against 180.2 MHz/V), and the top segment above them. A loop design should take K_VCO near zero
-control from the model and at the ends of the span from the trim bench's segments.
+0.495 % at tt, 7.587 % at ss_cold (code 31, 153.7 against 142.9 MHz/V) and 4.083 % at ff_hot (code 0,
+110.4 against 115.1 MHz/V), against 10 %. The gain fit does not follow the outer segments. At ss_cold the
+model's segments fall with the control where the transistors' rise and then fall (code 31, 252.0 MHz/V
+from -0.25 to -0.125 V against 159.6, and code 10, 46.6 MHz/V from +0.125 to +0.25 V against 73.7), and
+at ff_hot code 31 the model's top segment reads 800.0 against 671.6 MHz/V. A loop design should take
+K_VCO near zero control from the model and at the ends of the span from the trim bench's segments.
 
-.. list-table:: Model parameters, the CI run recorded in the README
+.. list-table:: Model parameters, the clean-clone CI run of 665c6e2
    :header-rows: 1
    :widths: 16 12 24 24 24
 
@@ -672,105 +808,138 @@ control from the model and at the ends of the span from the trim bench's segment
      - 36.652
    * - i_f0
      - uA
-     - 2.834
-     - 1.067
-     - 4.425
+     - -1.730
+     - -0.155
+     - -4.035
    * - q_f
      -
-     - 0.9313
-     - 0.8625
-     - 0.9815
+     - 1.0747
+     - 0.9033
+     - 1.2333
+   * - f_4
+     -
+     - 0.0296
+     - 0.0164
+     - 0.0442
+   * - f_8
+     -
+     - 0.0439
+     - 0.0372
+     - 0.0473
+   * - f_16
+     -
+     - 0.0826
+     - 0.0856
+     - 0.0727
    * - g_0
      - uS
-     - 22.592
-     - 20.434
-     - 25.466
+     - 23.140
+     - 20.864
+     - 26.208
    * - g_1
      - uS
-     - 4.009
-     - 3.536
-     - 4.628
+     - 4.210
+     - 3.691
+     - 4.908
    * - g_2
      - uS
-     - 8.043
-     - 7.078
-     - 9.303
+     - 8.475
+     - 7.409
+     - 9.907
    * - g_4
      - uS
-     - 16.167
-     - 14.161
-     - 18.762
+     - 16.957
+     - 14.822
+     - 19.789
    * - g_8
      - uS
-     - 32.855
-     - 28.774
-     - 38.236
+     - 34.716
+     - 30.252
+     - 40.827
    * - g_16
      - uS
-     - 66.502
-     - 58.224
-     - 77.590
+     - 70.618
+     - 61.290
+     - 83.675
    * - v_f
      - V
-     - 0.2700
-     - 0.2397
-     - 0.2981
+     - 0.2989
+     - 0.2651
+     - 0.3309
    * - k_f
      -
-     - 0.2379
-     - 0.2270
-     - 0.2531
+     - 0.3464
+     - 0.3136
+     - 0.3857
    * - i_spec
      - uA
-     - 1.8326
-     - 1.5145
-     - 1.9586
+     - 1.8327
+     - 1.5124
+     - 1.9680
    * - v_th
      - V
      - 0.3591
      - 0.4396
-     - 0.2725
+     - 0.2724
    * - v_s
      - mV
      - 66.79
-     - 54.43
-     - 73.69
+     - 54.39
+     - 73.87
+   * - d_4
+     -
+     - 0.1908
+     - 0.1641
+     - 0.2229
+   * - d_8
+     -
+     - 0.2823
+     - 0.2229
+     - 0.3514
+   * - d_16
+     -
+     - 0.5494
+     - 0.4606
+     - 0.6415
    * - i_d0
      - uA
-     - 4.742
-     - 1.004
-     - 12.192
+     - 4.724
+     - 1.002
+     - 12.054
    * - c_0
      - fF
-     - 43.24
-     - 29.53
-     - 70.97
+     - 50.54
+     - -12.03
+     - 102.90
    * - c_b
      - fF
-     - -0.831
-     - 3.800
-     - -6.175
+     - -1.065
+     - 13.043
+     - -7.829
    * - c_d
      - fF
-     - -2.501
-     - 0.331
-     - -11.013
+     - -7.067
+     - 13.733
+     - -31.979
    * - c_e
      - fF
-     - -4.229
-     - -1.856
-     - -10.535
+     - 0.555
+     - -6.498
+     - 7.650
+   * - c_w
+     - fF
+     - 2.950
+     - 0.485
+     - 3.420
 
 The parameters hold at their own corner only. The model has no supply or temperature input, so
 supply pushing, the enable settling, the replica loop and phase noise are not modelled, and the code
-and control are valid over 0 to 31 and -0.25 to 0.25 V, where the fit and the comparison lie.
+and control are valid over 0 to 31 and -0.25 to 0.25 V, where the fit and the comparison lie. The
+supply term and the law beyond the span are open in the sign-off pending list.
 
-.. image:: tuning_curves.png
-   :alt: Model frequency against code at three controls, with transistor points, at each corner
-
-*Frequency of the model against the code at v_d = -0.25, 0 and +0.25 V at each corner, with the
-transistor staircase points of the same model bench run (circles fitted, crosses compared). The
-record doc/tuning_curves.txt lists every code at five controls.*
+The model's tuning curves over all 32 codes (``make tuning-curves``, which runs the model in ngspice)
+have not been drawn for the coded load, so they are not shown here. doc/tuning_curves.png and
+doc/tuning_curves.txt still hold the design before it.
 
 Layout
 ------
@@ -780,18 +949,31 @@ around the ring centre, the replica sits beside the ring on the same rows, the O
 the replica, and the 1.35 pF compensation MIM is placed apart. Each stage's loads interleave the two
 sides' diode and biased fingers on a common centroid with end dummies. The pair is interdigitated as
 a a b b b b a a with dummies. Every ring link runs 5.4 um from pin to pin, and both wires of the
-inverting link into stage 1 run 6.0 um. Every ring node carries 12.2 to 12.7 fF of extracted wiring,
-and the 7.6 fF ring-node MIMs (2.2 um by 2.2 um) were sized on the extracted core.
+inverting link into stage 1 run 6.0 um.
 
-The bounding box is 2647 um2 (84.84 um by 31.2 um).
+The coded diode fingers and their switches form a row above each stage's loads, beyond the vdd rail.
+The outn legs fill the left half of the row and the outp legs mirror them about the stage's centre,
+each leg a switch followed by its finger, with a dummy at each end. The three cut lines run on metal2
+over the row, and on metal4 from the upper stages down to the lower ones. The replica's quarter-scale
+legs sit in the same row above its load. The ring-node MIMs are 1.6 um by 1.6 um (4.10 fF at the
+typical corner), sized on the extracted core so that tt trims at code 11.
+
+The bounding box of the GDS drawn in the clean-clone CI run of 665c6e2 is 3054.2 um2 (84.84 um by
+36.0 um).
 
 .. image:: vco_core_layout.png
    :alt: Layout of the vco_core cell
 
-*The drawn core. The four ring stages are on the left, the replica and OTA in the middle and the
-compensation MIM on the right.*
+*The drawn core, from the layout of commit 4302d11, before the fingers took their final size and
+length. The four ring stages are on the left, the replica and OTA in the middle and the compensation
+MIM on the right.*
 
-.. list-table:: Core sign-off, the CI run recorded in the README
+The core sign-off (signoff/vco_core.toml) did not run in the clean-clone CI run of 665c6e2, because
+``make check`` stopped after the whole-VCO sign-off failed. None of its rows has a figure for the coded
+load from that run. The whole-VCO benches ran on the netlist that Magic extracted from the run's GDS,
+which has the 14 ports of vco_core.
+
+.. list-table:: Core sign-off, the clean-clone CI run of 665c6e2
    :header-rows: 1
    :widths: 40 14 30 16
 
@@ -801,24 +983,24 @@ compensation MIM on the right.*
      - Status
    * - KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS
      - clean, match
-     - 57 devices and 11 ports match
-     - met
+     - not run
+     - not run
    * - Replica drop of the core alone, lowest and highest tail current (mV), extracted core
      - 410 to 490
-     - 449.7, 453.2 (tt), 450.8, 453.2 (ss_cold), 447.4, 452.2 (ff_hot)
-     - met
+     - not run
+     - not run
    * - Largest distance from N+ outside a well to a substrate tie, LU.b (um)
      - 20 or less
-     - 8.10
-     - met
+     - not run
+     - not run
    * - Wide-metal spacing errors
      - 0
-     - 0
-     - met
+     - not run
+     - not run
    * - Planted layout fault, ring stages without substrate ties
      - caught
-     - caught by the latch-up row
-     - met
+     - not run
+     - not run
 
 The LU.b and wide-metal rows are measured on the GDS by the project's own script (layout/rules.py),
 beside the kit's DRC decks.
@@ -866,16 +1048,17 @@ Replica OTA compensation
    gain changes by over 100 times across codes and corners, so a kit MIM of 1.35 pF (30 um by 30 um) to
    vdd at the OTA output sets the dominant pole at vbp. The weaker replica diode of the changed ring put
    a second pole near 30 MHz at ss_cold, so a kit rppd of about 3.7 kOhm in series with the MIM adds a
-   zero near 32 MHz. The least margin is 63.8 degrees at ss_cold in the CI run recorded in the README.
+   zero near 32 MHz. The least margin is 69.9 degrees at ss_cold in the clean-clone CI run of 665c6e2.
 
 Load ratio
    The reference design builds each load from a triode PMOS and a diode-connected PMOS of the same size
-   (section "Topology of the ring VCO"). Here the diode half is W/L 10 (4 um by 0.4 um) beside a biased
-   half of W/L 30 (12 um by 0.4 um), a ratio of 1 to 3. The diode half's current at the replica drop,
-   I_D0, is 1.0 uA at ss_cold and 12.2 uA at ff_hot (model bench, CI run recorded in the README), so
-   equal halves cannot meet both bounds. At ff_hot code 0 the diode half must carry clearly less than
-   I_C, and W/L 10 keeps it at 12.2 uA of an I_C near 33 uA there. At
-   ss_cold code 31 the biased half must carry the rest of I_C with vbp at 0.42 V or above, where the OTA
-   output is still saturated, and three times the diode's width does so. With a diode half of W/L 20
-   the ring did not oscillate at low codes at ff_hot (Design review, section "Review of the first
-   circuit", case V1).
+   (section "Topology of the ring VCO"). Here the diode half is W/L 10 (4 um by 0.4 um) at code 0 beside
+   a biased half of W/L 30 (12 um by 0.4 um), a ratio of 1 to 3. The code 0 diode's current at the
+   replica drop, I_D0, is 1.0 uA at ss_cold and 12.1 uA at ff_hot (model bench, clean-clone CI run of
+   665c6e2), so equal halves cannot meet both bounds. At ff_hot code 0 the diode half must carry clearly
+   less than I_C, and W/L 10 keeps it at 12.1 uA of an I_C near 33 uA there. At ss_cold code 31 the
+   biased half must carry the rest of I_C with vbp at 0.42 V or above, where the OTA output is still
+   saturated, and three times the diode's width does so. With a diode half of W/L 20 at every code the
+   ring did not oscillate at low codes at ff_hot (Design review, section "Review of the first circuit",
+   case V1), so the diode fingers widen the diode half to W/L 24 only at the high codes where the slow
+   corner trims.
