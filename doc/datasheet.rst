@@ -964,8 +964,7 @@ The bounding box of the GDS drawn in the clean-clone CI run of 665c6e2 is 3054.2
 .. image:: vco_core_layout.png
    :alt: Layout of the vco_core cell
 
-*The drawn core, from the layout of commit 4302d11, before the fingers took their final size and
-length. The four ring stages are on the left, the replica and OTA in the middle and the compensation
+*The drawn core, from the layout of commit ecdd8bf. The four ring stages are on the left, the replica and OTA in the middle and the compensation
 MIM on the right.*
 
 The core sign-off (signoff/vco_core.toml) did not run in the clean-clone CI run of 665c6e2, because

@@ -138,8 +138,7 @@ is interdigitated as a a b b b b a a with dummies. The coded diode fingers and t
 above each stage's loads, the outn legs on the left half mirrored by the outp legs on the right about
 the stage's centre, with a dummy at each end and the three cut lines on metal2 over the row. The
 replica's quarter-scale legs sit in the same row above its load. The ring-node MIMs are 1.6 um by
-1.6 um. The picture below was drawn from the layout of commit 4302d11, before the fingers took their
-final size and length.
+1.6 um. The picture below was drawn from the layout of commit ecdd8bf by `make layout-picture`.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
