@@ -157,18 +157,17 @@ switching and startup benches were not run at the crossings.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 665c6e2 recorded in the README, which
-ran ``signoff run signoff/vco.toml`` on a clean clone. That sign-off ended SIGNOFF FAIL, because one of
-its two planted circuit faults stopped the model bench instead of failing the model row, and
-``signoff run signoff/vco_core.toml`` did not run after it, so the core sign-off has no figures from
-this run (section "Layout"). A figure marked "extracted layout" was simulated with the vco_core netlist
+Every figure below comes from the clean-clone CI run of commit ecdd8bf recorded in the README, which
+ran ``signoff run signoff/vco.toml`` on a clean clone and ended SIGNOFF OPEN, with the code-step row
+at ff_hot open and both planted circuit faults caught, and ``signoff run signoff/vco_core.toml``, which
+ended SIGNOFF PASS (section "Layout"). A figure marked "extracted layout" was simulated with the vco_core netlist
 extracted from its layout in that run, beside the schematics of the DAC, the fine block and the buffer.
 The replica loop is opened in the core's schematic, because the specification judges its phase margin
 on the schematic. Figures in parentheses are at corners that the row does not judge. A stretch row is
 printed and gates nothing. Rows with the limit marked "project" are the project's own checks beside the
 specification's limits.
 
-.. list-table:: Electrical characteristics, the clean-clone CI run of 665c6e2
+.. list-table:: Electrical characteristics, the clean-clone CI run of ecdd8bf
    :header-rows: 1
    :widths: 24 13 11 11 11 14 16
 
@@ -426,10 +425,10 @@ ff_hot, found in two, three and three search runs, with diode halves of W/L 14, 
 .. image:: fine_gain.png
    :alt: Frequency against the fine control at the trimmed codes
 
-*Frequency against v_d at the trimmed code of each corner, the clean-clone CI run of 665c6e2. The
+*Frequency against v_d at the trimmed code of each corner, the clean-clone CI run of ecdd8bf. The
 dotted line is 433 MHz.*
 
-.. list-table:: Trim bench at the trimmed codes, the clean-clone CI run of 665c6e2
+.. list-table:: Trim bench at the trimmed codes, the clean-clone CI run of ecdd8bf
    :header-rows: 1
 
    * - Corner
@@ -487,7 +486,7 @@ The design before the coded load folded there below -0.25 V, and the coded floor
 code 28 was added against that fold (Design review, section "Review of the switched fine block and the
 slow-corner plan", case P2). The least rise, from +0.5 to +0.7 V, lies on the ring's ceiling.
 
-.. list-table:: Overrange bench, frequency (MHz) at each control, the clean-clone CI run of 665c6e2
+.. list-table:: Overrange bench, frequency (MHz) at each control, the clean-clone CI run of ecdd8bf
    :header-rows: 1
 
    * - Corner, code
@@ -566,7 +565,7 @@ limit, where the frequency overshoots its final value by under 5 % and then fall
    :alt: Frequency error of each period after en rises, codes 0 and 31
 
 *Frequency of each period after en rises, as its error from the final frequency, at codes 0 and 31,
-the clean-clone CI run of 665c6e2. The dotted lines are the 1 % bounds.*
+the clean-clone CI run of ecdd8bf. The dotted lines are the 1 % bounds.*
 
 Replica loop
 ------------
@@ -595,7 +594,7 @@ every code and corner.
    :alt: Replica loop gain and phase against frequency
 
 *Replica loop gain (solid) and phase (dashed) at codes 0, 11 and 31, schematic core, the clean-clone CI
-run of 665c6e2.*
+run of ecdd8bf.*
 
 Duty cycle over mismatch
 ------------------------
@@ -787,7 +786,7 @@ from -0.25 to -0.125 V against 159.6, and code 10, 46.6 MHz/V from +0.125 to +0.
 at ff_hot code 31 the model's top segment reads 800.0 against 671.6 MHz/V. A loop design should take
 K_VCO near zero control from the model and at the ends of the span from the trim bench's segments.
 
-.. list-table:: Model parameters, the clean-clone CI run of 665c6e2
+.. list-table:: Model parameters, the clean-clone CI run of ecdd8bf
    :header-rows: 1
    :widths: 16 12 24 24 24
 
@@ -958,7 +957,7 @@ over the row, and on metal4 from the upper stages down to the lower ones. The re
 legs sit in the same row above its load. The ring-node MIMs are 1.6 um by 1.6 um (4.10 fF at the
 typical corner), sized on the extracted core so that tt trims at code 11.
 
-The bounding box of the GDS drawn in the clean-clone CI run of 665c6e2 is 3054.2 um2 (84.84 um by
+The bounding box of the GDS drawn in the clean-clone CI run of ecdd8bf is 3054.2 um2 (84.84 um by
 36.0 um).
 
 .. image:: vco_core_layout.png
@@ -967,12 +966,9 @@ The bounding box of the GDS drawn in the clean-clone CI run of 665c6e2 is 3054.2
 *The drawn core, from the layout of commit ecdd8bf. The four ring stages are on the left, the replica and OTA in the middle and the compensation
 MIM on the right.*
 
-The core sign-off (signoff/vco_core.toml) did not run in the clean-clone CI run of 665c6e2, because
-``make check`` stopped after the whole-VCO sign-off failed. None of its rows has a figure for the coded
-load from that run. The whole-VCO benches ran on the netlist that Magic extracted from the run's GDS,
-which has the 14 ports of vco_core.
+The core sign-off (signoff/vco_core.toml) of the same run gives:
 
-.. list-table:: Core sign-off, the clean-clone CI run of 665c6e2
+.. list-table:: Core sign-off, the clean-clone CI run of ecdd8bf
    :header-rows: 1
    :widths: 40 14 30 16
 
@@ -982,24 +978,24 @@ which has the 14 ports of vco_core.
      - Status
    * - KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS
      - clean, match
-     - not run
-     - not run
+     - 111 devices and 14 ports match
+     - met
    * - Replica drop of the core alone, lowest and highest tail current (mV), extracted core
      - 410 to 490
-     - not run
-     - not run
+     - 447.44 to 453.18 over the three corners
+     - met
    * - Largest distance from N+ outside a well to a substrate tie, LU.b (um)
      - 20 or less
-     - not run
-     - not run
+     - 8.1
+     - met
    * - Wide-metal spacing errors
      - 0
-     - not run
-     - not run
+     - 0
+     - met
    * - Planted layout fault, ring stages without substrate ties
      - caught
-     - not run
-     - not run
+     - caught by the latch-up row at 37.06 um
+     - met
 
 The LU.b and wide-metal rows are measured on the GDS by the project's own script (layout/rules.py),
 beside the kit's DRC decks.
@@ -1047,14 +1043,14 @@ Replica OTA compensation
    gain changes by over 100 times across codes and corners, so a kit MIM of 1.35 pF (30 um by 30 um) to
    vdd at the OTA output sets the dominant pole at vbp. The weaker replica diode of the changed ring put
    a second pole near 30 MHz at ss_cold, so a kit rppd of about 3.7 kOhm in series with the MIM adds a
-   zero near 32 MHz. The least margin is 69.9 degrees at ss_cold in the clean-clone CI run of 665c6e2.
+   zero near 32 MHz. The least margin is 69.9 degrees at ss_cold in the clean-clone CI run of ecdd8bf.
 
 Load ratio
    The reference design builds each load from a triode PMOS and a diode-connected PMOS of the same size
    (section "Topology of the ring VCO"). Here the diode half is W/L 10 (4 um by 0.4 um) at code 0 beside
    a biased half of W/L 30 (12 um by 0.4 um), a ratio of 1 to 3. The code 0 diode's current at the
    replica drop, I_D0, is 1.0 uA at ss_cold and 12.1 uA at ff_hot (model bench, clean-clone CI run of
-   665c6e2), so equal halves cannot meet both bounds. At ff_hot code 0 the diode half must carry clearly
+   ecdd8bf), so equal halves cannot meet both bounds. At ff_hot code 0 the diode half must carry clearly
    less than I_C, and W/L 10 keeps it at 12.1 uA of an I_C near 33 uA there. At ss_cold code 31 the
    biased half must carry the rest of I_C with vbp at 0.42 V or above, where the OTA output is still
    saturated, and three times the diode's width does so. With a diode half of W/L 20 at every code the

@@ -346,6 +346,13 @@ after that miss had been seen, so the held-out points of that run informed the c
 form, though not its fitted values. Refitted offline on the same run's block runs and fit points, the
 law misses the held-out points by 0.79, 1.98 and 2.03 % and their fine gain by 0.4, 7.6 and 4.1 %.
 
+**A bounded floor weight hid the DAC's MSB fault.** In the clean-clone CI run of commit 665c6e2 the
+planted fault that draws the DAC's 16-unit source as a copy of the 8-unit one was not caught: the fit
+read the b4 floor weight f_16 below zero (-0.0034 to -0.0050), because the fine block's floor legs sit
+on the faulty vbn, and the module's bound of zero on it stopped ngspice, so model_error had no value.
+The floor weights are now unbounded in veriloga/vco.va, and the clean-clone CI run of commit ecdd8bf
+caught the fault at 5.60 to 34.93 %.
+
 Benches
 -------
 

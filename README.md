@@ -39,21 +39,19 @@ lists every open item.
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 665c6e2, in which `.ci/run` ran `make typical`
-and `make check` on a clean clone (`HOME` empty, `CI=true`). Its whole-VCO sign-off, `signoff run
-signoff/vco.toml`, ended SIGNOFF FAIL. Every row of its spec check is met except the code-step row at
-ff_hot, which is open, but one of the two planted circuit faults was not caught. With the DAC's 16-unit
-source drawn as a copy of the 8-unit one, the model bench fitted the b4 floor weight f_16 below zero
-(-0.0034 to -0.0050 at the three corners), the parameter's bound in veriloga/vco.va stopped ngspice, and
-the model_error row gave no value instead of failing. `make check` stops at the first failed
-configuration, so `signoff run signoff/vco_core.toml` did not run and the drawn core has no sign-off
-figures from this run. Commit ecdd8bf has since removed the bound on the floor weights, and no CI run of
-it is recorded here.
+The figures come from the clean-clone CI run of commit ecdd8bf, in which `.ci/run` ran `make typical`
+and `make check` on a clean clone (`HOME` empty, `CI=true`) and exited 0. `signoff run
+signoff/vco.toml` ended SIGNOFF OPEN: every row of its spec check is met except the code-step row at
+ff_hot, which is open, and both planted circuit faults were caught. `signoff run signoff/vco_core.toml`
+ended SIGNOFF PASS. The run before it, on commit 665c6e2, gave the same spec figures but missed the
+DAC's MSB fault: the model bench fitted the b4 floor weight f_16 below zero (-0.0034 to -0.0050), the
+parameter's bound in veriloga/vco.va stopped ngspice, and model_error gave no value instead of failing.
+Commit ecdd8bf removed that bound.
 
-That `.ci/run` took 1851 s of wall time on 8 cores, 351 s over the 25-minute aim, although the startup
-bench now runs 450 ns instead of 1.3 us. The whole-VCO spec check took 1352 s and its two planted faults
-404 s, and the remaining 95 s or so built the tables, sizing, layout and model and ran `make typical`
-and the tests. The vco_core netlist is the one Magic extracted from the run's own layout, and the DAC,
+That `.ci/run` took 1822 s of wall time on 8 cores, 322 s over the 25-minute aim, although the startup
+bench now runs 450 ns instead of 1.3 us. The whole-VCO spec check took 1339 s and its two planted faults
+387 s, the core's sign-off about 15 s, and the remaining 80 s or so built the tables, sizing, layout
+and model and ran `make typical` and the tests. The vco_core netlist is the one Magic extracted from the run's own layout, and the DAC,
 fine block and buffer are schematics. The loop bench opens the replica loop in the core's schematic,
 because its row is judged on the schematic. The datasheet's bench plots were drawn from the same run's
 folders by `make datasheet-plots` (doc/plots.txt). The model's tuning curves (doc/tuning_curves.png)
@@ -64,7 +62,7 @@ The model's capacitance law gained its fifth weight, c_w on the conducting diode
 clean-clone CI run of commit 8ecddeb missed model_error at ff_hot code 0 (3.58 %). The held-out points
 of that earlier run therefore informed the law's form, though not its fitted values (design failures,
 "The model missed ff_hot code 0 after the coded load"). The model figures below come from the later run
-of 665c6e2.
+of ecdd8bf.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -90,7 +88,7 @@ of 665c6e2.
 | Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 33.4 | 34.2 | 35.2 | |
 | Model against transistors, 20 held-out points (%) | 3 or less | extracted core | 0.794 | 1.980 | 2.035 | met |
 | Model's fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%) | 10 or less (own row) | extracted core | 0.495 | 7.587 | 4.083 | met |
-| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | not caught, the model bench stopped at every corner (f_16 fitted below its bound) | | | failed |
+| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | caught by the model row, 5.60 to 34.93 % at the three corners | | | met |
 | Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | caught by the replica_drop row, down to 188.53 mV (ss_cold), 12 of 95 printed points outside | | | met |
 
 Figures in parentheses are printed at corners that the row does not judge. The coded load meets the
@@ -120,16 +118,16 @@ code 11) was not rerun. On the design before it, at tt, code 13 and zero control
 currents` on commit d87ddd4, 432.88 MHz), it was 412.82 uA: 328.61 uA in the core (ring, replica and
 OTA), 24.56 uA in the DAC, 32.32 uA in the fine block and 27.33 uA in the output buffer.
 
-The drawn core, whose sign-off (signoff/vco_core.toml) did not run in the CI run of 665c6e2:
+The drawn core (signoff/vco_core.toml in the same run):
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS | clean, match | DRC and LVS not run. Magic's extraction for the whole-VCO benches gave the 14 ports of vco_core | not run |
-| Replica drop of the core alone, lowest and highest tail current (mV) | 410 to 490 | not run | not run |
-| Largest distance from N+ outside a well to a substrate tie, own script (um) | 20 or less | not run | not run |
-| Wide-metal spacing errors, own script | 0 | not run | not run |
-| Bounding box (um2) | stretch, printed | 3054.2 (84.84 um by 36.0 um), read from the GDS that the run drew | |
-| Planted layout fault (ring stages without substrate ties) | caught | not run | not run |
+| KLayout DRC (kit deck and maximal deck), Magic extraction, netgen LVS | clean, match | 111 devices and 14 ports match | met |
+| Replica drop of the core alone, lowest and highest tail current, three corners (mV) | 410 to 490 | 447.44 to 453.18 | met |
+| Largest distance from N+ outside a well to a substrate tie, own script (um) | 20 or less | 8.1 | met |
+| Wide-metal spacing errors, own script | 0 | 0 | met |
+| Bounding box (um2) | stretch, printed | 3054.2 | |
+| Planted layout fault (ring stages without substrate ties) | caught | caught by the latch-up row at 37.06 um | met |
 
 The core is laid out as one stage cell placed four times around the ring centre, with the replica beside
 the ring on the same rows, the OTA mirrored below it and the 1.35 pF MIM apart. Each stage's loads
