@@ -36,8 +36,9 @@ xtf tail vbf vss vss sg13_lv_nmos w=8u l=1u ng=4 ; fine tail, 4 bias units, x_m 
 
 * node capacitance
 * the short pair leaves the nodes light, so a mim on each output centres the band at tt
-* the coded fingers load each node even while cut, 6 % of the frequency at ff_hot code 3,
-* so the mim is smaller by about as much
+* the coded fingers load each node even while cut (6 % of the frequency at ff_hot code 3 with
+* the first 0.3u fingers at l=0.4u), so the mim is smaller; with it tt trims at code 11 on the
+* extracted core
 xcp outp vss cap_cmim w=1.6u l=1.6u ; about 4.1 fF
 xcn outn vss cap_cmim w=1.6u l=1.6u ; as xcp
 .ends delay_cell
