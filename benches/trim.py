@@ -1,6 +1,7 @@
 """Trim bench: coarse code for 433 MHz at zero fine control, then the fine
-span, gain segments and supply power at that code."""
+span, incremental gain and supply power at that code."""
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -19,7 +20,10 @@ PERIODS = 16
 VCM = 0.7
 
 SEARCH_STOP = 80e-9
-STAIRCASE = (-0.25, -0.125, 0.0, 0.125, 0.25)
+# steps of 50 mV, and 25 mV at each end, where the slope turns fastest
+STAIRCASE = (-0.25, -0.225, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.225, 0.25)
+# the two halves run side by side, each from its own start, and both hold zero
+HALVES = {"lower": STAIRCASE[:7], "upper": STAIRCASE[6:]}
 EDGE = 1e-9
 # the fine bias mirrors settle with a tail of about 10 ns, and 15 ns left
 # each step about 0.4 MHz short of its final frequency at tt
@@ -49,16 +53,14 @@ def search_deck(setup, code, output):
             + ".endc\n.end\n")
 
 
-def staircase_harness():
-    return ngspice.staircase_harness(HARNESS, STAIRCASE, STEP, EDGE, VCM)
-
-
-def staircase_deck(setup, code, output):
-    return (vco_deck(f"trim staircase at code {code}", setup["header"], setup["netlist"])
+def staircase_deck(setup, code, levels, output):
+    harness = ngspice.staircase_harness(HARNESS, levels, STEP, EDGE, VCM)
+    return (vco_deck(f"trim staircase at code {code}, v_d {levels[0]:g} to {levels[-1]:g} V",
+                     setup["header"], setup["netlist"])
             + f".param code={code} vd=0 vcm={VCM} dvdd=0\n"
-            + staircase_harness()
+            + harness
             + TRANSIENT
-            + f".tran 10p {len(STAIRCASE) * STEP:g}\n\n"
+            + f".tran 10p {len(levels) * STEP:g}\n\n"
             + ".control\nsave v(out) vdd#branch\nrun\n"
             + f"wrdata {output} v(out) i(vdd)\n"
             + ".endc\n.end\n")
@@ -139,25 +141,35 @@ class UnsteadyStep(Exception):
     pass
 
 
-def staircase(runner, setup, code):
-    level = setup["vdd"] / 2
-    output = f"staircase_c{code}.txt"
-    runner.run(f"staircase_c{code}", staircase_deck(setup, code, output), [output])
+def half_staircase(setup, code, half):
+    levels = HALVES[half]
+    runner = Runner(setup["folder"] / f"staircase_c{code}_{half}", limit=1)
+    output = "staircase.txt"
+    runner.run("staircase", staircase_deck(setup, code, levels, output), [output])
     t, data = measure.read_wrdata(runner.folder / output, ["out", "idd"])
 
+    level = setup["vdd"] / 2
     try:
-        frequencies = measure.staircase_frequencies(t, data["out"], level, len(STAIRCASE), STEP, EDGE + SETTLE, PERIODS)
+        frequencies = measure.staircase_frequencies(t, data["out"], level, len(levels), STEP, EDGE + SETTLE, PERIODS)
     except ValueError as error:
-        raise UnsteadyStep(f"no steady oscillation ({error})") from None
+        raise UnsteadyStep(f"{half} half: no steady oscillation ({error})") from None
 
     # power at zero control, over whole periods so that the ring's current pulses average out
-    index = STAIRCASE.index(0.0)
+    index = levels.index(0.0)
     t_step, out_step = window(t, data["out"], index * STEP + EDGE + SETTLE, (index + 1) * STEP)
     rises = measure.crossings(t_step, out_step, level, "rise")[-PERIODS - 1:]
     t_mean, current = window(t, -data["idd"], rises[0], rises[-1])
     charge = np.sum(np.diff(t_mean) * (current[1:] + current[:-1]) / 2)
     power = setup["vdd"] * charge / (t_mean[-1] - t_mean[0])
     return np.array(frequencies), power
+
+
+def staircase(setup, code):
+    """Frequencies of both halves and the power at zero control, from the upper half."""
+    with concurrent.futures.ThreadPoolExecutor(len(HALVES)) as pool:
+        futures = {half: pool.submit(half_staircase, setup, code, half) for half in HALVES}
+        results = {half: future.result() for half, future in futures.items()}
+    return {half: frequencies for half, (frequencies, _) in results.items()}, results["upper"][1]
 
 
 def staircase_codes(trimmed):
@@ -167,33 +179,50 @@ def staircase_codes(trimmed):
     return [code for code in order if code in CODES][:STAIRCASE_ATTEMPTS]
 
 
+def label(vd):
+    sign = "m" if vd < 0 else "p" if vd > 0 else ""
+    return f"{sign}{round(abs(vd) * 1000):03d}"
+
+
 def main():
     setup = corner()
-    runner = Runner(setup["folder"], limit=SEARCH_RUNS + STAIRCASE_ATTEMPTS)
+    runner = Runner(setup["folder"], limit=SEARCH_RUNS)
+    runs = 0
     try:
         trimmed, found, bracketed = code_search(runner, setup)
         for code in staircase_codes(trimmed):
+            runs += len(HALVES)
             try:
-                frequencies, power = staircase(runner, setup, code)
+                halves, power = staircase(setup, code)
                 break
             except UnsteadyStep as error:
                 print(f"staircase code {code}: {error}")
         else:
             raise ValueError(f"no code next to {trimmed} oscillates steadily over the fine span")
     finally:
-        print(f"simulations = {runner.count}")
+        print(f"simulations = {runner.count + runs}")
 
     print(f"code = {code}")
     if code != trimmed:
         print(f"note: code {trimmed} is nearest 433 MHz at zero control, but its fine span does not oscillate throughout")
     if not bracketed:
         print("note: 433 MHz is not between two adjacent codes that were run")
+
+    # each half's gain from its own zero step, which the two halves reach from different starts
+    lower, upper = halves["lower"], halves["upper"]
+    print(f"note: zero control reads {lower[-1] / 1e6:.3f} MHz in the lower half and "
+          f"{upper[0] / 1e6:.3f} MHz in the upper half, whose figure is printed")
+    frequencies = np.concatenate([lower[:-1], upper])
     for vd, frequency in zip(STAIRCASE, frequencies):
-        sign = "m" if vd < 0 else "p" if vd > 0 else ""
-        label = f"{sign}{round(abs(vd) * 1000):03d}"
-        print(f"f_{label}_mhz = {frequency / 1e6:.3f}")
-    for gain in measure.gain_segments(STAIRCASE, frequencies):
+        print(f"f_{label(vd)}_mhz = {frequency / 1e6:.3f}")
+    gains = np.concatenate([measure.gain_segments(HALVES["lower"], lower),
+                            measure.gain_segments(HALVES["upper"], upper)])
+    for gain in gains:
         print(f"kvco_mhz_v = {gain:.2f}")
+    steepest, flattest = int(np.argmax(gains)), int(np.argmin(gains))
+    print(f"note: least gain {gains[flattest]:.2f} MHz/V from {STAIRCASE[flattest]:+g} to "
+          f"{STAIRCASE[flattest + 1]:+g} V, largest {gains[steepest]:.2f} MHz/V from "
+          f"{STAIRCASE[steepest]:+g} to {STAIRCASE[steepest + 1]:+g} V")
 
     low, high = frequencies[0], frequencies[-1]
     if high > low:

@@ -417,8 +417,10 @@ equation 4:
 The trim bench searches from the nominal code for the code nearest 433 MHz at zero control, taking each
 next code from the line through its two runs nearest 433 MHz. Where the fine span of that code does not
 oscillate throughout, it tries the next code up and then the next code down. At the trimmed code it
-steps v_d from -0.25 to +0.25 V in four segments of 125 mV and prints the gain of each segment and the
-spare of 433 MHz at both ends of the span. The trimmed codes are 11, 22 and 3 at tt, ss_cold and
+steps v_d from -0.25 to +0.25 V in steps of 50 mV, with steps of 25 mV over the last 25 mV at each
+end, and prints the incremental gain of every step and the spare of 433 MHz at both ends of the span.
+The two halves of the staircase, from -0.25 V to zero and from zero to +0.25 V, run side by side from
+their own start points, and each half's gains are taken from its own zero step. The trimmed codes are 11, 22 and 3 at tt, ss_cold and
 ff_hot, found in two, three and three search runs, with diode halves of W/L 14, 20 and 10. The spare is
 39.67 % or more at every corner.
 

@@ -34,3 +34,22 @@ def test_next_code_steps_past_a_code_run_already():
 def test_next_code_ends_at_the_range():
     assert trim.next_code({0: 450e6, 13: 560e6}) is None
     assert trim.next_code({31: 400e6, 20: 380e6}) is None
+
+
+def test_staircase_steps_are_at_most_50_mv_with_25_mv_ends():
+    steps = [round(b - a, 6) for a, b in zip(trim.STAIRCASE, trim.STAIRCASE[1:])]
+    assert trim.STAIRCASE[0] == -0.25 and trim.STAIRCASE[-1] == 0.25
+    assert all(0 < step <= 0.05 for step in steps)
+    assert steps[0] == steps[-1] == 0.025
+
+
+def test_staircase_halves_cover_the_span_and_share_zero():
+    lower, upper = trim.HALVES["lower"], trim.HALVES["upper"]
+    assert lower[-1] == upper[0] == 0.0
+    assert lower[:-1] + upper == trim.STAIRCASE
+
+
+def test_labels_keep_sign_and_millivolts():
+    assert trim.label(-0.225) == "m225"
+    assert trim.label(0.05) == "p050"
+    assert trim.label(0.0) == "000"

@@ -147,7 +147,7 @@ Each bench prints its count of analyses at one corner:
 | osc | 1 | 90 ns transient at the nominal code |
 | replica | 32 | operating point at each code |
 | loop | 96 | operating point and two AC runs (Tian's probe) at each code, on the core's own schematic opened at vbp |
-| trim | 3 to 9 | up to six search transients and up to three control staircases, at the trimmed code, then the next code up and down |
+| trim | 3 to 12 | up to six search transients, then the two halves of a control staircase side by side at the trimmed code, and again at the next code up and down where a half does not oscillate throughout |
 | duty | 1 a sample, 16 samples at tt | 100 ns transient at the nominal code |
 | startup | 2 | 450 ns transient at codes 0 and 31 |
 | pushing | 2 | 90 ns transients at vdd - 50 mV and vdd + 50 mV |
