@@ -7,8 +7,8 @@ comparison of the model with the transistors.
             G_d  = g_0 + g_1 b_0 + g_2 b_1 + g_4 b_2 + g_8 b_3 + g_16 b_4
     s     = 1 + d_4 b_2 + d_8 b_3 + d_16 b_4
     V_sw  = v_th + v_s ln(exp(sqrt((i_d0 + I_t / s) / i_spec)) - 1)
-    C_eff = c_0 + c_w (s - 1) + (I_C + I_t) (c_b / I_B + c_d / I_D + c_e I_n / I_D^2)
-            I_B = I_C - s i_d0,  I_D = s i_d0 + I_t,  I_n = 10 uA
+    C_eff = c_0 + c_w (s - 1) + (I_C + I_t) (c_b / I_B + c_d / I_D)
+            I_B = I_C - s i_d0,  I_D = s i_d0 + I_t
     v_d is held to the fitted span, -0.25 to 0.25 V
     f     = (I_C + I_t) / (2 N C_eff V_sw)
     K     = (f(code, 0.125 V) - f(code, -0.125 V)) / 0.25 V
@@ -24,8 +24,7 @@ import math
 import numpy as np
 
 STAGES = 4
-NORMALISING_CURRENT = 10e-6
-CAPACITANCES = ("c_0", "c_b", "c_d", "c_e", "c_w")
+CAPACITANCES = ("c_0", "c_b", "c_d", "c_w")
 SPAN = (-0.25, 0.25)
 BITS = 5
 BIT_WEIGHTS = tuple(f"g_{2 ** bit}" for bit in range(BITS))
@@ -251,14 +250,13 @@ def operating_point(p, code, vd):
 
 
 def capacitance_terms(p, coarse, fine, width=1.0):
-    """The terms whose weights c_0 to c_e make C_eff, one column each."""
+    """The terms whose weights c_0, c_b, c_d and c_w make C_eff, one column each."""
     total = coarse + fine
     biased = coarse - width * p["i_d0"]
     diode = width * p["i_d0"] + fine
     # the coded fingers' channels load the ring node only while they conduct
     return np.column_stack(np.broadcast_arrays(
-        np.ones_like(total), total / biased, total / diode,
-        total * NORMALISING_CURRENT / diode ** 2, width - 1 + 0 * total)).astype(float)
+        np.ones_like(total), total / biased, total / diode, width - 1 + 0 * total)).astype(float)
 
 
 def effective_capacitance(p, coarse, fine, width=1.0):
@@ -274,7 +272,7 @@ def frequency(p, code, vd):
 
 
 def period_terms(p, codes, vds):
-    """The period's share of each weight c_0 to c_e at codes and controls, one column each."""
+    """The period's share of each capacitance weight at codes and controls, one column each."""
     coarse, fine, swing, width = operating_point(p, codes, vds)
     if np.any(coarse <= width * p["i_d0"]):
         raise FitError("capacitance: the biased half carries no current at a fitted point")
@@ -282,7 +280,7 @@ def period_terms(p, codes, vds):
 
 
 def fit_capacitance(p, codes, vds, frequencies, chords=()):
-    """c_0, c_b, c_d and c_e from transistor frequencies.
+    """c_0, c_b, c_d and c_w from transistor frequencies.
 
     The weights are the least-squares fit of the relative period at each
     point and of the relative fine gain K at each chord, given as

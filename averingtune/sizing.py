@@ -7,14 +7,15 @@ swing, the node capacitance from the frequency of equation 1, the stage gain of
 equation 13, and the fine pair from the tuning gain of equations 4 and 16 to 20.
 Unlike the paper's cell, the load's biased half is saturated at the swing's low
 end, so the fine current flows into the diode half and the swing is that diode's
-drop at I_D0 + I_t. The pair is sized for gm, the fine tails and floor legs take
-shares of the coded bias, and a MIM on each ring node sets the node capacitance.
+drop at I_D0 + I_t. The pair is drawn wide for headroom at ss_cold and its gate
+load sets the node capacitance without a MIM, and the fine tails and floor legs
+take shares of the coded bias.
 The fine pair's degeneration is switched by the code pins, so its conductance is
 G_0 + G_u code and the fine slope X / (1/G + 2/gm) rises with the code.
 
 Results of the transistor ring that the tables can't predict enter as named
 constants below: the effective node capacitance, the slope of the frequency
-against the fine current, the MIM that centres the band and the degeneration.
+against the fine current, the pair width and the degeneration.
 """
 
 import argparse
@@ -34,8 +35,8 @@ NMOS, PMOS = gmid.DEVICES
 F_TARGET = 433e6
 STAGES = 4
 CODES = range(32)
-# the benches' nominal code, where the extracted core with the final coded load trims at tt (attempt 3 below)
-NOMINAL_CODE = 11
+# the benches' nominal code, where tt trims on the extracted core with the 8 um pair and the 4/32 floor
+NOMINAL_CODE = 10
 REPORT_CODES = (0, 16, 31)
 X_M = 4
 # the ring's coarse tail is 8 bias units against the DAC's 2-unit tail diode
@@ -47,8 +48,8 @@ VBP_MIN = 0.42
 VBP_TOP_MARGIN = 0.15
 # diode half's 450 mV current at ff_hot code 0, as a share of I_C. The first cut's 8 um diode (share 0.88)
 # left the load nearly a diode there, with a table gain of 0.95 and no oscillation at ff_hot codes 0 to 4.
-# Under half of I_C the biased half carries most of the current at ff_hot code 0, and with the 0.15 um pair
-# the worst table gain is 2.2 there (1.7 is reached near a share of 0.65). The bound is not widened for the
+# Under half of I_C the biased half carries most of the current at ff_hot code 0, and with the earlier 4 um pair
+# the worst table gain was 2.2 there (1.7 was reached near a share of 0.65). The bound is not widened for the
 # ss_cold fine gain, because a wider diode brings the ff_hot loss back.
 DIODE_SHARE_MAX = 0.45
 GAIN_MIN = 1.7
@@ -72,12 +73,34 @@ STAGE_CURRENT = (65e-6, 75e-6)
 # over the four stages. The buffer's input on the same nodes is not modelled and ends up in C_EFF_SCALE.
 C_WIRE = 3e-15 / STAGES
 # wire on a ring node of the drawn core, Magic's 12.2 to 12.7 fF of wiring capacitance a node in the
-# extracted netlist (signoff extract signoff/vco_core.toml vco_core) on top of the schematic's share
+# extracted netlist (signoff extract signoff/vco_core.toml vco_core) on top of the schematic's share. It was
+# taken on a core that still had ring-node MIMs and their straps.
 C_WIRE_DRAWN = 12.5e-15 + C_WIRE
+# load length of the transistor runs. The coded load, its switches, the P1 sensitivity and the pair width were
+# all set on runs with the 0.4 um load, so the design is sized there and the tables' other lengths are only
+# compared in the report.
+LOAD_LENGTH_UM = 0.4
 PAIR_LENGTH_UM = 0.15
-# moderate inversion at the tt balance of the nominal code: the worst table gain (ff_hot code 0) is 2.2
-# there and twice the width adds only 15 %, while every um of pair adds about 4 fF to the node
+# pair width, set from the probe runs below. The fine current, which the replica never sees, widens the ring's
+# swing at ss_cold, and at the top of the fine span the low level reached the headroom of the 4 um pair and its
+# tails. Twice the width lowers the pair's vgs, and its gate load takes the place of the ring-node MIM, so the band
+# stays. At 1.5 times the width the band ran high without a MIM. The tables are taken at VSB = 0 and put the tail
+# node some 70 mV above the probes, so they can't set the width.
+PAIR_WIDTH_UM = 8.0
+# table rule reported beside the drawn width: moderate inversion at the tt balance of the nominal code, which
+# gave the 4 um pair
 PAIR_GM_ID = 13.0
+# probe runs on the extracted core (scratch runs, each control from its own operating point, 60 to 90 ns window):
+# pair width and ring-node MIM side (um, 0 for none), corner and code, frequency at zero control (MHz), least and
+# largest incremental gain over the span and the gain over its top 25 mV (MHz/V), tail node at +0.25 V (V).
+# None where a probe did not record the figure.
+PAIR_PROBES = (
+    (4.0, 1.6, "ss_cold", 22, 435.2, None, 65.0, 0.207),
+    (6.0, 0.0, "ss_cold", 22, 458.6, None, 88.7, None),
+    (8.0, 0.0, "ss_cold", 22, 431.4, (95.0, 121.8), 98.2, 0.251),
+    (8.0, 0.0, "tt", 11, 418.6, (92.0, 116.9), None, None),
+    (8.0, 0.0, "ff_hot", 3, 427.4, (131.0, 186.6), None, None),
+)
 FINE_LENGTH_UM = 1.0
 # near weak inversion at the least tail (code 0), so the vgs stays low for the tails at ss_cold
 FINE_GM_ID = 25.0
@@ -104,9 +127,16 @@ R_CREEP_DRAWN = 2.2e6
 RHIGH_SHEET = {"res_typ": 1360.0, "res_wcs": 1700.0, "res_bcs": 1020.0}
 RHIGH_DW_UM = -0.04
 RHIGH_END = 80e-6
-# fine current kept with the pair fully steered, as a share of I_C, so the ring's balance stays
-# below vdd at ss_cold with the control at either rail
-FLOOR_TARGET = 1 / 3
+# fine current kept with the pair fully steered, as a share of I_C, so the ring's balance stays below vdd at
+# ss_cold with the control at either rail. Below about half of I_C the ss_cold ring's swing falls faster than its
+# current. With the 8 um pair a third of I_C let the code 0 frequency fold back beyond the fine span, and a whole
+# bias unit, 0.44 of I_C, kept it rising (FLOOR_PROBES).
+FLOOR_TARGET = 0.44
+# floor probe runs on the extracted core with the 8 um pair (scratch runs, each control from its own operating
+# point, 60 to 96 ns window): fixed floor legs as a share of I_C, and the ss_cold frequency at code 0 (MHz) at
+# FLOOR_PROBE_V_D
+FLOOR_PROBE_V_D = (-0.7, -0.6, -0.5, -0.25)
+FLOOR_PROBES = {3 / 32: (275.40, 272.38, 272.09, 275.29), 4 / 32: (272.26, 273.52, 274.95, 280.26)}
 GRID_UM = 0.01
 FINGER_MAX_UM = 2.0
 FINGER_MIN_UM = 0.3
@@ -136,7 +166,12 @@ FINGER_ATTEMPTS = (
 )
 # attempt 3 at every corner: trimmed code and the least and largest gain segment there (MHz/V)
 FINGER_TRIM = {"tt": (11, 102.5, 112.5), "ss_cold": (22, 81.05, 134.0), "ff_hot": (3, 124.7, 155.5)}
-# floor of attempt 3, which kept ss_cold code 31 rising at every step from -0.7 to +0.7 V
+# floor with every coded bit set. A floor of 5/32 everywhere, the third stronger-load attempt, kept ss_cold code
+# 31 rising at every step from -0.7 to +0.7 V. On the 4/32 fixed floor the earlier coded unit of 0.3/32 raised the
+# floor where ss_cold trims (codes 19 to 21) and flattened the top 25 mV of its span to 79 to 80 MHz/V in the
+# floor probe runs, so the top stays here and the unit halves. With the 0.15/32 unit the probes ran ss_cold code
+# 20 at 89.0 and 87.8 MHz/V over the bottom and top 25 mV, tt code 10 at 93.1 to 118.8 MHz/V and ff_hot code 0
+# at 132.1 to 162.4 MHz/V.
 FLOOR_TOP = 5 / 32
 # most on resistance of a finger's switch against the finger's 1/gm at the replica's drop. The switch takes that share
 # of its finger's weight, and the switches double with their fingers so every bit loses the same share.
@@ -157,15 +192,10 @@ CMIM_EDGE = 40e-18
 # kit capacitor corners, the same factor on the MIM area term and on the wire loads
 CAP_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 
-# ring-node MIM side in um, the band's centring knob. It is set from whole-VCO trim runs and not from the table
-# model, whose frequency is 10 to 25 % off at ss_cold and ff_hot. The 2.2 um of the extracted core was cut to
-# 1.6 um for the coded fingers. A 1.9 um MIM, tried on the extracted core to bring tt to code 13, put ss_cold at
-# code 24 with 78.8 MHz/V in its top segment, so the MIM stays at 1.6 um and the nominal code moved to 11.
-MIM_SIDE_UM = 1.6
-# side in the schematic trim runs of TRIM below, which the calibration refits
+# ring-node MIM side in the schematic trim runs of TRIM below, which the calibration refits
 TRIM_MIM_SIDE_UM = 3.0
 
-# fitted to the tt trim run below (schematic, cells as drawn, 3 um MIM). The table model gives 230.6, 235.0,
+# fitted to the tt trim run below (schematic, 4 um pair and 3 um MIM). The table model gives 230.6, 235.0,
 # 239.5 and 256.8 MHz at codes 7, 8, 9 and 13 against the search's 426.5, 433.8, 441.1 and 469.6 MHz, a
 # least-squares ratio of 0.543, because the nodes never settle within a half period
 C_EFF_SCALE = 0.543
@@ -211,7 +241,9 @@ SWITCH_SHARE = 0.015
 WEIGHT_TOLERANCE = 0.03
 
 # DC run of the fine block with copies of one ring stage's coarse and fine tails, cells of commit 2c1dbe2:
-# stage coarse current I_C and ring-stage fine current I_t at FINE_DC_V_D, in uA
+# stage coarse current I_C and ring-stage fine current I_t at FINE_DC_V_D, in uA, and the fixed floor legs of those
+# cells as a share of I_C
+FINE_DC_FLOOR = 3 / 32
 FINE_DC_V_D = (-0.7, -0.25, -0.125, 0.0, 0.125, 0.25, 0.7)
 FINE_DC = {
     ("tt", 0): (30.8529, (18.7522, 26.747, 29.0017, 31.2377, 33.4514, 35.6399, 42.9529)),
@@ -259,7 +291,7 @@ RPPD_GRID_UM = 0.01
 CHECK_TOLERANCE = 0.10
 # resistors to 1 %, because the branch weights must stay binary
 RESISTOR_TOLERANCE = 0.01
-EXACT_QUANTITIES = ("units", "mirror", "side")
+EXACT_QUANTITIES = ("units", "mirror")
 CELLS_DIR = gmid.PROJECT_ROOT / "cells"
 
 
@@ -315,9 +347,18 @@ def twin_switch(switch_um, minimum=WIDTH_MIN_UM):
 
 
 def floor_unit_share(base, top=FLOOR_TOP, bits=CODED_BITS):
-    """Coded floor leg unit as a share of I_C, from base to about top with every bit set, on a drawable leg."""
+    """Coded floor leg unit as a share of I_C, from base to about top with every bit set, on a drawable leg.
+
+    A unit under the least width at BIAS_LENGTH_UM takes the least width and the longest power of two of
+    BIAS_LENGTH_UM that still carries the need.
+    """
     need = (top - base) / (2 ** len(bits) - 1)
-    return max(ceil_grid(floor_leg_width(need)), WIDTH_MIN_UM) / BIAS_UNIT_UM * UNIT_SHARE
+    width = floor_leg_width(need)
+    if width >= WIDTH_MIN_UM:
+        return ceil_grid(width) / BIAS_UNIT_UM * UNIT_SHARE
+    # a power of two keeps the unit an exact binary fraction of the next leg at the least width
+    stretch = 2 ** math.floor(math.log2(WIDTH_MIN_UM / width) + 1e-9)
+    return WIDTH_MIN_UM / stretch / BIAS_UNIT_UM * UNIT_SHARE
 
 
 def floor_leg_width(share):
@@ -325,9 +366,17 @@ def floor_leg_width(share):
     return round(share / UNIT_SHARE * BIAS_UNIT_UM, 6)
 
 
-def floor_switch_widths(legs):
-    """Floor leg switches as wide as their legs and no narrower than FINGER_MIN_UM, in um."""
-    return tuple(max(FINGER_MIN_UM, width) for width in legs)
+def floor_leg(share):
+    """(w, l) in um of a leg that carries share of I_C. Under the least width, l grows by the factor that w does."""
+    width = floor_leg_width(share)
+    if width >= WIDTH_MIN_UM - 1e-9:
+        return width, BIAS_LENGTH_UM
+    return WIDTH_MIN_UM, round(round(BIAS_LENGTH_UM * WIDTH_MIN_UM / width / GRID_UM) * GRID_UM, 6)
+
+
+def floor_switch_widths(need_um, count=len(CODED_BITS)):
+    """Floor leg switches in um, doubling with their legs, the widest FINGER_MIN_UM doubled to need_um or more."""
+    return doubled_widths(need_um, count, FINGER_MIN_UM)
 
 
 def doubled_widths(need_um, count, minimum):
@@ -388,6 +437,10 @@ class FineBlock:
 
     def floor_at(self, code):
         return self.floor + self.floor_unit * coded_units(code)
+
+    def floor_legs(self):
+        """Share of I_C of each coded floor leg, on the first of CODED_BITS first."""
+        return tuple(self.floor_unit * 2 ** index for index in range(len(CODED_BITS)))
 
     def quiescent_at(self, code):
         return self.mirror * (self.tail + self.floor_at(code) + self.creep)
@@ -599,6 +652,14 @@ def swing(ptable, length, width, current, vdd, fingers=()):
     return _bisect(lambda v: diode_current(ptable, length, width, v, fingers), 0.0, vdd, current)
 
 
+def tail_node(ntable, length, width, current, vdd, v_sw):
+    """Tail node with the pair switched fully.
+
+    The on side carries current with its gate at vdd and its drain at the low level, vdd - v_sw.
+    """
+    return _bisect(lambda v: ntable.value("id_A", length, vdd - v, vdd - v_sw - v, width), 0.0, vdd - v_sw, current)
+
+
 def biased_vsg(ptable, length, width, current, vdd, vsd=V_REPLICA):
     """VSG of the biased half for current at the replica's drop."""
     if current <= 0:
@@ -695,6 +756,7 @@ class Design:
     load_reason: str
     bounds: dict
     pair_width: float = 0.0
+    pair_width_need: float = 0.0
     c_target: float = 0.0
     c_other: float = 0.0
     mim_side: float = 0.0
@@ -710,6 +772,8 @@ class Design:
     diode_unit_need: float = 0.0
     finger_length: float = FINGER_LENGTH_UM
     finger_switches: tuple = ()
+    floor_switches: tuple = ()
+    floor_switch_need: float = 0.0
 
     @property
     def load(self):
@@ -865,6 +929,12 @@ class Model:
             return quiescent
         return derated(quiescent, self.table_frequency(code, self.fine(code, v_d)), self.derating)
 
+    def tail_node(self, code, v_d, width=None):
+        i_t = self.fine(code, v_d)
+        width = self.design.pair_width if width is None else width
+        return tail_node(self.nmos, PAIR_LENGTH_UM, width, coarse_current(code) + i_t, self.vdd,
+                         self.swing(i_t, code))
+
     def balance(self, code, v_d):
         d = self.design
         i_half = 0.5 * (coarse_current(code) + self.fine(code, v_d))
@@ -881,15 +951,24 @@ def pair_gm_id(ntable, width, i_half):
     return ntable.value("gm_S", PAIR_LENGTH_UM, vgs, vgs, width) / i_half
 
 
+def pair_balance_current(design, code=NOMINAL_CODE):
+    return 0.5 * (coarse_current(code) + design.quiescent(code))
+
+
 def _size_pair(design, tables):
-    """Pair width that runs the tt balance of the nominal code at PAIR_GM_ID."""
+    """The drawn pair, and beside it the width that runs the tt balance of the nominal code at PAIR_GM_ID."""
     nmos = tables["tt"][NMOS]
-    i_half = 0.5 * (coarse_current(NOMINAL_CODE) + design.quiescent(NOMINAL_CODE))
-    design.pair_width = _bisect(lambda width: pair_gm_id(nmos, width, i_half), 0.5, 40.0, PAIR_GM_ID)
+    i_half = pair_balance_current(design)
+    design.pair_width_need = _bisect(lambda width: pair_gm_id(nmos, width, i_half), 0.5, 40.0, PAIR_GM_ID)
+    design.pair_width = PAIR_WIDTH_UM
 
 
-def _size_mim(design, tables):
-    """The calibrated MIM, and the MIM that the model alone would take for F_TARGET at the nominal code at tt."""
+def _size_node(design, tables):
+    """Node capacitance that the model takes for F_TARGET at the nominal code at tt, and the MIM it would add.
+
+    The drawn design has no ring-node MIM. Where the devices and wire alone exceed the target, the model
+    would take none, and the model MIM side is left at 0.
+    """
     model = Model(design, tables, "tt")
     code = NOMINAL_CODE
     i_t = design.quiescent(code)
@@ -897,10 +976,10 @@ def _size_mim(design, tables):
     c_effective = (coarse_current(code) + i_t) / (2 * STAGES * F_TARGET * v_sw)
     design.c_target = c_effective / C_EFF_SCALE
     design.c_other = model.node_capacitance(i_t, code, mim=False)
-    if design.c_other >= design.c_target:
-        raise SizingError(f"devices and wire alone exceed the node target of {design.c_target * 1e15:.1f} fF")
-    design.mim_model_side = round(mim_side(design.c_target - design.c_other) / GRID_UM) * GRID_UM
-    design.mim_side = MIM_SIDE_UM
+    if design.c_other < design.c_target:
+        design.mim_model_side = round(mim_side(design.c_target - design.c_other) / GRID_UM) * GRID_UM
+    else:
+        design.mim_model_side = 0.0
 
 
 def _size_fine_pair(design, tables):
@@ -915,7 +994,7 @@ def _size_fine_pair(design, tables):
 
 
 def _size_fine_currents(design):
-    """Mirror as drawn, the floor legs for FLOOR_TARGET, then the tails from the stage budget."""
+    """Mirror as drawn, the floor legs for FLOOR_TARGET and FLOOR_TOP, then the tails from the stage budget."""
     mirror = X_M * FINE_MIRROR_UNITS / FINE_LOAD_UNITS
     design.floor_need = FLOOR_TARGET / mirror / UNIT_SHARE
     floor = floor_units(mirror)
@@ -944,12 +1023,40 @@ def finger_losses(design, tables):
                    for finger, switch in zip(design.fingers(), design.finger_switches)] for name in CORNERS}
 
 
+def floor_loss(ntable, code, share, switch_um, vdd):
+    """gm R_on of a coded floor leg of share of I_C and its switch at code, the share of the leg's current that
+    the switch takes.
+
+    The tables stop at 1 um, so a lengthened leg is taken at its W/L and BIAS_LENGTH_UM.
+    """
+    vgs = ntable.vgs_for_current(coarse_current(code) * UNIT_SHARE, BIAS_LENGTH_UM, 0.0, BIAS_UNIT_UM, diode=True)
+    gm = ntable.value("gm_S", BIAS_LENGTH_UM, vgs, FINE_VDS, floor_leg_width(share))
+    return gm / ntable.value("gds_S", SWITCH_LENGTH_UM, vdd, 0.0, switch_um)
+
+
+def floor_switch_need(ntable, share, vdd, bound=FINGER_SWITCH_SHARE):
+    """Switch width in um that keeps gm R_on of the leg of share at ss_cold code 31 at bound."""
+    return FINGER_MIN_UM * floor_loss(ntable, 31, share, FINGER_MIN_UM, vdd) / bound
+
+
 def _size_coded_load(design):
     """Drawn unit and finger length, the table rule's unit beside them, and the finger switches."""
     design.finger_length = FINGER_LENGTH_UM
     design.diode_unit_need = diode_unit_need(design.bounds["ratio_max"], FINGER_LENGTH_UM)
     design.diode_unit = DIODE_UNIT_UM
     design.finger_switches = finger_switch_widths(DIODE_UNIT_UM, design.load_length)
+
+
+def _size_floor_switches(design, tables):
+    """Floor leg switches from the widest leg at ss_cold code 31, where the gate drive is least.
+
+    The coded legs and the diode fingers share the bits, so the legs' switches take the fingers' bound.
+    """
+    if "ss_cold" not in tables:
+        raise TableError("gm/ID table missing for ss_cold")
+    need = floor_switch_need(tables["ss_cold"][NMOS], design.fine.floor_legs()[-1], CORNERS["ss_cold"].vdd)
+    design.floor_switch_need = need
+    design.floor_switches = floor_switch_widths(need)
 
 
 def _size_switches(design, tables):
@@ -997,8 +1104,9 @@ def size(tables, load_length):
     _size_fine_currents(design)
     _size_fine_pair(design, tables)
     _size_pair(design, tables)
-    _size_mim(design, tables)
+    _size_node(design, tables)
     _size_switches(design, tables)
+    _size_floor_switches(design, tables)
     _size_degeneration(design, tables)
     return design
 
@@ -1013,7 +1121,6 @@ class CornerResult:
     swing_max: float
     c_node: float
     c_effective: float
-    mim: float
     codes: dict
     vbp: dict
     trimmed: int
@@ -1045,7 +1152,7 @@ def evaluate(design, tables, corner):
     tail_ratios = [quiescent_ratio(design.tail(code), model.r_eff(code)) for code in CODES]
     return CornerResult(
         corner=corner, i_d0=model.i_d0(nominal), swing_min=min(swings), swing_max=max(swings),
-        c_node=c_node, c_effective=effective_capacitance(c_node), mim=model.mim(),
+        c_node=c_node, c_effective=effective_capacitance(c_node),
         codes=codes, vbp=vbp, trimmed=trimmed, k_segments=k,
         gains={key: point.gain for key, point in balances.items()},
         drops={key: point.drop for key, point in balances.items()},
@@ -1163,7 +1270,7 @@ def tail_rows(results):
 def floor_rows(results, run=None):
     """Least fine current at v_d -0.25 V in the model and in the DC run.
 
-    The floor legs alone hold 0.33 I_C at any control, 8.75 uA at code 0, which is under the first cut's
+    The floor legs alone hold 0.44 I_C at any control, 11.67 uA at code 0, which is under the first cut's
     15 uA. The floor is therefore judged at the end of the fine range, where the pair still adds the part
     of its tail that it has not steered away.
     """
@@ -1229,10 +1336,23 @@ def candidate_order(failures, results):
     return (failures, -worst_gain(results))
 
 
-def choose(tables):
-    """Load length with the fewest failed checks, then the largest worst stage gain over the corners."""
+def table_choice(candidates):
+    """Candidate with the fewest failed checks, then the largest worst stage gain over the corners."""
+    usable = [c for c in candidates if c[1] is not None]
+    if not usable:
+        return None
+    # the worst stage gain breaks ties rather than the halves' ratio, which differs by under 2 % between
+    # the 0.4 and 0.5 um loads
+    return min(usable, key=lambda c: candidate_order(c[3], c[2]))
+
+
+def choose(tables, load_length=LOAD_LENGTH_UM):
+    """Every load length of the tables as a candidate, and the design at the drawn length."""
+    lengths = tables["tt"][PMOS].lengths
+    if not any(math.isclose(length, load_length) for length in lengths):
+        raise SizingError(f"the tables have no load length of {load_length} um")
     candidates = []
-    for length in tables["tt"][PMOS].lengths:
+    for length in lengths:
         try:
             design = size(tables, length)
             results = {name: evaluate(design, tables, name) for name in CORNERS}
@@ -1241,13 +1361,10 @@ def choose(tables):
             continue
         failed = [name for name, _, ok in checks(design, tables, results) if not ok]
         candidates.append((length, design, results, len(failed), "; ".join(failed)))
-    usable = [c for c in candidates if c[1] is not None]
-    if not usable:
-        raise SizingError("no load length gives a design: " + "; ".join(c[4] for c in candidates))
-    # the worst stage gain breaks ties rather than the halves' ratio, which differs by under 2 % between
-    # the 0.4 and 0.5 um loads
-    best = min(usable, key=lambda c: candidate_order(c[3], c[2]))
-    return best[1], best[2], candidates
+    _, design, results, _, error = next(c for c in candidates if math.isclose(c[0], load_length))
+    if design is None:
+        raise SizingError(f"no design at the {load_length} um load: {error}")
+    return design, results, candidates
 
 
 # trim runs
@@ -1298,18 +1415,16 @@ def devices(design):
     rows = []
     for instance in ("xdp", "xdn"):
         rows += [("delay_cell", instance, "w", w_diode, f"diode half, share {DIODE_SHARE_MAX} at ff_hot code 0"),
-                 ("delay_cell", instance, "l", length, "load length chosen")]
+                 ("delay_cell", instance, "l", length, "LOAD_LENGTH_UM")]
     for instance in ("xbp", "xbn"):
         rows += [("delay_cell", instance, "w", w_biased,
                   f"biased half, I_C + {I_T_MIN * 1e6:.0f} uA at ss_cold code 31"),
-                 ("delay_cell", instance, "l", length, "load length chosen")]
+                 ("delay_cell", instance, "l", length, "LOAD_LENGTH_UM")]
     for instance in ("xmp", "xmn"):
-        rows += [("delay_cell", instance, "w", w_pair, f"gm/ID {PAIR_GM_ID:.0f} at the tt balance, {nominal}"),
+        rows += [("delay_cell", instance, "w", w_pair, "PAIR_WIDTH_UM, headroom at the ss_cold top of span"),
                  ("delay_cell", instance, "l", PAIR_LENGTH_UM, "short pair for gm/ID")]
     rows += [("delay_cell", "xtc", "units", 2 * X_M, "coarse tail, 4 I_dac"),
              ("delay_cell", "xtf", "units", X_M, "fine tail, X_m")]
-    for instance in ("xcp", "xcn"):
-        rows.append(("delay_cell", instance, "side", design.mim_side, "MIM_SIDE_UM, from the extracted core runs"))
     coded = list(zip(CODED_BITS, design.fingers(), design.finger_switches))
     for index, (bit, finger, switch) in enumerate(coded):
         for side in "pn":
@@ -1322,7 +1437,7 @@ def devices(design):
     for instance, width in (("xdr", w_diode / 4), ("xbr", w_biased / 4), ("xmr", w_pair / 4)):
         rows.append(("replica_cell", instance, "w", snap_width(width)[0], "quarter of the ring's"))
     for instance in ("xdr", "xbr"):
-        rows.append(("replica_cell", instance, "l", length, "load length chosen"))
+        rows.append(("replica_cell", instance, "l", length, "LOAD_LENGTH_UM"))
     rows += [("replica_cell", "xmr", "l", PAIR_LENGTH_UM, "pair length"),
              ("replica_cell", "xtc", "units", 2 * X_M // 4, "quarter of the coarse tail"),
              ("replica_cell", "xtf", "units", X_M // 4, "quarter of the fine tail")]
@@ -1358,16 +1473,17 @@ def devices(design):
                  ("fine_tune", instance, "units", fine.floor / UNIT_SHARE,
                   f"{FLOOR_TARGET:.2f} of I_C with the pair steered"),
                  ("fine_tune", instance, "l", BIAS_LENGTH_UM, "bias length, matches the dac diode")]
-    shares = [fine.floor_unit * 2 ** index for index in range(len(CODED_BITS))]
-    legs = [floor_leg_width(share) for share in shares]
-    for bit, share, switch in zip(CODED_BITS, shares, floor_switch_widths(legs)):
+    for bit, share, switch in zip(CODED_BITS, fine.floor_legs(), design.floor_switches, strict=True):
+        length = floor_leg(share)[1]
+        reason = "bias length, matches the dac diode" if length == BIAS_LENGTH_UM else "least width, lengthened"
         for side in "pn":
             rows += [("fine_tune", f"xfl{side}{bit}", "gate", "vbn", "coded bias"),
                      ("fine_tune", f"xfl{side}{bit}", "units", share / UNIT_SHARE,
                       f"{share * 32:g}/32 of I_C on b{bit}, towards FLOOR_TOP"),
-                     ("fine_tune", f"xfl{side}{bit}", "l", BIAS_LENGTH_UM, "bias length, matches the dac diode"),
+                     ("fine_tune", f"xfl{side}{bit}", "l", length, reason),
                      ("fine_tune", f"xsf{side}{bit}", "gate", f"b{bit}", f"bit {bit}"),
-                     ("fine_tune", f"xsf{side}{bit}", "w", switch, "as wide as its leg, at least FINGER_MIN_UM"),
+                     ("fine_tune", f"xsf{side}{bit}", "w", switch,
+                      f"doubling with its leg, gm R_on under {FINGER_SWITCH_SHARE:.0%} at ss_cold"),
                      ("fine_tune", f"xsf{side}{bit}", "l", SWITCH_LENGTH_UM, "switch length")]
     for instance in ("xctp", "xctn"):
         rows += [("fine_tune", instance, "gate", "vbn", "coded bias"),
@@ -1446,9 +1562,6 @@ def drawn_value(cells, cell, instance, quantity):
     nodes, model, params = device
     if quantity in ("w", "l"):
         return spice_number(params[quantity]) * 1e6
-    if quantity == "side":
-        width, length = (spice_number(params[key]) * 1e6 for key in ("w", "l"))
-        return width if math.isclose(width, length) else math.nan
     if quantity == "gate":
         return nodes[1]
     if quantity == "units":
@@ -1491,7 +1604,7 @@ def compare(rows, cells, tolerance=CHECK_TOLERANCE):
 
 def check_text(compared, tolerance=CHECK_TOLERANCE):
     lines = [f"Drawn against computed (widths and lengths in um, tolerance {tolerance:.0%}; resistors in kOhm, "
-             f"tolerance {RESISTOR_TOLERANCE:.0%}; unit counts, the mirror, the MIM side and the gate net exact)",
+             f"tolerance {RESISTOR_TOLERANCE:.0%}; unit counts, the mirror and the gate net exact)",
              f"{'cell':<13} {'device':<7} {'quantity':<8} {'computed':>9} {'drawn':>9} {'diff':>7}  status"]
     failed = 0
     for cell, instance, quantity, value, drawn, ok in compared:
@@ -1624,6 +1737,15 @@ def fine_section(design, tables, results):
         f"{fine.mirror:g} on the ring's {X_M}-unit fine tails")
     add(f"  floor legs: {FLOOR_TARGET:.2f} of I_C with the pair steered away needs {design.floor_need:.2f} bias units "
         f"a side, drawn {fine.floor / UNIT_SHARE:.2f} ({fraction(fine.floor)} of I_C)")
+    add(f"  {'floor':>7} {'with X':>6} " + " ".join(f"{f'{v_d:+.2f} V':>8}" for v_d in FLOOR_PROBE_V_D)
+        + "  ss_cold code 0 (MHz)")
+    for floor, frequencies in FLOOR_PROBES.items():
+        steps = np.diff(frequencies)
+        trend = "rises" if steps.min() > 0 else f"folds back, {steps.min():+.2f} MHz at worst"
+        add(f"  {fraction(floor):>7} {fine.mirror * floor:6.2f} " + " ".join(f"{f:8.2f}" for f in frequencies)
+            + f"  {trend}")
+    add("  Floor probe runs on the extracted core with the 8 um pair (scratch runs, each control from its own "
+        "operating point, 60 to 96 ns window), not sign-off runs. with X: the fine current kept, in I_C.")
     add(f"  split tails: the {STAGE_CURRENT[1] * 1e6:.0f} uA stage budget at code {nominal}, with its coded floor "
         f"legs, leaves {design.tail_budget:.2f} bias units a side, drawn {fine.tail / UNIT_SHARE:.2f} "
         f"({fraction(fine.tail)} of I_C)")
@@ -1684,11 +1806,11 @@ def fine_section(design, tables, results):
     add("")
 
     add("Model against the DC run of the fine block (copies of one ring stage's coarse and fine tails, cells of "
-        "2c1dbe2, so the model leaves out the coded floor legs)")
+        f"2c1dbe2, so the model takes their {fraction(FINE_DC_FLOOR)} floor and leaves out the coded floor legs)")
     add(f"{'corner':<8} {'code':>4} {'I_C run (uA)':>13} {'I_t/I_C at 0':>13} {'slope (uA/V)':>14} {'run/model':>10} "
         f"{'outer/inner':>12} {'I_t/I_C at -0.7 V':>18}")
     ratios = []
-    uncoded = replace(design, fine=replace(fine, floor_unit=0.0))
+    uncoded = replace(design, fine=replace(fine, floor=FINE_DC_FLOOR, floor_unit=0.0))
     for corner in CORNERS:
         model = Model(uncoded, tables, corner)
         for code in sorted(code for name, code in FINE_DC if name == corner):
@@ -1700,7 +1822,7 @@ def fine_section(design, tables, results):
             ratios.append((ratio, corner, code))
             steered_run = dc_point(corner, code, -0.7)[1] / i_c
             steered_model = model.fine(code, -0.7) / coarse_current(code)
-            add(f"{corner:<8} {code:4d} {i_c * 1e6:13.2f} {f'{i_0 / i_c:.3f}/{fine.quiescent:.3f}':>13} "
+            add(f"{corner:<8} {code:4d} {i_c * 1e6:13.2f} {f'{i_0 / i_c:.3f}/{uncoded.fine.quiescent:.3f}':>13} "
                 f"{f'{slope * 1e6:.1f}/{model.slope(code) * 1e6:.1f}':>14} {ratio:10.3f} {outer / inner:12.3f} "
                 f"{f'{steered_run:.3f}/{steered_model:.3f}':>18}")
     add("  Pairs are run/model. outer/inner is the run's slope over the outer quarters of +-0.25 V against the "
@@ -1709,13 +1831,6 @@ def fine_section(design, tables, results):
     add(f"  note: the run's slope is {least[0]:.2f} of the law's at {least[1]} code {least[2]} and {most[0]:.2f} at "
         f"{most[1]} code {most[2]}. The law leaves out the pair's body effect and takes the switches at VSB = 0.")
     return lines
-
-
-def floor_loss(ntable, code, leg_um, switch_um, vdd):
-    """gm R_on of a coded floor leg and its switch at code, the share of the leg's current that the switch takes."""
-    vgs = ntable.vgs_for_current(coarse_current(code) * UNIT_SHARE, BIAS_LENGTH_UM, 0.0, BIAS_UNIT_UM, diode=True)
-    gm = ntable.value("gm_S", BIAS_LENGTH_UM, vgs, FINE_VDS, leg_um)
-    return gm / ntable.value("gds_S", SWITCH_LENGTH_UM, vdd, 0.0, switch_um)
 
 
 def coded_section(design, tables, results):
@@ -1745,10 +1860,18 @@ def coded_section(design, tables, results):
             f"{gains:>26}")
     add(f"  trim bench on the extracted core (signoff sim signoff/vco.toml trim --corner ss_cold), diode W/L with the "
         f"4 um half as drawn. Only the short finger lifted the top segment over {K_LIMITS[0] / 1e6:.0f} MHz/V.")
+    unit_width, unit_length = floor_leg(fine.floor_unit)
     add(f"  floor: from {fraction(fine.floor)} of I_C to FLOOR_TOP {fraction(FLOOR_TOP)} takes "
         f"{floor_need * 32:.3f}/32 a unit, a {floor_leg_width(floor_need):.3f} um leg at L = {BIAS_LENGTH_UM:g} um. "
-        f"Drawn at the least width of {WIDTH_MIN_UM} um, {fine.floor_unit * 32:g}/32 a unit and "
-        f"{fine.floor_at(31) * 32:g}/32 from code 28.")
+        f"Drawn {unit_width:g}u/{unit_length:g}u, the least width at a power of two of the bias length, "
+        f"{fine.floor_unit * 32:g}/32 a unit and {fine.floor_at(31) * 32:g}/32 from code 28.")
+    legs = fine.floor_legs()
+    ss_cold = tables["ss_cold"][NMOS]
+    vdd = CORNERS["ss_cold"].vdd
+    widest = floor_loss(ss_cold, 31, legs[-1], FINGER_MIN_UM, vdd)
+    add(f"  floor switches: on a {FINGER_MIN_UM} um switch the b{CODED_BITS[-1]} leg loses {widest:.1%} at ss_cold "
+        f"code 31, so under {FINGER_SWITCH_SHARE:.0%} it takes {design.floor_switch_need:.3f} um, drawn "
+        f"{design.floor_switches[-1]:g} um, and the switches halve with their legs to {FINGER_MIN_UM} um.")
     losses = finger_losses(design, tables)
     worst = max(CORNERS, key=lambda name: max(losses[name]))
     rule = FINGER_SWITCH_RATIO * design.diode_unit / length * SWITCH_LENGTH_UM
@@ -1766,14 +1889,12 @@ def coded_section(design, tables, results):
         twin = "/".join(f"{value:.2f}" for value in replica_twin(finger, finger_length))
         add(f"  {f'b{bit}':<4} {2 ** index:5d} {finger:11.2f} {finger / finger_length:5.2f} {switch:11.2f} "
             f"{loss:>28} {twin:>14} {twin_switch(switch):11.2f}")
-    ss_cold = tables["ss_cold"][NMOS]
-    vdd = CORNERS["ss_cold"].vdd
-    shares = [fine.floor_unit * 2 ** index for index in range(len(CODED_BITS))]
-    legs = [floor_leg_width(share) for share in shares]
-    add(f"  {'bit':<4} {'floor leg (um)':>14} {'of I_C':>8} {'switch (um)':>11} {'gm R_on, ss_cold code 31':>25}")
-    for bit, share, leg, switch in zip(CODED_BITS, shares, legs, floor_switch_widths(legs)):
-        add(f"  {f'b{bit}':<4} {leg:14.2f} {f'{share * 32:g}/32':>8} {switch:11.2f} "
-            f"{floor_loss(ss_cold, 31, leg, switch, vdd):25.1%}")
+    add(f"  {'bit':<4} {'floor leg w/l (um)':>18} {'of I_C':>8} {'switch (um)':>11} {'gm R_on, ss_cold code 31':>25}")
+    for bit, share, switch in zip(CODED_BITS, legs, design.floor_switches):
+        leg = "/".join(f"{value:.2f}" for value in floor_leg(share))
+        add(f"  {f'b{bit}':<4} {leg:>18} {f'{share * 32:g}/32':>8} {switch:11.2f} "
+            f"{floor_loss(ss_cold, 31, share, switch, vdd):25.1%}")
+    add("  A lengthened leg is taken at its W/L and the bias length, where the tables stop.")
     add(f"{'corner':<8} {'run code':>8} {'diode W/L':>9} {'floor':>8} {'K run (MHz/V)':>15} {'model code':>10} "
         f"{'diode W/L':>9} {'floor':>8}")
     for name, result in results.items():
@@ -1783,7 +1904,8 @@ def coded_section(design, tables, results):
             f"{f'{least:g} to {largest:g}':>15} {model:10d} {design.diode_ratio(model):9.2f} "
             f"{f'{fine.floor_at(model) * 32:g}/32':>8}")
     add(f"  run code: trimmed code of attempt 3 on the extracted core, and the nominal code is {NOMINAL_CODE}. "
-        f"model code: the rows below. diode W/L with the sized half of W/L {base_wl:.2f}, floor in I_C.")
+        f"model code: the rows below. diode W/L with the sized half of W/L {base_wl:.2f}, and the sized floor in I_C "
+        "at both codes.")
     ff_hot = diode_shares(design, tables, "ff_hot")
     slow = diode_shares(design, tables, "ss_cold")
     add(f"  diode at {V_REPLICA * 1e3:.0f} mV as a share of I_C: ff_hot {ff_hot[0]:.3f} at code 0 and {ff_hot[3]:.3f} "
@@ -1820,24 +1942,75 @@ def coded_section(design, tables, results):
     return lines
 
 
+def pair_section(design, tables, results, rows):
+    lines = []
+    add = lines.append
+    nominal = NOMINAL_CODE
+    i_half = pair_balance_current(design)
+    gm_id = pair_gm_id(tables["tt"][NMOS], design.pair_width, i_half)
+    spare = design.c_target - design.c_other
+    off = max(abs(f_model / f_trim - 1) for corner, *_, f_trim, f_model in rows if corner != "tt")
+    add(f"Pair and node capacitance at tt, code {nominal}")
+    add(f"  pair at L = {PAIR_LENGTH_UM} um: PAIR_WIDTH_UM = {design.pair_width:.2f} um from the probe runs below, "
+        f"gm/ID {gm_id:.1f} at {i_half * 1e6:.1f} uA a side. The table rule, gm/ID {PAIR_GM_ID:.0f} there, takes "
+        f"W = {design.pair_width_need:.2f} um.")
+    width, side = next(probe[:2] for probe in PAIR_PROBES if probe[1])
+    add(f"  no ring-node MIM: the pair's gate load takes its place. The {width:g} um pair ran with {side:g} um MIMs "
+        f"in the probe runs below and with {TRIM_MIM_SIDE_UM:g} um MIMs in the schematic trim runs.")
+    model_mim = (f"so a MIM of {spare * 1e15:.1f} fF (w = l = {design.mim_model_side:.2f} um)" if spare > 0 else
+                 f"so no MIM, and the node is {-spare * 1e15:.1f} fF over the target")
+    add(f"  model alone: node C for {F_TARGET / 1e6:.0f} MHz {design.c_target * 1e15:.1f} fF from the tables "
+        f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective), devices and wire "
+        f"{design.c_other * 1e15:.1f} fF, {model_mim}")
+    probe = [row[4] for row in PAIR_PROBES if row[0] == design.pair_width and row[2:4] == ("tt", nominal)]
+    ran = f", where the tt probe below ran {probe[0]:.1f} MHz" if probe else ""
+    add(f"  note: with the drawn cells the model puts code {nominal} at {results['tt'].codes[nominal] / 1e6:.1f} MHz"
+        f"{ran}. Away from tt the model is up to {off:.0%} off the trim runs (rows below), so the node follows the "
+        "runs.")
+    add(f"  {'pair W (um)':>11} {'MIM (um)':>8} {'corner':<8} {'code':>4} {'f at 0 (MHz)':>12} "
+        f"{'K span (MHz/V)':>15} {'K top 25 mV':>11} {'tail (V)':>8} {'tables (V)':>10}")
+    above = []
+    for width, side, corner, code, f_zero, span, top, tail in PAIR_PROBES:
+        table = Model(design, tables, corner).tail_node(code, V_D_MAX, width)
+        if tail is not None:
+            above.append(table - tail)
+        span_text = f"{span[0]:.1f} to {span[1]:.1f}" if span else "-"
+        add(f"  {width:11.2f} {f'{side:.2f}' if side else '-':>8} {corner:<8} {code:4d} {f_zero:12.1f} "
+            f"{span_text:>15} {f'{top:.1f}' if top else '-':>11} {f'{tail:.3f}' if tail else '-':>8} {table:10.3f}")
+    add("  Probe runs on the extracted core (scratch runs, each control from its own operating point, 60 to 90 ns "
+        f"window), not sign-off runs. tail: the tail node at {V_D_MAX:+.2f} V. tables: the same node from the tables "
+        "with the pair switched fully, its gate at vdd and its drain at the model's low level.")
+    add(f"  note: the tables put the tail node {min(above) * 1e3:.0f} to {max(above) * 1e3:.0f} mV above the probes, "
+        "because they are taken at VSB = 0, so the pair width follows the probes.")
+    return lines
+
+
 def report(design, tables, results, candidates):
     lines = []
     add = lines.append
     add("averingtune sizing from the gm/ID tables")
     add("")
-    add("Load length candidates (fewest failed checks, then the largest worst stage gain; every candidate "
-        "carries the calibrated MIM)")
-    add(f"{'L (um)':>7} {'diode W/L':>10} {'biased W/L':>11} {'pair W (um)':>12} {'own MIM':>8} "
+    add("Load length candidates (every candidate carries the drawn pair and no ring-node MIM)")
+    add(f"{'L (um)':>7} {'diode W/L':>10} {'biased W/L':>11} {'pair W (um)':>12} {'model MIM':>10} "
         f"{'gain':>5} {'failed':>7}  note")
     for length, cand, cand_results, failures, error in candidates:
         if cand is None:
-            add(f"{length:7.2f} {'-':>10} {'-':>11} {'-':>12} {'-':>8} {'-':>5} {'-':>7}  {error}")
+            add(f"{length:7.2f} {'-':>10} {'-':>11} {'-':>12} {'-':>10} {'-':>5} {'-':>7}  {error}")
         else:
+            model_mim = f"{cand.mim_model_side:.2f}" if cand.mim_model_side else "none"
             add(f"{length:7.2f} {cand.w_diode / length:10.2f} {cand.w_biased / length:11.2f} "
-                f"{cand.pair_width:12.2f} {cand.mim_model_side:8.2f} {worst_gain(cand_results):5.2f} "
+                f"{cand.pair_width:12.2f} {model_mim:>10} {worst_gain(cand_results):5.2f} "
                 f"{failures:7d}  {error}")
-    add("  own MIM: the side in um that the model alone takes for 433 MHz at tt, code "
-        f"{NOMINAL_CODE}; gain: the worst stage gain over the corners")
+    add("  model MIM: the side in um that the model alone takes for 433 MHz at tt, code "
+        f"{NOMINAL_CODE}, none where the devices and wire alone exceed the node; gain: the worst stage gain over "
+        "the corners")
+    drawn = math.isclose(design.load_length, LOAD_LENGTH_UM)
+    add(f"  The design is sized at the {design.load_length:g} um load"
+        + (", LOAD_LENGTH_UM, where the transistor runs were taken." if drawn else "."))
+    pick = table_choice(candidates)
+    if pick is not None and not math.isclose(pick[0], design.load_length):
+        add(f"  By the tables alone (fewest failed checks, then the largest worst stage gain) the {pick[0]:g} um "
+            "load would be taken.")
     add("")
 
     b = design.bounds
@@ -1849,25 +2022,8 @@ def report(design, tables, results, candidates):
     add("")
 
     nominal = NOMINAL_CODE
-    i_half = 0.5 * (coarse_current(nominal) + design.quiescent(nominal))
-    mim = mim_capacitance(design.mim_side)
-    own = mim_capacitance(design.mim_model_side)
-    tt = results["tt"]
     rows = trim_rows(tables)
-    off = max(abs(f_model / f_trim - 1) for corner, *_, f_trim, f_model in rows if corner != "tt")
-    add(f"Pair and node capacitance at tt, code {nominal}")
-    add(f"  pair at L = {PAIR_LENGTH_UM} um, gm/ID {PAIR_GM_ID:.0f} at {i_half * 1e6:.1f} uA a side: "
-        f"W = {design.pair_width:.2f} um")
-    add(f"  MIM as drawn: MIM_SIDE_UM = {design.mim_side:.2f} um, {mim * 1e15:.2f} fF at cap_typ, on which the "
-        f"extracted core with the final coded load trims tt at code {FINGER_TRIM['tt'][0]} (the schematic trim runs "
-        f"below had {TRIM_MIM_SIDE_UM:.1f} um)")
-    add(f"  model alone: node C for {F_TARGET / 1e6:.0f} MHz {design.c_target * 1e15:.1f} fF from the tables "
-        f"({design.c_target * C_EFF_SCALE * 1e15:.1f} fF effective), devices and wire "
-        f"{design.c_other * 1e15:.1f} fF, so a MIM of {(design.c_target - design.c_other) * 1e15:.1f} fF "
-        f"(w = l = {design.mim_model_side:.2f} um)")
-    add(f"  note: the model's own MIM is {own / mim - 1:+.0%} off the drawn one, and with the drawn MIM the model "
-        f"puts code {nominal} at {tt.codes[nominal] / 1e6:.1f} MHz. Away from tt the model is up to {off:.0%} off "
-        f"the trim runs (rows below), so the MIM follows the runs.")
+    lines += pair_section(design, tables, results, rows)
     add("")
 
     lines += fine_section(design, tables, results)
@@ -1899,7 +2055,6 @@ def report(design, tables, results, candidates):
     rs = list(results.values())
     row("I_D0, diode at 450 mV (uA)", [f"{r.i_d0 * 1e6:.2f}" for r in rs])
     row("swing over v_d (V)", [f"{r.swing_min:.3f}-{r.swing_max:.3f}" for r in rs])
-    row("MIM (fF)", [f"{r.mim * 1e15:.2f}" for r in rs])
     row("node C from the tables (fF)", [f"{r.c_node * 1e15:.1f}" for r in rs])
     row("node C, effective (fF)", [f"{r.c_effective * 1e15:.1f}" for r in rs])
     for code in (0, nominal, 31):

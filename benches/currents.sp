@@ -2,7 +2,7 @@ currents: supply current of each block and in all, averaged over whole output pe
 * the vco of cells/vco.spice with a 0 V meter on each block's supply, written by make
 * (python3 -m averingtune.meters), because a deck can't split the supply net inside a subcircuit
 .include ../build/currents/vco_metered.spice
-.param code=11 vd=0 vcm=0.7 dvdd=0
+.param code=10 vd=0 vcm=0.7 dvdd=0
 .include vco_harness.inc
 
 ven ens 0 {vdd}

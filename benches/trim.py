@@ -24,6 +24,9 @@ SEARCH_STOP = 80e-9
 STAIRCASE = (-0.25, -0.225, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.225, 0.25)
 # the two halves run side by side, each from its own start, and both hold zero
 HALVES = {"lower": STAIRCASE[:7], "upper": STAIRCASE[6:]}
+# each half holds its first level for one unmeasured step, because 26 ns after the kick the first
+# step read 0.46 MHz low at ff_hot, 9 MHz/V on a 50 mV step
+LEAD_STEPS = 1
 EDGE = 1e-9
 # the fine bias mirrors settle with a tail of about 10 ns, and 15 ns left
 # each step about 0.4 MHz short of its final frequency at tt
@@ -143,19 +146,21 @@ class UnsteadyStep(Exception):
 
 def half_staircase(setup, code, half):
     levels = HALVES[half]
+    steps = (levels[0],) * LEAD_STEPS + levels
     runner = Runner(setup["folder"] / f"staircase_c{code}_{half}", limit=1)
     output = "staircase.txt"
-    runner.run("staircase", staircase_deck(setup, code, levels, output), [output])
+    runner.run("staircase", staircase_deck(setup, code, steps, output), [output])
     t, data = measure.read_wrdata(runner.folder / output, ["out", "idd"])
 
     level = setup["vdd"] / 2
     try:
-        frequencies = measure.staircase_frequencies(t, data["out"], level, len(levels), STEP, EDGE + SETTLE, PERIODS)
+        frequencies = measure.staircase_frequencies(t, data["out"], level, len(steps), STEP, EDGE + SETTLE, PERIODS)
     except ValueError as error:
         raise UnsteadyStep(f"{half} half: no steady oscillation ({error})") from None
+    frequencies = frequencies[LEAD_STEPS:]
 
     # power at zero control, over whole periods so that the ring's current pulses average out
-    index = levels.index(0.0)
+    index = LEAD_STEPS + levels.index(0.0)
     t_step, out_step = window(t, data["out"], index * STEP + EDGE + SETTLE, (index + 1) * STEP)
     rises = measure.crossings(t_step, out_step, level, "rise")[-PERIODS - 1:]
     t_mean, current = window(t, -data["idd"], rises[0], rises[-1])

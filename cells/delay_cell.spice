@@ -27,18 +27,10 @@ xsn3 sn3 cut3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ; as xsp3
 xsn4 sn4 cut4 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 ; as xsp4
 
 * pair
-xmp outn inp tail vss sg13_lv_nmos w=4u l=0.15u ng=2 ; short for gm/id, the ring needs gain where the load is nearly a diode at ff_hot
-xmn outp inn tail vss sg13_lv_nmos w=4u l=0.15u ng=2 ; as xmp
+xmp outn inp tail vss sg13_lv_nmos w=8u l=0.15u ng=4 ; wide for a low vgs, so the tail node stays above the tails' saturation at the top of the ss_cold span
+xmn outp inn tail vss sg13_lv_nmos w=8u l=0.15u ng=4 ; as xmp
 
 * tails
 xtc tail vbn vss vss sg13_lv_nmos w=16u l=1u ng=8 ; coarse tail, 8 bias units, 4x the dac diode
 xtf tail vbf vss vss sg13_lv_nmos w=8u l=1u ng=4 ; fine tail, 4 bias units, x_m = 4
-
-* node capacitance
-* the short pair leaves the nodes light, so a mim on each output centres the band at tt
-* the coded fingers load each node even while cut (6 % of the frequency at ff_hot code 3 with
-* the first 0.3u fingers at l=0.4u), so the mim is smaller; with it tt trims at code 11 on the
-* extracted core
-xcp outp vss cap_cmim w=1.6u l=1.6u ; about 4.1 fF
-xcn outn vss cap_cmim w=1.6u l=1.6u ; as xcp
 .ends delay_cell

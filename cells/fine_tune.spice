@@ -30,19 +30,20 @@ xtailp sp vbn vss vss sg13_lv_nmos w=2.75u l=1u ng=2 ; 1.375 nb on the 2 nb tail
 xtailn sn vbn vss vss sg13_lv_nmos w=2.75u l=1u ng=2 ; as xtailp
 
 * floor legs
-* current the pair cannot steer away, so the ring keeps a third of i_c of unseen current with the
-* control at either rail and its balance stays below vdd at ss_cold
-xflp dp vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; 0.75 nb, 3/32 of i_c
-xfln dn vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ; as xflp, keeps the two sides equal
+* current the pair cannot steer away, so the ring keeps 0.44 of i_c of unseen current with the
+* control at either rail. Below about half of i_c the ss_cold ring's swing falls faster than its
+* current, and its frequency folds back beyond the span
+xflp dp vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 1 nb, 4/32 of i_c
+xfln dn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; as xflp, keeps the two sides equal
 
 * coded floor legs
-* on b2 to b4 with the ring's diode fingers, to about 5/32 of i_c near code 28
-xflp2 dp vbn fp2 vss sg13_lv_nmos w=0.15u l=1u ng=1 ; 1 unit, 0.3/32 of i_c
-xflp3 dp vbn fp3 vss sg13_lv_nmos w=0.3u l=1u ng=1 ; 2 units
-xflp4 dp vbn fp4 vss sg13_lv_nmos w=0.6u l=1u ng=1 ; 4 units
-xfln2 dn vbn fn2 vss sg13_lv_nmos w=0.15u l=1u ng=1 ; as xflp2
-xfln3 dn vbn fn3 vss sg13_lv_nmos w=0.3u l=1u ng=1 ; as xflp3
-xfln4 dn vbn fn4 vss sg13_lv_nmos w=0.6u l=1u ng=1 ; as xflp4
+* on b2 to b4 with the ring's diode fingers, binary so that a carry never lowers the floor
+xflp2 dp vbn fp2 vss sg13_lv_nmos w=0.15u l=2u ng=1 ; 1 unit, 0.15/32 of i_c, long because the width is at its minimum
+xflp3 dp vbn fp3 vss sg13_lv_nmos w=0.15u l=1u ng=1 ; 2 units
+xflp4 dp vbn fp4 vss sg13_lv_nmos w=0.3u l=1u ng=1 ; 4 units
+xfln2 dn vbn fn2 vss sg13_lv_nmos w=0.15u l=2u ng=1 ; as xflp2
+xfln3 dn vbn fn3 vss sg13_lv_nmos w=0.15u l=1u ng=1 ; as xflp3
+xfln4 dn vbn fn4 vss sg13_lv_nmos w=0.3u l=1u ng=1 ; as xflp4
 xsfp2 fp2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; source switch, on with b2, under a uA through it
 xsfp3 fp3 b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as xsfp2
 xsfp4 fp4 b4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as xsfp2, wider for four units

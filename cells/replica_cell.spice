@@ -16,8 +16,8 @@ xsr3 sr3 cut3 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 ; a quarter of xsp3
 xsr4 sr4 cut4 vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ; a quarter of xsp4
 
 * pair switched fully
-xmr rep vdd tail vss sg13_lv_nmos w=1u l=0.15u ; on side, gate at vdd, a quarter of the ring's pair
-xmo off vss tail vss sg13_lv_nmos w=1u l=0.15u ; off side, gate at vss
+xmr rep vdd tail vss sg13_lv_nmos w=2u l=0.15u ; on side, gate at vdd, a quarter of the ring's pair
+xmo off vss tail vss sg13_lv_nmos w=2u l=0.15u ; off side, gate at vss
 
 * tails
 xtc tail vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; coarse tail, a quarter of the ring's 8 units

@@ -7,9 +7,6 @@ sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # registers SG13_dev
 
-# side of the eight ring-node capacitors, the one size left open after extraction
-node_mim = 1.6
-
 layout = db.Layout()
 layout.dbu = 0.001
 layers = {"GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
@@ -115,8 +112,6 @@ def dummy(device, x, y, finger, length, direction):
 width = 18.0
 tail_y, pair_y, load_y, top_y = 2.1, 7.1, 10.7, 13.75
 tail_bus, pin_y = 5.23, 2.9
-mim_x = 8.1
-stacks = mim_x - 6.5, mim_x + 6.5
 column = {"outp": width - 0.6, "inp": width - 1.2, "inn": width - 1.8, "outn": width - 2.4}
 
 stage = layout.create_cell("ring_stage")
@@ -140,10 +135,10 @@ for x in strips[1::2]:
 wire(strips[1], tail_bus, strips[-2], tail_bus, 0.2, "Metal2")
 tail_vss = strips[4], strips[8]
 
-# pair, eight 1 um fingers as a a b b b b a a (a is xmp, b is xmn) with the tail on the even strips
+# pair, eight 2 um fingers as a a b b b b a a (a is xmp, b is xmn) with the tail on the even strips
 # every drain strip is shared by two fingers of one side, which gives both outputs the same junction
 pair_x = width / 2 - 2.27
-strips, gates = row("nmos", pair_x, pair_y, 1.0, 8, 0.15)
+strips, gates = row("nmos", pair_x, pair_y, 2.0, 8, 0.15)
 for x in strips[0::2]:
     wire(x, tail_bus, x, pair_y + 0.5)
 for x in strips[0::4]:
@@ -175,7 +170,7 @@ for name, pads, y in (("inn", strips[3:6:2], pair_y - 0.2), ("inp", strips[1:8:6
 # dummies go to vss strips of the tail row, because magic lumps the whole tail diffusion
 # onto a dummy tied to the tail in the simulated netlist
 for x, strip in zip((pair_x - 1.13, pair_x + 4.84), tail_vss):
-    gate, tie = dummy("nmos", x, pair_y, 1.0, 0.15, -1)
+    gate, tie = dummy("nmos", x, pair_y, 2.0, 0.15, -1)
     wire(strip, tie, gate, tie, 0.26)
     wire(strip, tail_y + 1.0, strip, tie)
 
@@ -193,7 +188,7 @@ for x in strips[0::2]:
     wire(x, load_y + 1.0, x, top_y + 0.5)
 for i in range(1, 16, 2):
     via("Metal1", "Metal2", strips[i], load_y + (1.65 if i in (1, 7, 9, 15) else 0.35))
-wire(stacks[0], load_y + 1.65, column["outn"], load_y + 1.65, 0.2, "Metal2")
+wire(strips[1], load_y + 1.65, column["outn"], load_y + 1.65, 0.2, "Metal2")
 wire(strips[3], load_y + 0.35, column["outp"], load_y + 0.35, 0.2, "Metal2")
 for x in (load_x - 1.38, load_x + 13.08):
     gate, tie = dummy("pmos", x, load_y, 2.0, 0.4, +1)
@@ -271,23 +266,6 @@ for name, ends in (("outp", (pair_y + 0.25, load_y + 0.35)), ("outn", (pair_y + 
         via("Metal2", "Metal3", column[name], y)
     wire(column[name], pin_y, column[name], max(ends), 0.2, "Metal3")
 
-# node capacitors over the loads, bottom plates joined and taken down to the rail
-# each strap covers its whole top plate, which is narrower than the TopMetal1 width on small sides,
-# and sides of 1.6 um and from 2 to 4.2 um pass both kit decks
-mim_y = load_y + 1.0 - node_mim / 2
-left, right = mim_x - 0.85 - node_mim, mim_x + 0.85
-for x in (left, right):
-    place("cmim", {"w": f"{node_mim:.3f}u", "l": f"{node_mim:.3f}u"}, x, mim_y)
-rect("Metal5", left - 0.6, mim_y - 0.6, right + node_mim + 0.6, mim_y + node_mim + 0.6)
-wire(mim_x, 0.5, mim_x, mim_y, 0.6, "Metal5")
-via("Metal1", "Metal5", mim_x, 0.5, 2, 2)
-ends = left + node_mim - 0.82, right + 0.82
-for x, end, track in zip(stacks, ends, (load_y + 1.65, load_y + 0.35)):
-    via("Metal3", "TopMetal1", x, load_y + 1.0, 2, 2)
-    wire(x, load_y + 1.0, end, load_y + 1.0, 1.64, "TopMetal1")
-    wire(x, load_y + 1.0, x, track, 0.7, "Metal3")
-    via("Metal2", "Metal3", x, track)
-
 # replica, a quarter of a stage on the same rows
 replica = layout.create_cell("replica_bias")
 cell = replica
@@ -306,20 +284,22 @@ for x in (strips[1], strips[3]):
 wire(strips[1], tail_bus, strips[3], tail_bus, 0.26)
 
 # pair, xmr on with its gate at vdd and xmo off with its gate at vss
-strips, gates = row("nmos", 4.31, pair_y, 1.0, 2, 0.15)
+# placed 0.5 um below the ring's pair to keep the upper gate bar clear of the load bar
+rep_y = pair_y - 0.5
+strips, gates = row("nmos", 4.31, rep_y, 2.0, 2, 0.15)
 rep_x, off_x = strips[0], strips[2]
-on = strap([gates[0]], 0.15, pair_y + 1.0, +1, [strips[1]])
+on = strap([gates[0]], 0.15, rep_y + 2.0, +1, [strips[1]])
 via("Metal1", "Metal3", strips[1], on)
 wire(strips[1], on, strips[1], top_y + 0.5, 0.2, "Metal3")
 via("Metal1", "Metal3", strips[1], top_y + 0.5)
-off = strap([gates[1]], 0.15, pair_y, -1, [off_x])
+off = strap([gates[1]], 0.15, rep_y, -1, [off_x])
 via("Metal1", "Metal3", off_x, off)
 wire(off_x, 0.5, off_x, off, 0.2, "Metal3")
 via("Metal1", "Metal3", off_x, 0.5)
-wire(strips[1], tail_bus, strips[1], pair_y + 0.5)
+wire(strips[1], tail_bus, strips[1], rep_y + 0.5)
 for x in (rep_x, off_x):
-    via("Metal1", "Metal3", x, pair_y + 0.5)
-    wire(x, pair_y + 0.5, x, load_y + 0.5, 0.2, "Metal3")
+    via("Metal1", "Metal3", x, rep_y + 1.0)
+    wire(x, rep_y + 1.0, x, load_y + 0.5, 0.2, "Metal3")
     via("Metal2", "Metal3", x, load_y + 0.5)
 
 # quarter-scale loads, 1 um fingers as rep rep off off pairs, with the diodes on fingers 2 and 5

@@ -16,7 +16,7 @@ KNOWN = {
     "g_0": 20.7e-6, "g_1": 3.8e-6, "g_2": 7.7e-6, "g_4": 15.4e-6, "g_8": 31.3e-6, "g_16": 63.2e-6,
     "i_spec": 1.83e-6, "v_th": 0.359, "v_s": 0.0668, "i_d0": 4.7e-6,
     "d_4": 0.075, "d_8": 0.15, "d_16": 0.3,
-    "c_0": 34.1e-15, "c_b": 1.0e-15, "c_d": -0.1e-15, "c_e": -2.8e-15, "c_w": 3.0e-15,
+    "c_0": 34.1e-15, "c_b": 1.0e-15, "c_d": -0.1e-15, "c_w": 3.0e-15,
 }
 FINE_CODES = (0, 1, 2, 4, 8, 16, 31)
 STAIRCASE = (-0.25, -0.125, 0.0, 0.125, 0.25)
@@ -141,7 +141,7 @@ def test_a_garbled_chord_fails():
 
 
 def test_plain_law_gives_the_hand_figure():
-    law = dict(KNOWN, c_b=0.0, c_d=0.0, c_e=0.0)
+    law = dict(KNOWN, c_b=0.0, c_d=0.0)
     # code 13 sets b2 and b3: floor 0.92 + 0.033 + 0.066 = 1.019 of I_C, diode 1 + 0.075 + 0.15 = 1.225 wide
     coarse = 0.87e-6 * (35.7 + 13)
     quiescent = 2.7e-6 + 1.019 * coarse

@@ -31,22 +31,22 @@ def test_frequency():
 
 
 def drawn_block(**changes):
-    block = sizing.FineBlock(mirror=3.5, tail=3 / 16, floor=3 / 32, r_fixed=205e3,
+    block = sizing.FineBlock(mirror=3.5, tail=3 / 16, floor=4 / 32, r_fixed=205e3,
                              branches=sizing.binary_branches(930e3), switches=(1.0, 1.0, 1.0, 2.0, 4.0),
-                             floor_unit=0.3 / 32)
+                             floor_unit=0.15 / 32)
     return replace(block, **changes)
 
 
 def test_fine_current_of_the_split_block():
-    # code 0, I_C 26.667 uA, R + 2/gm 220 kOhm: 3.5 * (9/32 * 26.667 uA -+ 0.25 V / 220 kOhm)
-    # = 3.5 * (7.5 -+ 1.1364) uA = 22.273 and 30.227 uA
+    # code 0, I_C 26.667 uA, R + 2/gm 220 kOhm: 3.5 * (10/32 * 26.667 uA -+ 0.25 V / 220 kOhm)
+    # = 3.5 * (8.3333 -+ 1.1364) uA = 25.189 and 33.144 uA
     block = drawn_block()
     coarse = sizing.coarse_current(0)
-    assert sizing.fine_current(block, coarse, -0.25, 220e3) == pytest.approx(22.273e-6, rel=1e-4)
-    assert sizing.fine_current(block, coarse, 0.25, 220e3) == pytest.approx(30.227e-6, rel=1e-4)
+    assert sizing.fine_current(block, coarse, -0.25, 220e3) == pytest.approx(25.189e-6, rel=1e-4)
+    assert sizing.fine_current(block, coarse, 0.25, 220e3) == pytest.approx(33.144e-6, rel=1e-4)
     # at -2 V the pair would steer 9.09 uA but has only its 5 uA tail, so the floor legs are left:
-    # 3.5 * 3/32 * 26.667 uA = 8.75 uA, 0.328 I_C
-    assert sizing.fine_current(block, coarse, -2.0, 220e3) == pytest.approx(8.75e-6, rel=1e-6)
+    # 3.5 * 4/32 * 26.667 uA = 11.667 uA, 0.4375 I_C
+    assert sizing.fine_current(block, coarse, -2.0, 220e3) == pytest.approx(11.667e-6, rel=1e-4)
     assert sizing.fine_current(block, coarse, 2.0, 220e3) == pytest.approx(block.largest * coarse, rel=1e-9)
 
 
@@ -60,15 +60,15 @@ def test_first_block_is_the_same_law_without_floor():
 
 
 def test_shares_of_the_drawn_block():
-    # least 3.5 * 3/32 = 0.328, quiescent 3.5 * (3/16 + 3/32) = 0.984, largest 3.5 * (3/8 + 3/32) = 1.641
+    # least 3.5 * 4/32 = 0.4375, quiescent 3.5 * (3/16 + 4/32) = 1.09375, largest 3.5 * (3/8 + 4/32) = 1.75
     block = drawn_block()
-    assert block.least == pytest.approx(0.328125)
-    assert block.quiescent == pytest.approx(0.984375)
-    assert block.largest == pytest.approx(1.640625)
-    # 37.5 uA * 1.984375 = 74.414 uA a stage at code 13 without the coded legs
-    assert sizing.stage_current(13, replace(block, floor_unit=0.0)) == pytest.approx(74.414e-6, rel=1e-4)
-    # code 13 sets b2 and b3, 3 units of 0.3/32: 37.5 uA * (1 + 3.5 * (6/32 + 3.9/32)) = 78.105 uA
-    assert sizing.stage_current(13, block) == pytest.approx(78.105e-6, rel=1e-4)
+    assert block.least == pytest.approx(0.4375)
+    assert block.quiescent == pytest.approx(1.09375)
+    assert block.largest == pytest.approx(1.75)
+    # 37.5 uA * 2.09375 = 78.516 uA a stage at code 13 without the coded legs
+    assert sizing.stage_current(13, replace(block, floor_unit=0.0)) == pytest.approx(78.516e-6, rel=1e-4)
+    # code 13 sets b2 and b3, 3 units of 0.15/32: 37.5 uA * (1 + 3.5 * (10/32 + 0.45/32)) = 80.361 uA
+    assert sizing.stage_current(13, block) == pytest.approx(80.361e-6, rel=1e-4)
 
 
 def test_code_conductance_by_hand():
@@ -147,29 +147,36 @@ def test_slope_falling_with_the_code_fails():
 
 
 def test_floor_and_tails_from_the_budget():
-    # floor: 1/3 / 3.5 = 0.0952 of I_C, 0.762 bias units of I_C / 8, nearest eighth 0.75 (3/32 of I_C)
-    assert sizing.floor_units(3.5) == pytest.approx(0.75)
-    # tails at code 13: 75 / 37.5 - 1 = 1 of I_C, / 3.5 = 0.2857, less the floor's 0.09375 and the creep
-    # tail's 0.015625 leaves 0.1763, 1.411 bias units, an eighth below 1.375 (11/64 of I_C)
+    # floor: 0.44 / 3.5 = 0.1257 of I_C, 1.006 bias units of I_C / 8, nearest eighth 1 (4/32 of I_C)
+    assert sizing.FLOOR_TARGET == 0.44
+    assert sizing.floor_units(3.5) == pytest.approx(1.0)
+    # the earlier third: 1/3 / 3.5 * 8 = 0.762, nearest eighth 0.75 (3/32 of I_C)
+    assert sizing.floor_units(3.5, 1 / 3) == pytest.approx(0.75)
+    # tails at code 13: 75 / 37.5 - 1 = 1 of I_C, / 3.5 = 0.2857, less the floor's 0.125 and the creep
+    # tail's 0.015625 leaves 0.1451, 1.161 bias units, an eighth below 1.125
+    assert sizing.tail_units(3.5, 1.0, code=13) == pytest.approx(1.125)
+    # the 3/32 floor leaves 0.1763, 1.411 bias units, so 1.375 (11/64 of I_C)
     assert sizing.tail_units(3.5, 0.75, code=13) == pytest.approx(1.375)
-    # with X = 4: floor round(5.33) eighths = 0.625, tails (0.25 - 0.078125 - 0.015625) * 8 = 1.25 units
-    assert sizing.floor_units(4.0) == pytest.approx(0.625)
-    assert sizing.tail_units(4.0, 0.625, code=13) == pytest.approx(1.25)
+    # with X = 4: floor round(7.04) eighths = 0.875, tails (0.25 - 0.109375 - 0.015625) * 8 = 1 unit
+    assert sizing.floor_units(4.0) == pytest.approx(0.875)
+    assert sizing.tail_units(4.0, 0.875, code=13) == pytest.approx(1.0)
     # at a budget under the floor no tail is left
     with pytest.raises(sizing.SizingError):
         sizing.tail_units(3.5, 0.75, stage_max=40e-6)
 
 
 def test_tails_at_the_nominal_code():
-    # code 11: 75 / 35.833 - 1 = 1.0930 of I_C, / 3.5 = 0.31229. Its b3 switches in 2 coded legs of 0.075 units:
-    # 0.31229 - (0.75 + 0.15 + 0.125) / 8 = 0.18417, 1.473 units, an eighth below 1.375 as drawn
-    assert sizing.NOMINAL_CODE == 11
-    assert sizing.tail_units(3.5, 0.75, coded=0.075) == pytest.approx(1.375)
-    # without the coded legs 0.31229 - 0.875 / 8 = 0.20292, 1.623 units, an eighth below 1.5
-    assert sizing.tail_units(3.5, 0.75) == pytest.approx(1.5)
-    # the drawn tails at code 11: 35.833 uA * (1 + 3.5 * (11/64 + 3/32 + 0.6/32 + 1/64)) = 35.833 * 2.05 = 73.458 uA
+    # code 10: 75 / 35.0 - 1 = 1.14286 of I_C, / 3.5 = 0.32653. Its b3 switches in 2 coded legs of 0.0375 units:
+    # 0.32653 - (1 + 0.075 + 0.125) / 8 = 0.17653, 1.412 units, so 1.375
+    assert sizing.NOMINAL_CODE == 10
+    assert sizing.tail_units(3.5, 1.0, coded=0.0375) == pytest.approx(1.375)
+    # twice the coded unit leaves 0.32653 - 1.275 / 8 = 0.16716, 1.337 units, so 1.25
+    assert sizing.tail_units(3.5, 1.0, coded=0.075) == pytest.approx(1.25)
+    # the drawn 11/64 tails at code 10: 35.0 uA * (1 + 3.5 * (11/64 + 4/32 + 0.3/32 + 1/64)) = 74.430 uA,
+    # and at code 11, one unit more: 35.833 uA * 2.12656 = 76.201 uA, over the 75 uA budget
     block = drawn_block(tail=11 / 64, creep=1 / 64)
-    assert sizing.stage_current(11, block) == pytest.approx(73.458e-6, rel=1e-4)
+    assert sizing.stage_current(10, block) == pytest.approx(74.430e-6, rel=1e-4)
+    assert sizing.stage_current(11, block) == pytest.approx(76.201e-6, rel=1e-4)
 
 
 def test_rhigh_by_hand():
@@ -181,12 +188,12 @@ def test_rhigh_by_hand():
 
 
 def test_creep_pair_keeps_the_fine_current_rising():
-    # X = 3.5, tail 11/64, floor 3/32, creep 1/64 of I_C = 40 uA, creep 2.2 MOhm, main pair 50 kOhm:
+    # X = 3.5, tail 11/64, floor 4/32, creep 1/64 of I_C = 40 uA, creep 2.2 MOhm, main pair 50 kOhm:
     # at -0.7 V the main pair is steered (tail 6.875 uA < 14 uA) and the creep pair carries
-    # -0.7 / 2.2M = -0.318 uA of its 0.625 uA, so 3.5 (40u (11/64 + 6/64 + 1/64) - 6.875u - 0.318u)
-    block = sizing.FineBlock(mirror=3.5, tail=11 / 64, floor=3 / 32, creep=1 / 64, r_creep=2.2e6)
+    # -0.7 / 2.2M = -0.318 uA of its 0.625 uA, so 3.5 (40u (11/64 + 8/64 + 1/64) - 6.875u - 0.318u)
+    block = sizing.FineBlock(mirror=3.5, tail=11 / 64, floor=4 / 32, creep=1 / 64, r_creep=2.2e6)
     low = sizing.fine_current(block, 40e-6, -0.7, 50e3)
-    assert low == pytest.approx(3.5 * (40e-6 * 18 / 64 - 6.875e-6 - 0.7 / 2.2e6))
+    assert low == pytest.approx(3.5 * (40e-6 * 20 / 64 - 6.875e-6 - 0.7 / 2.2e6))
     # the current still rises from -0.7 to -0.5 V, by 3.5 x 0.2 / 2.2M = 0.318 uA
     assert sizing.fine_current(block, 40e-6, -0.5, 50e3) - low == pytest.approx(3.5 * 0.2 / 2.2e6)
 
@@ -418,9 +425,10 @@ def test_mim_term():
     # the top level's 3 fF on the last stage spread over four nodes, 0.75 fF and 0.825 fF at cap_wcs
     assert sizing.C_WIRE == pytest.approx(0.75e-15, rel=1e-9)
     assert sizing.wire_capacitance("cap_wcs") == pytest.approx(0.825e-15, rel=1e-9)
-    # the drawn 1.6 um MIM: 1.5 fF * 2.56 + 40 aF * 6.4 = 4.096 fF, and the 2.2 um before the coded load 7.612 fF
-    assert sizing.MIM_SIDE_UM == 1.6
-    assert sizing.mim_capacitance(sizing.MIM_SIDE_UM) == pytest.approx(4.096e-15, rel=1e-6)
+    # the 1.6 um MIM that the 4 um pair ran with: 1.5 fF * 2.56 + 40 aF * 6.4 = 4.096 fF, and the 2.2 um before
+    # the coded load 7.612 fF
+    assert sizing.PAIR_PROBES[0][:2] == (4.0, 1.6)
+    assert sizing.mim_capacitance(1.6) == pytest.approx(4.096e-15, rel=1e-6)
     assert sizing.mim_capacitance(2.2) == pytest.approx(7.612e-15, rel=1e-6)
     # the 3 um MIM of the schematic trim runs: 1.5 fF * 9 + 40 aF * 12 = 13.98 fF
     assert sizing.mim_capacitance(sizing.TRIM_MIM_SIDE_UM) == pytest.approx(13.98e-15, rel=1e-6)
@@ -640,8 +648,8 @@ def test_check_parser_match_mismatch_missing(tmp_path):
 
 DESIGN_CELLS = """.subckt delay_cell vdd vss inp inn outp outn vbn vbf vbp
 xdp outn outn vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1
-xcp outp vss cap_cmim w=3u l=3u
-xcn outn vss cap_cmim w=3.1u l=3.1u
+xmp outn inp tail vss sg13_lv_nmos w=8u l=0.15u ng=4
+xmn outp inn tail vss sg13_lv_nmos w=4u l=0.15u ng=2
 .ends delay_cell
 .subckt fine_tune vdd vss b0 b1 b2 b3 b4 vctrlp vctrln vbn vbf
 xtailp sp vbn vss vss sg13_lv_nmos w=3u l=1u ng=2
@@ -652,18 +660,21 @@ xs2 m2 b3 n2 vss sg13_lv_nmos w=1u l=0.13u
 
 
 def drawn_design(**changes):
-    return sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=4.02, mim_side=3.0,
+    return sizing.Design(0.4, 4.1, 12.25, "test", {}, pair_width=8.0,
                          fine=drawn_block(**changes), fine_width=19.45, diode_unit=0.4,
-                         finger_switches=(0.7, 1.4, 2.8))
+                         finger_switches=(0.7, 1.4, 2.8), floor_switches=(0.3, 0.3, 0.6))
 
 
-def test_devices_describe_mim_and_tails():
+def test_devices_describe_pair_and_tails():
     design = drawn_design()
     rows = {(cell, instance, quantity): value for cell, instance, quantity, value, _ in sizing.devices(design)}
-    assert rows[("delay_cell", "xcp", "side")] == rows[("delay_cell", "xcn", "side")] == 3.0
-    # 3/16 of I_C is 1.5 bias units of I_C / 8, the floor's 3/32 is 0.75, both on the coded bias
+    # the 8 um pair on both sides and a quarter of it, 2 um, in the replica; no ring-node MIM
+    assert rows[("delay_cell", "xmp", "w")] == rows[("delay_cell", "xmn", "w")] == pytest.approx(8.0)
+    assert rows[("replica_cell", "xmr", "w")] == pytest.approx(2.0)
+    assert not [key for key in rows if key[1] in ("xcp", "xcn")]
+    # 3/16 of I_C is 1.5 bias units of I_C / 8, the floor's 4/32 is 1, both on the coded bias
     assert rows[("fine_tune", "xtailp", "units")] == pytest.approx(1.5)
-    assert rows[("fine_tune", "xflp", "units")] == pytest.approx(0.75)
+    assert rows[("fine_tune", "xflp", "units")] == pytest.approx(1.0)
     assert rows[("fine_tune", "xtailn", "gate")] == "vbn"
     # bit 3 branch 930k / 8 in two halves of 58.125k, its switch on b3, and the 7/8 mirror
     assert rows[("fine_tune", "xr3p", "r_kohm")] == pytest.approx(58.125)
@@ -672,11 +683,11 @@ def test_devices_describe_mim_and_tails():
     assert ("fine_tune", "xcodep", "w") not in rows
     cells = sizing.parse_cells(DESIGN_CELLS)
     wanted = [row for row in sizing.devices(design)
-              if (row[1], row[2]) in {("xcp", "side"), ("xcn", "side"), ("xtailp", "units"), ("xtailn", "units"),
+              if (row[1], row[2]) in {("xmp", "w"), ("xmn", "w"), ("xtailp", "units"), ("xtailn", "units"),
                                       ("xtailp", "gate"), ("xtailn", "gate"), ("xs2", "gate")}]
     status = {(instance, quantity): ok for _, instance, quantity, _, _, ok in sizing.compare(wanted, cells)}
-    # the MIM side and the unit count are exact (3.1 um is off), xtailn sits on vbc and xs2 on b3
-    assert status == {("xcp", "side"): True, ("xcn", "side"): False, ("xtailp", "units"): True,
+    # xmn drawn at half the pair, the unit count exact, xtailn sits on vbc and xs2 on b3
+    assert status == {("xmp", "w"): True, ("xmn", "w"): False, ("xtailp", "units"): True,
                       ("xtailn", "units"): False, ("xtailp", "gate"): True, ("xtailn", "gate"): False,
                       ("xs2", "gate"): False}
     text, failed = sizing.check_text(sizing.compare(wanted, cells))
@@ -687,21 +698,86 @@ def test_devices_describe_mim_and_tails():
     assert failed == 1 and "FAIL missing" in text
 
 
-def test_mim_side_of_a_drawn_capacitor():
-    cells = sizing.parse_cells(""".subckt delay_cell a b
-xcp a b cap_cmim w=3u l=3u
-xcn a b cap_cmim w=3u l=2.7u
-xcq a b cap_cmim w=3u
-xcr a b cap_cmim w=u3 l=3u
-.ends delay_cell
-""")
-    assert sizing.drawn_value(cells, "delay_cell", "xcp", "side") == pytest.approx(3.0)
-    # a capacitor that is not square is no MIM side
-    rows = [("delay_cell", "xcn", "side", 3.0, ""), ("delay_cell", "xcq", "side", 3.0, "")]
-    assert [ok for *_, ok in sizing.compare(rows, cells)] == [False, False]
-    assert sizing.compare(rows, cells)[1][4] is None
-    with pytest.raises(ValueError):
-        sizing.compare([("delay_cell", "xcr", "side", 3.0, "")], cells)
+def test_pair_against_its_cells():
+    # xmp and xmn at 8 um by 0.15 um, the replica's xmr at a quarter, 2 um, and no MIM on a ring node
+    cells = sizing.read_cells()
+    pair = {"xmp", "xmn", "xmr"}
+    rows = [row for row in sizing.devices(drawn_design()) if row[1] in pair]
+    compared = sizing.compare(rows, cells)
+    # w and l of each
+    assert len(compared) == 6
+    assert [row[:3] for row in compared if not row[5]] == []
+    assert not [name for name, device in cells["delay_cell"].items() if device[1] == "cap_cmim"]
+    # the earlier 4 um pair, or twice the drawn one, fails on every width, the replica with it (1 or 4 um against 2)
+    for width in (4.0, 16.0):
+        rows = [row for row in sizing.devices(replace(drawn_design(), pair_width=width)) if row[1] in pair]
+        failed = [(row[1], row[2]) for row in sizing.compare(rows, cells) if not row[5]]
+        assert failed == [("xmp", "w"), ("xmn", "w"), ("xmr", "w")]
+
+
+def test_pair_width_beside_its_table_rule(tmp_path, monkeypatch):
+    # square law, k' 200u at L 1 um. Code 10: I_C = 35.0 uA, I_t = 3.5 (6/32 + 4/32 + 0.3/32) I_C = 39.430 uA,
+    # 37.215 uA a side. gm/ID 13 is vov = 2 / 13 = 0.15385 V, W/L = 2 * 37.215u / (200u * 0.15385^2) = 15.722
+    monkeypatch.setattr(sizing, "PAIR_LENGTH_UM", 1.0)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, fine=drawn_block())
+    assert sizing.pair_balance_current(design) == pytest.approx(37.215e-6, rel=1e-4)
+    sizing._size_pair(design, square_tables(tmp_path))
+    assert design.pair_width_need == pytest.approx(15.722, rel=1e-2)
+    # the drawn width is the probes', whatever the rule
+    assert design.pair_width == sizing.PAIR_WIDTH_UM == 8.0
+
+
+def test_tail_node_by_hand(tmp_path):
+    # vt 0.3, k' 200u, 8 um at L 1 um (beta 1.6 mA/V2), 100 uA at vdd 1.08. A 0.2 V swing leaves the on side
+    # saturated: vov = sqrt(2 * 100u / 1.6m) = 0.35355, tail 1.08 - 0.3 - 0.35355 = 0.42645 V
+    nmos = table(tmp_path, "n", 0.3, 200e-6)
+    assert sizing.tail_node(nmos, 1.0, 8.0, 100e-6, 1.08, 0.2) == pytest.approx(0.42645, abs=2e-3)
+    # a 0.7 V swing puts it in triode, vds = u and vov = u + 0.4: u^2 / 2 + 0.4 u = 0.0625, u = 0.13385,
+    # tail 0.38 - 0.13385 = 0.24615 V
+    assert sizing.tail_node(nmos, 1.0, 8.0, 100e-6, 1.08, 0.7) == pytest.approx(0.24615, abs=2e-3)
+    # twice the width raises it: u^2 / 2 + 0.4 u = 0.03125, u = 0.07170, tail 0.30830 V
+    assert sizing.tail_node(nmos, 1.0, 16.0, 100e-6, 1.08, 0.7) == pytest.approx(0.30830, abs=2e-3)
+
+
+def test_node_without_mim(tmp_path, monkeypatch):
+    # square law, every device 1 fF cgg, 0.25 fF cgd and 0.5 fF cdd a um. At code 10 the diode (10 um) and the
+    # fingers on and cut (2 and 5 um) take 1 fF a um, the biased half 0.5 fF a um and the pair 2 fF a um
+    # (drain 0.75, gate 1.25), with 13.25 fF of wire: 35.25 fF + 2 W.
+    # The diode at W/L 12 carries 0.5 * 100u * 12 * 0.15^2 = 13.5 uA at 450 mV, and 13.5 + 39.430 uA drops
+    # 0.3 + sqrt(2 * 52.930u / 1.2m) = 0.59701 V, so 433 MHz takes 74.430 uA / (8 * 433 MHz * 0.59701 V) = 35.990 fF,
+    # 66.280 fF at C_EFF_SCALE 0.543
+    monkeypatch.setattr(sizing, "PAIR_LENGTH_UM", 1.0)
+    tables = square_tables(tmp_path)
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, pair_width=8.0, fine=drawn_block(), diode_unit=1.0,
+                           finger_length=1.0)
+    sizing._size_node(design, tables)
+    assert design.c_target == pytest.approx(66.280e-15, rel=2e-3)
+    assert design.c_other == pytest.approx(51.25e-15, rel=1e-6)
+    # 15.030 fF of MIM: 1.5 s^2 + 0.16 s = 15.030, s = 3.11 um; the design itself carries none
+    assert design.mim_model_side == pytest.approx(3.11)
+    assert design.mim_side == 0.0
+    # a 17 um pair takes 69.25 fF, over the target, so the model takes no MIM rather than failing
+    design.pair_width = 17.0
+    sizing._size_node(design, tables)
+    assert design.c_other == pytest.approx(69.25e-15, rel=1e-6)
+    assert design.mim_model_side == 0.0
+
+
+def test_choose_needs_the_drawn_load_length(tmp_path):
+    # the square-law tables have only L = 1 um, and the design is sized at the runs' 0.4 um
+    assert sizing.LOAD_LENGTH_UM == 0.4
+    with pytest.raises(sizing.SizingError, match="no load length of 0.4 um"):
+        sizing.choose(square_tables(tmp_path))
+
+
+def test_table_choice_beside_the_drawn_length():
+    # fewest failed checks first, whatever the length; a length without a design is skipped
+    short = {"tt": result({(0, 0.25): 1.93})}
+    drawn = {"tt": result({(0, 0.25): 2.02})}
+    candidates = [(0.2, object(), short, 1, ""), (0.4, object(), drawn, 2, ""), (0.5, None, None, None, "no design")]
+    assert sizing.table_choice(candidates)[0] == 0.2
+    assert sizing.table_choice(candidates[1:])[0] == 0.4
+    assert sizing.table_choice(candidates[2:]) is None
 
 
 def test_fine_block_against_its_cell():
@@ -720,6 +796,13 @@ def test_fine_block_against_its_cell():
     rows = [row for row in sizing.devices(drawn_design(branches=tuple(branches), **drawn)) if row[0] == "fine_tune"]
     failed = [row[1] for row in sizing.compare(rows, cells) if not row[5]]
     assert failed == ["xr2p", "xr2n"]
+    # the earlier floor, 3/32 and 0.3/32 a unit, fails on every leg's units and on the b2 legs' length
+    rows = [row for row in sizing.devices(drawn_design(floor=3 / 32, floor_unit=0.3 / 32, **drawn))
+            if row[0] == "fine_tune"]
+    failed = {(row[1], row[2]) for row in sizing.compare(rows, cells) if not row[5]}
+    assert failed == ({(f"xfl{side}", "units") for side in "pn"}
+                      | {(f"xfl{side}{bit}", "units") for side in "pn" for bit in (2, 3, 4)}
+                      | {("xflp2", "l"), ("xfln2", "l")})
 
 
 def test_resistor_tolerance_is_one_percent():
@@ -811,20 +894,55 @@ def test_replica_twins_by_hand():
 
 
 def test_coded_floor_by_hand():
-    # (5/32 - 3/32) / 7 = 0.2857/32 of I_C, a 0.2857/32 * 8 * 2 = 0.143 um leg, drawn 0.15 um = 0.3/32
+    # (5/32 - 4/32) / 7 = 0.1429/32 of I_C, a 0.1429/32 * 8 * 2 = 0.0714 um leg at L 1 um. The 0.15 um least
+    # width is 2.1 times that, so the unit is 0.15 um at L 2 um, 0.15/32 of I_C
+    assert sizing.floor_unit_share(4 / 32) == pytest.approx(0.15 / 32)
+    # from 3/32 the leg is 0.143 um, 1.05 times under the least width, so it keeps L 1 um: 0.3/32
     assert sizing.floor_unit_share(3 / 32) == pytest.approx(0.3 / 32)
+    # from 4.5/32 it is 0.0357 um, 4.2 times under, so L 4 um: 0.075/32
+    assert sizing.floor_unit_share(4.5 / 32) == pytest.approx(0.075 / 32)
+    # from no floor 0.714/32 takes 0.357 um, 0.36 um on the grid at L 1 um: 0.72/32
+    assert sizing.floor_unit_share(0.0) == pytest.approx(0.72 / 32)
     block = drawn_block()
-    # floor 3/32 + 0.3/32 units: codes 0 and 3 none, 4 one, 13 three, 26 six, 28 and 31 seven
+    # floor 4/32 + 0.15/32 units: codes 0 and 3 none, 4 one, 13 three, 26 six, 28 and 31 seven
     shares = {code: block.floor_at(code) * 32 for code in (0, 3, 4, 13, 26, 28, 31)}
-    assert shares == pytest.approx({0: 3.0, 3: 3.0, 4: 3.3, 13: 3.9, 26: 4.8, 28: 5.1, 31: 5.1})
+    assert shares == pytest.approx({0: 4.0, 3: 4.0, 4: 4.15, 13: 4.45, 26: 4.9, 28: 5.05, 31: 5.05})
     # at -3 V the pair steers its whole 9.375 uA tail (3/16 of 50 uA) and only the floor is left at code 28:
-    # 3.5 * 5.1/32 * 50 uA = 27.891 uA
+    # 3.5 * 5.05/32 * 50 uA = 27.617 uA
     coarse = sizing.coarse_current(28)
-    assert sizing.fine_current(block, coarse, -3.0, 220e3, code=28) == pytest.approx(27.891e-6, rel=1e-4)
-    # legs of 0.15, 0.3 and 0.6 um at L 1 um (I_C / 8 a 2 um unit), switches as wide, at least 0.3 um
-    legs = [sizing.floor_leg_width(share / 32) for share in (0.3, 0.6, 1.2)]
-    assert legs == pytest.approx([0.15, 0.3, 0.6])
-    assert sizing.floor_switch_widths(legs) == pytest.approx((0.3, 0.3, 0.6))
+    assert sizing.fine_current(block, coarse, -3.0, 220e3, code=28) == pytest.approx(27.617e-6, rel=1e-4)
+    # legs of 0.075, 0.15 and 0.3 um at L 1 um (I_C / 8 a 2 um unit); the b2 leg is drawn 0.15 um at L 2 um
+    assert block.floor_legs() == pytest.approx((0.15 / 32, 0.3 / 32, 0.6 / 32))
+    assert [sizing.floor_leg(share) for share in block.floor_legs()] == [(0.15, 2.0), (0.15, 1.0), (0.3, 1.0)]
+    # a 0.05/32 leg, 0.025 um at L 1 um, takes L 6 um
+    assert sizing.floor_leg(0.05 / 32) == (0.15, 6.0)
+    # switches halve from the widest to 0.3 um: 0.375 um takes 0.6, 0.75 um takes 1.2
+    assert sizing.floor_switch_widths(0.375) == pytest.approx((0.3, 0.3, 0.6))
+    assert sizing.floor_switch_widths(0.3) == pytest.approx((0.3, 0.3, 0.3))
+    assert sizing.floor_switch_widths(0.75) == pytest.approx((0.3, 0.6, 1.2))
+
+
+def test_floor_switches_by_hand(tmp_path, monkeypatch):
+    # square law at L 1 um, k' 200u, ss_cold vdd 1.08. A 2 um unit carries 52.5 uA / 8 = 6.5625 uA at code 31,
+    # vov = sqrt(2 * 6.5625u / 400u) = 0.18114. The b4 leg of 0.6/32 is 0.3 um: gm = 200u * 0.3 * 0.18114 = 10.869 uS.
+    # A 0.3 um switch at vgs 1.08 V and vds 0 has gds = 60u * 0.78 = 46.8 uS, so gm R_on = 23.22 %
+    monkeypatch.setattr(sizing, "SWITCH_LENGTH_UM", 1.0)
+    tables = square_tables(tmp_path)
+    nmos = tables["ss_cold"]["sg13_lv_nmos"]
+    assert sizing.floor_loss(nmos, 31, 0.6 / 32, 0.3, 1.08) == pytest.approx(0.23223, rel=1e-3)
+    # the b2 leg at L 2 um is taken as 0.075 um at L 1 um, a quarter of it
+    assert sizing.floor_loss(nmos, 31, 0.15 / 32, 0.3, 1.08) == pytest.approx(0.058058, rel=1e-3)
+    # under 3 % takes 0.3 * 0.23223 / 0.03 = 2.322 um, so 2.4 um on b4, halving to 0.6 um on b2
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, fine=drawn_block())
+    sizing._size_floor_switches(design, tables)
+    assert design.floor_switch_need == pytest.approx(2.3223, rel=1e-3)
+    assert design.floor_switches == pytest.approx((0.6, 1.2, 2.4))
+    # legs of twice the share need twice the switch: 4.645 um, so 4.8 um
+    design = sizing.Design(1.0, 10.0, 10.0, "test", {}, fine=drawn_block(floor_unit=0.3 / 32))
+    sizing._size_floor_switches(design, tables)
+    assert design.floor_switches == pytest.approx((1.2, 2.4, 4.8))
+    with pytest.raises(gmid.TableError, match="ss_cold"):
+        sizing._size_floor_switches(design, {"tt": tables["tt"]})
 
 
 def test_finger_switches_by_hand(tmp_path, monkeypatch):

@@ -52,9 +52,7 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
     parameter real c_0 = 35e-15;
     parameter real c_b = 0;
     parameter real c_d = 0;
-    parameter real c_e = 0;
     parameter real c_w = 0;
-    parameter real i_n = 10e-6 from (0:inf);
 
     // fitted span of the fine control
     parameter real v_d_low = -0.25;
@@ -95,8 +93,7 @@ module vco(vdd, vss, en, b0, b1, b2, b3, b4, vctrlp, vctrln, out);
         inversion_root = sqrt((i_d0 + i_t / width) / i_spec);
         v_sw = v_th + v_s * (inversion_root + ln(1 - exp(-inversion_root)));
 
-        c_eff = c_0 + c_w * (width - 1) + (i_c + i_t) * (c_b / (i_c - width * i_d0) + c_d / (width * i_d0 + i_t)
-            + c_e * i_n / pow(width * i_d0 + i_t, 2));
+        c_eff = c_0 + c_w * (width - 1) + (i_c + i_t) * (c_b / (i_c - width * i_d0) + c_d / (width * i_d0 + i_t));
         f = enable * (i_c + i_t) / (2 * stages * c_eff * v_sw);
 
         // the phase has no dc path, so it is held at zero until the transient starts
