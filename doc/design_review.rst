@@ -654,3 +654,21 @@ received, so a second reviewer was asked for other faults. Their findings:
      - Minor
      - 8 fF each, as vbn.
      - every bench on the whole VCO
+
+Review of the incremental fine gain
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - 125 mV chords hid 65.25 MHz/V over the top 25 mV at ss_cold code 22.
+     - Serious
+     - 50 mV steps, 25 mV ends. Pair 8 um, no ring-node MIM, floor 4/32 of I_C.
+     - trim bench (kvco)
