@@ -64,7 +64,8 @@ Ports
      - input
      - CMOS
      - 1 runs the VCO. 0 stops the ring, pulls one ring node toward the swing's low level through a
-       5 uA hold device, presets vbp to the reference diode level and holds out low.
+       5 uA hold device, presets vbp to the reference diode level and holds out low. Hold en low until
+       vdd is within its range, then raise it (section "Enable settling").
    * - iref
      - input
      - 10 uA drawn out of the pin
@@ -439,6 +440,13 @@ step. The trimmed codes are 10, 20 and 0 at tt, ss_cold and ff_hot, found in two
 runs, with diode halves of W/L 14, 20 and 10. At ff_hot the lowest code, 0, already runs at
 452.83 MHz at zero control, so 433 MHz lies in the lower half of its span and the spare is least there.
 
+The code is found by a band search at the supply and temperature of use. A held code does not keep
+433 MHz inside the fine span over the whole supply and temperature range, so the search is repeated
+after either moves. In probe runs outside the benches on the cells of commit ea2914d, each control from
+its own operating point, ss_cold's code 20 warmed to 85 C spans 437.50 to 488.11 MHz, so 433 MHz lies
+below it, ff_hot's code 0 cooled to -40 C spans 373.36 to 414.08 MHz, so 433 MHz lies above it, and
+tt's code 10 at 1.08 V spans 385.65 to 435.33 MHz, which leaves 4.7 % of the span spare.
+
 .. image:: fine_gain.png
    :alt: Frequency against the fine control at the trimmed codes
 
@@ -579,8 +587,10 @@ Beyond the fine span
 A charge pump at its rail, or a band search with the loop open, can put the fine control well outside
 -0.25 to +0.25 V. The overrange bench runs codes 0 and 31 at v_d = -0.7, -0.5, -0.25, 0, +0.25, +0.5
 and +0.7 V, each from its own operating point, because near the pair's cut-off the fine bias settles
-over hundreds of nanoseconds. The floor legs keep the ring running with full swing at every point and
-corner. The least swing is 392.2 mV, at ff_hot code 31 and +0.7 V, where the ring runs at 1133.3 MHz.
+over hundreds of nanoseconds. Each point starts from an unbalanced ring, as the hold device leaves it
+when en rises. Started so, the ring runs at every point, and the floor legs keep its swing full at every
+point and corner. At ss_cold code 31 from +0.4 V up the ring also has the static state of section
+"Enable settling", which it leaves only on an enable edge. The least swing is 392.2 mV, at ff_hot code 31 and +0.7 V, where the ring runs at 1133.3 MHz.
 
 The frequency rises from each control to the next at every corner and at both codes, so the loop keeps
 its sign beyond the span. The least rise is 1.65 MHz at tt and 4.11 MHz at ff_hot, each at code 31 from
@@ -667,6 +677,23 @@ The startup bench drives en with a 100 ps edge through 1 kOhm and runs 450 ns at
 Settling is the time from the edge until every period stays within 1 % of the final period, taken from
 the last 20 periods of the run. The slowest case is 92.4 ns at ff_hot code 31, against the 1000 ns
 limit, where the frequency overshoots its final value by 4.6 % and then falls back.
+
+Hold en low until vdd is within its range, then raise it. The ring then starts from the state that the
+hold device sets. With en high while vdd ramps, nothing sets that state, and the ring can settle in a
+static common-mode state and fail to oscillate at the slow corner at -40 C with the fine control beyond
+the top of its span. A low pulse on en restarts it. In that state both outputs of the first stage sit
+near vdd (1.055 V) and both of the second near 0.51 V, alternating round the ring. A stage whose inputs
+are both low has its pair nearly off at -40 C, so both of its outputs rise to vdd, and the next stage,
+with both inputs high, pulls both of its outputs low with its whole tail and fine current. Four such
+stages close a positive loop in common mode, which nothing in the ring sets, and the fine current that
+the replica does not see deepens the low level as the control rises. Probe runs outside the benches on
+the cells of commit ea2914d, at ss_cold from that state, found the ring held in it at code 31 with v_d
+of +0.4, +0.5 and +0.7 V (and at +0.7 V with bcs passives), and leaving it by itself at codes 20, 24, 28
+and 31 with +0.25 V and at code 20 with +0.2 V. A 100 ns low pulse on en restarted the ring held at code
+31 and +0.7 V. With en tied to vdd through 1 kOhm and vdd ramped from 0 in 1 ns, the same probes started
+at code 20 with +0.2 and +0.25 V and at code 31 with +0.5 and +0.7 V, and after a 1 us ramp at code 20
+with +0.25 V, but the state is stable beyond the span and a ramp does not set the ring's start. A
+synthesizer whose VCO is stopped drives the control further up, where the state holds.
 
 .. image:: enable_settling.png
    :alt: Frequency error of each period after en rises, codes 0 and 31
