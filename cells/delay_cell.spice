@@ -27,6 +27,7 @@ xsn3 sn3 cut3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ; as xsp3
 xsn4 sn4 cut4 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 ; as xsp4
 
 * pair
+* its gate load sets the ring-node capacitance that centres the band, so the nodes carry no mim
 xmp outn inp tail vss sg13_lv_nmos w=8u l=0.15u ng=4 ; wide for a low vgs, so the tail node stays above the tails' saturation at the top of the ss_cold span
 xmn outp inn tail vss sg13_lv_nmos w=8u l=0.15u ng=4 ; as xmp
 
