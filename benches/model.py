@@ -33,6 +33,10 @@ EDGE = 1e-9
 SETTLE = 20e-9
 WINDOW = 36e-9
 STEP = EDGE + SETTLE + WINDOW
+# the first level is held for one unmeasured step, because 21 ns after the kick the ring still reads
+# about 1 MHz low at ff_hot code 0, as in the trim bench
+LEAD_STEPS = 1
+LEVELS = (STAIRCASE[0],) * LEAD_STEPS + STAIRCASE
 PERIODS = 8
 WORKERS = 2
 
@@ -124,11 +128,11 @@ def drop_deck(setup):
 
 
 def staircase_deck(setup, code, output):
-    harness = ngspice.staircase_harness(HARNESS, STAIRCASE, STEP, EDGE, VCM)
+    harness = ngspice.staircase_harness(HARNESS, LEVELS, STEP, EDGE, VCM)
     return (ngspice.vco_deck(f"model: control staircase at code {code}", setup["header"], setup["netlist"])
             + f".param code={code} vd=0 vcm={VCM} dvdd=0\n"
             + harness + TRANSIENT
-            + f".tran 10p {len(STAIRCASE) * STEP:g} 0 20p\n\n"
+            + f".tran 10p {len(LEVELS) * STEP:g} 0 20p\n\n"
             + f".control\nsave v(out)\nrun\nwrdata {output} v(out)\n.endc\n.end\n")
 
 
@@ -172,11 +176,11 @@ def staircase(setup, code):
     Runner(folder, limit=1).run("staircase", staircase_deck(setup, code, output), [output])
     t, data = measure.read_wrdata(folder / output, ["out"])
     try:
-        frequencies = measure.staircase_frequencies(t, data["out"], setup["vdd"] / 2, len(STAIRCASE),
+        frequencies = measure.staircase_frequencies(t, data["out"], setup["vdd"] / 2, len(LEVELS),
                                                     STEP, EDGE + SETTLE, PERIODS)
     except ValueError as error:
         raise SimulationError(f"code {code}: no steady oscillation ({error})") from None
-    return code, frequencies
+    return code, frequencies[LEAD_STEPS:]
 
 
 def transistor_runs(setup, codes):

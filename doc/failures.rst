@@ -363,6 +363,13 @@ fine-gain derating are now named constants fitted on the trim and osc benches at
 with the trade between ff_hot oscillation and ss_cold fine gain stated beside it, and the sizing
 report still flags the ff_hot stage gain as missed.
 
+**The 4/32 floor overran the stage budget at code 11.** With the fixed floor at 4/32 of I_C and the drawn
+tails of 11/64, the sizing code put a stage at 76.2 uA at code 11, over its 75 uA bound, so its tail rule gave
+1.25 units against the drawn 1.375 and ``sizing --check`` failed on the fine tails and the fine pair. The
+same change moved the tt trim from code 11 to code 10 (second ``signoff run signoff/vco.toml``), where the
+stage carries 74.4 uA. The nominal code is now 10, in the benches and in the sizing code, and ``sizing
+--check`` passes.
+
 Bias and tuning blocks
 ----------------------
 
@@ -480,4 +487,7 @@ the line through the two runs nearest 433 MHz.
 a kick, and 26 ns later the upper half's zero step at ff_hot code 2 read 431.97 MHz against 432.43 MHz in
 the lower half, which reaches zero after six steps (first ``signoff run`` of the 8 um pair). On a 50 mV step
 that is 9 MHz/V. Each half now holds its first level for one unmeasured step. The second run read zero
-0.04, 0.03 and 0.25 MHz apart at tt, ss_cold and ff_hot.
+0.04, 0.03 and 0.25 MHz apart at tt, ss_cold and ff_hot. The model bench's staircases start the same way,
+and in the clean-clone CI run of 57a265c their first step at ff_hot code 0 and -0.25 V read 416.55 MHz
+against the trim bench's 417.52 MHz after its unmeasured step. The model bench now holds its first level
+for one unmeasured step as well.

@@ -395,3 +395,10 @@ def test_the_module_declares_every_fitted_parameter():
     fitted = {"i_u", "n_0", *model.FINE, *model.DIODE, "i_d0", *model.CAPACITANCES}
     assert fitted == set(KNOWN)
     assert fitted <= declared
+
+
+def test_the_staircase_holds_its_first_level_unmeasured():
+    bench = ngspice.load_bench("model")
+    assert bench.LEAD_STEPS >= 1
+    assert bench.LEVELS[:bench.LEAD_STEPS] == (bench.STAIRCASE[0],) * bench.LEAD_STEPS
+    assert bench.LEVELS[bench.LEAD_STEPS:] == bench.STAIRCASE
