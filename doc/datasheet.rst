@@ -164,14 +164,17 @@ startup benches were not run at the crossings.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 57a265c recorded in the README. On a clean
-clone, ``bash .ci/run`` exited 0 after 2499 s of wall time on 8 cores. ``make typical`` printed 432.3 MHz
-at code 10 and 316 pytest cases passed. ``signoff run signoff/vco.toml`` ended SIGNOFF PASS, with every
-row met except the stretch row on supply pushing, which gates nothing, and both planted circuit faults
-caught. The DAC's fixed-part switch gated by en instead of enb was caught by the replica drop, down to
-189.196 mV at ss_cold with 12 of 96 points outside, and the DAC's 16-unit source drawn as a copy of the
-8-unit one by the model error, 4.321 to 5.113 %. ``signoff run signoff/vco_core.toml`` ended SIGNOFF
-PASS (section "Layout"). A figure marked "extracted layout" was
+Every figure below comes from the clean-clone CI run of commit 57a265c recorded in the README, except
+the two model rows and the model parameters, which come from ``signoff sim signoff/vco.toml model
+--corner tt,ss_cold,ff_hot`` on commit 4cf19d8, after the model bench gained an unmeasured first step in
+its staircases. On a clean clone of 57a265c, ``bash .ci/run`` exited 0 after 2499 s of wall time on 8
+cores. ``make typical`` printed 432.3 MHz at code 10 and 316 pytest cases passed. ``signoff run
+signoff/vco.toml`` ended SIGNOFF PASS, with every row met except the stretch row on supply pushing,
+which gates nothing, and both planted circuit faults caught. ``signoff run signoff/vco.toml --only
+faults`` on commit 4cf19d8 caught them again: the DAC's fixed-part switch gated by en instead of enb by
+the replica drop, down to 189.196 mV at ss_cold with 12 of 96 points outside, and the DAC's 16-unit
+source drawn as a copy of the 8-unit one by the model error, 4.340 to 5.223 %. ``signoff run
+signoff/vco_core.toml`` ended SIGNOFF PASS (section "Layout"). A figure marked "extracted layout" was
 simulated with the vco_core netlist extracted from its layout in that run, beside the schematics of the
 DAC, the fine block and the buffer. The replica loop is opened in the core's schematic, because the
 specification judges its phase margin on the schematic. Figures in parentheses are at corners that the
@@ -325,16 +328,16 @@ the project's own checks beside the specification's limits.
      - extracted layout
    * - Model frequency error against the transistors, 20 held-out points (%)
      - 3 or less
-     - 0.833
-     - 2.234
-     - 1.800
+     - 0.824
+     - 2.280
+     - 1.755
      - met
      - model against extracted layout
    * - Model fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%)
      - 10 or less, project
-     - 0.534
-     - 3.861
-     - 6.634
+     - 0.491
+     - 3.916
+     - 6.728
      - met
      - model against extracted layout
    * - Core area, bounding box (um2)
@@ -895,17 +898,18 @@ netlist and the blocks' schematics:
 - I_D0 from the code 0 law at the replica drop of the whole VCO at codes 0, 16 and 31;
 - c_0, c_b, c_d and c_w by least squares on the relative period from control staircases at codes
   2, 16 and 29, at v_d = -0.25, 0 and +0.25 V, together with the fine gain from -0.125 to +0.125 V at
-  those codes, a 1 % gain error weighing as much as a 1 % period error. The bench fails if C_eff is not
+  those codes, a 1 % gain error weighing as much as a 1 % period error. Each staircase holds its first
+  level for one unmeasured step after the kick that starts the ring. The bench fails if C_eff is not
   positive at every code over the span.
 
 Against the drawn ratios of 0.2, 0.4 and 0.8, the sweeps give d_4 of 0.16 to 0.22, d_8 of 0.22 to 0.35
 and d_16 of 0.46 to 0.64 over the corners, so the wider fingers add less than their drawn W/L. The
-fitted C_eff lies within 35.51 to 39.20 fF at tt, 35.55 to 41.55 fF at ss_cold and 28.08 to 35.12 fF at
+fitted C_eff lies within 35.50 to 39.20 fF at tt, 35.53 to 41.55 fF at ss_cold and 28.08 to 35.06 fF at
 ff_hot over every code and the span.
 
 The bench then runs the compiled model in ngspice at the 20 points that the fit did not use (codes 0,
 10, 22 and 31 at all five controls) and compares each with the transistor staircase at that point. The
-worst error is 0.833 % at tt (code 22, -0.25 V), 2.234 % at ss_cold (code 31, zero control) and 1.800 %
+worst error is 0.824 % at tt (code 22, -0.25 V), 2.280 % at ss_cold (code 31, zero control) and 1.755 %
 at ff_hot (code 0, +0.25 V), against the 3 % limit. The law's form was set twice after this row had
 missed at ff_hot code 0. The weight c_w was added after the clean-clone CI run of commit 8ecddeb
 (3.58 %), and a weight c_e on the square of the diode current was dropped after the first sign-off run
@@ -915,15 +919,15 @@ coded load" and "The model missed ff_hot code 0 after the wider pair").
 
 The synthesizer's loop bandwidth follows the fine gain, so a row of the project's own compares the
 model's gain from -0.125 to +0.125 V with the transistors' at the same four codes. The worst error is
-0.534 % at tt, 3.861 % at ss_cold (code 0, 28.87 against 27.80 MHz/V) and 6.634 % at ff_hot (code 0,
-141.22 against 151.26 MHz/V), against 10 %. The gain fit does not follow the outer 125 mV of the span.
-At ss_cold the model's segment from -0.25 to -0.125 V reads 11.9 to 17.3 MHz/V at the four codes
-against the transistors' 29.0 to 131.8 MHz/V, and its segment from +0.125 to +0.25 V keeps rising where
-the transistors' falls (code 31, 192.2 against 99.4 MHz/V). At ff_hot code 31 the model's top segment
-reads 745.1 against 631.8 MHz/V. A loop design should take K_VCO near zero control from the model and
+0.491 % at tt, 3.916 % at ss_cold (code 10, 66.06 against 68.75 MHz/V) and 6.728 % at ff_hot (code 0,
+141.12 against 151.30 MHz/V), against 10 %. The gain fit does not follow the outer 125 mV of the span.
+At ss_cold the model's segment from -0.25 to -0.125 V reads 10.7 to 17.0 MHz/V at the four codes
+against the transistors' 28.0 to 131.7 MHz/V, and its segment from +0.125 to +0.25 V keeps rising where
+the transistors' falls (code 31, 193.1 against 99.4 MHz/V). At ff_hot code 31 the model's top segment
+reads 743.1 against 631.8 MHz/V. A loop design should take K_VCO near zero control from the model and
 at the ends of the span from the trim bench's gains.
 
-.. list-table:: Model parameters, the clean-clone CI run of 57a265c
+.. list-table:: Model parameters, signoff sim signoff/vco.toml model on commit 4cf19d8
    :header-rows: 1
    :widths: 16 12 24 24 24
 
@@ -1044,24 +1048,24 @@ at the ends of the span from the trim bench's gains.
      - 12.070
    * - c_0
      - fF
-     - 59.70
-     - 73.71
-     - 45.44
+     - 59.58
+     - 74.50
+     - 44.55
    * - c_b
      - fF
-     - -2.562
-     - -5.333
-     - -4.549
+     - -2.545
+     - -5.507
+     - -4.474
    * - c_d
      - fF
-     - -10.295
-     - -13.230
-     - 1.446
+     - -10.250
+     - -13.456
+     - 1.887
    * - c_w
      - fF
-     - 2.565
-     - 3.787
-     - 3.115
+     - 2.571
+     - 3.811
+     - 3.082
 
 The parameters hold at their own corner only. The model has no supply or temperature input, so
 supply pushing, the enable settling, the replica loop and phase noise are not modelled, and the code
@@ -1072,15 +1076,15 @@ The model's tuning curves over all 32 codes were drawn by ``make tuning-curves``
 model in ngspice with the parameters of each corner above, beside the transistor points of the same
 model bench runs. The model carries the coded load's steps at the carries into b2 at ff_hot, 69.4 MHz
 from code 3 to 4 at +0.25 V against 81.9 MHz in the switching bench. At ss_cold its curves at -0.25 and
--0.125 V lie within 2.8 MHz of each other at every code, the flat lower segment of the gain comparison
+-0.125 V lie within 2.7 MHz of each other at every code, the flat lower segment of the gain comparison
 above.
 
 .. image:: tuning_curves.png
    :alt: Model frequency over the 32 codes at three fine controls, with the transistor points
 
 *Model frequency over the 32 codes at v_d = -0.25, 0 and +0.25 V at each corner, with the model bench's
-transistor points (circles fitted, crosses compared), from the model parameters of the clean-clone CI
-run of 57a265c. The grey line is 433 MHz.*
+transistor points (circles fitted, crosses compared), from the model parameters of signoff sim
+signoff/vco.toml model --corner tt,ss_cold,ff_hot on commit 4cf19d8. The grey line is 433 MHz.*
 
 Layout
 ------

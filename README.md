@@ -41,16 +41,20 @@ lists every open item.
 ## Results
 
 The figures come from the clean-clone CI run of commit 57a265c, in which `.ci/run` ran `make typical`
-and `make check` on a clean clone (`HOME` empty, `CI=true`) and exited 0 after 2499 s of wall time on
-8 cores, 999 s over the 25-minute aim. `signoff run signoff/vco.toml` ended SIGNOFF PASS: every row of
-its spec check is met and both planted circuit faults were caught. `signoff run signoff/vco_core.toml`
-ended SIGNOFF PASS. The whole-VCO spec check took 1906 s and its two planted faults 458 s. Its longest
-benches are the trim bench (up to 836 s at ss_cold, where it steps 13 control levels in two half
-staircases), the model bench and the startup bench. `make typical` printed 432.3 MHz at the nominal
-code 10, and 316 pytest cases passed. The vco_core netlist is the one Magic extracted from the run's
-own layout, and the DAC, fine block and buffer are schematics. The loop bench opens the replica loop in
-the core's schematic, because its row is judged on the schematic. A row marked open is listed in
-signoff/pending with its reason.
+and `make check` on a clean clone (`HOME` empty, `CI=true`) and exited 0 after 2499 s of wall time on 8
+cores, 699 s over the specification's 30-minute aim (listed in signoff/pending). `signoff run
+signoff/vco.toml` ended SIGNOFF PASS: every row of its spec check is met and both planted circuit faults
+were caught. `signoff run signoff/vco_core.toml` ended SIGNOFF PASS. The whole-VCO spec check took 1906
+s and its two planted faults 458 s. Its longest benches are the trim bench (up to 836 s at ss_cold,
+where it steps 13 control levels in two half staircases), the model bench and the startup bench. `make
+typical` printed 432.3 MHz at the nominal code 10, and 316 pytest cases passed. The vco_core netlist is
+the one Magic extracted from the run's own layout, and the DAC, fine block and buffer are schematics.
+The model rows come from `signoff sim signoff/vco.toml model --corner tt,ss_cold,ff_hot` on commit
+4cf19d8, and the MSB fault's figure from `signoff run signoff/vco.toml --only faults` on the same
+commit, after the model bench gained an unmeasured first step in its staircases (design failures, "The
+first step after the kick read low"). The loop bench opens the replica loop in the core's schematic,
+because its row is judged on the schematic. A row marked open is listed in signoff/pending with its
+reason.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -74,9 +78,9 @@ signoff/pending with its reason.
 | Phase noise at 500 kHz, estimate (dBc/Hz) | -88 or less, stretch | extracted core | -90.18 | -90.99 | -88.17 | met, estimate without the bias lines' noise |
 | Supply pushing at the nominal code (MHz per 100 mV) | 3 or less, stretch | extracted core | 18.32 | 20.10 | 15.22 | missed |
 | Node capacitance, I_stage / (2 N f V_swing) (fF) | | extracted core | 34.37 | 32.68 | 36.43 | |
-| Model against transistors, 20 held-out points (%) | 3 or less | extracted core | 0.833 | 2.234 | 1.800 | met |
-| Model's fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%) | 10 or less (own row) | extracted core | 0.534 | 3.861 | 6.634 | met |
-| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one | caught | | caught by the model row, 4.32 to 5.11 % at the three corners | | | met |
+| Model against transistors, 20 held-out points (%), model bench on 4cf19d8 | 3 or less | extracted core | 0.824 | 2.280 | 1.755 | met |
+| Model's fine gain from -0.125 to +0.125 V against the transistors', codes 0, 10, 22 and 31 (%), model bench on 4cf19d8 | 10 or less (own row) | extracted core | 0.491 | 3.916 | 6.728 | met |
+| Planted circuit fault: the DAC's 16-unit source drawn as a copy of the 8-unit one, faults run on 4cf19d8 | caught | | caught by the model row, 4.34 to 5.22 % at the three corners | | | met |
 | Planted circuit fault: the DAC's fixed-part switch gated by en instead of enb | caught | | caught by the replica_drop row, down to 189.20 mV (ss_cold), 12 of 96 printed points outside | | | met |
 
 Figures in parentheses are printed at corners that the row does not judge. The fine gain is the
